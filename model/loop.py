@@ -38,11 +38,14 @@ N = 32
 F_TARGET = 5.0e9
 V_PRESET = 0.85            # psel 00: the band search's preset
 STEP_PS = 100.0            # the phase error the runs start from
-SETTLE_US = 5.0            # settling run after the hold is released
+SETTLE_US = 3.0            # settling run after the hold is released
 TEN_CYCLES = 10
 
 ROOT = os.getcwd()
 LEVELS = ["blocks/coil.spice", "blocks/osc.spice", "blocks/divider.spice", "blocks/pll.spice"]
+# While closing the loop one swap at a time, LEITCLOCK_IDEAL=pfd,cp,lf,bias puts ideal stand-ins
+# (model/ideal_blocks.spice) in the settling run in place of those blocks. signoff never sets it.
+IDEAL = [b for b in os.environ.get("LEITCLOCK_IDEAL", "").split(",") if b]
 
 
 class SimFailed(Exception):
@@ -64,6 +67,8 @@ def run_deck(name, body, outputs=()):
         f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     lines = [f"leitclock {name}", f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     lines += [f".include {os.path.join(ROOT, p)}" for p in LEVELS]
+    if IDEAL:
+        lines.append(f".include {os.path.join(ROOT, 'model/ideal_blocks.spice')}")
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
@@ -99,18 +104,19 @@ Viref vdd iref 0.8
 Vc vctrl 0 {vctrl}
 {b}
 Xosc vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
-Xct tankp tankn vdd coil
 * the divider's and the buffer's inputs load the tank as in the loop
 Xd2 vdd 0 vbn tankp tankn d2p d2n div2cml
 Xbf vdd 0 vbn tankp tankn bop bon cmlbuf
 Rbp bop 0 1g
 Rbn bon 0 1g
-.ic v(tankp)={vdd + 0.3} v(tankn)={vdd - 0.3}
+* a 50 ps current kick starts the tank
+Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 .tran 2p 12n 0 4p
 .control
 run
-meas tran t0 when v(tankp,tankn)=0 rise=30
-meas tran t1 when v(tankp,tankn)=0 rise=50
+let vd = v(tankp) - v(tankn)
+meas tran t0 when vd=0 rise=30
+meas tran t1 when vd=0 rise=50
 let f_ghz = 20/(t1-t0)/1e9
 echo "oscf = $&f_ghz"
 .endc
@@ -150,12 +156,17 @@ def fit_oscillator(vdd):
     return band, vs, fs, coef, v_lock, kvco
 
 
+def cell(name):
+    return f"ideal_{name}" if name in IDEAL else name
+
+
 # ---- 2. the settling run --------------------------------------------------------------------------
 def settling_deck(band, coef, vdd, t_rel):
     a, b, c = coef
-    fpre = float(np.polyval(coef, V_PRESET))
-    # phi at the release: fb STEP_PS behind ref; before it, vctrl is held at the preset.
-    phi0 = -2 * np.pi * FREF * STEP_PS * 1e-12 - 2 * np.pi * (fpre / N - FREF) * t_rel
+    # Until the release the block runs at exactly N*fref (the search has just preset vctrl and the band),
+    # so that the first edge the PFD compares after the release finds fb STEP_PS behind ref. The ref
+    # pulse's mid-rise is at 20 ps into each period.
+    phi0 = -2 * np.pi * FREF * (STEP_PS + 20.0) * 1e-12
     period = 1 / FREF
     return f"""
 Vdd vdd 0 {vdd}
@@ -166,17 +177,19 @@ Vref ref 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12} {period})
 * the search's end: preset falls, then hold falls and the PFD lets go on the next ref edge
 Vpre preset 0 pwl(0 {vdd} {t_rel - 60e-9} {vdd} {t_rel - 59.9e-9} 0)
 Vpreb presetb 0 pwl(0 0 {t_rel - 60e-9} 0 {t_rel - 59.9e-9} {vdd})
-Vhold hold 0 pwl(0 {vdd} {t_rel - 2e-9} {vdd} {t_rel - 1.9e-9} 0)
-Xbias vdd 0 en ps0 ps1 iref vbn vpre bias
-Xpfd vdd 0 hold ref fb up upb dn dnb pfd
-Xcp vdd 0 en iref up upb dn dnb vctrl cp
-Xlf vctrl 0 preset presetb vpre lf
-* oscillator and dividers: one phase-domain block fitted at this corner (band {band})
-Bphi 0 phi i = 2*pi*(({a:.6e})*v(vctrl)*v(vctrl) + ({b:.6e})*v(vctrl) + ({c:.6e}))/{N} - 2*pi*{FREF}
+Vhold hold 0 pwl(0 {vdd} {t_rel - period / 4} {vdd} {t_rel - period / 4 + 0.1e-9} 0)
+Xbias vdd 0 en ps0 ps1 iref vbn vpre {cell('bias')}
+Xpfd vdd 0 hold ref fb up upb dn dnb {cell('pfd')}
+Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
+Xlf vctrl 0 preset presetb vpre {cell('lf')}
+* oscillator and dividers: one phase-domain block fitted at this corner (band {band}); its excess phase
+* runs from the release on
+Vrun run 0 pwl(0 0 {t_rel - period / 2} 0 {t_rel - period / 2 + 1e-9} 1)
+Bphi 0 phi i = v(run)*(2*pi*(({a:.6e})*v(vctrl)*v(vctrl) + ({b:.6e})*v(vctrl) + ({c:.6e}))/{N} - 2*pi*{FREF})
 Cphi phi 0 1
 Bfb fb 0 v = {vdd}/2*(1 + tanh(50*sin(2*pi*{FREF}*time + v(phi))))
 .ic v(phi)={phi0} v(vctrl)={V_PRESET}
-.tran 5p {t_rel + SETTLE_US * 1e-6} 0 25p
+.tran 5p {t_rel + SETTLE_US * 1e-6} 0 50p
 .control
 run
 wrdata settle.txt v(ref) v(fb) v(vctrl)
@@ -202,11 +215,14 @@ Xpll vdd 0 en hold preset presetb ps0 ps1 b0 b1 b2 b3 ref clk fb fb4 clkp clkn v
 * the serializer's load on the buffer: 100 fF a side plus 40 fF of wire
 Clp clkp 0 140f
 Cln clkn 0 140f
-.ic v(vctrl)={v_lock} v(tankp)={vdd + 0.3} v(tankn)={vdd - 0.3}
+* vctrl starts at the fitted 5.0 GHz point; a 50 ps current kick starts the tank
+.ic v(vctrl)={v_lock}
+Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 .tran 2p {t_stop} 0 4p
 .control
 run
-wrdata ten.txt v(ref) v(fb) v(vctrl) v(tankp,tankn) i(vdd)
+let vd = v(tankp) - v(tankn)
+wrdata ten.txt v(ref) v(fb) v(vctrl) vd i(vdd)
 .endc
 """
 
@@ -233,7 +249,7 @@ def main():
     print(f"fit_vlock_v = {v_lock:.4f}")
 
     # 2. settling run
-    t_rel = 0.2e-6
+    t_rel = 32 / FREF                                 # release on the 33rd ref edge (204.8 ns)
     folder, _, wall = run_deck("settle", settling_deck(band, coef, vdd, t_rel), ["settle.txt"])
     t, (ref, fb, vc) = phase.read_wrdata(os.path.join(folder, "settle.txt"))
     tr, err = phase.phase_errors(t, ref, fb, half)
@@ -245,6 +261,9 @@ def main():
     print(f"settled_dev_ps = {fig['tail_dev_ps']:.2f}")
     print(f"settle_start_err_ps = {err[after][0] * 1e12:.1f}")
     print(f"settle_wall_s = {wall:.1f}")
+    if IDEAL:
+        print(f"bench loop: ideal stand-ins for {', '.join(IDEAL)}; the ten transistor cycles are not run", file=sys.stderr)
+        return 1
 
     # 3. ten reference cycles on transistors alone
     period = 1 / FREF

@@ -1,0 +1,270 @@
+div: the feedback divider chain (div2cml, cml2cmos, div2tspc, div8) and its headroom above the VCO
+* Part 1: the oscillator in its top band (b = 0000), vctrl at 0.4 V and at 1.3 V, drives the chain
+* from its tank: the VCO's highest frequency (fosc_max_ghz), the tank's amplitude, the count through
+* the chain (osc_div32_ok) and the slower of fb's rise and fall (10-90 %) into a PFD-like load
+* (fb_slew_ps).
+* Part 2: the oscillator off, a source of the tank's own common mode (vdd) and swing (the smaller
+* amplitude of part 1, differential sine) drives the same chain, swept up from fosc_max in 20 % steps
+* until the chain no longer divides by exactly 32, then bisected three times: fdiv_max_ghz, the
+* highest input divided by exactly 32 (within 2.5 % of fosc_max), and
+* headroom_pct = (fdiv_max/fosc_max - 1)*100.
+* Exactly 32: fb's period after the start-up (from its second rising edge to its third) is 32 input
+* periods within half an input period; in part 1, two consecutive fb periods after 10 ns.
+* Edges are counted before they are measured, so a chain that stops dividing fails no measure.
+.include blocks/coil.spice
+.include blocks/vco.spice
+.include blocks/varactor.spice
+.include blocks/capbank.spice
+.include blocks/osc.spice
+.include blocks/div2cml.spice
+.include blocks/cml2cmos.spice
+.include blocks/div2tspc.spice
+.include blocks/div8.spice
+.include blocks/divider.spice
+
+.param fin=5e9 amp=0.4 vc=1.3 en=1 rosc=1m rsrc=1G
+
+Vdd vdd 0 {vdd}
+* the bias cell's vbn: a diode-connected unit carrying 100 uA
+Ib vdd vbn 100u
+XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* oscillator, top band (b3..b0 = 0000), enabled in part 1 only
+Ven en 0 {en*vdd}
+Vvc vctrl 0 {vc}
+* (the coil, its centre tap at vdd, is inside osc)
+Xosc vdd 0 en vbn vctrl 0 0 0 0 tankp tankn osc
+
+* the tank's swing and common mode as a source, for part 2
+Vsp sp 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
+Vsn sn 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
+
+* the chain's input: the tank in part 1 (rosc = 1 mohm, rsrc = 1 Gohm), the source in part 2
+Rtp tankp dinp {rosc}
+Rtn tankn dinn {rosc}
+Rsp sp dinp {rsrc}
+Rsn sn dinn {rsrc}
+Xdiv vdd 0 vbn dinp dinn fb fb4 divider
+* the PFD's input and its wire on fb; the logic's input on fb4
+Cfb fb 0 20f
+Cfb4 fb4 0 10f
+* thresholds for the measures: half, 10 % and 90 % of the supply
+Eh vh 0 vdd 0 0.5
+Elo vlo 0 vdd 0 0.1
+Ehi vhi 0 vdd 0 0.9
+
+* defined start (no reset in the dividers): div2cml's master latch apart (its slave, which feeds
+* cml2cmos's coupling caps, is left at its own DC point: forcing it charged those caps 0.3 V off and
+* held cml2cmos for several cycles at ss), the TSPC at 0, the first toggle
+* flip-flop at 1 and the others at 0 (an edge from the release of the .ic itself can still come first)
+.ic v(xdiv.xcml.mp)={vdd-0.45} v(xdiv.xtspc.d)=0
++ v(xdiv.xdiv8.q1)={vdd} v(xdiv.xdiv8.s1)=0 v(xdiv.xdiv8.q2)=0 v(xdiv.xdiv8.s2)={vdd}
++ v(xdiv.xdiv8.q3)=0 v(xdiv.xdiv8.s3)={vdd} v(xdiv.xdiv8.q4)=0 v(xdiv.xdiv8.s4)={vdd}
++ v(xdiv.xdiv8.q5)=0 v(xdiv.xdiv8.s5)={vdd}
+* kick the tank apart so the oscillator starts at once
+.ic v(tankp)={vdd+0.1} v(tankn)={vdd-0.1}
+
+.control
+let bad = 0
+
+* ---------------- part 1: the oscillator through the chain ----------------
+let fosc = vector(2)
+let aosc = vector(2)
+let okosc = 1
+let slew = 0
+let vclist = vector(2)
+compose vclist values 0.4 1.3
+let k = 0
+while k < 2
+  let vcv = vclist[k]
+  alterparam vc = $&vcv
+  alterparam en = 1
+  alterparam rosc = 1m
+  alterparam rsrc = 1G
+  alterparam amp = 0
+  reset
+  * 50 steps a cycle at up to 6 GHz; 10 ns to start (the frequency from 10 ns was within 0.05 % of
+  * the one from 24 ns at tt), then three fb periods (about 18 ns)
+  tran 3.3p 30n
+  let vd = v(tankp) - v(tankn)
+  * the oscillator's zero crossings after 10 ns, counted before they are measured
+  let hv = vd gt 0
+  let nn = length(hv)
+  let nm1 = nn - 1
+  let nm2 = nn - 2
+  let hva = hv[1,$&nm1]
+  let hvb = hv[0,$&nm2]
+  let tm = time[1,$&nm1]
+  let nz = mean(hva*(1 - hvb)*(tm gt 10n))*length(hva)
+  let tz1 = -1
+  let tz2 = -1
+  let ap = -1
+  if nz > 42
+    meas tran tz1 when vd=0 rise=1 from=10n
+    meas tran tz2 when vd=0 rise=41 from=10n
+    meas tran ap max vd from=20n to=30n
+  end
+  if tz1 < 0 or tz2 < 0 or ap < 0
+    echo "ERROR: the oscillator did not run at vctrl = $&vcv"
+    let bad = 1
+    let fosc[k] = 0
+  else
+    let fosc[k] = 40/(tz2 - tz1)
+    let aosc[k] = ap/2
+  end
+  * the count through the chain: two fb periods of 32 tank periods each, after 10 ns
+  let hf = v(fb) gt v(vh)
+  let hfa = hf[1,$&nm1]
+  let hfb = hf[0,$&nm2]
+  let nf = mean(hfa*(1 - hfb)*(tm gt 10n))*length(hfa)
+  let f1 = -1
+  let f2 = -1
+  let f3 = -1
+  if nf > 2.5
+    meas tran f1 when v(fb)=v(vh) rise=1 from=10n
+    meas tran f2 when v(fb)=v(vh) rise=2 from=10n
+    meas tran f3 when v(fb)=v(vh) rise=3 from=10n
+  end
+  if f1 < 0 or f2 < 0 or f3 < 0 or bad > 0
+    echo "ERROR: fb did not toggle three times with the oscillator at vctrl = $&vcv"
+    let okosc = 0
+  else
+    let n1 = (f2 - f1)*fosc[k]
+    let n2 = (f3 - f2)*fosc[k]
+    if abs(n1 - 32) > 0.5 or abs(n2 - 32) > 0.5
+      let okosc = 0
+    end
+    * fb's 10-90 % rise and 90-10 % fall into the PFD's load: the fall after the second rising edge
+    * and the third rising edge (each edge's second crossing is looked for after its first)
+    let r1 = -1
+    let r2 = -1
+    let s1 = -1
+    let s2 = -1
+    meas tran s1 when v(fb)=v(vhi) fall=1 from=$&f2
+    meas tran s2 when v(fb)=v(vlo) fall=1 from=$&s1
+    meas tran r1 when v(fb)=v(vlo) rise=1 from=$&s2
+    meas tran r2 when v(fb)=v(vhi) rise=1 from=$&r1
+    if r1 > 0 and r2 > 0 and s1 > 0 and s2 > 0
+      let sr = (r2 - r1)*1e12
+      let sf = (s2 - s1)*1e12
+      if sr > slew
+        let slew = sr
+      end
+      if sf > slew
+        let slew = sf
+      end
+    else
+      echo "ERROR: fb's edges were not measured at vctrl = $&vcv"
+      let okosc = 0
+    end
+  end
+  let k = k + 1
+end
+let fosc_max = vecmax(fosc)
+let amp_src = vecmin(aosc)
+if bad > 0
+  let amp_src = 0.4
+end
+let fosc_max_ghz = fosc_max/1e9
+let fosc_lo_ghz = fosc[0]/1e9
+let fosc_hi_ghz = fosc[1]/1e9
+let amp_mv = amp_src*1000
+echo "fosc_max_ghz = $&fosc_max_ghz"
+echo "fosc_vlo_ghz = $&fosc_lo_ghz"
+echo "fosc_vhi_ghz = $&fosc_hi_ghz"
+echo "amp_mv = $&amp_mv"
+echo "osc_div32_ok = $&okosc"
+echo "fb_slew_ps = $&slew"
+
+* ---------------- part 2: the tank's swing from a source, swept up ----------------
+alterparam en = 0
+alterparam rosc = 1G
+alterparam rsrc = 1m
+alterparam amp = $&amp_src
+* the sweep's state lives in the const plot (a vector made in one transient's plot is not seen from
+* the next one's), so fosc_max and bad are carried over through control variables
+set fmx = $&fosc_max
+set bads = $&bad
+setplot const
+let fosc_max = $fmx
+let bad = $bads
+let fpass = 0
+let ffail = 0
+let step = 0
+let f = fosc_max
+let ts = 0
+let tstop = 0
+let pass = 0
+let fg = 0
+let m2 = 0
+let ng = 0
+while step < 12
+  * coarse: fosc_max, then up in steps of 20 %; after the first failure, halve the interval
+  if ffail = 0
+    let f = fosc_max*(1 + 0.2*step)
+  else
+    let f = (fpass + ffail)/2
+  end
+  alterparam fin = $&f
+  reset
+  let ts = 1/(50*f)
+  let tstop = 86/f
+  tran $&ts $&tstop
+  * fb's rising edges are counted first, so a chain that stops toggling fails no measure
+  let hg = v(fb) gt v(vh)
+  let nn = length(hg)
+  let nm1 = nn - 1
+  let nm2 = nn - 2
+  let hga = hg[1,$&nm1]
+  let hgb = hg[0,$&nm2]
+  let ng = mean(hga*(1 - hgb))*length(hga)
+  * fb's first edge can come from the release of the .ic itself, so the period judged is the one
+  * from its second rising edge to its third, after the start-up
+  let pass = 0
+  if ng > 2.5
+    meas tran g2 when v(fb)=v(vh) rise=2
+    meas tran g3 when v(fb)=v(vh) rise=3
+    let m2 = (g3 - g2)*f
+    if abs(m2 - 32) < 0.5
+      let pass = 1
+    end
+  end
+  let fg = f/1e9
+  echo "point $&fg GHz divides by 32: $&pass"
+  if pass = 1
+    let fpass = f
+  else
+    if ffail = 0
+      let ffail = f
+    else
+      if f < ffail
+        let ffail = f
+      end
+    end
+  end
+  let step = step + 1
+  if fpass = 0
+    break
+  end
+  * three halvings of the 20 % step: fdiv_max within 2.5 % of fosc_max under the chain's limit
+  if ffail > 0 and ffail - fpass < 0.026*fosc_max
+    break
+  end
+end
+if fpass = 0
+  echo "ERROR: the chain does not divide the source at the oscillator's highest frequency"
+  let bad = 1
+end
+if ffail = 0
+  echo "note: no failure up to 3.2 times fosc_max; fdiv_max is the last point run"
+end
+let fdiv_max_ghz = fpass/1e9
+let headroom = (fpass/fosc_max - 1)*100
+echo "fdiv_max_ghz = $&fdiv_max_ghz"
+echo "headroom_pct = $&headroom"
+if bad > 0
+  echo "ERROR: the figures above are void"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,343 @@
+osc bench: tuning range, band overlap, Kvco at 5 GHz, amplitude and device stress of the LC oscillator
+* The oscillator (vco, varactor, capbank, coil) with its tank loads, one band and one control voltage a run.
+* Every band runs at vctrl 0.4 V and 1.3 V; each band that holds 5.0 GHz then gets a secant step to
+* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 5.5 ns: a 50 ps current kick starts the
+* tank, the amplitude settles within about 4 ns, and the period is measured over the six cycles after
+* 4 ns (max step 3.3 ps: over 50 steps a cycle up to 6 GHz).
+.include blocks/vco.spice
+.include blocks/varactor.spice
+.include blocks/capbank.spice
+.include blocks/osc.spice
+.include blocks/coil.spice
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+* stand-in for the bias cell's vbn: its diode-connected unit device carrying 100 uA
+Ibias vdd vbn 100u
+XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+Vc vctrl 0 0.85
+* band code bits, rail to rail; s0..s3 (0 or 1) are set per run
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Bb0 b0 0 V=v(vdd)*v(s0)
+Bb1 b1 0 V=v(vdd)*v(s1)
+Bb2 b2 0 V=v(vdd)*v(s2)
+Bb3 b3 0 V=v(vdd)*v(s3)
+
+Xo vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
+* Load of the div2cml and cmlbuf inputs, which are being written at the same time: modelled here as
+* 30 fF a side to vdd (gate capacitance of their input pairs plus wire), to be replaced by the real inputs.
+Cldp tankp vdd 30f
+Cldn tankn vdd 30f
+* start-up kick: 10 mA for 50 ps across the tank (0.5 pC)
+Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
+
+.control
+let nb = 16
+let fl = vector(16)*0
+let fh = vector(16)*0
+let amp = vector(16)*0
+let kv = vector(16)*0
+let v5 = vector(16)*0
+let hold = vector(16)*0
+let stress = 0
+let ampmin = 100
+let nfail = 0
+let f1 = 0
+let fa = 0
+let va = 0
+let v1 = 0
+let v2 = 0
+let vv = 0
+let b = 0
+while b lt nb
+  let x0 = b - 2*floor(b/2)
+  let x1 = floor(b/2) - 2*floor(b/4)
+  let x2 = floor(b/4) - 2*floor(b/8)
+  let x3 = floor(b/8)
+  alter vs0 dc = $&x0
+  alter vs1 dc = $&x1
+  alter vs2 dc = $&x2
+  alter vs3 dc = $&x3
+  let s = 0
+  while s lt 5
+    * choose this step's control voltage
+    if s eq 0
+      let vv = 0.4
+    end
+    if s eq 1
+      let vv = 1.3
+    end
+    if s eq 2
+      let vv = 0.4 + (5 - fl[b])/(fh[b] - fl[b])*0.9
+      let v1 = vv
+    end
+    if s eq 3
+      * secant step from the first estimate toward the end that brackets 5 GHz
+      if f1 lt 5
+        let v2 = v1 + (5 - f1)/(fh[b] - f1)*(1.3 - v1)
+      else
+        let v2 = 0.4 + (5 - fl[b])/(f1 - fl[b])*(v1 - 0.4)
+      end
+      let vv = v2 - 0.05
+      if vv lt 0.4
+        let vv = 0.4
+      end
+      if vv gt 1.2
+        let vv = 1.2
+      end
+      let va = vv
+    end
+    if s eq 4
+      let vv = va + 0.1
+    end
+    alter vc dc = $&vv
+    tran 3.3p 5.6n 0 3.3p
+    let d = v(tankp) - v(tankn)
+    let tper = 0
+    meas tran tper TRIG d VAL=0 TD=4n RISE=1 TARG d VAL=0 TD=4n RISE=6
+    let dmax = 0
+    let dmin = 0
+    meas tran dmax MAX d FROM=4n TO=5.6n
+    meas tran dmin MIN d FROM=4n TO=5.6n
+    if tper le 0
+      echo "error: no oscillation measured in band $&b at vctrl $&vv"
+      let nfail = nfail + 1
+      let fr = 0
+    else
+      let fr = 5/tper/1e9
+    end
+    let a = (dmax - dmin)/2
+    if a lt ampmin
+      let ampmin = a
+    end
+    * device stress over the measured stretch: largest |Vgs|, |Vgd|, |Vds| of every device
+    * vco: pair (tank to tank, tank to tail), tail (tail, tail to its gate), enable devices (within the rails)
+    let tl = v(xo.xvco.tail)
+    let st = abs(d)
+    let y = abs(v(tankp) - tl)
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(tankn) - tl)
+    let st = (st + y + abs(st - y))/2
+    let y = abs(tl - v(xo.xvco.tg))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(tl)
+    let st = (st + y + abs(st - y))/2
+    let y = v(vdd)
+    let st = (st + y + abs(st - y))/2
+    * varactor: gate to source/drain (vctrl)
+    let y = abs(v(xo.xvar.gp0) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gp1) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gp2) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gp3) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gn0) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gn1) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gn2) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xvar.gn3) - v(vctrl))
+    let st = (st + y + abs(st - y))/2
+    * bank: switch drain to source and to gate, pull-up pfet drain to source and gate to drain
+    let y = abs(v(xo.xbank.np0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np0) - v(b0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn0) - v(b0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np1) - v(b1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn1) - v(b1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np2) - v(b2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn2) - v(b2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np3))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.np3) - v(b3))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn3))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.nn3) - v(b3))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up0) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up0) - v(b0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un0) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un0) - v(b0))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up1) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up1) - v(b1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un1) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un1) - v(b1))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up2) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up2) - v(b2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un2) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un2) - v(b2))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up3) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.up3) - v(b3))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un3) - v(vdd))
+    let st = (st + y + abs(st - y))/2
+    let y = abs(v(xo.xbank.un3) - v(b3))
+    let st = (st + y + abs(st - y))/2
+    let smax = 0
+    meas tran smax MAX st FROM=4n TO=5.6n
+    if smax gt stress
+      let stress = smax
+    end
+    * file this step's frequency
+    if s eq 0
+      let fl[b] = fr
+      let amp[b] = a
+    end
+    if s eq 1
+      let fh[b] = fr
+      if a lt amp[b]
+        let amp[b] = a
+      end
+      if fl[b] gt 5
+        let s = 9
+      end
+      if fh[b] lt 5
+        let s = 9
+      end
+    end
+    if s eq 2
+      let f1 = fr
+    end
+    if s eq 3
+      let fa = fr
+    end
+    if s eq 4
+      let kv[b] = (fr - fa)/0.1*1000
+      let v5[b] = va + (5 - fa)/(fr - fa)*0.1
+      let hold[b] = 1
+    end
+    destroy all
+    let s = s + 1
+  end
+  let e1 = fl[b]
+  let e2 = fh[b]
+  let e3 = amp[b]
+  let e4 = kv[b]
+  let e5 = v5[b]
+  echo "band $&b: $&e1 GHz at 0.4 V, $&e2 GHz at 1.3 V, amplitude $&e3 V, Kvco $&e4 MHz/V at $&e5 V"
+  let b = b + 1
+end
+
+* figures
+let fmin = 100
+let fmax = 0
+let b = 0
+while b lt nb
+  if fl[b] lt fmin
+    let fmin = fl[b]
+  end
+  if fh[b] lt fmin
+    let fmin = fh[b]
+  end
+  if fh[b] gt fmax
+    let fmax = fh[b]
+  end
+  if fl[b] gt fmax
+    let fmax = fl[b]
+  end
+  let b = b + 1
+end
+* adjacent codes are adjacent in frequency when the steps are monotonic (checked here); overlap is
+* (top of the lower band - bottom of the upper band) over the larger of the two spans
+let ovmin = 1000
+let mono = 1
+let b = 0
+while b lt nb - 1
+  if fl[b+1] ge fl[b]
+    let mono = 0
+  end
+  if fh[b+1] ge fh[b]
+    let mono = 0
+  end
+  let sp = fh[b] - fl[b]
+  if fh[b+1] - fl[b+1] gt sp
+    let sp = fh[b+1] - fl[b+1]
+  end
+  let ov = (fh[b+1] - fl[b])/sp*100
+  if ov lt ovmin
+    let ovmin = ov
+  end
+  let b = b + 1
+end
+if mono eq 0
+  echo "error: band steps are not monotonic"
+  let ovmin = -100
+end
+let kmin = 1e6
+let kmax = -1e6
+let nh = 0
+let b5 = -1
+let best = 10
+let b = 0
+while b lt nb
+  if hold[b] eq 1
+    let nh = nh + 1
+    if kv[b] lt kmin
+      let kmin = kv[b]
+    end
+    if kv[b] gt kmax
+      let kmax = kv[b]
+    end
+    if abs(v5[b] - 0.85) lt best
+      let best = abs(v5[b] - 0.85)
+      let b5 = b
+    end
+  end
+  let b = b + 1
+end
+if nh eq 0
+  echo "error: no band holds 5.0 GHz"
+  let nfail = nfail + 1
+end
+if nfail gt 0
+  echo "error: $&nfail runs failed to oscillate; figures withheld"
+else
+  let vc5 = v5[b5]
+  echo "fmin_ghz = $&fmin"
+  echo "fmax_ghz = $&fmax"
+  echo "overlap_pct = $&ovmin"
+  echo "stress_v = $&stress"
+  echo "kvco_min_mhzv = $&kmin"
+  echo "kvco_max_mhzv = $&kmax"
+  echo "amp_v = $&ampmin"
+  echo "band_5g = $&b5"
+  echo "vctrl_5g = $&vc5"
+end
+.endc
+.end

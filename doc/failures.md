@@ -1,0 +1,72 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. The block or run named is where it was seen.
+
+## Divider chain
+
+- **div2cml latches collapsed (tt, scratch run of div2cml alone).** Cause: with regular nfet_01v8 pairs
+  the latch sources sat near 0.8 V, the body effect raised their threshold and the tails were starved;
+  the outputs settled to a symmetric state and nothing divided. Fix: nfet_01v8_lvt latch and clock pairs,
+  490 ohm loads, the clock pair's bias raised to 0.62 vdd.
+- **No division from a symmetric start (simulation).** Cause: a perfectly balanced master-slave latch
+  has a metastable DC solution that the transient keeps. Fix: benches set the master latch apart with .ic.
+- **cml2cmos stuck at ss after the start.** Cause: forcing div2cml's outputs apart charged cml2cmos's
+  coupling capacitors 0.3 V off, and its 95 kohm self-bias resistor held that for about nine cycles.
+  Fix: 38 kohm self-bias resistor, and the .ic on the master latch only.
+- **fb rose in 60 ps at ss once junction capacitance was simulated (limit of the plan 50 ps).** Cause: the
+  last flip-flop's small output (n 0.5, p 1) drove a large first buffer inverter. Fix: four tapered
+  inverters from q3: 36.9 ps at ss, 29.4 ps at tt (bench div).
+- **cml2cmos duty about 60 % at ss (scratch).** Cause: only the first cycles after a start, while the
+  coupling capacitors charge to the self-bias; a bench .ic on div2cml's slave outputs had left them 0.3 V
+  off. Fix: the .ic on the master latch only; settled duty 50.6-51.9 % at ss, 49.7-53.1 % at every corner.
+- **Bench div's sweep lost its variables and was voided by a failed measure.** Cause: vectors made in one
+  transient's plot are not seen from the next; a point where the chain stopped dividing left a measure
+  without edges. Fix: the sweep's variables live in the const plot, and fb edges are counted before they
+  are measured.
+- **fb slew measured on the wrong edge.** Cause: the 90 % crossing was found before the 10 % one. Fix: each
+  edge's second crossing is searched after its first.
+- **First fb period 33 to 34 input cycles (bench div).** Cause: the release of the .ic makes a first
+  fb edge that is not a real count. Fix: the bench judges the period from the second fb edge on.
+
+## Charge pump and bias
+
+- **Parallel devices mismatched like one finger (bench pump, 20 samples).** Cause: the kit scales a
+  device's mismatch by 1/sqrt(w*l*mult), and ngspice's m= does not set the kit's mult. Fix: every m=N
+  device passes mult=N as well; this is a rule for every block.
+- **Pump mismatch reached 10.6 % in the 20-sample run (sigma 2.7 %).** Cause: a 20 uA NMOS reference made
+  each output a small-to-large mirror copy with its own offset. Fix: the NMOS reference runs at 200 uA,
+  fed by a x10 PMOS copy the size of the up source.
+- **Still 2.5 % (sigma 0.55 %) after that.** Cause: mirror area. Fix: mirror devices from w=10 l=1 to
+  w=20 l=2 (four times the area): 1.53 % worst of 20 samples.
+- **Error amplifier overshot 45 % on a 20 mV step.** Cause: 0.45 pF Miller capacitor too small. Fix: 1.6 pF;
+  no overshoot at 0.35, 0.85 and 1.35 V.
+- **Preset buffer read 0.38 V for psel 01 at fs (target 0.43 V).** Cause: a narrow lvt load pushed the input
+  pair's drain into triode. Fix: wider load (w=10) and a matching output device: 0.434 V.
+- **Bias loops starved at 1.71 V, -40 C.** Cause: pfet_01v8 needs 1.1-1.25 V of Vsg there. Fix: lvt PMOS
+  in the CTAT loop and lvt PMOS input pairs in both amplifiers.
+
+## Output buffer
+
+- **Input offset sigma 4.9 mV with a w=24 l=0.15 pair (40 samples, tt).** Cause: besides threshold, the kit
+  varies voff, oxide thickness and the load resistors. Fix: w=48 l=0.18 pair at 2 mA in stage 1: 2.4 mV.
+- **Duty spread sigma 0.20 % from single 167 ohm loads.** Cause: each poly resistor's head resistance,
+  about 59 ohm with its own mismatch, dominated. Fix: two 334 ohm resistors in parallel: sigma 0.14 %.
+- **Scratch runs with the bias cell stopped at ss on "Pclm is not positive".** Cause: the scratch start-up
+  file lacked signoff's ng_nomodcheck; the bias cell's start-up pfet (w 0.42, l 20) falls in a model bin
+  with a negative parameter at ss. Fix: scratch runs use signoff's start-up settings.
+- **A wider second-stage pair made the spread worse.** Cause: at 5 GHz the second stage's offset counts
+  against the first stage's output slope, and the wider pair slowed the first stage. Fix: kept w=30 l=0.15.
+
+## PFD and loop filter
+
+- **Reset pulse spread 1.75:1 from ss to ff with plain gate delays (321 ps at ss, 183 ps at ff; scratch).**
+  Cause: slow devices at 125 C and 1.71 V against fast ones at -40 C and 1.89 V; a poly-MIM RC stage did
+  not help, since both go high at ss and the poly's temperature coefficient is positive. Fix: the reset
+  pull-down is starved by a (vdd - Vgs)/R current: 1.70:1 (156 ps ff, 265 ps ss); still over the plan's
+  250 ps at ss and fs (open; see the README's open budget items).
+- **Slow reset loop.** Cause: a NOR2 of series pfets took 61 ps and an undersized output inverter 68 ps.
+  Fix: an and-or-invert reset gate on the output pairs' inverting nodes, with wider output devices.
+- **Preset switch too weak (9.9 kohm at 1.25 V, sf).** Cause: the pfet's threshold near 1 V when cold.
+  Fix: lvt devices; 1.4 kohm worst.
+- **Preset settling through R alone too slow (370 ns time constant: 3 mV off after 2 us for 0.8 V).**
+  Cause: C1 charges only through R. Fix: a second preset gate on the R-C1 node: 1 mV in 0.72 us at tt.
