@@ -184,7 +184,7 @@ Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
 Xlf vctrl 0 preset presetb vpre {cell('lf')}
 * oscillator and dividers: one phase-domain block fitted at this corner (band {band}); its excess phase
 * runs from the release on
-Vrun run 0 pwl(0 0 {t_rel - period / 2} 0 {t_rel - period / 2 + 1e-9} 1)
+Vrun run 0 pwl(0 0 {t_rel} 0 {t_rel + 1e-12} 1)
 Bphi 0 phi i = v(run)*(2*pi*(({a:.6e})*v(vctrl)*v(vctrl) + ({b:.6e})*v(vctrl) + ({c:.6e}))/{N} - 2*pi*{FREF})
 Cphi phi 0 1
 Bfb fb 0 v = {vdd}/2*(1 + tanh(50*sin(2*pi*{FREF}*time + v(phi))))
@@ -291,10 +291,10 @@ def main():
     first = (t >= t_ref0) & (t < t_ref0 + period)
     last = (t >= t_stop - 1.5 * period) & (t < t_stop - 0.5 * period)
     dv = float(np.mean(vc[last]) - np.mean(vc[first]))
-    lead = -float(np.mean(err[:3]))                    # ref ahead of fb: positive
+    lead = float(np.mean(err[:3]))                     # fb - ref: positive when ref is ahead of fb
     sign_ok = int(np.sign(dv) == np.sign(lead) * np.sign(kvco) and abs(dv) > 0)
     print(f"sign_ok = {sign_ok}")
-    print(f"ten_start_err_ps = {-lead * 1e12:.1f}")
+    print(f"ten_start_err_ps = {lead * 1e12:.1f}")
     print(f"ten_dvctrl_mv = {dv * 1000:.3f}")
     win = (t >= t_ref0) & (t <= t_stop)
     p = -trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * vdd
