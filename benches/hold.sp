@@ -5,8 +5,8 @@ hold: the design review's test of DR-1, vctrl held at vpre while the search hold
 * The deck starts from the operating point (vctrl preset to vpre), lets the bias and the pump's
 * amplifier settle for 0.5 us, then takes the largest |v(vctrl) - v(vpre)| over the next 2 us:
 * drift_mv. A second PFD (X2, its own supply) runs free with ref on both inputs, as in lock, for its
-* power (pfd_mw). Its reset pulse is not printed here: with this deck's 100 ps step it read 218 ps at
-* tt against 204 ps at a 25 ps step, which took 5.5 minutes instead of 3.
+* power (pfd_mw). Its reset pulse is not printed here: a 100 ps step misreads it by some 15 ps and a
+* 25 ps step nearly doubles the run time; the PFD's scratch deck (pump switch gates as loads) measures it.
 .include blocks/pfd.spice
 .include blocks/cp.spice
 .include blocks/lf.spice

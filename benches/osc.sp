@@ -1,20 +1,25 @@
 osc bench: tuning range, band overlap, Kvco at 5 GHz, amplitude and device stress of the LC oscillator
-* The oscillator (vco, varactor, capbank, coil) with its tank loads, one band and one control voltage a run.
+* The oscillator (vco, varactor, capbank, coil) with its real tank loads, one band and one control voltage a run.
 * Every band runs at vctrl 0.4 V and 1.3 V; each band that holds 5.0 GHz then gets a secant step to
-* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 5.5 ns: a 50 ps current kick starts the
-* tank, the amplitude settles within about 4 ns, and the period is measured over the six cycles after
-* 4 ns (max step 3.3 ps: over 50 steps a cycle up to 6 GHz).
+* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 4.3 ns: a 50 ps current kick starts the
+* tank at about half its amplitude, and the period is measured over five cycles after 2.8 ns (six
+* crossings fit down to 4.1 GHz; max step 3.3 ps: over 50 steps a cycle up to 6 GHz). A run at ss,
+* lowest band, gave the same frequency within 0.02 % from 2.5 ns on as from 4 ns on, amplitude within 1 %.
 .include blocks/vco.spice
 .include blocks/varactor.spice
 .include blocks/capbank.spice
 .include blocks/osc.spice
 .include blocks/coil.spice
+.include blocks/div2cml.spice
+.include blocks/cmlbuf.spice
+.include blocks/bias.spice
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-* stand-in for the bias cell's vbn: its diode-connected unit device carrying 100 uA
-Ibias vdd vbn 100u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+* the real bias cell gives vbn (psel low, en high); its iref sink is held 0.8 V under vdd by a source
+* standing in for the pump's reference
+Viref vdd iref 0.8
+Xbias vdd 0 en 0 0 iref vbn vpre bias
 Vc vctrl 0 0.85
 * band code bits, rail to rail; s0..s3 (0 or 1) are set per run
 Vs0 s0 0 0
@@ -27,10 +32,12 @@ Bb2 b2 0 V=v(vdd)*v(s2)
 Bb3 b3 0 V=v(vdd)*v(s3)
 
 Xo vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
-* Load of the div2cml and cmlbuf inputs, which are being written at the same time: modelled here as
-* 30 fF a side to vdd (gate capacitance of their input pairs plus wire), to be replaced by the real inputs.
-Cldp tankp vdd 30f
-Cldn tankn vdd 30f
+* the real tank loads: the feedback divider's first stage and the output buffer, both straight on the
+* tank and biased from the same vbn; the buffer drives the serializer's input (140 fF a side)
+Xdiv vdd 0 vbn tankp tankn dp dn div2cml
+Xbuf vdd 0 vbn tankp tankn op on cmlbuf
+Cserp op 0 140f
+Csern on 0 140f
 * start-up kick: 10 mA for 50 ps across the tank (0.5 pC)
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 
@@ -94,14 +101,14 @@ while b lt nb
       let vv = va + 0.1
     end
     alter vc dc = $&vv
-    tran 3.3p 5.6n 0 3.3p
+    tran 3.3p 4.3n 0 3.3p
     let d = v(tankp) - v(tankn)
     let tper = 0
-    meas tran tper TRIG d VAL=0 TD=4n RISE=1 TARG d VAL=0 TD=4n RISE=6
+    meas tran tper TRIG d VAL=0 TD=2.8n RISE=1 TARG d VAL=0 TD=2.8n RISE=6
     let dmax = 0
     let dmin = 0
-    meas tran dmax MAX d FROM=4n TO=5.6n
-    meas tran dmin MIN d FROM=4n TO=5.6n
+    meas tran dmax MAX d FROM=2.8n TO=4.3n
+    meas tran dmin MIN d FROM=2.8n TO=4.3n
     if tper le 0
       echo "error: no oscillation measured in band $&b at vctrl $&vv"
       let nfail = nfail + 1
@@ -144,7 +151,7 @@ while b lt nb
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xvar.gn3) - v(vctrl))
     let st = (st + y + abs(st - y))/2
-    * bank: switch drain to source and to gate, pull-up pfet drain to source and gate to drain
+    * bank: switch drain to source and to gate, pull-up pfet drain to source (vpu) and gate to drain
     let y = abs(v(xo.xbank.np0))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.np0) - v(b0))
@@ -177,40 +184,40 @@ while b lt nb
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.nn3) - v(b3))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.up0) - v(vdd))
+    let y = abs(v(xo.xbank.up0) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.up0) - v(b0))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.un0) - v(vdd))
+    let y = abs(v(xo.xbank.un0) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.un0) - v(b0))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.up1) - v(vdd))
+    let y = abs(v(xo.xbank.up1) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.up1) - v(b1))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.un1) - v(vdd))
+    let y = abs(v(xo.xbank.un1) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.un1) - v(b1))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.up2) - v(vdd))
+    let y = abs(v(xo.xbank.up2) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.up2) - v(b2))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.un2) - v(vdd))
+    let y = abs(v(xo.xbank.un2) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.un2) - v(b2))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.up3) - v(vdd))
+    let y = abs(v(xo.xbank.up3) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.up3) - v(b3))
     let st = (st + y + abs(st - y))/2
-    let y = abs(v(xo.xbank.un3) - v(vdd))
+    let y = abs(v(xo.xbank.un3) - v(xo.xbank.vpu))
     let st = (st + y + abs(st - y))/2
     let y = abs(v(xo.xbank.un3) - v(b3))
     let st = (st + y + abs(st - y))/2
     let smax = 0
-    meas tran smax MAX st FROM=4n TO=5.6n
+    meas tran smax MAX st FROM=2.8n TO=4.3n
     if smax gt stress
       let stress = smax
     end

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Generates doc/tuning_curves.png: oscillator frequency against vctrl (0.4-1.3 V) for all 16 bands at tt.
 
-Runs the oscillator blocks (blocks/vco, varactor, capbank, osc and the coil) through ngspice at the typical
-corner (tt, 1.8 V, 27 C), with a model header written here from $PDK_ROOT/sky130A/libs.tech/combined, the
-same cards that signoff uses for its tt runs. Each point is a 5.6 ns transient kicked by a 50 ps current
-pulse, its period measured over the five cycles after 4 ns, as in benches/osc.sp.
+Runs the oscillator blocks (blocks/vco, varactor, capbank, osc and the coil) with their real tank loads
+(div2cml, cmlbuf with the serializer's 140 fF a side, vbn from the bias cell), as in benches/osc.sp, through
+ngspice at the typical corner (tt, 1.8 V, 27 C), with a model header written here from
+$PDK_ROOT/sky130A/libs.tech/combined, the same cards that signoff uses for its tt runs. Each point is a
+4.3 ns transient kicked by a 50 ps current pulse, its period measured over five cycles after 2.8 ns.
 Usage, from the project's root:  python3 benches/tuning_plot.py
 """
 import os
@@ -20,7 +21,7 @@ import matplotlib.pyplot as plt
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK}/sky130A/libs.tech/combined"
-VCTRL = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
+VCTRL = [0.4, 0.625, 0.85, 1.075, 1.3]
 
 HEADER = f"""* tt, 1.8 V, 27 C
 .param MC_MM_SWITCH=0
@@ -49,15 +50,15 @@ HEADER = f"""* tt, 1.8 V, 27 C
 
 def deck():
     blocks = "\n".join(f".include {ROOT}/blocks/{b}.spice"
-                       for b in ("vco", "varactor", "capbank", "osc", "coil"))
+                       for b in ("vco", "varactor", "capbank", "osc", "coil", "div2cml", "cmlbuf", "bias"))
     vlist = " ".join(str(v) for v in VCTRL)
     return f"""tuning curves
 {HEADER}
 {blocks}
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Ibias vdd vbn 100u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+Viref vdd iref 0.8
+Xbias vdd 0 en 0 0 iref vbn vpre bias
 Vc vctrl 0 0.85
 Vs0 s0 0 0
 Vs1 s1 0 0
@@ -68,8 +69,10 @@ Bb1 b1 0 V=v(vdd)*v(s1)
 Bb2 b2 0 V=v(vdd)*v(s2)
 Bb3 b3 0 V=v(vdd)*v(s3)
 Xo vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
-Cldp tankp vdd 30f
-Cldn tankn vdd 30f
+Xdiv vdd 0 vbn tankp tankn dp dn div2cml
+Xbuf vdd 0 vbn tankp tankn op on cmlbuf
+Cserp op 0 140f
+Csern on 0 140f
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 .control
 let b = 0
@@ -84,10 +87,10 @@ while b lt 16
   alter vs3 dc = $&x3
   foreach vv {vlist}
     alter vc dc = $vv
-    tran 3.3p 5.6n 0 3.3p
+    tran 3.3p 4.3n 0 3.3p
     let d = v(tankp) - v(tankn)
     let tper = 0
-    meas tran tper TRIG d VAL=0 TD=4n RISE=1 TARG d VAL=0 TD=4n RISE=6
+    meas tran tper TRIG d VAL=0 TD=2.8n RISE=1 TARG d VAL=0 TD=2.8n RISE=6
     let fr = 5/tper/1e9
     echo "point $&b $vv $&fr"
     destroy all

@@ -2,7 +2,7 @@
 * Low-voltage cascode mirrors copied from one reference: the bias cell sinks 20 uA from iref, and the
 * pump's own PMOS reference holds iref up. Each mirror is self-biased (Sooch): a poly resistor between
 * the mirror gate and the cascode gate sets the drop across mirror device plus switch to about I*R
-* (PMOS 0.27 V, NMOS 0.19 V), so the stack needs about 0.35-0.4 V at either rail and vctrl can span
+* (PMOS 0.27 V, NMOS 0.21 V), so the stack needs about 0.4 V at either rail and vctrl can span
 * 0.4-1.3 V at 1.71 V.
 * The up and down switches steer each source between its output cascode (to vctrl) and an identical
 * idle cascode (to vc); they sit between the mirror device and its cascode, never at vctrl's rails.
@@ -14,11 +14,20 @@
 * whole cycle the charge still equals I*t_on; the up and down tails nearly cancel.
 * Half-size dummies driven in opposite phase sit on each switch node (charge removal). Every reference
 * branch carries an always-on copy of its switch, so mirror device Vds match between reference and output.
-* Switch sizes: PMOS and NMOS switches are both w=1 x10 (dummies w=0.5 x10), so up/upb and dn/dnb give
-* the PFD equal gate loads and the switches turn at matched times. With the PMOS switches at w=4 x10 (4x
-* the gate load on up/upb) the PFD's up pulse at lock reached only 0.6 V and the static phase error was
-* about 150 ps; at w=2 and w=1.5 (both sides) it was +110 and +55 ps; at w=1 it is about -1.5 ps (bench
-* spe at tt). The PMOS switch then drops about 80 mV, hence the PMOS reference's larger I*R.
+* Static phase error (bench spe; scratch runs at vctrl 0.85 V with fb at +-20 ps):
+* - switch sizes: PMOS and NMOS switches are both w=1 x10 (dummies w=0.5 x10), so up/upb and dn/dnb load
+*   the PFD alike. With the PMOS switches at w=4 x10 (4x the gate load on up/upb) the PFD's up pulse at
+*   lock reached only 0.6 V and the error was about 150 ps; at w=2 and w=1.5 on both sides, +110 and +55 ps.
+*   The w=1 PMOS switch drops about 80 mV, hence the PMOS reference's I*R of 0.27 V (at 0.19 V the mirror
+*   kept 0.11 V and mismatch rose to 1.4 % at ss and fs).
+* - the PMOS and NMOS switches turn on at different points of the PFD's edges, so the NMOS mirror's I*R,
+*   which sets the down switch's source, moves the error: at tt +7.2 ps with XRn l=10.4 (0.19 V), -11.8 ps
+*   with l=12, about -12 ps per um of XRn. It also moves with the n/p skew: with l=11, -7.9 ps sf and
+*   +29.1 ps fs (tt about 0), so XRn is set to l=11.9 to centre that spread (about -11 tt, -19 sf, +18 fs
+*   expected). This follows the PFD's output edges: rerun bench spe when the PFD changes (the figures
+*   above are with the PFD's w=4/2 output drivers; with w=2/1 drivers the same sweep read about -7.5 ps
+*   per um of XRn). Local inverter drivers on the four switch gates were tried with the
+*   earlier PFD and gave +22/+34/+38 ps at tt/sf/fs; halving the cascodes' gate area gave -33 ps at tt.
 * en low pulls the PMOS gates to vdd and the NMOS gates to vss: no current, outputs float.
 * Bench pump (junction geometry on every device): mismatch 0.49 % tt, 1.09 % ss, 0.29 % ff, 0.52 % sf,
 * 1.06 % fs over 0.4-1.3 V; Icp 197 uA at tt; idle leakage 10 nA at fs (125 C).
@@ -52,7 +61,7 @@ XMPn2 pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPn3 ncg iref pn2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40   ; cascode
 
 * ---- NMOS reference (200 uA): ng = mirror gate = cascode drain, ncg = cascode gate, I*R above ng -
-XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=10.4                ; 0.95 kohm x 200 uA = 0.19 V: mirror Vds
+XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.9                ; about 1.07 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
 XMNr3 ng ncg nr2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20   ; cascode, same as the down source's
 XMNr2 nr2 vdd nr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; always-on copy of the down switch
 XMNr1 nr1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; mirror, the down source's twin

@@ -29,7 +29,7 @@ XRcp vcb ckp vss sky130_fd_pr__res_xhigh_po w=0.69 l=6
 XRcn vcb ckn vss sky130_fd_pr__res_xhigh_po w=0.69 l=6
 * ---- master latch: tracks while ckp is high ----
 * tail: 1 mA, m=10 of the unit mirror device
-XMt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * clock pair: 12 um lvt carries the whole 1 mA at about 0.9 V gate-source, switched fully by the
 * 0.35-0.4 V a side that reaches the gates
 XMc1 s1t ckp t1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -47,7 +47,7 @@ XMh2 mp mn s1h vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24
 XRm1 vdd mp vss sky130_fd_pr__res_high_po w=2.85 l=3
 XRm2 vdd mn vss sky130_fd_pr__res_high_po w=2.85 l=3
 * ---- slave latch: tracks while ckn is high; same sizes ----
-XMt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc3 s2t ckn t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMc4 s2h ckp t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMd3 outn mp s2t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -32,6 +32,10 @@ XW2 nw preset presetb nw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * at 0.4 or 1.3 V and vpre at 0.85 V: 74 pA at most (fs, 125 C), far below 10 nA. With the bias cell's
 * vpre buffer (which sources 60 uA, so charging C1 slews), a 0.45 -> 1.25 V preset step settles to 1 mV
 * in 0.72 us at tt and 0.52 us at ff, and 1.25 -> 0.45 V in 0.17 us (tt).
+* With junction geometry on every FET (ad = as = 0.29*w, pd = ps = 2*(w + 0.29)) and mult on the MIM
+* arrays, rerun: on-resistance unchanged (at most 1.40 kohm, sf at 0.85 V); off-leakage at most 0.13 nA
+* (fs); 0.45 -> 1.25 V settles to 1 mV in 0.72 us tt, 0.52 ff, 0.68 sf, 0.77 fs (R-C1 node 0.63-0.98 us),
+* 1.25 -> 0.45 V in 0.11-0.26 us. (ss not run here: the scratch ss model header stops on the bias cell.)
 XSn1 vctrl preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSp1 vctrl presetb vpre nw sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * preset switch on the R-C1 node: the same pair, so C1 is charged directly

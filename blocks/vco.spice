@@ -5,7 +5,9 @@
 .subckt vco vdd vss en vbn tankp tankn
 * Pair: 60 um a side at minimum length. At 20 um the pair's Vgs at 3.25 mA (1.2 V at tt, 1.27 V at ss)
 * left the tail 0.44 V at ss (125 C, 1.71 V) with too little gm: bands 7-15 did not start there. At 60 um
-* bench osc gives 0.96 V peak in the lowest band at ss; wider only adds Cgs and Cdb to the tank.
+* bench osc (real divider and buffer loads, vbn from the bias cell) gives 0.77 V peak in the lowest band
+* at ss, where the bias cell's vbn sets the tail to about 5.65 mA, not 6.5 (scratch run, ss, 125 C);
+* wider only adds Cgs and Cdb to the tank.
 * Every MOSFET gives its junction geometry as drawn: ad = as = 0.29*w, pd = ps = 2*(w + 0.29) per
 * finger (the kit's default of 0 leaves the junctions out); m=N devices pass mult=N for mismatch.
 XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -2,6 +2,44 @@
 
 Each failure met while designing, with its cause and fix. The block or run named is where it was seen.
 
+## Closing the loop, one block at a time
+
+The loop was first closed on ideal blocks at the typical corner (benches/loop_ideal.sp: XSPICE PFD,
+ideal pump, the plan's filter, a linear phase-domain oscillator with dividers): locked 1 us after a 100 ps
+start, settled offset -12 ps (model/phase.py on its output). Then the settling run of bench loop
+(model/loop.py, osc fitted at tt) swapped one block at a time for its transistors, with the others as
+the ideal stand-ins of model/ideal_blocks.spice (LEITCLOCK_IDEAL), on the block netlists of 19:35:
+
+| transistors | locked | lock time after release | settled offset |
+|---|---|---|---|
+| none (pfd, cp, lf, bias ideal) | 1 | 0.81 us | -9.4 ps |
+| pfd | 1 | 0.74 us | -3.2 ps |
+| pfd, cp | 1 | 0.73 us | +17.0 ps |
+| pfd, cp, lf | 1 | 0.73 us | +17.0 ps |
+| pfd, cp, lf, bias | 1 | 0.72 us | +17.0 ps |
+
+No swap broke lock. The transistor pump moved the settled offset by about 20 ps; bench spe looks at its
+cause. The ten transistor cycles (oscillator and dividers on transistors too) then counted 32 in every
+feedback period and corrected in the right sense (bench loop at tt).
+
+## Oscillator
+
+- **Lower bands would not start at ss (bench osc, first cut).** Cause: a 20 um pair at 3.25 mA a side left
+  the tail at 0.44 V with too little gm. Fix: 60 um a side, and a smaller fixed MIM to hold the centre.
+- **Kvco sagged at the top of the control range.** Cause: with the body on vctrl the varactor's C-V is a V
+  (it accumulates at negative Vgs), so bias levels below about 1.3 V gave negative Kvco near 1.3 V. Fix:
+  gate bias levels 0.9, 1.05, 1.2 V and vdd, weighted from a large-signal effective-capacitance sweep.
+- **Range lost with junctions and the real loads (tuning ratio 1.216 to 1.18; margin 0.07 GHz over ss-ff).**
+  Cause: about 100 fF a side of div2cml and cmlbuf inputs and the drain junctions. Fix: larger bank units,
+  smaller fixed MIM, wider switches: fmin 4.69 GHz at ff, fmax 5.31 GHz at ss.
+- **Off bank switches saw 2.3-2.5 V drain-source (stretch stress row).** Cause: the switch node was pulled
+  to vdd, so its drain rode vdd plus the swing. Fix: pulled to 0.55 vdd from a divider in the bank; its
+  junction stays reverse-biased. Open: the varactor's vdd-biased level now sets the stress (2.06 V tt).
+- **Bench osc missed the lowest band.** Cause: too short a window for five periods below 4.6 GHz. Fix:
+  4.3 ns runs.
+- **Bench osc: meas would not take v(a,b), and results vanished with destroy all.** Fix: a difference
+  vector, and each result stored before the plot is cleared.
+
 ## Divider chain
 
 - **div2cml latches collapsed (tt, scratch run of div2cml alone).** Cause: with regular nfet_01v8 pairs
@@ -64,6 +102,13 @@ Each failure met while designing, with its cause and fix. The block or run named
   not help, since both go high at ss and the poly's temperature coefficient is positive. Fix: the reset
   pull-down is starved by a (vdd - Vgs)/R current: 1.70:1 (156 ps ff, 265 ps ss); still over the plan's
   250 ps at ss and fs (open; see the README's open budget items).
+- **PFD figures measured into an optimistic load.** Cause: 15 fF test loads hid the pump's switch gates
+  (about 30 fF an output plus 10 fF of wire): the outputs were weak, the pulses did not reach the rail.
+  Fix: scratch runs load the PFD with the pump's real switch gates; output drivers raised to p 4 / n 2 um.
+- **Reset pulse 145-320 ps once junctions and the real load were in.** Cause: the gates outside the
+  starved edge are slow when hot (ss, fs) while the starved edge is slowest at sf. Partly fixed: a starving
+  bank biased near weak inversion from 56 kohm of poly; 174 ps (ff) to 302 ps (ss). Open: over the plan's
+  250 ps at ss and sf.
 - **Slow reset loop.** Cause: a NOR2 of series pfets took 61 ps and an undersized output inverter 68 ps.
   Fix: an and-or-invert reset gate on the output pairs' inverting nodes, with wider output devices.
 - **Preset switch too weak (9.9 kohm at 1.25 V, sf).** Cause: the pfet's threshold near 1 V when cold.
