@@ -7,8 +7,10 @@
 *   (I2*R rises about 60 % over the same span),
 * weighted from a scratch run of the two loops alone (tt, 1.71 V), in which this sum of I*R(same poly)
 * moves about +-0.4 % over -40..125 C. First cut: V still tracks the nfet threshold across process corners (the
-* CTAT part is a Vgs). Bench pump, Icp*R(probe of the filter's poly): 2.132 V tt, 2.149 ss, 2.141 ff;
-* a scratch run at fs (125 C, own corner header) gave 2.236 V, +4.9 %: the corner that uses up the +-5 % of DR-4.
+* CTAT part is a Vgs). Bench pump, Icp*R(probe of the filter's poly), with junction geometry on every
+* device and the wide iref sink below: 2.144 V tt, 2.164 ss, 2.151 ff, 2.000 sf (-6.7 %), 2.251 fs (+5.0 %):
+* sf and fs, the -40 C and 125 C corners at 1.71 V, are outside the +-5 % of DR-4 (open).
+* Every MOSFET gives its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 * m=N devices also pass mult=N (the kit's mismatch scales with 1/sqrt(w*l*mult), not with m).
 * Each loop has its own start-up, and en low turns everything off (vbn and the mirror gates to a rail).
 * Sum: 20 uA at 27 C = 1.5 x 10.3 uA (CTAT) + 4.1 uA (PTAT).

@@ -29,8 +29,11 @@
 *   per um of XRn). Local inverter drivers on the four switch gates were tried with the
 *   earlier PFD and gave +22/+34/+38 ps at tt/sf/fs; halving the cascodes' gate area gave -33 ps at tt.
 * en low pulls the PMOS gates to vdd and the NMOS gates to vss: no current, outputs float.
-* Bench pump (junction geometry on every device): mismatch 0.49 % tt, 1.09 % ss, 0.29 % ff, 0.52 % sf,
-* 1.06 % fs over 0.4-1.3 V; Icp 197 uA at tt; idle leakage 10 nA at fs (125 C).
+* Bench pump (junction geometry on every device): mismatch 0.34 % tt, 0.82 % ss, 0.21 % ff, 0.41 % sf,
+* 0.81 % fs over 0.4-1.3 V; Icp 199 uA at tt; idle leakage 9.8 nA at fs (125 C).
+* Bench spe: static phase error -10.7 ps tt, -13.2 ps ff; at ss +18.4 ps at 0.85 V but +52.9 ps at
+* vctrl 1.3 V (open; likely cause: at 1.71 V the PMOS output cascode keeps only about 0.15 V there, so the up side
+* delivers less charge per pulse than its DC current says); spur -51 dBc or lower.
 * m=N devices also pass mult=N: the kit scales a device's mismatch by 1/sqrt(w*l*mult) and
 * ignores m, so without it N fingers would mismatch like one.
 * Units (20 uA): PMOS 4 x pfet, NMOS 2 x nfet; mirror devices w=20 l=2, cascodes and amplifier devices

@@ -83,6 +83,19 @@ feedback period and corrected in the right sense (bench loop at tt).
 - **Bias loops starved at 1.71 V, -40 C.** Cause: pfet_01v8 needs 1.1-1.25 V of Vsg there. Fix: lvt PMOS
   in the CTAT loop and lvt PMOS input pairs in both amplifiers.
 
+- **Static phase error about 150 ps: the up pulse at lock reached only 0.6 V (bench spe).** Cause: the
+  PMOS switches were four times the NMOS ones, so up/upb carried four times the gate load of dn/dnb.
+  Fix: both switches w=1 x10 with w=0.5 charge-removal dummies; larger PFD output drivers.
+- **The smaller PMOS switch ate the mirror's headroom (mismatch 1.4 % at ss and fs, leakage 23 nA at fs).**
+  Cause: its drop left the PMOS mirror 0.11 V. Fix: the PMOS reference's I*R from 9.5 to 13.5 kohm (0.27 V).
+- **The bias cell's iref sink lost 2.3 % of Icp at sf.** Cause: the larger I*R left its drain at 0.2 V.
+  Fix: sink and its diode from w=10 l=4 to w=40 l=8.
+- **Static phase error set by the NMOS mirror's I*R.** Cause: XRn sets where the down switch turns on, about
+  -12 ps per um of its length; at l=11 the corners spread from -8 (sf) to +29 ps (fs). Fix: l=11.9 to
+  centre the spread. Open: +52.9 ps at ss with vctrl at 1.3 V, and 27.9 ps in one of ten samples at tt.
+- **Bench spe read an unsettled cycle and the wrong sign.** Cause: the second cycle was still moving by up
+  to 75 fC; the charge into vctrl is +i(Vc). Fix: the seventh cycle, with a settling figure, and the sign.
+
 ## Output buffer
 
 - **Input offset sigma 4.9 mV with a w=24 l=0.15 pair (40 samples, tt).** Cause: besides threshold, the kit
