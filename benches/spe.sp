@@ -10,10 +10,18 @@ bench spe: static phase error and reference spur from pfd, cp, lf and the oscill
 *   (window centred on its edges): the pump's switch nodes carry the cascodes' gate capacitance and
 *   recover over several cycles (scratch runs: cycle 1 to 6 moved by up to 75 fC, cycle 6 to 8 by under
 *   0.2 fC). The 6th cycle is written too, and the post script reports the difference as a settling check.
+*   Steps: at most 50 ps, with chgtol 1e-17 so that the truncation-error control follows the charges of
+*   the small PFD and switch devices (at the default 1e-14 it ignores them and steps 50 ps straight
+*   through the pump's edges: the charge slope read half of Icp). Scratch runs at tt, vctrl 0.85 V:
+*   -12.55 ps here (28 s for the pair), -12.30 ps with 4 ps steps and chgtol 1e-16 (90 s), -12.55 ps
+*   with chgtol 1e-18; 4 ps steps at the default chgtol read -10.66 ps (less accurate, not more).
 * Part 2, the oscillator's gain at each vctrl: a second varactor driven from a 5.0 GHz differential sine
 *   of 0.45 V peak a side about vdd (the tank's swing and common mode); its fundamental current gives the
 *   large-signal capacitance that tunes the tank, at vctrl +-25 mV, and Kvco = f/2 * dC/dV / C, with C the
-*   tank's capacitance at 5.0 GHz with the 1 nH coil. Steps are bounded to 4 ps (50 a 5 GHz cycle).
+*   tank's capacitance at 5.0 GHz with the 1 nH coil. This is its own 4 ns transient with steps bounded
+*   to 4 ps (50 a 5 GHz cycle); the post script takes the last 2 ns. The drive amplitude ak is 0 during the
+*   pump's transients, so the 5 GHz sine does not hold their steps down. (Against the 49 ns window of
+*   the earlier single run: Kvco within 0.4 % at tt.)
 * Part 3, the filter's impedance at 156.25 MHz, from an AC run of lf with the varactor on vctrl. The pump's
 *   own output capacitance is left out, so the impedance, and the spur, read high (on the safe side).
 *   A 1 Gohm resistor to 0.85 V gives the filter node a DC level for the operating point (far above the
@@ -23,7 +31,8 @@ bench spe: static phase error and reference spur from pfd, cp, lf and the oscill
 .include blocks/cp.spice
 .include blocks/lf.spice
 .include blocks/varactor.spice
-.param vc=0.85 dly=0 dvk=0
+.param vc=0.85 dly=0 dvk=0 ak=0
+.options chgtol=1e-17
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vps0 ps0 0 0
@@ -41,8 +50,8 @@ Xlf vctrl 0 pre preb vpre lf
 Xvar vdd 0 vdd vdd vctrl varactor
 Vc vctrl 0 {vc}
 * part 2: the varactor in the tank's large signal
-Vtp tp 0 sin({vdd} 0.45 5e9)
-Vtn tn 0 sin({vdd} -0.45 5e9)
+Vtp tp 0 sin({vdd} {ak} 5e9)
+Vtn tn 0 sin({vdd} {-ak} 5e9)
 Vk vk 0 {vc + dvk}
 Xvk vdd 0 tp tn vk varactor
 * part 3: the filter and the control port, driven by 1 A of AC
@@ -56,17 +65,26 @@ let runs = 0
 * 1n + 7.5 reference cycles: the 7th cycle's window ends at 49.0 ns
 foreach v 0.4 0.85 1.3
   alterparam vc = $v
+  alterparam ak = 0
+  alterparam dvk = 0
   alterparam dly = -20p
+  reset
+  tran 1p 49.2n 0 50p
+  wrdata spe_{$v}_m.txt i(vc)
+  alterparam dly = 20p
+  reset
+  tran 1p 49.2n 0 50p
+  wrdata spe_{$v}_p.txt i(vc)
+  alterparam ak = 0.45
   alterparam dvk = -0.025
   reset
-  tran 1p 49.2n 0 4p
-  wrdata spe_{$v}_m.txt i(vc) i(vtp)
-  alterparam dly = 20p
+  tran 1p 4n 0 4p
+  wrdata spe_{$v}_km.txt i(vtp)
   alterparam dvk = 0.025
   reset
-  tran 1p 49.2n 0 4p
-  wrdata spe_{$v}_p.txt i(vc) i(vtp)
-  let runs = runs + 2
+  tran 1p 4n 0 4p
+  wrdata spe_{$v}_kp.txt i(vtp)
+  let runs = runs + 4
 end
 ac lin 1 156.25e6 156.25e6
 let zr = real(v(va))

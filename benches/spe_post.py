@@ -4,8 +4,9 @@
 spe_ps: the largest |static phase error| over vctrl 0.4, 0.85 and 1.3 V, each the ref-to-fb offset at which
 the net charge into vctrl over one reference cycle is zero (linear between fb at -20 and +20 ps); the
 per-vctrl figures keep their sign: positive means fb lags ref (the pump's down side delivers more charge).
-The cycle integrated is the 7th, centred on its edges; spe_settle_ps is how far the 6th cycle's answer lies
-from it (the switch nodes' recovery, see the deck). The slope of charge against delay must be near Icp.
+The cycle integrated is the 7th, centred on its edges (files spe_VC_m/p.txt); spe_settle_ps is how far the
+6th cycle's answer lies from it (the switch nodes' recovery, see the deck). The oscillator's gain comes from the
+deck's short 5 GHz transients (files spe_VC_km/kp.txt). The slope of charge against delay must be near Icp.
 spur_dbc: the highest reference spur over the same three vctrl: the fundamental of the pump's current at that offset,
 through the filter's impedance at 156.25 MHz, and the oscillator's gain measured at that vctrl:
 20*log10(Kvco*V1/(2*fref)) (narrow-band FM, one sideband).
@@ -24,14 +25,18 @@ AMP = 0.45
 DLY = (-20e-12, 20e-12)
 DVK = (-0.025, 0.025)
 VCS = ("0.4", "0.85", "1.3")
-T_END = 49.2e-9                                            # the deck's transient stop time
+T_END = 49.2e-9                                            # the deck's pump transient stop time
+TK_END = 4e-9                                              # the deck's Kvco transient stop time
 ICP_MIN, ICP_MAX = 150e-6, 260e-6                          # Icp over the corners (bench pump: 167-237 uA)
 INTEG = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
 
 
-def load(path):
+def load(path, t_end):
+    """Time and the one current a wrdata file holds; fails if the transient stopped early."""
     d = np.loadtxt(path)
-    return d[:, 0], d[:, 1], d[:, 3]
+    if d[-1, 0] < t_end - 0.05e-9:
+        raise RuntimeError(f"{path} stops at {d[-1, 0] * 1e9:.3f} ns: a transient failed")
+    return d[:, 0], d[:, 1]
 
 
 def one_cycle(t, y, t0):
@@ -69,13 +74,16 @@ def main():
     for vc in VCS:
         qs, q6s, c1s, cs = [], [], [], []
         for tag in ("m", "p"):
-            path = os.path.join(folder, f"spe_{vc}_{tag}.txt")
-            if not os.path.exists(path):
-                print(f"spe_post: no {path}", file=sys.stderr)
-                return 1
-            t, ivc, itp = load(path)
-            if t[-1] < T_END - 0.05e-9:
-                print(f"spe_post: {path} stops at {t[-1] * 1e9:.3f} ns: a transient failed", file=sys.stderr)
+            paths = [os.path.join(folder, f"spe_{vc}_{tag}.txt"), os.path.join(folder, f"spe_{vc}_k{tag}.txt")]
+            for path in paths:
+                if not os.path.exists(path):
+                    print(f"spe_post: no {path}", file=sys.stderr)
+                    return 1
+            try:
+                t, ivc = load(paths[0], T_END)
+                tk, itp = load(paths[1], TK_END)
+            except RuntimeError as e:
+                print(f"spe_post: {e}", file=sys.stderr)
                 return 1
             # i(vc) runs from vctrl through the holding source to ground: the charge delivered into
             # vctrl (pump, filter switch and varactor leakage) is +i(vc)
@@ -84,7 +92,7 @@ def main():
             qs.append(q)
             q6s.append(q6)
             c1s.append(c1)
-            cs.append(c_eff(t, itp, t[-1] - 10 / F0))
+            cs.append(c_eff(tk, itp, tk[-1] - 10 / F0))
         slope = (qs[1] - qs[0]) / (DLY[1] - DLY[0])      # charge per second of fb delay
         if slope == 0:
             print(f"spe_post: no charge response at vctrl {vc}", file=sys.stderr)

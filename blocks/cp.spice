@@ -2,7 +2,7 @@
 * Low-voltage cascode mirrors copied from one reference: the bias cell sinks 20 uA from iref, and the
 * pump's own PMOS reference holds iref up. Each mirror is self-biased (Sooch): a poly resistor between
 * the mirror gate and the cascode gate sets the drop across mirror device plus switch to about I*R
-* (PMOS 0.27 V, NMOS 0.21 V), so the stack needs about 0.4 V at either rail and vctrl can span
+* (PMOS 0.23 V, NMOS 0.21 V), so the stack needs about 0.4 V at either rail and vctrl can span
 * 0.4-1.3 V at 1.71 V.
 * The up and down switches steer each source between its output cascode (to vctrl) and an identical
 * idle cascode (to vc); they sit between the mirror device and its cascode, never at vctrl's rails.
@@ -18,13 +18,19 @@
 * - switch sizes: PMOS and NMOS switches are both w=1 x10 (dummies w=0.5 x10), so up/upb and dn/dnb load
 *   the PFD alike. With the PMOS switches at w=4 x10 (4x the gate load on up/upb) the PFD's up pulse at
 *   lock reached only 0.6 V and the error was about 150 ps; at w=2 and w=1.5 on both sides, +110 and +55 ps.
-*   The w=1 PMOS switch drops about 80 mV, hence the PMOS reference's I*R of 0.27 V (at 0.19 V the mirror
-*   kept 0.11 V and mismatch rose to 1.4 % at ss and fs).
+*   The w=1 PMOS switch drops about 80 mV. The PMOS reference's I*R was 0.27 V to keep the mirror 0.19 V
+*   (at 0.19 V I*R the mirror kept 0.11 V and mismatch rose to 1.4 % at ss and fs), but at 1.71 V and
+*   vctrl 1.3 V that left the output cascode about 0.12 V, at the edge of saturation at 125 C: the up
+*   pulse's charge fell short and spe read +52.3 ps at ss and +65.3 ps at fs at 1.3 V (+17.8 and
+*   +19.3 ps at 0.85 V). At I*R 0.23 V (XRp l=34): +16.9 ps ss and +25.7 ps fs at 1.3 V, mismatch
+*   0.29-0.98 % over the corners. Widening both switch pairs to w=2 x10 (dummies w=1) with I*R 0.23 V
+*   moved spe at ss to -65.5 ps (switch timing) and the charge slope to 162 uA: not kept.
 * - the PMOS and NMOS switches turn on at different points of the PFD's edges, so the NMOS mirror's I*R,
 *   which sets the down switch's source, moves the error: at tt +7.2 ps with XRn l=10.4 (0.19 V), -11.8 ps
 *   with l=12, about -12 ps per um of XRn. It also moves with the n/p skew: with l=11, -7.9 ps sf and
-*   +29.1 ps fs (tt about 0), so XRn is set to l=11.9 to centre that spread (about -11 tt, -19 sf, +18 fs
-*   expected). This follows the PFD's output edges: rerun bench spe when the PFD changes (the figures
+*   +29.1 ps fs (tt about 0). With XRp at l=34 and XRn l=11.9 the corners read -25.1 tt, -30.0 sf,
+*   -23.9 ff, +16.9 ss, +25.7 fs (worst vctrl each); XRn is set to l=11.7 to centre sf against fs
+*   (about +2.4 ps on all, expected). This follows the PFD's output edges: rerun bench spe when the PFD changes (the figures
 *   above are with the PFD's w=4/2 output drivers; with w=2/1 drivers the same sweep read about -7.5 ps
 *   per um of XRn). Local inverter drivers on the four switch gates were tried with the
 *   earlier PFD and gave +22/+34/+38 ps at tt/sf/fs; halving the cascodes' gate area gave -33 ps at tt.
@@ -53,7 +59,7 @@ XMoffc ncg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMPr1 pr1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4   ; mirror unit x4: 20 uA at Vov about 0.1 V
 XMPr2 pr2 vss pr1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1   ; always-on copy of one switch unit: same Vds drop as the outputs
 XMPr3 pg iref pr2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   ; cascode, same unit as the mirror so Vsg cancel
-XRp pg iref vdd sky130_fd_pr__res_high_po w=1 l=40                 ; about 13.5 kohm x 20 uA = 0.27 V: mirror Vsd 0.19 V above the up switch's ~0.08 V drop (w=1 x10)
+XRp pg iref vdd sky130_fd_pr__res_high_po w=1 l=34                 ; about 11.5 kohm x 20 uA = 0.23 V: mirror Vsd about 0.15 V above the up switch's ~0.08 V drop (w=1 x10), leaving the output cascode about 0.04 V more than at 0.27 V (spe at ss/fs, 1.3 V; see the header)
 
 * ---- PMOS copy feeding the NMOS reference (200 uA) ---------------------------------------------
 * x10, the same size as the up source: the small reference's own mismatch is common to both, and
@@ -64,7 +70,7 @@ XMPn2 pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPn3 ncg iref pn2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40   ; cascode
 
 * ---- NMOS reference (200 uA): ng = mirror gate = cascode drain, ncg = cascode gate, I*R above ng -
-XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.9                ; about 1.07 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
+XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.7                ; about 1.07 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
 XMNr3 ng ncg nr2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20   ; cascode, same as the down source's
 XMNr2 nr2 vdd nr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; always-on copy of the down switch
 XMNr1 nr1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; mirror, the down source's twin

@@ -215,8 +215,18 @@ Xpll vdd 0 en hold preset presetb ps0 ps1 b0 b1 b2 b3 ref clk fb fb4 clkp clkn v
 * the serializer's load on the buffer: 100 fF a side plus 40 fF of wire
 Clp clkp 0 140f
 Cln clkn 0 140f
-* vctrl starts at the fitted 5.0 GHz point; a 50 ps current kick starts the tank
-.ic v(vctrl)={v_lock}
+* Started in lock: vctrl and the filter's C1 node sit at the fitted 5.0 GHz point, held there by ideal
+* switches (off: 1e15 ohm) until 2 ns before the PFD is let go; the .ic alone is lost where ngspice's
+* operating point does not converge. A 50 ps current kick starts the tank.
+.ic v(vctrl)={v_lock} v(xpll.xlf.n1)={v_lock}
+Vset vset 0 {v_lock}
+Vinit init 0 pwl(0 1 {hold_off - 2e-9} 1 {hold_off - 1.9e-9} 0)
+Sv vctrl vset init 0 swinit
+Sn xpll.xlf.n1 vset init 0 swinit
+.model swinit sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+* 100 Gohm from every node to ground: the operating point of the whole loop converges at every corner
+* (without it, source stepping hits a singular matrix at the varactor's gate nodes at ff); 10 pA a volt.
+.options rshunt=1e11
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 .tran 2p {t_stop} 0 4p
 .control

@@ -18,7 +18,14 @@ the ideal stand-ins of model/ideal_blocks.spice (LEITCLOCK_IDEAL), on the block 
 | pfd, cp, lf | 1 | 0.73 us | +17.0 ps |
 | pfd, cp, lf, bias | 1 | 0.72 us | +17.0 ps |
 
-No swap broke lock. The transistor pump moved the settled offset by about 20 ps; bench spe looks at its
+No swap broke lock.
+
+- **Ten transistor cycles at ff: vctrl ran to 2.7 V and the loop drew 20 mW (loop_sign 0).** Cause: the
+  whole loop's operating point did not converge (source stepping met a singular matrix at the varactor's
+  gate nodes), and ngspice's fallback transient operating point ignores .ic: the run started from a state
+  that was not in lock, with the loop's bias not as in operation. Fix: 100 Gohm from every node to ground
+  in that deck (rshunt), and ideal switches that hold vctrl and the filter's C1 node at the fitted point
+  until 2 ns before the PFD is let go: 33.9 mW, vctrl up 27 mV with ref ahead, sign_ok 1 at ff. The transistor pump moved the settled offset by about 20 ps; bench spe looks at its
 cause. The ten transistor cycles (oscillator and dividers on transistors too) then counted 32 in every
 feedback period and corrected in the right sense (bench loop at tt).
 
