@@ -35,11 +35,11 @@
 *   per um of XRn). Local inverter drivers on the four switch gates were tried with the
 *   earlier PFD and gave +22/+34/+38 ps at tt/sf/fs; halving the cascodes' gate area gave -33 ps at tt.
 * en low pulls the PMOS gates to vdd and the NMOS gates to vss: no current, outputs float.
-* Bench pump (junction geometry on every device): mismatch 0.34 % tt, 0.82 % ss, 0.21 % ff, 0.41 % sf,
+* Bench pump (junction geometry on every device; XRp l=34, XRn l=11.7): mismatch 0.47 % tt, 1.01 % ss, 0.30 % ff, 0.56 % sf, 0.98 % fs, 1.56 % worst of 20 samples at tt; earlier (XRp l=40) 0.34 % tt, 0.82 % ss, 0.21 % ff, 0.41 % sf,
 * 0.81 % fs over 0.4-1.3 V; Icp 199 uA at tt; idle leakage 9.8 nA at fs (125 C).
-* Bench spe: static phase error -10.7 ps tt, -13.2 ps ff; at ss +18.4 ps at 0.85 V but +52.9 ps at
-* vctrl 1.3 V (open; likely cause: at 1.71 V the PMOS output cascode keeps only about 0.15 V there, so the up side
-* delivers less charge per pulse than its DC current says); spur -51 dBc or lower.
+* Bench spe (worst vctrl of 0.4/0.85/1.3 V): with XRp l=34 and XRn l=11.9, -25.1 ps tt, +16.9 ss, -23.9 ff,
+* -30.0 sf, +25.7 fs; with XRn l=11.7: -22.9 ps tt (other corners not rerun). Still open: the sf/fs spread (about 56 ps) is wider than
+* the 50 ps the limit allows, and the 10-sample spread at tt (sigma about 8 ps) remains. Spur -50 dBc or lower.
 * m=N devices also pass mult=N: the kit scales a device's mismatch by 1/sqrt(w*l*mult) and
 * ignores m, so without it N fingers would mismatch like one.
 * Units (20 uA): PMOS 4 x pfet, NMOS 2 x nfet; mirror devices w=20 l=2, cascodes and amplifier devices
