@@ -103,6 +103,17 @@ feedback period and corrected in the right sense (bench loop at tt).
 - **Bench spe read an unsettled cycle and the wrong sign.** Cause: the second cycle was still moving by up
   to 75 fC; the charge into vctrl is +i(Vc). Fix: the seventh cycle, with a settling figure, and the sign.
 
+- **Static phase error +52.9 ps at ss and +65 ps at fs with vctrl at 1.3 V.** Cause: at 1.71 V the PMOS
+  reference's 0.27 V drop across XRp left the up output cascode about 0.12 V, the edge of saturation at
+  125 C, so each up pulse delivered too little charge. Fix: XRp l=34 (0.23 V): +16.9 ps ss, +25.7 ps fs;
+  the NMOS mirror's XRn re-centred to l=11.7. Wider switches (w=2 x10) with it read -65.5 ps at ss and were
+  put back.
+- **Bench spe took 9 minutes a run, then read half the charge when sped up.** Cause: the 5 GHz varactor
+  drive forced 4 ps steps over the whole pump run; with a 50 ps step the default charge tolerance let the
+  step control walk over the pump's edges (charge slope 102 uA instead of 204 uA). Fix: the varactor's
+  large-signal run is a 4 ns transient of its own; the pump runs use chgtol=1e-17; 70 s a run, figures
+  within 0.6 ps of the slow bench.
+
 ## Output buffer
 
 - **Input offset sigma 4.9 mV with a w=24 l=0.15 pair (40 samples, tt).** Cause: besides threshold, the kit
