@@ -15,9 +15,10 @@ bench loop, in order:
     the excess phase, design review DR-2). Starts in the preset band with vctrl preset, hold released
     on a ref edge with fb 100 ps behind ref. Prints locked (within 20 ps of its own settled mean to the
     end, DR-6), the settled offset apart, and the lock time.
- 3. Ten reference cycles on transistors alone (blocks/pll.spice), started in lock: vctrl at the fitted
-    5.0 GHz point, the oscillator and dividers run up with the PFD held, then ref placed 100 ps ahead of
-    fb and hold released. Prints count_ok (every fb period is 32 oscillator periods), sign_ok (vctrl
+ 3. Ten reference cycles on transistors alone (blocks/pll.spice), started in lock: vctrl and the
+    filter's C1 node held at the fitted 5.0 GHz point by ideal switches while the oscillator and dividers
+    run up with the PFD held (a first pass finds fb's edges), then ref placed 100 ps ahead of fb, the
+    switches opened and hold released. Prints count_ok (every fb period is 32 oscillator periods), sign_ok (vctrl
     moves the way that pulls fb toward ref, given the sign of the measured gain), power_mw, and the wall
     time of this whole-transistor run per simulated microsecond (design review DR-7).
 """
@@ -91,18 +92,21 @@ def bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
+def controls(vdd, code=None):
+    """Supply, enable and preset select (00: 0.85 V) as the logic drives them, and the band code if given."""
+    lines = [f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vps0 ps0 0 0", "Vps1 ps1 0 0"]
+    if code is not None:
+        lines += [f"Vb{k} b{k} 0 {vdd * v}" for k, v in enumerate(bits(code))]
+    return "\n".join(lines)
+
+
 # ---- 1. the oscillator at this corner -----------------------------------------------------------
 def osc_deck(code, vctrl, vdd):
-    b = "\n".join(f"Vb{k} b{k} 0 {vdd * v}" for k, v in enumerate(bits(code)))
     return f"""
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vps0 ps0 0 0
-Vps1 ps1 0 0
+{controls(vdd, code)}
 Xbias vdd 0 en ps0 ps1 iref vbn vpre bias
 Viref vdd iref 0.8
 Vc vctrl 0 {vctrl}
-{b}
 Xosc vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
 * the divider's and the buffer's inputs load the tank as in the loop
 Xd2 vdd 0 vbn tankp tankn d2p d2n div2cml
@@ -169,10 +173,7 @@ def settling_deck(band, coef, vdd, t_rel):
     phi0 = -2 * np.pi * FREF * (STEP_PS + 20.0) * 1e-12
     period = 1 / FREF
     return f"""
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vps0 ps0 0 0
-Vps1 ps1 0 0
+{controls(vdd)}
 Vref ref 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12} {period})
 * the search's end: preset falls, then hold falls and the PFD lets go on the next ref edge
 Vpre preset 0 pwl(0 {vdd} {t_rel - 60e-9} {vdd} {t_rel - 59.9e-9} 0)
@@ -200,15 +201,10 @@ wrdata settle.txt v(ref) v(fb) v(vctrl)
 # ---- 3. ten reference cycles on transistors alone ---------------------------------------------------
 def ten_deck(band, v_lock, vdd, t_ref0, t_stop, hold_off):
     period = 1 / FREF
-    b = "\n".join(f"Vb{k} b{k} 0 {vdd * v}" for k, v in enumerate(bits(band)))
     return f"""
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vps0 ps0 0 0
-Vps1 ps1 0 0
+{controls(vdd, band)}
 Vpre preset 0 0
 Vpreb presetb 0 {vdd}
-{b}
 Vhold hold 0 pwl(0 {vdd} {hold_off} {vdd} {hold_off + 0.1e-9} 0)
 Vref ref 0 pulse(0 {vdd} {t_ref0} 40p 40p {period / 2 - 40e-12} {period})
 Xpll vdd 0 en hold preset presetb ps0 ps1 b0 b1 b2 b3 ref clk fb fb4 clkp clkn vctrl tankp tankn pll
