@@ -13,7 +13,7 @@
 * Every MOSFET gives its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 * m=N devices also pass mult=N (the kit's mismatch scales with 1/sqrt(w*l*mult), not with m).
 * Each loop has its own start-up, and en low turns everything off (vbn and the mirror gates to a rail).
-* Sum: 20 uA at 27 C = 1.5 x 10.3 uA (CTAT) + 4.1 uA (PTAT).
+* Sum: about 20 uA at 27 C: 1.5 x 10.3 uA (CTAT) + 4.1 uA (PTAT) = 19.6 uA.
 .subckt bias vdd vss en psel0 psel1 iref vbn vpre
 
 * ---- enable ----------------------------------------------------------------------------------
@@ -41,8 +41,8 @@ XMN4 pb2 c e vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.5
 XR2 e vss vss sky130_fd_pr__res_high_po w=1 l=53                      ; about 17.6 kohm: sets the PTAT weight
 
 * ---- start-up, one for each loop ---------------------------------------------------------------
-* A weak pfet (about 0.4 uA) holds s high; a copy of the loop's nfet pulls it low once the loop runs.
-* While s is high and en is high, MNst pulls the loop's PMOS diode gate down.
+* A weak pfet (about 0.4 uA) holds s1 (s2) high; a copy of the loop's nfet pulls it low once the loop runs.
+* While s1 (s2) is high and en is high, XMs3 over XMs4 (XMs7 over XMs8) pulls the loop's PMOS diode gate down.
 XMs1 s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs2 s1 x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy of MN1: 10 uA when running
 XMs3 pb1 s1 st1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,7 +111,9 @@ XMg6 t3 s125b vsel vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Taps are at 0.225-0.625 V, inside a PMOS lvt pair's range at 1.71 V (the standard pfet would not
 * reach 0.625 V); a wide lvt nfet mirror load so the pair stays saturated at the lowest tap (drain at
 * about 0.4 V; a w=2 load sat at 0.6 V at fs 125 C and vpre(01) read 0.38 V). Second stage: lvt nfet common source with a 60 uA PMOS source, so vpre can sink hard and
-* source 60 uA: the filter's C1 draws at most 0.4 V / 12.2 kohm = 33 uA and C2 charges in ~20 ns.
+* source 60 uA. The filter's C1 has its own preset switch straight to vpre (lf: XSn2/XSp2), so a
+* rising preset step is not limited to 0.4 V / 12.2 kohm = 33 uA through R: vpre slews at the 60 uA
+* source (lf's header). C2 charges in ~20 ns.
 XMv1 vt pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2   ; tail 10 uA
 XMv2 o1a fb vt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; pair, feedback side
 XMv3 o1 vsel vt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; pair, input side (non-inverting overall)

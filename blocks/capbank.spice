@@ -16,7 +16,8 @@
 * the pull-up at vdd, over the 1.8 V device's rating). At 0.55*vdd the drain swings 0.53-1.45 V (tt, band 0):
 * the junction stays reverse-biased and the switch's Vds and Vgd stay near 1.5 V. The 50 kohm loads each
 * tank side by less than 1 % of the coil's loss. The pfet passes only leakage (0.6 uA available at |Vgs|
-* 0.94 V with its body at 1.71 V, tt; an off 480 um switch leaks 5 nA at 125 C).
+* 0.94 V with its body at 1.71 V, tt; an off 480 um switch, bit 3 at the earlier 60 um unit, leaked
+* 5 nA at 125 C; bit 3's switch is now 720 um, 48 x 15 um, not rerun).
 .subckt capbank vdd vss tankp tankn b0 b1 b2 b3
 * vpu: 0.55*vdd from a 200 kohm xhigh_po divider (9 uA); the MIM holds it against the tank's kick
 * through the pull-ups. Lengths give the ratio 110:90.

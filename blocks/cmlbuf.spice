@@ -15,7 +15,8 @@
 * peak to peak.
 * Tails mirror vbn with the unit nfet_01v8 w=4 l=0.5 (100 uA): m=20 + m=30 = 5.0 mA in all (bench
 * buffer with the bias cell: 4.92 mA at tt; the buffer draws about 49 unit currents at every corner, and the
-* unit itself reads 84 uA at ss and 119 uA at ff, so 4.1-6.0 mA over the corners).
+* unit itself reads 84 uA at ss and 119 uA at ff, so 49 x 84-119 uA = 4.1-5.8 mA
+* over the corners).
 * Every FET gives its junction geometry as drawn: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), per finger.
 * Devices with m=N pass mult=N as well, so the kit scales their mismatch by the whole area.
 * Duty at the differential crossing is set by symmetry; what moves it is offset over the slope at the

@@ -38,8 +38,10 @@
 * Bench pump (junction geometry on every device; XRp l=34, XRn l=11.7): mismatch 0.47 % tt, 1.01 % ss, 0.30 % ff, 0.56 % sf, 0.98 % fs, 1.56 % worst of 20 samples at tt; earlier (XRp l=40) 0.34 % tt, 0.82 % ss, 0.21 % ff, 0.41 % sf,
 * 0.81 % fs over 0.4-1.3 V; Icp 199 uA at tt; idle leakage 9.8 nA at fs (125 C).
 * Bench spe (worst vctrl of 0.4/0.85/1.3 V): with XRp l=34 and XRn l=11.9, -25.1 ps tt, +16.9 ss, -23.9 ff,
-* -30.0 sf, +25.7 fs; with XRn l=11.7: -22.9 ps tt (other corners not rerun). Still open: the sf/fs spread (about 56 ps) is wider than
-* the 50 ps the limit allows, and the 10-sample spread at tt (sigma about 8 ps) remains. Spur -50 dBc or lower.
+* -30.0 sf, +25.7 fs; with XRn l=11.7 (this netlist; CI run of 2026-12-21, bench spe, |spe| at the worst
+* vctrl): 22.9 ps tt, 19.5 ss, 22.2 ff, 27.1 sf, 28.0 fs, and 14.1-37.4 ps over ten samples at tt. Still
+* open: the sf/fs spread is wider than the 25 ps limit allows, and the sample spread (sigma about 8 ps)
+* remains. Spur -50.5 dBc or lower at every corner.
 * m=N devices also pass mult=N: the kit scales a device's mismatch by 1/sqrt(w*l*mult) and
 * ignores m, so without it N fingers would mismatch like one.
 * Units (20 uA): PMOS 4 x pfet, NMOS 2 x nfet; mirror devices w=20 l=2, cascodes and amplifier devices
@@ -70,7 +72,7 @@ XMPn2 pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPn3 ncg iref pn2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40   ; cascode
 
 * ---- NMOS reference (200 uA): ng = mirror gate = cascode drain, ncg = cascode gate, I*R above ng -
-XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.7                ; about 1.07 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
+XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.7                ; about 1.03 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
 XMNr3 ng ncg nr2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20   ; cascode, same as the down source's
 XMNr2 nr2 vdd nr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; always-on copy of the down switch
 XMNr1 nr1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; mirror, the down source's twin
@@ -85,7 +87,7 @@ XMPcu vctrl iref pa vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMPci vc iref pai vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40   ; idle cascode, identical
 
 * ---- down source: 200 uA (x10), steered to vctrl (dn high) or to vc (dnb high) ------------------
-XMNd1 ns ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; x10 of the reference
+XMNd1 ns ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; x10 of the 20 uA unit: the same size as the NMOS reference XMNr1, its twin
 XMNsd na dn ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; down switch, in the cascode
 XMNsi nai dnb ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; idle switch, opposite phase
 XMNdd na dnb na vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10   ; charge removal: half size, opposite phase

@@ -3,7 +3,8 @@
 * Each toggle flip-flop is a transmission-gate master-slave D flip-flop, rising edge, whose inverted
 * output s (= not q) is its own D; each stage clocks the next from its q. No reset: the state is
 * defined by the bench's .ic, and any start divides by eight alike.
-* Devices: n 0.5 um / p 1 um at minimum length (p twice n for equal edges), keepers at the minimum 0.42 um.
+* Flip-flop devices: n 0.5 um / p 1 um at minimum length (p twice n for equal edges), keepers at the minimum
+* 0.42 um; the fb and fb4 buffers are sized below.
 * Every MOSFET carries its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 .subckt div8 vdd vss clk fb fb4
 * ---- stage 1: clk -> q1 ----
@@ -74,7 +75,7 @@ XM3in sf3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM3ip sf3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3jn s3 cb3 sf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3jp s3 cc3 sf3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fb buffer: four inverters from q3 (n 0.75/p 2, 2/5, 4/10, 6/16), so fb = q3, tapered by 2-3 from the
+* fb buffer: four inverters from q3 (n 0.75/p 2, 2/5, 4/10, 6/16), so fb = q3, tapered by 1.5-2.7 from the
 * flip-flop's own n 0.5/p 1 output: edges into the PFD's input and wire (20 fF in the bench) within the
 * 50 ps allowed. With the junctions in, two inverters (n 4/p 8 last) rose in 60 ps at ss, set by q3's
 * slow edge under the large first inverter; the longer, gentler taper's slower edge
@@ -129,7 +130,7 @@ XM5in sf5 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM5ip sf5 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5jn s5 cb5 sf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5jp s5 cc5 sf5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fb4 buffer: two inverters into the logic's input
+* fb4 buffer: two inverters (n 0.5/p 1, then n 1/p 2) into the logic's input
 XMo5n fb4b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo5p fb4b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo6n fb4 fb4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@
 * R = 10.7 kohm of res_high_po (the bias cell's reference poly, so Icp*R tracks) in series with
 * C1 = 30 pF, and C2 = 2.0 pF across, both MIM to vss: zero at 0.5 MHz, pole at 8 MHz (C1/C2 = 15).
 * While preset is high, transmission gates tie vctrl to vpre and also the R-C1 node to vpre: through R
-* alone, C1 would settle with (R + Ron)*C1 = 370 ns and a 0.8 V step would still be 3 mV off after
+* alone, C1 would settle with (R + Ron)*C1 = 370 ns and a 0.8 V step would still be 3.6 mV off after
 * 2 us; with its own switch C1 settles in about Ron*C1 = 30 ns once the vpre buffer stops slewing.
 * The block has no vdd port, so the switch pfets' n-well nw is taken from whichever of preset and
 * presetb is high (one of them is always at vdd): the well never sits below a p+ terminal.

@@ -9,11 +9,12 @@
 * flip-flop), so their paths match; each output pair is made by one inverter and one always-on
 * transmission gate from the same node, then one inverter each, with a weak cross-coupled pair that
 * pulls the crossing of up/upb (dn/dnb) to mid-rail for the pump's NMOS and PMOS switches.
-* Nfet bodies on vss, pfet bodies on vdd; L = 0.15 everywhere for speed unless a comment says otherwise.
+* Nfet bodies on vss, pfet bodies on vdd; L = 0.15 everywhere for speed, except the weak pair's nfets
+* (XNk1/XNk2, l=0.3) and the reset-delay bank and starving device (XNb/XOrNs, l=0.5).
 * Every device carries its junction geometry (ad = as = 0.29*w, pd = ps = 2*(w + 0.29)); m=N with mult=N.
 * Scratch runs with the pump's real switch gates on each output (cp's w=1 x10 switch and w=0.5 x10 dummy,
 * plus the 10 fF wire load; ref and fb aligned, 50 ps edges), pulse widths at vdd/2, up / dn:
-*   reset pulse 221/238 ps tt, 281/302 ss, 174/187 ff, 269/281 sf, 250/267 fs (ss and sf above 250 ps);
+*   reset pulse 221/238 ps tt, 281/302 ss, 174/187 ff, 269/281 sf, 250/267 fs (ss and sf above 250 ps, fs at 250/267);
 *   up-dn skew 0-7 ps rising, 10-14 ps falling (up's PMOS-gate load against dn's NMOS-gate load);
 *   up/upb crossings 1-21 ps apart, dn/dnb 0-24 ps, at every corner (was 48-60 ps at sf).
 * hold releases on the falling ref edge and the first pulse follows the next rising edge.
@@ -35,13 +36,13 @@ XNi p qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 
 XDp vss pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; dummy gates on pb: the same load as the reset
 XDq vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; gate's inputs on p, so both branches match
 XPt pb vss qb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always-on transmission gate: pb = qb, delayed
-XNt pb vdd qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about as much as the inverter beside it
+XNt pb vdd qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2/1, two-thirds of the 3/1.5 inverter beside it (equal when it was 2/1)
 XPq q pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; q = not pb = not qb; w=4/2 drives the pump's ~30 fF of switch gates + 10 fF wire (w=2/1 reached 1.65 V at tt)
 XNq q pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPn qn p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; qn = not p = qb; same size as the q driver
 XNn qn p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPk1 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak cross-coupled pair: aligns the crossing
-XNk1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; of q and qn near mid-rail, a fifth of the drivers
+XNk1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; of q and qn near mid-rail, about a tenth of the w=4/2 drivers (nfets at l=0.3)
 XPk2 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNk2 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pfd_out
@@ -53,7 +54,7 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .ends pfd_inv
 
 .subckt pfd_nor2 vdd vss a b y
-XPa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; two pfets in series: twice the inverter's width
+XPa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; two pfets in series: about three times the inverter's p (2.5 vs 0.84)
 XPb y b m vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNa y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,7 +112,7 @@ XOrNa rn pu n5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XOrNb n5 pd ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOrNs ns vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 ; starving device: 1.8x the bank's current; m sets the pulse (m=15 gave 294 ps tt with smaller flop devices)
 XOrNh rn hr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; or hold: unstarved
-XRb vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 56 kohm (325 ohm/sq): some 20-25 uA into the bank
+XRb vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 59 kohm (171 squares at the model's 317 ohm/sq on a 0.33 um effective width, plus the head): some 20-25 uA into the bank
 XNb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10 ; 10 unit fingers: near weak inversion; same finger as XOrNs, so the copy ratio is exact
 XPr r rn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; r drives the four arming devices of both flops
 XNr r rn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,10 +28,12 @@ cml2cmos, div2tspc, div8, refdiv2, cmlbuf; the coil's pi model in blocks/coil.sp
 ## Results
 
 Every figure in the two tables below comes from one run: `bash .ci/run` (that is, `make check`, which is `signoff run
-signoff/pll.toml`) on a clean clone, on 2026-12-21, whose report is build/signoff/pll/report.json and
+signoff/pll.toml`) on a clean clone of commit ccadff2, on 2026-12-21, whose report is build/signoff/pll/report.json and
 build/signoff/pll/spec/table.md. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs) and
 mismatch samples the row runs at; all blocks are schematics (nothing is drawn yet). The verdict of that
-run is SIGNOFF OPEN: every row that failed stands on signoff/pending.
+run is SIGNOFF OPEN: every row that failed stands on signoff/pending. Later runs of .ci/run on later
+commits, which changed comments, documents and the form of the loop script's decks, printed the same
+row figures (the wall times differ by a few per cent).
 
 | row (specification) | limit | worst | where | bench | state |
 |---|---|---|---|---|---|
