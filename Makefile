@@ -1,21 +1,49 @@
 # leitclock: `make` runs the loop at the typical corner and prints its figures; `make check` is CI.
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+VERILATOR ?= verilator
+YOSYS   ?= yosys
+IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 
-.PHONY: all loop check build signoff pending plots bench-logic bench-reset bench-flow bench-bringup
+RTL := $(sort $(wildcard rtl/*.sv))
+VA  := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+
+.PHONY: all loop check build rtl lint synth osdi tests signoff pending plots \
+        bench-logic bench-reset bench-flow bench-bringup crossings
 
 all: loop
 
-# Bench loop at the typical corner through signoff (settling run and ten transistor cycles).
+# Bench loop at the typical corner through signoff.
 loop:
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
-# Everything is built from source: so far the analog blocks are hand-written SPICE and need no build step.
-build:
-	@echo "build: blocks are SPICE subcircuits; nothing to compile yet"
+# Everything built from source: the logic is linted and synthesised, the model's Verilog-A compiled.
+build: rtl osdi
 
-# CI: build, sign off every configuration, print the open list.
-check: build signoff pending
+rtl: lint synth
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module pll_ctrl $(RTL)
+
+synth:
+	@mkdir -p build/synth
+	$(YOSYS) -q -l build/synth/yosys.log -p "read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; check -assert; stat" >/dev/null
+	@! grep -Eiq 'latch|warning' build/synth/yosys.log || { grep -Ei 'latch|warning' build/synth/yosys.log; echo "synth: latch or warning" >&2; exit 1; }
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	$(OPENVAF) -q $< -o $@
+
+# Tests of the project's own measurements (post scripts, lock test, budget).
+tests:
+	$(PYTHON) -m pytest -q tests
+
+# CI: build, test, sign off every configuration, print the open list.
+check: build tests signoff pending
 
 signoff:
 	@set -e; for cfg in signoff/*.toml; do \
@@ -32,7 +60,17 @@ plots:
 	$(PYTHON) benches/tuning_plot.py
 	$(PYTHON) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle/settle.txt doc/lock_transient.png
 
-# Benches of parts not built yet: they fail, and their rows stand on signoff/pending.
-bench-logic bench-reset bench-flow bench-bringup:
-	@echo "$@: not built yet (the SystemVerilog logic, its benches, the flow and the C bring-up come later)" >&2
+# Logic bench: pll_ctrl in d_cosim around the model (ngspice and Verilator).
+bench-logic: osdi
+	$(PYTHON) tb/logic_bench.py
+
+# Reset test of pll_ctrl in Icarus.
+bench-reset:
+	@mkdir -p build/reset
+	$(IVERILOG) -g2012 -o build/reset/reset.vvp tb/reset_tb.sv $(RTL)
+	vvp -n build/reset/reset.vvp
+
+# Parts not built yet: they fail, and their rows stand on signoff/pending.
+bench-flow bench-bringup:
+	@echo "$@: not built yet (the OpenROAD flow and the C bring-up come later)" >&2
 	@exit 1
