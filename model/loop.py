@@ -236,9 +236,8 @@ wrdata ten.txt v(ref) v(fb) v(vctrl) vd i(vdd)
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode == "model":
-        print("bench model: not built yet (the OpenVAF phase-domain model and its block runs come later)",
-              file=sys.stderr)
-        return 1
+        import bench_model
+        return bench_model.main()
     if mode != "loop":
         print("usage: loop.py model|loop", file=sys.stderr)
         return 2
