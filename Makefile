@@ -27,10 +27,12 @@ rtl: lint synth
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module pll_ctrl $(RTL)
 
+# A Yosys or slang warning or a latch cell fails; ABC's note that its network is combinational is neither.
 synth:
 	@mkdir -p build/synth
 	$(YOSYS) -q -l build/synth/yosys.log -p "read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; check -assert; stat" >/dev/null
-	@! grep -Eiq 'latch|warning' build/synth/yosys.log || { grep -Ei 'latch|warning' build/synth/yosys.log; echo "synth: latch or warning" >&2; exit 1; }
+	@if grep -E '^Warning:|: warning:|\$$_?(dlatch|DLATCH)|errors, [1-9][0-9]* warnings' build/synth/yosys.log; then \
+	  echo "synth: latch or warning" >&2; exit 1; fi
 
 osdi: $(OSDI)
 
@@ -59,6 +61,10 @@ pending:
 plots:
 	$(PYTHON) benches/tuning_plot.py
 	$(PYTHON) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle/settle.txt doc/lock_transient.png
+
+# Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # Logic bench: pll_ctrl in d_cosim around the model (ngspice and Verilator).
 bench-logic: osdi
