@@ -61,6 +61,8 @@ pending:
 plots:
 	$(PYTHON) benches/tuning_plot.py
 	$(PYTHON) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle/settle.txt doc/lock_transient.png
+	$(PYTHON) model/plot_noise.py build/signoff/pll.sim.model/spec/model/tt/jitter/spectra.txt doc/phase_noise.png \
+	  "bench model at tt (signoff sim signoff/pll.toml model --corner tt)"
 
 # Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
 crossings:
