@@ -1,0 +1,140 @@
+# Attempts on the loop bandwidth budget (Kvco and Icp*R)
+
+The loop bandwidth goes as Icp*R*Kvco, and the row allows 1.5 to 2.5 MHz in every band that can hold
+5 GHz at every corner (design review, finding DR-4). The plan splits that into Kvco 175-225 MHz/V at the
+5 GHz point of every such band and Icp*R within +-5 % of tt. Each attempt below says what was changed and
+what the benches printed.
+
+## How the varactor sets Kvco
+
+Every varactor unit has source, drain and body on vctrl, so its large-signal C against Vbias - vctrl is
+a V: accumulation below about -0.1 V, inversion above about +0.1 V, flat beyond about +-1.2 V. A bias
+level Vb therefore adds positive Kvco while vctrl is 0.1-1.1 V under Vb and negative Kvco above Vb. At
+vctrl 1.25 V only levels above about 1.35 V help, and the highest level we have is vdd, which is 1.71 V
+at ss, sf and fs.
+
+We measured one unit (w=6 l=0.5 with its MIM and bias resistor) in scratch transients with a 5 GHz
+sine of 0.35 to 0.95 V on the tank side, at each corner, as C against Vgs. Kvco at the 5 GHz point then
+follows from the sum of the unit slopes over the tank's 2.07 pF a side. With each corner's tank swing
+and a small shift of the curve fitted to one bench run, this model reproduced the bench within 1-3 %.
+
+The curve's shape moves between corners with the swing (about 0.6 V a side at ss, 0.8 V at ff), the
+temperature and the thresholds, and the levels move with vdd. A minimax fit over all five corners,
+with any non-negative unit count at any level from 0 to vdd in steps of 0.025 vdd, reaches only about
++-21 % (158 to 242 MHz/V), and more levels are part of that search. Levels fixed in volts instead of
+fractions of vdd did not lower that bound either. A unit with a coupling MIM near its own C (scanned
+at ff only) keeps less of the swing on its gate but showed the same relative change of its curve with
+swing, at a third of the slope, so it was not pursued. In the model, then, 175-225 MHz/V is out of
+reach with this varactor arrangement. The attempts aim at the plan's fallback of about 150-250 MHz/V.
+
+## Baseline: levels 0.5, 0.583, 0.667 vdd and vdd (8, 2, 1 and 16 units a side)
+
+Bench osc (signoff sim, one corner each; ss from a scratch copy of the same deck), Kvco at each band's
+5 GHz point:
+
+| corner | Kvco (MHz/V) at vctrl (V) | range |
+|---|---|---|
+| tt | 182.8 at 0.54, 215.2 at 0.82, 171.9 at 1.10 | 172-215 |
+| ss | 209.8 at 0.52, 229.4 at 0.82, 176.9 at 1.13 | 177-229 |
+| ff | 176.1 at 0.70, 197.3 at 0.95, 118.5 at 1.24 | 118-197 |
+| sf | 206.7 at 0.56, 244.1 at 0.82, 128.9 at 1.13 | 129-244 |
+| fs | 191.1 at 0.45, 216.3 at 0.71, 208.5 at 0.95, 115.3 at 1.27 | 115-216 |
+
+The low points sit near 1.1-1.3 V, where the three low levels give negative slope and only the vdd
+level gives positive slope.
+
+## Attempt 1: levels 0.375, 0.425, 0.85 vdd and vdd (7, 7, 2 and 24 units), fixed MIM 7.9 um
+
+The low levels moved down, so their negative slope starts later, and the vdd level grew. The fixed
+MIM across the tank shrank by the varactor's added 220 fF a side, which keeps the bands in place.
+
+Scratch runs of bench osc's deck on one band a corner (the band with its 5 GHz point mid-range),
+vctrl 0.4 to 1.3 V in 0.1 V steps, secant Kvco scaled to 5 GHz, at the secant centres 0.45 to 1.25 V:
+
+| corner | Kvco (MHz/V), 0.45 ... 1.25 V | range |
+|---|---|---|
+| tt | 200 193 192 199 211 215 210 195 173 | 173-215 |
+| ss | 240 233 229 228 229 228 222 205 179 | 179-240 |
+| ff | 164 157 163 185 209 211 197 180 157 | 157-211 |
+| sf | 205 211 233 252 250 234 212 185 148 | 148-252 |
+| fs | 226 225 227 229 228 221 207 183 153 | 153-229 |
+
+## Attempt 2: levels 0.325, 0.375, 0.825 vdd and vdd (11, 5, 5 and 25 units), fixed MIM 6.25 um
+
+The model was refitted to attempt 1's runs (nine points a corner instead of three) and the minimax fit
+run again. The varactor adds 320 fF a side against the baseline, and the fixed MIM gives it back.
+
+| corner | Kvco (MHz/V), 0.45 ... 1.25 V | range |
+|---|---|---|
+| tt | 200 183 172 176 193 211 216 207 184 | 172-216 |
+| ff | 165 151 149 167 191 200 198 188 170 | 149-200 |
+| sf | 207 201 214 235 243 239 224 195 153 | 153-243 |
+| fs | 233 223 216 213 215 215 208 188 157 | 157-233 |
+
+Bench osc with these netlists and the bias cell below (signoff sim, one corner each, 2026-12-22):
+
+| corner | Kvco (MHz/V) at vctrl (V) | fmin (GHz) | fmax (GHz) | overlap | stress | amplitude |
+|---|---|---|---|---|---|---|
+| tt | 198.0 at 0.46, 177.8 at 0.77, 219.5 at 1.05 | 4.505 | 5.504 | 65.3 % | 2.051 V | 1.120 V |
+| ss | 234.6 at 0.51, 206.2 at 0.82, 227.3 at 1.12 | 4.314 | 5.404 | 63.2 % | 1.856 V | 0.771 V |
+| ff | 155.5 at 0.63, 201.4 at 0.90, 188.0 at 1.15 | 4.665 | 5.595 | 67.6 % | 2.248 V | 1.462 V |
+| sf | 205.2 at 0.50, 238.9 at 0.78, 234.4 at 1.04 | 4.516 | 5.612 | 67.7 % | 1.980 V | 1.161 V |
+| fs | 219.2 at 0.60, 212.1 at 0.84, 207.9 at 1.09 | 4.502 | 5.450 | 70.3 % | 1.923 V | 1.029 V |
+
+Kvco now reads 155-239 MHz/V over the five corners against 115-244 before, inside the fallback of
+150-250 MHz/V but not inside 175-225 (ff at 0.63 V, ss at 0.51 and 1.12 V and sf at 0.78 and
+1.04 V are outside). The
+one-band sweeps show that the benches' three points do not catch every extreme: fs reads 157 MHz/V at
+1.25 V, ff 149 at 0.65 V. The range, overlap and amplitude rows hold at every corner, the band steps stay
+monotonic, and the stress row's worst (ff) fell from 2.267 to 2.248 V. At sf the stress rose from 1.977
+to 1.980 V, over the stretch limit of 1.98 V, from the vdd level's gate. A scratch run of the lowest band
+at 0.4 V gave 1.980 V with either varactor and the new bias cell, so the rise comes from the bias cell's
+0.8 % more tail current at sf, not from the varactor.
+
+Bench spe measures the gain at its own points. At fs it read 251.9, 184.2 and 209.0 MHz/V at vctrl 0.4,
+0.85 and 1.3 V with these netlists (signoff sim), against 224.1, 213.9 and 134.3 MHz/V with the baseline
+varactor and bias cell (a scratch copy of the same deck).
+
+## Icp*R: the bias cell
+
+Iref = 1.5 Vgs(MN1)/R1 + n Ut ln(8)/R2 on the filter's poly, so Icp*R keeps only the spread of V. Bench
+pump printed 2.147 V at tt, -6.2 % at sf and +4.9 % at fs. Scratch operating points of bias and pump
+split that up. The V part moved -3.1 % at sf and +3.4 % at fs, because the nfet threshold sits in
+Vgs(MN1) (the kit's sf corner has the faster nfet). The 1.5x lvt copy of I1 into the sum moved -1.7 %
+and +1.8 %, because the diode's Vsd runs from 0.9 V (sf) to 0.38 V (fs) against about 1 V at the copy.
+The iref sink lost 1.7 % at sf, where the pump holds its drain at 0.21 V.
+
+| change | tt (V) | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| baseline | 2.146 | +0.8 % | +0.3 % | -6.2 % | +4.9 % |
+| pb1 mirrors w=20 l=4, pb2 mirrors w=20 l=2 (same W/L) | 2.126 | +0.8 % | +0.3 % | -5.5 % | +4.3 % |
+| and R1 l=191, R2 l=60 (flat in temperature at tt) | 2.120 | 0.0 % | +0.7 % | -5.0 % | +3.5 % |
+| R1 l=175, R2 l=98 instead (put back) | 2.140 | -2.4 % | +2.1 % | -3.8 % | +1.4 % |
+
+The last row meets the five corners only by tilting V in temperature: sf at 125 C read -7.8 % and fs at
+-40 C +5.1 % (tt at -40 and 125 C: +2.0 and -2.7 %), so it was put back. With the second row, tt at
+-40 and 125 C read +0.4 and -0.2 %, and sf read -5.0 % at -40, 27 and 125 C. A wider or longer sink
+(up to w=400 l=8, w=160 l=16), or a sink diode whose drain sits lower (resistor from gate to drain),
+moved its error by no more than 0.3 % between sf and fs, since the sink's current still rises about
+8 %/V with drain voltage above its knee.
+
+Bench pump with the second row (signoff sim, one corner each):
+
+| corner | icp_r_v | against tt | mismatch | tail (65 units) |
+|---|---|---|---|---|
+| tt | 2.1211 V | | 0.48 % | 6.735 mA |
+| ss | 2.1218 V | +0.03 % | 1.04 % | 5.584 mA |
+| ff | 2.1356 V | +0.68 % | 0.31 % | 8.188 mA |
+| sf | 2.0152 V | -4.99 % | 0.55 % | 6.706 mA |
+| fs | 2.1973 V | +3.59 % | 1.01 % | 6.512 mA |
+
+sf sits at the edge of +-5 %. Its remaining error is the nfet threshold in V (about -3 %) and the sink's
+knee at 0.21 V (about -1.7 %). Longer pb1 mirrors still (w=40 l=8) gained only 0.4 %. The bias cell
+starts from en at every corner within about 110 ns (scratch transients of bias and pump, vbn to 0.85 V).
+
+## Where this leaves the bandwidth
+
+Kvco times Icp*R (each corner's Icp*R against tt) spans 157 MHz/V (ff) to 235 MHz/V (ss) at the benches'
+points, so fc moves by about -22 % to +17 % around its value at 200 MHz/V. With the plan's 2 MHz there,
+that is about 1.57 to 2.35 MHz. The model's bandwidth row will judge it. What could close the rest is
+a bias level above vdd (ruled out by the gate stress) or a pump current set by the logic for each band.
