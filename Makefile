@@ -38,7 +38,7 @@ osdi: $(OSDI)
 
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
-	$(OPENVAF) -q $< -o $@
+	$(OPENVAF) $< -o $@
 
 # Tests of the project's own measurements (post scripts, lock test, budget).
 tests:

@@ -1,0 +1,284 @@
+"""Bench model: the blocks measured at this corner, then the behavioural loop on those parameters."""
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import phase  # noqa: E402
+import pllmodel  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FREF = measure.FREF
+LOCK_RUN_US = 7.0          # after the release: a lock at the 4 us limit still leaves the settled tail
+OFF_HZ = 250e6             # the start of design review DR-2
+OFF_HOLD_US = 3.0
+
+
+# ---- band choice, as the logic's search makes it -------------------------------------------------------
+def search_band(params, target=pllmodel.F_TARGET):
+    """The band nearest target with vctrl at the 0.85 V preset, and its neighbour when the 0.45 V and
+    1.25 V presets do not bracket target (design review DR-8); None when neither does."""
+    levels = params["vctrl_levels"]
+
+    def f_at(band, v):
+        return float(pllmodel.curve(pllmodel.fit_band(levels, params["f_bands"][band]), levels, v))
+
+    mid = [f_at(b, params["vpre00"]) for b in range(16)]
+    best = min(range(16), key=lambda b: abs(mid[b] - target))
+
+    def brackets(band):
+        return f_at(band, params["vpre01"]) <= target <= f_at(band, params["vpre10"])
+
+    if brackets(best):
+        return best
+    # short side: still too fast at 0.45 V needs more capacitance (a higher code), and the reverse
+    other = best + 1 if f_at(best, params["vpre01"]) > target else best - 1
+    if 0 <= other <= 15 and brackets(other):
+        return other
+    return None
+
+
+def nearest_band(params, target=pllmodel.F_TARGET):
+    levels = params["vctrl_levels"]
+    return min(range(16), key=lambda b: abs(float(pllmodel.curve(
+        pllmodel.fit_band(levels, params["f_bands"][b]), levels, params["vpre00"])) - target))
+
+
+# ---- open loop ----------------------------------------------------------------------------------------
+def open_loop_deck(params, kvco, osdi):
+    """.ac of the loop opened at the PFD: phase error in (rad), half a reference period of delay for the
+    PFD's sampling, the pump's mean current Icp/(2*pi) a rad into the model's filter module, and the
+    oscillator's excess phase 2*pi*Kvco/(N*s) out."""
+    icp = (params["iup"] + params["idn"]) / 2
+    vdd = params["vdd"]
+    load = "".join(f"pre_osdi {p}\n" for p in osdi)
+    return f"""
+.control
+{load}.endc
+Vdd vdd 0 {vdd}
+Vp preset 0 0
+Vpb presetb 0 {vdd}
+Vs0 psel0 0 0
+Vs1 psel1 0 0
+Verr err 0 dc 0 ac 1
+* the delay is a matched line, which halves the error: the pump's gain makes up for it
+Rsrc err errs 50
+Tdel errs 0 errd 0 z0=50 td={0.5 / params['fref']:.6e}
+Rload errd 0 50
+Gpd 0 vctrl errd 0 {2 * icp / (2 * np.pi):.6e}
+Nlf vdd vctrl preset presetb psel0 psel1 c1top lfm
+.model lfm lf r={params['r']:.6e} c1={params['c1']:.6e} c2={params['c2']:.6e} ron={params['ron']:.6e}
+Gvco 0 phi vctrl 0 {2 * np.pi * kvco / params['n']:.6e}
+Cphi phi 0 1
+Rphi phi 0 1e15
+.control
+ac dec 100 10k 200meg
+wrdata openloop.txt v(phi)
+.endc
+"""
+
+
+def loop_figures(freq, gain):
+    """(unity-gain frequency in Hz, phase margin in degrees) of the open-loop gain sampled at freq.
+
+    The gain must fall through 1 exactly once inside the sweep; the crossing is interpolated in log |G|
+    against log f, and the margin is 180 degrees plus the unwrapped phase there.
+    """
+    f = np.asarray(freq, dtype=float)
+    g = np.asarray(gain, dtype=complex)
+    if len(f) < 3 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(g)):
+        raise ValueError("open loop: the sweep is empty, unordered or not finite")
+    mag = np.log(np.abs(g))
+    cross = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
+    if len(cross) != 1:
+        raise ValueError(f"open loop: |G| crosses 1 {len(cross)} times in the sweep")
+    k = cross[0]
+    lf = np.log(f)
+    a = mag[k] / (mag[k] - mag[k + 1])
+    fc = float(np.exp(lf[k] + a * (lf[k + 1] - lf[k])))
+    ph = np.unwrap(np.angle(g))
+    pm = 180.0 + float(np.degrees(ph[k] + a * (ph[k + 1] - ph[k])))
+    return fc, pm
+
+
+def worst_band(results):
+    """(band of the least phase margin, band of the lowest bandwidth, band of the highest bandwidth)
+    from {band: (fc_hz, pm_deg)}."""
+    if not results:
+        raise ValueError("no band holds 5.0 GHz")
+    pm = min(results, key=lambda b: results[b][1])
+    lo = min(results, key=lambda b: results[b][0])
+    hi = max(results, key=lambda b: results[b][0])
+    return pm, lo, hi
+
+
+def open_loop(params, band, kvco, osdi):
+    folder = os.path.join(loop.env("SIGNOFF_DIR"), f"ol_b{band}")
+    pllmodel.run(folder, open_loop_deck(params, kvco, osdi), ["openloop.txt"])
+    data = np.loadtxt(os.path.join(folder, "openloop.txt"), ndmin=2)
+    return loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+# ---- transient runs of the model --------------------------------------------------------------------
+def lock_run(params, band, folder):
+    """From the preset band and vctrl at vpre: preset falls at 150 ns, hold at 200 ns (the PFD lets go
+    on the next falling ref edge), then LOCK_RUN_US. Returns phase.lock_figures after the release."""
+    vdd = params["vdd"]
+    t_preset, t_hold = 150e-9, 200e-9
+    sources = pllmodel.controls(vdd, band, t_preset=t_preset, t_hold=t_hold)
+    t_stop = t_hold + LOCK_RUN_US * 1e-6
+    pllmodel.run(folder, pllmodel.transient_body(params, sources, pllmodel.reference(vdd), t_stop), ["run.txt"])
+    t, (ref, fb, vc) = phase.read_wrdata(os.path.join(folder, "run.txt"))
+    tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
+    after = tr > t_hold
+    return phase.lock_figures(tr[after], err[after], t[-1], t_start=t_hold)
+
+
+def off_band(params, band, off=OFF_HZ):
+    """The band whose 0.85 V frequency lies nearest `off` away from band's."""
+    levels = params["vctrl_levels"]
+    f = [float(pllmodel.curve(pllmodel.fit_band(levels, params["f_bands"][b]), levels, params["vpre00"]))
+         for b in range(16)]
+    return min((b for b in range(16) if b != band), key=lambda b: abs(abs(f[b] - f[band]) - off)), f
+
+
+def off_run(params, band, folder):
+    """Design review DR-2: OFF_HOLD_US in a band about 250 MHz off with hold high (the excess phase
+    runs away), then the searched band, preset for 0.5 us, preset low, hold low, LOCK_RUN_US."""
+    vdd = params["vdd"]
+    wrong, f = off_band(params, band)
+    t_band = OFF_HOLD_US * 1e-6
+    t_preset = t_band + 0.5e-6
+    t_hold = t_preset + 50e-9
+    sources = pllmodel.controls(vdd, wrong, band, t_band=t_band, t_preset=t_preset, t_hold=t_hold)
+    t_stop = t_hold + LOCK_RUN_US * 1e-6
+    body = pllmodel.transient_body(params, sources, pllmodel.reference(vdd), t_stop,
+                                   probes="v(ref) v(fb) v(vctrl) v(xm.phi)")
+    pllmodel.run(folder, body, ["run.txt"])
+    t, (ref, fb, vc, phi) = phase.read_wrdata(os.path.join(folder, "run.txt"))
+    tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
+    after = tr > t_hold
+    fig = phase.lock_figures(tr[after], err[after], t[-1], t_start=t_hold)
+    fig["wrong_band"] = wrong
+    fig["offset_mhz"] = (f[wrong] - f[band]) / 1e6
+    fig["phi_at_switch"] = float(np.interp(t_band, t, phi))
+    return fig
+
+
+# ---- the bench ----------------------------------------------------------------------------------------
+def main():
+    start = time.monotonic()
+    vdd = float(loop.env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    out_dir = loop.env("SIGNOFF_DIR")
+    failed = []
+
+    # block runs at this corner
+    params = measure.measure_all(vdd, corner, float(temp) if temp else None)
+    pllmodel.save_params(params, os.path.join(out_dir, "params.json"),
+                         generated_by=f"model/measure.py at corner {corner}")
+    icp = (params["iup"] + params["idn"]) / 2
+    print(f"icp_up_ua = {params['iup'] * 1e6:.3f}")
+    print(f"icp_dn_ua = {params['idn'] * 1e6:.3f}")
+    print(f"icp_mismatch_pct = {(params['iup'] - params['idn']) / icp * 100:.3f}")
+    print(f"leak_na = {params['ileak'] * 1e9:.4f}")
+    print(f"pump_vmin_v = {params['vmin']:.3f}")
+    print(f"pump_vmax_v = {params['vmax']:.3f}")
+    print(f"r_kohm = {params['r'] / 1e3:.4f}")
+    print(f"c1_pf = {params['c1'] * 1e12:.4f}")
+    print(f"c2_pf = {params['c2'] * 1e12:.4f}")
+    print(f"ron_kohm = {params['ron'] / 1e3:.4f}")
+    print(f"reset_ps = {params['reset'] * 1e12:.1f}")
+    print(f"reset_up_ps = {params['reset_up'] * 1e12:.1f}")
+    print(f"reset_dn_ps = {params['reset_dn'] * 1e12:.1f}")
+    for key in ("vpre00", "vpre01", "vpre10"):
+        print(f"{key}_v = {params[key]:.4f}")
+    holding = pllmodel.holding_bands(params)
+    for band in range(16):
+        f = params["f_bands"][band]
+        print(f"band{band}_f400mv_ghz = {f[0] / 1e9:.5f}")
+        print(f"band{band}_f1300mv_ghz = {f[-1] / 1e9:.5f}")
+        if band in holding:
+            print(f"band{band}_v5g_v = {holding[band][0]:.4f}")
+            print(f"band{band}_kvco_mhzv = {holding[band][1] / 1e6:.2f}")
+    print(f"bands_holding = {len(holding)}")
+    if not holding:
+        raise loop.SimFailed("no band holds 5.0 GHz over 0.4-1.3 V at this corner")
+
+    # open loop of every band that holds 5 GHz, checked against the closed form
+    import budget
+    osdi = pllmodel.compile_osdi()
+    with ThreadPoolExecutor(measure.PARALLEL) as pool:
+        jobs = {b: pool.submit(open_loop, params, b, k, osdi) for b, (v, k) in holding.items()}
+        results = {b: job.result() for b, job in jobs.items()}
+    bw_diff = pm_diff = 0.0
+    for band, (fc, pm) in sorted(results.items()):
+        fc_cf, pm_cf = budget.loop_closed_form(icp, params["r"], params["c1"], params["c2"],
+                                               holding[band][1], params["n"], params["fref"])
+        bw_diff = max(bw_diff, abs(fc / fc_cf - 1) * 100)
+        pm_diff = max(pm_diff, abs(pm - pm_cf))
+        print(f"band{band}_bw_mhz = {fc / 1e6:.4f}")
+        print(f"band{band}_pm_deg = {pm:.3f}")
+        print(f"bw_mhz = {fc / 1e6:.4f}")
+        print(f"pm_deg = {pm:.3f}")
+        print(f"band{band}_closed_form_bw_mhz = {fc_cf / 1e6:.4f}")
+        print(f"band{band}_closed_form_pm_deg = {pm_cf:.3f}")
+    print(f"closed_form_bw_diff_pct = {bw_diff:.4f}")
+    print(f"closed_form_pm_diff_deg = {pm_diff:.4f}")
+    pm_band, lo_band, hi_band = worst_band(results)
+    print(f"pm_worst_band = {pm_band}")
+    print(f"bw_lowest_band = {lo_band}")
+    print(f"bw_highest_band = {hi_band}")
+
+    # The band the search picks. Where no band brackets 5.0 GHz the logic ends in cal_fail with the
+    # loop closed in the nearest band, so the runs start there and show what the loop does.
+    band = search_band(params)
+    print(f"search_brackets = {int(band is not None)}")
+    if band is None:
+        band = nearest_band(params)
+    print(f"search_band = {band}")
+
+    # The long runs side by side, longest first: the cold start with pll_ctrl, the budget (which runs
+    # two decks at a time, hence one worker fewer), the lock and the start 250 MHz off.
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import cosim
+    with ThreadPoolExecutor(max(1, measure.PARALLEL - 1)) as pool:
+        cal = pool.submit(cosim.cold_start, params, out_dir, loop.run_deck)
+        jit = pool.submit(budget.jitter, params, out_dir, loop.run_deck) if hasattr(budget, "jitter") else None
+        lock = pool.submit(lock_run, params, band, os.path.join(out_dir, "lock"))
+        off = pool.submit(off_run, params, band, os.path.join(out_dir, "off250"))
+        lock, off, cal = lock.result(), off.result(), cal.result()
+        jit = jit.result() if jit is not None else None
+
+    print(f"lock_locked = {lock['locked']}")
+    print(f"lock_us = {lock['lock_us']:.3f}")
+    print(f"lock_offset_ps = {lock['offset_ps']:.2f}")
+    print(f"lock_tail_dev_ps = {lock['tail_dev_ps']:.2f}")
+    print(f"off250_band = {off['wrong_band']}")
+    print(f"off250_offset_mhz = {off['offset_mhz']:.1f}")
+    print(f"off250_phase_rad = {off['phi_at_switch']:.1f}")
+    print(f"off250_locked = {off['locked']}")
+    print(f"off250_lock_us = {off['lock_us']:.3f}")
+
+    print(f"cal_ok = {int(cal['cal_ok'])}")
+    for key in ("band", "done_us", "locked_us", "cal_fail", "offset_ps", "phase_locked", "violations"):
+        if key in cal and cal[key] is not None:
+            print(f"cal_{key} = {float(cal[key]):.4g}")
+
+    if jit is not None:
+        print(f"jitter_ps = {jit.jitter_ps:.4f}")
+        for name, value in jit.parts_ps.items():
+            print(f"jitter_{name}_ps = {value:.4f}")
+    else:
+        failed.append("jitter: model/budget.py has no jitter entry point")
+
+    print(f"model_wall_s = {time.monotonic() - start:.1f}")
+    for msg in failed:
+        print(f"bench model: {msg}", file=sys.stderr)
+    return 1 if failed else 0

@@ -1,0 +1,85 @@
+// Phase-domain oscillator and feedback divider: only the excess phase is integrated.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module vco_phase(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near);
+  input vdd, vctrl, en, b0, b1, b2, b3;
+  inout phi, fb, near;
+  electrical vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near;
+
+  parameter real fref = 156.25e6;
+  parameter real n = 32;
+  parameter real phi0 = 0;
+  // tuning curve of band b: f = f0 + k1*x + k2*x^2 + k3*x^3, x = vctrl - vmid, fitted over [vlo, vhi]
+  // and continued with the end slope outside it
+  parameter real vmid = 0.85;
+  parameter real vlo = 0.4;
+  parameter real vhi = 1.3;
+  parameter real f0_0 = 5.0e9, k1_0 = 2.0e8, k2_0 = 0, k3_0 = 0;
+  parameter real f0_1 = 5.0e9, k1_1 = 2.0e8, k2_1 = 0, k3_1 = 0;
+  parameter real f0_2 = 5.0e9, k1_2 = 2.0e8, k2_2 = 0, k3_2 = 0;
+  parameter real f0_3 = 5.0e9, k1_3 = 2.0e8, k2_3 = 0, k3_3 = 0;
+  parameter real f0_4 = 5.0e9, k1_4 = 2.0e8, k2_4 = 0, k3_4 = 0;
+  parameter real f0_5 = 5.0e9, k1_5 = 2.0e8, k2_5 = 0, k3_5 = 0;
+  parameter real f0_6 = 5.0e9, k1_6 = 2.0e8, k2_6 = 0, k3_6 = 0;
+  parameter real f0_7 = 5.0e9, k1_7 = 2.0e8, k2_7 = 0, k3_7 = 0;
+  parameter real f0_8 = 5.0e9, k1_8 = 2.0e8, k2_8 = 0, k3_8 = 0;
+  parameter real f0_9 = 5.0e9, k1_9 = 2.0e8, k2_9 = 0, k3_9 = 0;
+  parameter real f0_10 = 5.0e9, k1_10 = 2.0e8, k2_10 = 0, k3_10 = 0;
+  parameter real f0_11 = 5.0e9, k1_11 = 2.0e8, k2_11 = 0, k3_11 = 0;
+  parameter real f0_12 = 5.0e9, k1_12 = 2.0e8, k2_12 = 0, k3_12 = 0;
+  parameter real f0_13 = 5.0e9, k1_13 = 2.0e8, k2_13 = 0, k3_13 = 0;
+  parameter real f0_14 = 5.0e9, k1_14 = 2.0e8, k2_14 = 0, k3_14 = 0;
+  parameter real f0_15 = 5.0e9, k1_15 = 2.0e8, k2_15 = 0, k3_15 = 0;
+  // squaring of fb: tanh(sharp*sin), 0.02 ps from 10 % to 90 %
+  parameter real sharp = 1e5;
+  // near is high from `before` ahead of each rising fb edge to `after` past it
+  parameter real before = 110e-12;
+  parameter real after = 20e-12;
+
+  integer band;
+  real f0, k1, k2, k3, x, xc, f, on, theta, psi, w;
+
+  analog begin
+    band = (V(b0) > V(vdd)/2) + 2*(V(b1) > V(vdd)/2) + 4*(V(b2) > V(vdd)/2) + 8*(V(b3) > V(vdd)/2);
+    case (band)
+      0: begin f0 = f0_0; k1 = k1_0; k2 = k2_0; k3 = k3_0; end
+      1: begin f0 = f0_1; k1 = k1_1; k2 = k2_1; k3 = k3_1; end
+      2: begin f0 = f0_2; k1 = k1_2; k2 = k2_2; k3 = k3_2; end
+      3: begin f0 = f0_3; k1 = k1_3; k2 = k2_3; k3 = k3_3; end
+      4: begin f0 = f0_4; k1 = k1_4; k2 = k2_4; k3 = k3_4; end
+      5: begin f0 = f0_5; k1 = k1_5; k2 = k2_5; k3 = k3_5; end
+      6: begin f0 = f0_6; k1 = k1_6; k2 = k2_6; k3 = k3_6; end
+      7: begin f0 = f0_7; k1 = k1_7; k2 = k2_7; k3 = k3_7; end
+      8: begin f0 = f0_8; k1 = k1_8; k2 = k2_8; k3 = k3_8; end
+      9: begin f0 = f0_9; k1 = k1_9; k2 = k2_9; k3 = k3_9; end
+      10: begin f0 = f0_10; k1 = k1_10; k2 = k2_10; k3 = k3_10; end
+      11: begin f0 = f0_11; k1 = k1_11; k2 = k2_11; k3 = k3_11; end
+      12: begin f0 = f0_12; k1 = k1_12; k2 = k2_12; k3 = k3_12; end
+      13: begin f0 = f0_13; k1 = k1_13; k2 = k2_13; k3 = k3_13; end
+      14: begin f0 = f0_14; k1 = k1_14; k2 = k2_14; k3 = k3_14; end
+      15: begin f0 = f0_15; k1 = k1_15; k2 = k2_15; k3 = k3_15; end
+    endcase
+
+    x = V(vctrl) - vmid;
+    xc = min(max(x, vlo - vmid), vhi - vmid);
+    f = f0 + k1*xc + k2*xc*xc + k3*xc*xc*xc + (k1 + 2*k2*xc + 3*k3*xc*xc)*(x - xc);
+    on = 0.5*(1 + tanh((V(en) - V(vdd)/2)/0.02));
+
+    // excess phase phi = integral of 2*pi*(f/n - fref), started at phi0 (ngspice does not flag its
+    // transient's operating point as static, so time zero marks it)
+    if ($abstime <= 0)
+      I(phi) <+ V(phi) - phi0;
+    else
+      I(phi) <+ ddt(V(phi)) - on*2*`M_PI*(f/n - fref);
+
+    // the divided phase's large term comes from time, not from the integral
+    theta = 2*`M_PI*fref*$abstime + V(phi);
+    V(fb) <+ on*V(vdd)*0.5*(1 + tanh(sharp*sin(theta)));
+
+    // window about each rising edge, for the time step: the bridges see an edge only at the next point
+    psi = theta - 2*`M_PI*floor(theta/(2*`M_PI));
+    w = 2*`M_PI*max(f, 1e6)/n;
+    V(near) <+ ($abstime > 0 && (psi < w*after || 2*`M_PI - psi < w*before)) ? V(vdd) : 0;
+  end
+endmodule

@@ -1,0 +1,134 @@
+"""Known answers for the model's parameter set, tuning-curve fit, band choice and open-loop figures."""
+import json
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench_model  # noqa: E402
+import pllmodel  # noqa: E402
+
+LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
+
+
+def params(step=60e6, kvco=200e6, centre=8):
+    """Band b runs at 5.0 GHz + (centre - b)*step at 0.85 V, with a straight curve of slope kvco."""
+    return {"vdd": 1.8, "fref": 156.25e6, "n": 32, "iup": 200e-6, "idn": 200e-6, "ileak": 0.0,
+            "vmin": 0.1, "vmax": 1.7, "r": 10.7e3, "c1": 30e-12, "c2": 2e-12, "ron": 1e3,
+            "vpre00": 0.85, "vpre01": 0.45, "vpre10": 1.25, "reset": 220e-12, "vctrl_levels": LEVELS,
+            "f_bands": [[5.0e9 + (centre - b) * step + kvco * (v - 0.85) for v in LEVELS] for b in range(16)]}
+
+
+def test_fit_recovers_a_cubic():
+    coef = (5.0e9, 190e6, -40e6, 25e6)
+    f = [coef[0] + coef[1] * x + coef[2] * x**2 + coef[3] * x**3 for x in np.array(LEVELS) - 0.85]
+    assert pllmodel.fit_band(LEVELS, f) == pytest.approx(coef, rel=1e-6)
+
+
+def test_curve_continues_with_the_end_slope():
+    coef = pllmodel.fit_band(LEVELS, [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9])
+    assert pllmodel.curve(coef, LEVELS, 1.5) == pytest.approx(5.1e9 + 0.2 * 222.2e6, rel=1e-4)
+    assert pllmodel.curve(coef, LEVELS, 0.2) == pytest.approx(4.9e9 - 0.2 * 222.2e6, rel=1e-4)
+
+
+def test_lock_point_and_kvco():
+    p = params(kvco=200e6)
+    v5, k = pllmodel.lock_point(p, 9)          # band 9 is 60 MHz low at 0.85 V
+    assert v5 == pytest.approx(0.85 + 0.3, abs=1e-4)
+    assert k == pytest.approx(200e6, rel=1e-6)
+    assert pllmodel.lock_point(p, 0) is None   # 480 MHz high: out of reach
+    assert sorted(pllmodel.holding_bands(p)) == [7, 8, 9]
+
+
+def test_search_picks_the_nearest_band_and_its_neighbour():
+    assert bench_model.search_band(params()) == 8
+    # the nearest band at 0.85 V is 30 MHz high, and with 50 MHz/V no preset reaches 5.0 GHz in it;
+    # band 9 is 30 MHz low and must not be taken either: both fail, so None
+    p = params(step=60e6, kvco=50e6, centre=8.5)
+    assert bench_model.search_band(p) is None
+    # with 100 MHz/V the nearest one brackets
+    assert bench_model.search_band(params(step=60e6, kvco=100e6, centre=8.5)) in (8, 9)
+
+
+def known_loop(fc, pm_deg):
+    """G = K (1 + s/wz) / (s^2 (1 + s/wp)) with wz = wc/a, wp = wc*a: margin atan(a) - atan(1/a)."""
+    a = np.tan(np.radians((pm_deg + 90) / 2))
+    wc = 2 * np.pi * fc
+    f = np.logspace(4, 8.3, 400)
+    s = 2j * np.pi * f
+    shape = (1 + s * a / wc) / (s**2 * (1 + s / (wc * a)))
+    sc = 1j * wc
+    k = 1 / abs((1 + sc * a / wc) / (sc**2 * (1 + sc / (wc * a))))
+    return f, k * shape
+
+
+@pytest.mark.parametrize("fc, pm", [(2.0e6, 62.0), (1.4e6, 50.0), (2.6e6, 70.0)])
+def test_loop_figures_known_loop(fc, pm):
+    f, g = known_loop(fc, pm)
+    got_fc, got_pm = bench_model.loop_figures(f, g)
+    assert got_fc == pytest.approx(fc, rel=2e-3)
+    assert got_pm == pytest.approx(pm, abs=0.1)
+    # twice the gain moves the crossing up by more than 30 %
+    assert bench_model.loop_figures(f, 2 * g)[0] > 1.3 * fc
+
+
+def test_loop_figures_against_the_closed_form():
+    budget = pytest.importorskip("budget")
+    args = (200e-6, 10.7e3, 30e-12, 2e-12, 190e6, 32)
+    f = np.logspace(4, 8.3, 600)
+    fc, pm = bench_model.loop_figures(f, budget.open_loop(f, *args))
+    fc_cf, pm_cf = budget.loop_closed_form(*args)
+    assert fc == pytest.approx(fc_cf, rel=2e-3)
+    assert pm == pytest.approx(pm_cf, abs=0.1)
+
+
+def test_loop_figures_without_a_crossing_fails():
+    f, g = known_loop(2e6, 60)
+    with pytest.raises(ValueError):
+        bench_model.loop_figures(f, g * 1e-6)
+    with pytest.raises(ValueError):
+        bench_model.loop_figures(f[::-1], g[::-1])
+
+
+def test_worst_band_in_both_orders():
+    a = {3: (1.9e6, 61.0), 7: (1.6e6, 58.0), 9: (2.3e6, 63.0)}
+    b = dict(reversed(list(a.items())))
+    for results in (a, b):
+        assert bench_model.worst_band(results) == (7, 7, 9)
+    with pytest.raises(ValueError):
+        bench_model.worst_band({})
+
+
+def test_off_band_is_about_250_mhz_away():
+    wrong, f = bench_model.off_band(params(step=60e6), 8)
+    assert abs(f[wrong] - f[8]) == pytest.approx(240e6, rel=1e-6)
+
+
+def test_params_round_trip_and_garbled_input(tmp_path):
+    path = tmp_path / "p.json"
+    pllmodel.save_params(params(), path, generated_by="test")
+    assert next(iter(json.loads(path.read_text()))) == "generated_by"
+    assert pllmodel.load_params(path)["r"] == 10.7e3
+    bad = params()
+    del bad["c1"]
+    path.write_text(json.dumps(bad))
+    with pytest.raises(ValueError):
+        pllmodel.load_params(path)
+    bad = params()
+    bad["f_bands"] = bad["f_bands"][:15]
+    path.write_text(json.dumps(bad))
+    with pytest.raises(ValueError):
+        pllmodel.load_params(path)
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        pllmodel.load_params(path)
+
+
+def test_case_file_is_a_parameter_set():
+    path = os.path.join(ROOT, "tests", "cases", "model_tt.json")
+    p = pllmodel.load_params(path)
+    assert p["corner"] == "tt"
+    assert len(pllmodel.holding_bands(p)) >= 2

@@ -1,0 +1,109 @@
+"""Known answers for the reductions of model/measure.py's block runs."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import measure  # noqa: E402
+
+
+def pump_sweep(i_up=200e-6, i_dn=196e-6, v_top=1.6, v_bottom=0.2, leak=-30e-12):
+    v = np.arange(0, 1.8001, 0.02)
+    up = i_up * 0.5 * (1 + np.tanh((v_top - v) / 0.03))
+    dn = -i_dn * 0.5 * (1 + np.tanh((v - v_bottom) / 0.03))
+    return v, up, dn, np.full_like(v, leak)
+
+
+def test_pump_currents_and_range():
+    fig = measure.pump_figures(*pump_sweep())
+    assert fig["iup"] == pytest.approx(200e-6, rel=1e-4)
+    assert fig["idn"] == pytest.approx(196e-6, rel=1e-4)
+    assert fig["vmax"] == pytest.approx(1.6, abs=0.005)
+    assert fig["vmin"] == pytest.approx(0.2, abs=0.005)
+    # idle current into vctrl of -30 pA pulls it down: leakage +30 pA
+    assert fig["ileak"] == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_pump_range_ends_move_with_the_sources():
+    fig = measure.pump_figures(*pump_sweep(v_top=1.3, v_bottom=0.5))
+    assert fig["vmax"] == pytest.approx(1.3, abs=0.005)
+    assert fig["vmin"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_pump_swapped_signs_fail():
+    v, up, dn, idle = pump_sweep()
+    with pytest.raises(ValueError):
+        measure.pump_figures(v, dn, up, idle)
+
+
+def test_pump_garbled_sweep_fails():
+    v, up, dn, idle = pump_sweep()
+    with pytest.raises(ValueError):
+        measure.pump_figures(v[::-1], up, dn, idle)
+
+
+def filter_admittance(r, c1, c2, f):
+    s = 2j * np.pi * f
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(10.7e3, 30e-12, 2e-12), (5.35e3, 30e-12, 2e-12), (12.8e3, 36e-12, 2.4e-12)])
+def test_filter_values(r, c1, c2):
+    f = np.logspace(3, np.log10(200e6), 111)
+    got = measure.filter_figures(f, filter_admittance(r, c1, c2, f))
+    assert got == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_garbled_fails():
+    f = np.logspace(3, 8, 101)
+    y = filter_admittance(10e3, 30e-12, 2e-12, f)
+    y[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.filter_figures(f, y)
+    with pytest.raises(ValueError):
+        measure.filter_figures(f, -y)
+
+
+def test_switch_ron():
+    r, ron = 10.7e3, 1.2e3
+    g = 1 / ron + 1 / (r + ron)
+    assert measure.switch_ron(g, r) == pytest.approx(ron, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.switch_ron(0.5 / r, r)
+
+
+def pulses(t, starts, width, vdd=1.8, edge=20e-12):
+    v = np.zeros_like(t)
+    for s in starts:
+        v += np.clip((t - s) / edge + 0.5, 0, 1) - np.clip((t - s - width) / edge + 0.5, 0, 1)
+    return vdd * v
+
+
+def test_reset_pulse_widths_in_both_orders():
+    t = np.arange(0, 40e-9, 1e-12)
+    starts = 1e-9 + np.arange(5) * 6.4e-9
+    up = pulses(t, starts, 220e-12)
+    dn = pulses(t, starts, 245e-12)
+    wu, wd = measure.reset_figure(t, up, dn, 1.8, after=2e-9)
+    assert wu == pytest.approx(220e-12, abs=1e-12)
+    assert wd == pytest.approx(245e-12, abs=1e-12)
+    wu, wd = measure.reset_figure(t, dn, up, 1.8, after=2e-9)
+    assert (wu, wd) == pytest.approx((245e-12, 220e-12), abs=1e-12)
+
+
+def test_reset_without_pulses_fails():
+    t = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.reset_figure(t, np.zeros_like(t), np.zeros_like(t), 1.8, after=2e-9)
+
+
+def test_oscillator_points_parse():
+    log = "noise\npoint 0.4 = 4.9E+09\nother = 3\npoint 0.625 = 4.95E+09\n"
+    assert measure.osc_points(log) == [(0.4, 4.9e9), (0.625, 4.95e9)]
+
+
+def test_echoed_missing_fails():
+    with pytest.raises(ValueError):
+        measure.echoed("vpre00 = 0.85\n", "vpre01")
