@@ -1,0 +1,431 @@
+"""pll_ctrl in ngspice through d_cosim (Verilator), with a scripted bus master.
+
+build(folder, rtl_dir="rtl", defines=(), extra_sources=()) -> path of harness.so
+    Compiles rtl/*.sv with tb/harness.sv, busmaster.sv, refevents.sv and monitor.sv through ngspice's
+    vlnggen script into folder (never with -march=native). A bring-up through DPI passes
+    defines=["BUS_MASTER=its_module"] and its own sources in extra_sources: the module, with the
+    ports of tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as
+    C++), which is linked into harness.so.
+
+instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
+         status_nodes=False) -> SPICE text
+    The d_cosim instance with its bridges, at the top level of a deck. Analog inputs: the nodes named by
+    clk and fb4 (0/vdd levels, threshold vdd/2). rst_n is driven inside the text: high at time 0, low
+    from reset_ns[0] to reset_ns[1], so pll_ctrl sees a real reset edge. Analog outputs, 0/vdd with
+    50 ps edges: en hold preset presetb psel0 psel1 b0 b1 b2 b3, on nodes of those names unless nodes
+    maps a name to another node (nodes={"en": "xpll.en"}). Every output of the harness is also the
+    digital node d_NAME (for eprint): the controls, the live STATUS bits locked lol done cal_fail
+    ref_lost state2 state1 state0, and finished failed violation ref_off; status_nodes=True
+    puts those on analog nodes of their names too. Bridge and d_cosim delays are 1 ps. program is a
+    name of PROGRAMS; argument the band code where the program takes one.
+
+reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50) -> SPICE text
+    The reference at node ref: a 50 ps edged pulse at fref, whose frequency steps by step_ppm at step_us
+    (phase continuous) when step_us is given, gated off while the harness's ref_off is high (a gap or
+    a stop, tb/refevents.sv); ref_off goes through a 4.8 ns buffer, so it switches in the low half of a
+    reference cycle.
+
+deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
+     options=OPTIONS, max_step_ps=MAX_STEP_PS) -> deck body
+    The model (model_text, from model/pllmodel.py's subckt(params, edge_ps=EDGE_PS)), instanced as
+    Xmodel on the nodes above, with the harness, the reference, edge detectors d_refedge and d_fbedge
+    on ref and fb, and a control block that runs the transient and writes events.txt (status and
+    controls), edges_ref.txt and edges_fb.txt. Run it with OMP_NUM_THREADS=1 in the environment: with
+    the model's OpenVAF modules, ngspice's own num_threads=1 still leaves OpenMP costing about half
+    the run.
+
+read_events(path) -> {node: (times, values)}
+    Parses ngspice's eprint output (values 0, 1, or -1 for unknown).
+
+log_problems(log) -> list of lines
+    What in an ngspice log voids a run: errors, an aborted run, d_cosim out of step with ngspice.
+
+judge(folder, t_end) -> dict
+    Reads a finished run (t_end in s): the STATUS and control history, the band in use at t_end, the
+    phase errors at the PFD from ref and fb edges, the lock test of model/phase.py (within 20 ps of
+    the settled mean to the end), and offset_hz, the oscillator's frequency less 32 times ref's over
+    the last 50 us. The phase is only good in lock (see MAX_STEP_PS); off lock offset_hz tells a slip.
+    With fb never running those are None. Raises CosimError when a file is missing or garbled.
+
+cold_start(params, folder, run_deck, tstop_us=COLD_START_US) -> dict
+    Bench model's calibration row: the model at a corner's parameters, pll_ctrl in d_cosim, CTRL enable
+    and start (re-search off). run_deck is model/loop.py's: run_deck(name, body, outputs) returns
+    (run_folder, log, wall_s) and raises when ngspice fails. Returns cal_ok (1 when the search ends
+    with done and no cal_fail in a band where the model locks, within 20 ps of its settled mean, and
+    STATUS.locked rises), band, locked_us (from the release of reset to STATUS.locked), done_us,
+    cal_fail, offset_ps, phase_locked, violations. The harness is built into folder when it is not there
+    (about 20 s). The run is 290 us of model time, enough for a search that tries a neighbour.
+
+Programs (tb/busmaster.sv): cold, manual BAND (BAND.manual = BAND, CTRL manual + enable; pll_ctrl presets,
+closes and releases the loop itself), manual_research BAND, registers, slip BAND, ref_stop BAND, idle.
+"""
+import glob
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import phase  # noqa: E402
+
+FREF = 156.25e6
+T_CLK = 2.0 / FREF
+TB_SOURCES = ["tb/harness.sv", "tb/busmaster.sv", "tb/refevents.sv", "tb/monitor.sv"]
+PROGRAMS = {"idle": 0, "cold": 1, "manual": 2, "manual_research": 3, "registers": 4, "slip": 5, "ref_stop": 6}
+IN_BITS = ["clk", "fb4", "rst_n", "prog3", "prog2", "prog1", "prog0", "arg3", "arg2", "arg1", "arg0"]
+CONTROLS = ["en", "hold", "preset", "presetb", "psel0", "psel1", "b0", "b1", "b2", "b3"]
+STATUS = ["locked", "lol", "done", "cal_fail", "ref_lost", "state2", "state1", "state0"]
+FLAGS = ["finished", "failed", "violation", "ref_off"]
+OUT_BITS = CONTROLS + STATUS + FLAGS
+MODEL_PORTS = ["vdd", "ref", "hold", "preset", "presetb", "psel0", "psel1", "en",
+               "b0", "b1", "b2", "b3", "fb", "fb4", "clk", "vctrl"]
+COLD_START_US = 290.0
+MIN_EDGES = 100
+GATE_DELAY_NS = 4.8
+# Cheapest settings found to hold the 20 ps lock window (see doc/failures.md): 3 % relative
+# tolerance, steps up to 1 ns, and the model's edge ring at 32 ps. In lock the reference's own
+# breakpoints land in the ring's window ahead of each fb edge, so the model's 100 ps step bound is
+# not needed there; off lock an fb edge can reach the PFD up to a step late, which moves no count.
+OPTIONS = ".options reltol=3e-2"
+MAX_STEP_PS = 1000
+EDGE_PS = 32.0
+
+
+class CosimError(Exception):
+    pass
+
+
+def vlnggen():
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise CosimError("ngspice is not on PATH")
+    script = os.path.join(os.path.dirname(ngspice), "..", "share", "ngspice", "scripts", "vlnggen")
+    if not os.path.exists(script):
+        raise CosimError(f"no vlnggen script at {script}")
+    return os.path.normpath(script)
+
+
+def build(folder, rtl_dir="rtl", defines=(), extra_sources=()):
+    """Compile the harness into folder/harness.so and return its path."""
+    rtl = sorted(glob.glob(os.path.join(ROOT, rtl_dir, "*.sv")))
+    if not rtl:
+        raise CosimError(f"no SystemVerilog sources in {os.path.join(ROOT, rtl_dir)}")
+    sources = rtl + [os.path.join(ROOT, p) for p in TB_SOURCES] + [os.path.abspath(p) for p in extra_sources]
+    for path in sources:
+        if not os.path.exists(path):
+            raise CosimError(f"missing source {path}")
+    os.makedirs(folder, exist_ok=True)
+
+    # vlnggen names its output after the first *.v argument; with only *.sv it writes ".so", renamed here
+    target = os.path.join(folder, "harness.so")
+    for stale in (target, os.path.join(folder, ".so")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    args = ["ngspice", "--", vlnggen(), "--top-module", "harness", "-Wno-fatal"]
+    args += [f"-D{d}" for d in defines] + sources
+    proc = subprocess.run(args, cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, "build.log"), "w") as f:
+        f.write(log)
+    built = os.path.join(folder, ".so")
+    if proc.returncode != 0 or not os.path.exists(built) or "%Error" in log:
+        raise CosimError(f"harness build failed; see {folder}/build.log")
+    os.rename(built, target)
+
+    # vlnggen links a fixed list of objects: C or C++ given for DPI is linked in again here
+    own = [os.path.splitext(os.path.basename(p))[0] + ".o" for p in extra_sources
+           if p.endswith((".c", ".cc", ".cpp"))]
+    if own:
+        objdir = os.path.join(folder, "_obj_dir")
+        objects = ["verilator_shim.o", "verilated.o", "verilated_threads.o", "verilated_dpi.o"] + own
+        objects = [os.path.join(objdir, o) for o in objects if os.path.exists(os.path.join(objdir, o))]
+        link = ["g++", "--shared"] + objects + [os.path.join(objdir, "Vlng__ALL.a"), "-pthread", "-lpthread",
+                                                "-o", target]
+        proc = subprocess.run(link, cwd=folder, capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise CosimError(f"harness link failed: {proc.stderr.strip()[:400]}")
+    return target
+
+
+def _constant(node, bit):
+    return f"a_{node} {node} {'cs_pullup' if bit else 'cs_pulldown'}"
+
+
+def instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
+             status_nodes=False):
+    if program not in PROGRAMS:
+        raise CosimError(f"unknown program {program!r}; known: {', '.join(PROGRAMS)}")
+    if not 0 <= argument <= 15:
+        raise CosimError(f"argument {argument} is not a 4-bit code")
+    nodes = dict(nodes or {})
+    unknown = set(nodes) - set(CONTROLS)
+    if unknown:
+        raise CosimError(f"no such control output: {', '.join(sorted(unknown))}")
+    code = PROGRAMS[program]
+    half = vdd / 2
+    r0, r1 = reset_ns
+    lines = [
+        f"* pll_ctrl through d_cosim: program {program}, argument {argument}",
+        f"Vrst_n cs_rst_n 0 pwl(0 {vdd} {r0}n {vdd} {r0 + 0.05}n 0 {r1}n 0 {r1 + 0.05}n {vdd})",
+        f"a_inbridge [{clk} {fb4} cs_rst_n] [d_clk d_fb4 d_rst_n] cs_adc",
+        f".model cs_adc adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
+        ".model cs_pullup d_pullup",
+        ".model cs_pulldown d_pulldown",
+    ]
+    lines += [_constant(f"d_prog{k}", (code >> k) & 1) for k in range(4)]
+    lines += [_constant(f"d_arg{k}", (argument >> k) & 1) for k in range(4)]
+    ins = " ".join(f"d_{b}" for b in IN_BITS)
+    outs = " ".join(f"d_{b}" for b in OUT_BITS)
+    analog = CONTROLS + (STATUS + FLAGS if status_nodes else [])
+    lines += [
+        f"a_harness [{ins}] [{outs}] cs_harness",
+        f'.model cs_harness d_cosim simulation="{os.path.abspath(so_path)}" delay=1p',
+        f"a_outbridge [{' '.join(f'd_{b}' for b in analog)}] [{' '.join(nodes.get(b, b) for b in analog)}] cs_dac",
+        f".model cs_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50.0):
+    period = 1.0 / fref
+    edge = edge_ps * 1e-12
+    lines = ["* reference, gated off while ref_off is high"]
+    if step_us is None:
+        lines.append(f"Vref_main ref_main 0 pulse(0 {vdd} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.9g})")
+    else:
+        # The first source stops after its last whole cycle before step_us and the second takes over one
+        # of its own periods after that cycle's rising edge, so the phase runs on. One source at a time
+        # puts breakpoints on the edges.
+        cycles = int(step_us * 1e-6 / period)
+        new_period = 1.0 / (fref * (1 + step_ppm * 1e-6))
+        start = (cycles - 1) * period + new_period
+        lines += [
+            f"Vref_before ref_before 0 pulse(0 {vdd} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} "
+            f"{period:.9g} {cycles})",
+            f"Vref_after ref_after 0 pulse(0 {vdd} {start:.12g} {edge:.4g} {edge:.4g} {new_period / 2 - edge:.6g} "
+            f"{new_period:.9g})",
+            "Bref_main ref_main 0 v = v(ref_before) + v(ref_after)",
+        ]
+    lines += [
+        "a_refgate d_ref_off d_ref_off_late cs_gate_delay",
+        f".model cs_gate_delay d_buffer rise_delay={GATE_DELAY_NS}n fall_delay={GATE_DELAY_NS}n",
+        "a_refselect [d_ref_off_late] [ref_stop] cs_select",
+        ".model cs_select dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
+        "Bref ref 0 v = (1 - v(ref_stop)) * v(ref_main)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
+         options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS):
+    """Deck body: model, harness, reference, edge detectors, transient and event files."""
+    ports = " ".join(MODEL_PORTS)
+    half = vdd / 2
+    return "\n".join([
+        model_text.strip(),
+        options,
+        f"Vdd vdd 0 {vdd}",
+        f"Xmodel {ports} pllmodel",
+        reference(vdd, FREF, step_ppm, step_us),
+        instance(so_path, program, argument, vdd),
+        "* edges at the PFD's inputs, for the phase error",
+        "a_edges [ref fb] [d_refedge d_fbedge] cs_edge",
+        f".model cs_edge adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
+        ".control",
+        "save vctrl",
+        f"tran {tran_step_ps}p {tstop_us}u 0 {max_step_ps}p",
+        "eprint " + " ".join(f"d_{b}" for b in OUT_BITS) + " > events.txt",
+        "eprint d_refedge > edges_ref.txt",
+        "eprint d_fbedge > edges_fb.txt",
+        "quit",
+        ".endc",
+    ]) + "\n"
+
+
+def log_problems(log):
+    """Lines of an ngspice log that void a run: errors, an aborted run, d_cosim out of step with ngspice."""
+    problems = []
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith(("error", "fatal")) or "simulation(s) aborted" in low or "timestep too small" in low:
+            problems.append(line.strip())
+        elif "impossible delay" in low or "in the past" in low or "failed to load" in low or "mismatched xspice" in low:
+            problems.append(line.strip())
+        elif "xspice time is behind vtime" in low:
+            # a repeated call at the same time is harmless; an earlier XSPICE time means lost events
+            try:
+                xspice = float(lines[k + 1].split()[1])
+                cosim = float(lines[k + 2].split()[1])
+            except (IndexError, ValueError):
+                problems.append(f"unreadable d_cosim message: {line.strip()}")
+                continue
+            if xspice < cosim * (1 - 1e-12):
+                problems.append(f"d_cosim behind: XSPICE {xspice:.16g} Cosim {cosim:.16g}")
+    return problems
+
+
+def read_events(path):
+    """eprint rows (time, then one value a node) as {node: (times, values)} with only the changes kept."""
+    if not os.path.exists(path):
+        raise CosimError(f"no event file {path}")
+    names, rows = [], []
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        start = lines.index("Time or Step")
+    except ValueError:
+        raise CosimError(f"{path}: no eprint header") from None
+    k = start + 1
+    while k < len(lines) and lines[k].strip():
+        names.append(lines[k].strip())
+        k += 1
+    for line in lines[k:]:
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0].startswith("****"):
+            break
+        if len(parts) != len(names) + 1:
+            raise CosimError(f"{path}: garbled row {line!r}")
+        try:
+            t = float(parts[0])
+        except ValueError:
+            raise CosimError(f"{path}: garbled row {line!r}") from None
+        values = []
+        for p in parts[1:]:
+            if p[0] not in "01U":
+                raise CosimError(f"{path}: unknown value {p!r}")
+            values.append(-1 if p[0] == "U" else int(p[0]))
+        rows.append((t, values))
+    if not names or not rows:
+        raise CosimError(f"{path}: no events")
+    events = {}
+    for j, name in enumerate(names):
+        times, values = [], []
+        for t, v in rows:
+            if not values or v[j] != values[-1]:
+                times.append(t)
+                values.append(v[j])
+        events[name] = (np.array(times), np.array(values))
+    return events
+
+
+def value_at(events, node, t):
+    """Value of a digital node at time t (the last change at or before t)."""
+    times, values = events[node]
+    k = np.searchsorted(times, t, side="right") - 1
+    return int(values[k]) if k >= 0 else -1
+
+
+def rise_times(events, node):
+    times, values = events[node]
+    up = np.nonzero(values == 1)[0]
+    return [float(times[k]) for k in up if k == 0 or values[k - 1] != 1]
+
+
+def band_at(events, t):
+    bits = [value_at(events, f"d_b{k}", t) for k in range(4)]
+    if min(bits) < 0:
+        return -1
+    return sum(b << k for k, b in enumerate(bits))
+
+
+def rising_edges(path):
+    events = read_events(path)
+    (node,) = events
+    return np.array(rise_times(events, node))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """(ref edge time, fb edge - ref edge) for each ref edge, taking the nearest fb edge within half a period."""
+    tr, tf = np.asarray(ref_edges), np.asarray(fb_edges)
+    if len(tr) < 3 or len(tf) < 3:
+        raise CosimError(f"too few edges: {len(tr)} ref, {len(tf)} fb")
+    period = np.median(np.diff(tr))
+    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
+    err = near - tr
+    keep = np.abs(err) < period / 2
+    return tr[keep], err[keep]
+
+
+def frequency_offset(ref_edges, fb_edges, t_end, span=50e-6, n=32):
+    """n times fb's mean frequency minus n times ref's over the last span before t_end, in Hz."""
+    def mean_frequency(edges):
+        edges = np.asarray(edges)
+        edges = edges[(edges > t_end - span) & (edges <= t_end)]
+        if len(edges) < 3:
+            raise CosimError(f"too few edges in the last {span * 1e6:.0f} us")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    return n * (mean_frequency(fb_edges) - mean_frequency(ref_edges))
+
+
+def judge(folder, t_end, reset_release=200e-9):
+    """Figures of a finished run in folder; raises CosimError when its files can't be read."""
+    events = read_events(os.path.join(folder, "events.txt"))
+    for name in OUT_BITS:
+        if f"d_{name}" not in events:
+            raise CosimError(f"{folder}/events.txt lacks d_{name}")
+    locked_rises = rise_times(events, "d_locked")
+    done_rises = rise_times(events, "d_done")
+    figures = {
+        "band": band_at(events, t_end),
+        "locked_end": value_at(events, "d_locked", t_end),
+        "done_end": value_at(events, "d_done", t_end),
+        "cal_fail_end": value_at(events, "d_cal_fail", t_end),
+        "lol_end": value_at(events, "d_lol", t_end),
+        "ref_lost_end": value_at(events, "d_ref_lost", t_end),
+        "hold_end": value_at(events, "d_hold", t_end),
+        "preset_end": value_at(events, "d_preset", t_end),
+        "state_end": sum(value_at(events, f"d_state{k}", t_end) << k for k in range(3)),
+        "finished": value_at(events, "d_finished", t_end),
+        "failed": value_at(events, "d_failed", t_end),
+        "violations": value_at(events, "d_violation", t_end),
+        "locked_rises": locked_rises,
+        "locked_us": (locked_rises[0] - reset_release) * 1e6 if locked_rises else float("nan"),
+        "done_us": (done_rises[0] - reset_release) * 1e6 if done_rises else float("nan"),
+        "events": events,
+    }
+    ref_edges = rising_edges(os.path.join(folder, "edges_ref.txt"))
+    fb_edges = rising_edges(os.path.join(folder, "edges_fb.txt"))
+    figures.update(offset_hz=None, phase_edges=None, phase_locked=None, offset_ps=None, phase_lock_us=None)
+    if len(fb_edges) < MIN_EDGES:
+        # no oscillator (the PLL left off): nothing to measure, and a case that needs it fails
+        return figures
+    figures["offset_hz"] = frequency_offset(ref_edges, fb_edges, t_end)
+    tr, err = phase_errors(ref_edges, fb_edges)
+    figures["phase_edges"] = (tr, err)
+    try:
+        lock = phase.lock_figures(tr, err, t_end)
+    except ValueError as exc:
+        raise CosimError(f"{folder}: {exc}") from None
+    figures["phase_locked"] = lock["locked"]
+    figures["offset_ps"] = lock["offset_ps"]
+    figures["phase_lock_us"] = lock["lock_us"]
+    return figures
+
+
+def cold_start(params, folder, run_deck, tstop_us=COLD_START_US):
+    """Cold start of the model at params with pll_ctrl; see the module's docstring."""
+    import pllmodel  # model/pllmodel.py
+
+    so_path = os.path.join(folder, "harness.so")
+    if not os.path.exists(so_path):
+        so_path = build(folder)
+    vdd = float(params.get("vdd", 1.8))
+    body = deck(pllmodel.subckt(params, edge_ps=EDGE_PS), so_path, "cold", 0, tstop_us, vdd=vdd)
+    run_folder, log, _ = run_deck("cold_start", body, ("events.txt", "edges_ref.txt", "edges_fb.txt"))
+    problems = log_problems(log)
+    if problems:
+        raise CosimError(f"cold start: {' | '.join(problems[:3])}")
+    fig = judge(run_folder, tstop_us * 1e-6)
+    cal_ok = int(fig["done_end"] == 1 and fig["cal_fail_end"] == 0 and fig["locked_end"] == 1
+                 and fig["phase_locked"] == 1 and fig["violations"] == 0 and fig["failed"] == 0)
+    return {"cal_ok": cal_ok, "band": fig["band"], "locked_us": fig["locked_us"], "done_us": fig["done_us"],
+            "cal_fail": fig["cal_fail_end"], "offset_ps": fig["offset_ps"], "phase_locked": fig["phase_locked"],
+            "violations": fig["violations"]}

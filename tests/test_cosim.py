@@ -1,0 +1,142 @@
+"""Known answers for the d_cosim harness's readers: eprint files, edges, phase errors, log checks."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
+import cosim  # noqa: E402
+
+EPRINT = """
+**** Results Data ****
+
+Time or Step
+d_b0
+d_b3
+
+
+0.000000000e+00    0s    0s
+1.000000000e-06    1s    0s
+2.000000000e-06    1s    1s
+3.000000000e-06    0s    1s
+
+
+
+**** Messages ****
+"""
+
+
+def write(tmp_path, text, name="events.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_events_known_answer(tmp_path):
+    events = cosim.read_events(write(tmp_path, EPRINT))
+    times, values = events["d_b0"]
+    assert list(values) == [0, 1, 0]
+    assert times[1] == pytest.approx(1e-6) and times[2] == pytest.approx(3e-6)
+    assert cosim.rise_times(events, "d_b3") == [pytest.approx(2e-6)]
+    assert cosim.value_at(events, "d_b0", 1.5e-6) == 1
+    assert cosim.value_at(events, "d_b0", 3.5e-6) == 0
+
+
+def test_band_bit_order(tmp_path):
+    text = EPRINT.replace("d_b3\n", "d_b1\nd_b2\nd_b3\n")
+    text = text.replace("1.000000000e-06    1s    0s", "1.000000000e-06    1s    0s    0s    0s")
+    text = text.replace("0.000000000e+00    0s    0s", "0.000000000e+00    0s    0s    0s    0s")
+    text = text.replace("2.000000000e-06    1s    1s", "2.000000000e-06    1s    0s    0s    1s")
+    text = text.replace("3.000000000e-06    0s    1s", "3.000000000e-06    0s    0s    0s    1s")
+    events = cosim.read_events(write(tmp_path, text))
+    assert cosim.band_at(events, 1.5e-6) == 1
+    assert cosim.band_at(events, 2.5e-6) == 9
+    assert cosim.band_at(events, 3.5e-6) == 8
+
+
+def test_events_garbled_or_missing(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.read_events(str(tmp_path / "none.txt"))
+    with pytest.raises(cosim.CosimError):
+        cosim.read_events(write(tmp_path, EPRINT.replace("1.000000000e-06    1s    0s", "1.0e-06    1s")))
+    with pytest.raises(cosim.CosimError):
+        cosim.read_events(write(tmp_path, EPRINT.replace("2.000000000e-06    1s    1s", "2.0e-06    1s    Zs")))
+    with pytest.raises(cosim.CosimError):
+        cosim.read_events(write(tmp_path, "nothing here\n"))
+
+
+def test_phase_errors_sign_and_size():
+    period = 6.4e-9
+    ref = np.arange(200) * period
+    tr, err = cosim.phase_errors(ref, ref + 30e-12)
+    assert np.allclose(err, 30e-12)
+    tr, err = cosim.phase_errors(ref, ref - 45e-12)
+    assert np.allclose(err, -45e-12)
+    assert len(tr) == 200
+
+
+def test_phase_errors_too_few_edges():
+    with pytest.raises(cosim.CosimError):
+        cosim.phase_errors([0.0, 1e-9], [0.0, 1e-9, 2e-9])
+
+
+def test_log_problems():
+    same = "Instance: a_harness   Message: XSPICE time is behind vtime:\nXSPICE 3.975682e-05\nCosim  3.975682e-05\n"
+    assert cosim.log_problems(same) == []
+    behind = "Instance: a_harness   Message: XSPICE time is behind vtime:\nXSPICE 3.9e-05\nCosim  3.975682e-05\n"
+    assert len(cosim.log_problems(behind)) == 1
+    assert cosim.log_problems("Error: no such vector v(x)\n")
+    assert cosim.log_problems("tran simulation(s) aborted\n")
+    assert cosim.log_problems("WARNING: output scheduled with impossible delay (-1e-12) at 1/2.\n")
+    assert cosim.log_problems("Instance: a   Message: XSPICE time is behind vtime:\nXSPICE x\n")
+
+
+def test_instance_names_every_bit():
+    text = cosim.instance("/tmp/harness.so", "manual", 6, vdd=1.8)
+    assert "a_d_arg1 d_arg1 cs_pullup" in text and "a_d_arg2 d_arg2 cs_pullup" in text
+    assert "a_d_arg0 d_arg0 cs_pulldown" in text and "a_d_arg3 d_arg3 cs_pulldown" in text
+    assert "a_d_prog1 d_prog1 cs_pullup" in text and "a_d_prog0 d_prog0 cs_pulldown" in text
+    harness = next(line for line in text.splitlines() if line.startswith("a_harness"))
+    ins, outs = harness.split("] [")
+    assert len(ins.split()) - 1 == 11 and len(outs.split()) - 1 == 22
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("/tmp/harness.so", "nosuch", 0)
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("/tmp/harness.so", "manual", 16)
+
+
+def test_instance_output_nodes():
+    text = cosim.instance("/tmp/harness.so", "manual", 6, nodes={"hold": "xpll.hold"})
+    bridge = next(line for line in text.splitlines() if line.startswith("a_outbridge"))
+    digital, analog = bridge.split("] [")
+    assert digital.split()[2] == "d_hold" and analog.split()[1] == "xpll.hold"
+    assert len(analog.split()) - 1 == 10
+    text = cosim.instance("/tmp/harness.so", "cold", status_nodes=True)
+    bridge = next(line for line in text.splitlines() if line.startswith("a_outbridge"))
+    assert " locked " in bridge and len(bridge.split("] [")[1].split()) - 1 == 22
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("/tmp/harness.so", "manual", 6, nodes={"locked": "x"})
+
+
+def test_frequency_offset_sign_and_size():
+    ref = np.arange(40000) * 6.4e-9
+    fb = np.arange(40000) * (32 / (5e9 - 2e6))
+    t_end = 250e-6
+    assert cosim.frequency_offset(ref, fb, t_end) == pytest.approx(-2e6, rel=1e-3)
+    fast = np.arange(40000) * (32 / (5e9 + 8e6))
+    assert cosim.frequency_offset(ref, fast, t_end) == pytest.approx(8e6, rel=1e-3)
+    with pytest.raises(cosim.CosimError):
+        cosim.frequency_offset(ref, fb[:10], t_end)
+
+
+def test_reference_step_runs_on_in_phase():
+    text = cosim.reference(1.8, step_ppm=50000, step_us=1.0)
+    before = next(line for line in text.splitlines() if line.startswith("Vref_before")).split()
+    after = next(line for line in text.splitlines() if line.startswith("Vref_after")).split()
+    period, new_period = 6.4e-9, 6.4e-9 / 1.05
+    cycles = int(before[-1].rstrip(")"))
+    assert cycles == 156
+    assert float(after[5]) == pytest.approx((cycles - 1) * period + new_period, rel=1e-9)
+    assert float(after[-1].rstrip(")")) == pytest.approx(new_period, rel=1e-6)
+    assert "Vref_after" not in cosim.reference(1.8)
