@@ -1,9 +1,8 @@
 leitclock bench buffer: the output buffer on the oscillator's tank, duty cycle at the differential crossing
 * The oscillator (vco, varactor, capbank and the coil's pi model) in a mid band (code 8, b3 high) at
 * vctrl 0.85 V drives cmlbuf, which drives the serializer's load: 100 fF a side plus 40 fF of wire.
-* vbn comes from the bias cell (blocks/bias.spice: en high, psel0 = psel1 = 0), whose diode-connected
-* unit nfet_01v8 w=4 l=0.5 both the VCO tail (m=65) and the buffer's tails mirror. Its iref pin is held
-* 0.8 V below vdd by Viref, standing in for the pump's PMOS reference that the cell sinks 20 uA from.
+* vbn comes from the bias cell, whose unit nfet_01v8 w=4 l=0.5 both the VCO tail and the buffer's tails
+* mirror. Its iref sink pulls on the idle pump's PMOS reference, as in the loop.
 * The buffer has a supply source of its own (Vddb, same {vdd}) so that its current is printed apart.
 * A short differential current pulse kicks the tank, whose two sides are otherwise symmetric.
 * Figure: duty_pct, the share of a period that v(outp) - v(outn) is positive, over 10 periods from 15 ns,
@@ -18,6 +17,7 @@ leitclock bench buffer: the output buffer on the oscillator's tank, duty cycle a
 .include blocks/osc.spice
 .include blocks/bias.spice
 .include blocks/cmlbuf.spice
+.include blocks/cp.spice
 
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -28,11 +28,14 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 {vdd}
-* the bias cell: preset select low (unused here), iref held up as the pump would hold it
+* bias cell, preset select low, with the idle pump on its iref and the pump's output held at 0.85 V
 Vps0 psel0 0 0
 Vps1 psel1 0 0
-Viref vdd iref 0.8
 Xbias vdd 0 en psel0 psel1 iref vbn vpre bias
+Vupb upb 0 {vdd}
+Vdnb dnb 0 {vdd}
+Vcp vcp 0 0.85
+Xcp vdd 0 en iref 0 upb 0 dnb vcp cp
 
 Xosc vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
 * start-up kick: 0.5 mA for 100 ps from tankn into tankp

@@ -8,8 +8,8 @@ div: the feedback divider chain (div2cml, cml2cmos, div2tspc, div8) and its head
 * until the chain no longer divides by exactly 32, then bisected three times: fdiv_max_ghz, the
 * highest input divided by exactly 32 (within 2.5 % of fosc_max), and
 * headroom_pct = (fdiv_max/fosc_max - 1)*100.
-* Exactly 32: fb's period after the start-up (from its second rising edge to its third) is 32 input
-* periods within half an input period; in part 1, two consecutive fb periods after 10 ns.
+* Exactly 32: the last two fb periods of a 130-cycle run are each 32 input periods within half an input
+* period; in part 1, two consecutive fb periods after 10 ns.
 * Edges are counted before they are measured, so a chain that stops dividing fails no measure.
 .include blocks/coil.spice
 .include blocks/vco.spice
@@ -21,13 +21,19 @@ div: the feedback divider chain (div2cml, cml2cmos, div2tspc, div8) and its head
 .include blocks/div2tspc.spice
 .include blocks/div8.spice
 .include blocks/divider.spice
+.include blocks/bias.spice
+.include blocks/cp.spice
 
 .param fin=5e9 amp=0.4 vc=1.3 en=1 rosc=1m rsrc=1G
 
 Vdd vdd 0 {vdd}
-* the bias cell's vbn: a diode-connected unit carrying 100 uA
-Ib vdd vbn 100u
-XMb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbn from the bias cell, with the idle pump on its iref and the pump's output held at 0.85 V
+Venb enb 0 {vdd}
+Xbias vdd 0 enb 0 0 iref vbn vpre bias
+Vupb upb 0 {vdd}
+Vdnb dnb 0 {vdd}
+Vcp vcp 0 0.85
+Xcp vdd 0 enb iref 0 upb 0 dnb vcp cp
 
 * oscillator, top band (b3..b0 = 0000), enabled in part 1 only
 Ven en 0 {en*vdd}
@@ -45,8 +51,8 @@ Rtn tankn dinn {rosc}
 Rsp sp dinp {rsrc}
 Rsn sn dinn {rsrc}
 Xdiv vdd 0 vbn dinp dinn fb fb4 divider
-* the PFD's input and its wire on fb; the logic's input on fb4
-Cfb fb 0 20f
+* the PFD's input on fb (div8 carries fb's wire load); the logic's input on fb4
+Cfb fb 0 10f
 Cfb4 fb4 0 10f
 * thresholds for the measures: half, 10 % and 90 % of the supply
 Eh vh 0 vdd 0 0.5
@@ -196,6 +202,7 @@ let ts = 0
 let tstop = 0
 let pass = 0
 let fg = 0
+let m1 = 0
 let m2 = 0
 let ng = 0
 while step < 12
@@ -208,7 +215,7 @@ while step < 12
   alterparam fin = $&f
   reset
   let ts = 1/(50*f)
-  let tstop = 86/f
+  let tstop = 130/f
   tran $&ts $&tstop
   * fb's rising edges are counted first, so a chain that stops toggling fails no measure
   let hg = v(fb) gt v(vh)
@@ -218,14 +225,19 @@ while step < 12
   let hga = hg[1,$&nm1]
   let hgb = hg[0,$&nm2]
   let ng = mean(hga*(1 - hgb))*length(hga)
-  * fb's first edge can come from the release of the .ic itself, so the period judged is the one
-  * from its second rising edge to its third, after the start-up
+  * The chain can take 20 input cycles or more to start (ss, cold), and fb's first edge can come from
+  * the release of the .ic itself, so the last two fb periods of the run are judged.
   let pass = 0
-  if ng > 2.5
-    meas tran g2 when v(fb)=v(vh) rise=2
-    meas tran g3 when v(fb)=v(vh) rise=3
+  if ng > 3.5
+    let ngi = floor(ng + 0.5)
+    let ngj = ngi - 1
+    let ngk = ngi - 2
+    meas tran g1 when v(fb)=v(vh) rise=$&ngk
+    meas tran g2 when v(fb)=v(vh) rise=$&ngj
+    meas tran g3 when v(fb)=v(vh) rise=$&ngi
+    let m1 = (g2 - g1)*f
     let m2 = (g3 - g2)*f
-    if abs(m2 - 32) < 0.5
+    if abs(m1 - 32) < 0.5 and abs(m2 - 32) < 0.5
       let pass = 1
     end
   end

@@ -1,18 +1,17 @@
 hold: the design review's test of DR-1, vctrl held at vpre while the search holds the PFD
-* pfd, cp, lf and bias on transistors, with hold and preset high, psel 00, en high, ref at
-* 156.25 MHz and fb 3 % fast (160.94 MHz, a square wave). The band search presets vctrl through
-* the filter's switch; the held PFD keeps the pump idle, so vctrl must stay at vpre.
-* The deck starts from the operating point (vctrl preset to vpre), lets the bias and the pump's
-* amplifier settle for 0.5 us, then takes the largest |v(vctrl) - v(vpre)| over the next 2 us:
-* drift_mv. A second PFD (X2, its own supply) runs free with ref on both inputs, as in lock, for its
-* power (pfd_mw). Its reset pulse is not printed here: a 100 ps step misreads it by some 15 ps and a
-* 25 ps step nearly doubles the run time; the PFD's scratch deck (pump switch gates as loads) measures it.
+* pfd, cp, lf and bias with hold and preset high, ref at 156.25 MHz and fb 3 % fast. The held PFD keeps
+* the pump idle while the filter's switch presets vctrl, so vctrl must stay at vpre. drift_mv is the
+* largest |vctrl - vpre| over 2 us after 0.5 us of settling.
+* A second PFD with its own supply runs free with ref on both inputs, as in lock, for its power. Its
+* reset pulse is not measured here: 100 ps steps misread it by some 15 ps.
 .include blocks/pfd.spice
 .include blocks/cp.spice
 .include blocks/lf.spice
 .include blocks/bias.spice
+.include blocks/div8.spice
+.include benches/drivers.spice
 
-.param fref=156.25e6 ffb={1.03*156.25e6} tr=50p
+.param fref=156.25e6 ffb={1.03*156.25e6} tr=100p
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,19 +21,18 @@ Vp1 psel1 0 0
 Vhold hold 0 {vdd}
 Vpre preset 0 {vdd}
 Vpreb presetb 0 0
-Vref ref 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/fref-tr} {1/fref})
-Vfb fb 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/ffb-tr} {1/ffb})
+
+* ref through 50 ohm and the input buffer, fb through div8's output stage
+Vrefs refs 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/fref-tr} {1/fref})
+Rrefs refs refin 50
+Xrefdrv vdd vss refin ref refdrv
+Vfbs fbs 0 PULSE(0 {vdd} 1n 40p 40p {0.5/ffb-40p} {1/ffb})
+Xfbdrv vdd vss fbs fb fbdrv
 
 Xbias vdd vss en psel0 psel1 iref vbn vpre bias
 Xpfd vdd vss hold ref fb up upb dn dnb pfd
 Xcp vdd vss en iref up upb dn dnb vctrl cp
 Xlf vctrl vss preset presetb vpre lf
-* wire loads until the blocks are drawn
-Ccw_vctrl vctrl vss 50f
-Ccw_up up vss 10f
-Ccw_upb upb vss 10f
-Ccw_dn dn vss 10f
-Ccw_dnb dnb vss 10f
 
 * free-running PFD for its power: ref on both inputs, hold low; 15 fF stands for a pump switch
 Vdd2 vdd2 0 {vdd}

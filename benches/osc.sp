@@ -13,13 +13,16 @@ osc bench: tuning range, band overlap, Kvco at 5 GHz, amplitude and device stres
 .include blocks/div2cml.spice
 .include blocks/cmlbuf.spice
 .include blocks/bias.spice
+.include blocks/cp.spice
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-* the real bias cell gives vbn (psel low, en high); its iref sink is held 0.8 V under vdd by a source
-* standing in for the pump's reference
-Viref vdd iref 0.8
+* bias cell (psel low, en high) with the idle pump on its iref, the pump's output held at 0.85 V
 Xbias vdd 0 en 0 0 iref vbn vpre bias
+Vupb upb 0 {vdd}
+Vdnb dnb 0 {vdd}
+Vcp vcp 0 0.85
+Xcp vdd 0 en iref 0 upb 0 dnb vcp cp
 Vc vctrl 0 0.85
 * band code bits, rail to rail; s0..s3 (0 or 1) are set per run
 Vs0 s0 0 0

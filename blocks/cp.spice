@@ -1,52 +1,11 @@
-* cp: the low-mismatch charge pump (Icp = 200 uA).
-* Low-voltage cascode mirrors copied from one reference: the bias cell sinks 20 uA from iref, and the
-* pump's own PMOS reference holds iref up. Each mirror is self-biased (Sooch): a poly resistor between
-* the mirror gate and the cascode gate sets the drop across mirror device plus switch to about I*R
-* (PMOS 0.23 V, NMOS 0.21 V), so the stack needs about 0.4 V at either rail and vctrl can span
-* 0.4-1.3 V at 1.71 V.
-* The up and down switches steer each source between its output cascode (to vctrl) and an identical
-* idle cascode (to vc); they sit between the mirror device and its cascode, never at vctrl's rails.
-* vc is held at vctrl by an error amplifier (unity-gain buffer, complementary input pair for 0.3-1.4 V),
-* so the mirror device's drain sees the same voltage whether its current goes to vctrl or idles. The
-* node between a switch and its output cascode (pa, na) does move: it carries the cascode's gate-source
-* capacitance, and after the switch opens the cascode goes on drawing (na) or giving (pa) charge at vctrl
-* in a subthreshold tail of a few ns (spe scratch runs: pa 1.46-1.54 V, na 0.17-0.28 V at tt). Over a
-* whole cycle the charge still equals I*t_on; the up and down tails nearly cancel.
-* Half-size dummies driven in opposite phase sit on each switch node (charge removal). Every reference
-* branch carries an always-on copy of its switch, so mirror device Vds match between reference and output.
-* Static phase error (bench spe; scratch runs at vctrl 0.85 V with fb at +-20 ps):
-* - switch sizes: PMOS and NMOS switches are both w=1 x10 (dummies w=0.5 x10), so up/upb and dn/dnb load
-*   the PFD alike. With the PMOS switches at w=4 x10 (4x the gate load on up/upb) the PFD's up pulse at
-*   lock reached only 0.6 V and the error was about 150 ps; at w=2 and w=1.5 on both sides, +110 and +55 ps.
-*   The w=1 PMOS switch drops about 80 mV. The PMOS reference's I*R was 0.27 V to keep the mirror 0.19 V
-*   (at 0.19 V I*R the mirror kept 0.11 V and mismatch rose to 1.4 % at ss and fs), but at 1.71 V and
-*   vctrl 1.3 V that left the output cascode about 0.12 V, at the edge of saturation at 125 C: the up
-*   pulse's charge fell short and spe read +52.3 ps at ss and +65.3 ps at fs at 1.3 V (+17.8 and
-*   +19.3 ps at 0.85 V). At I*R 0.23 V (XRp l=34): +16.9 ps ss and +25.7 ps fs at 1.3 V, mismatch
-*   0.29-0.98 % over the corners. Widening both switch pairs to w=2 x10 (dummies w=1) with I*R 0.23 V
-*   moved spe at ss to -65.5 ps (switch timing) and the charge slope to 162 uA: not kept.
-* - the PMOS and NMOS switches turn on at different points of the PFD's edges, so the NMOS mirror's I*R,
-*   which sets the down switch's source, moves the error: at tt +7.2 ps with XRn l=10.4 (0.19 V), -11.8 ps
-*   with l=12, about -12 ps per um of XRn. It also moves with the n/p skew: with l=11, -7.9 ps sf and
-*   +29.1 ps fs (tt about 0). With XRp at l=34 and XRn l=11.9 the corners read -25.1 tt, -30.0 sf,
-*   -23.9 ff, +16.9 ss, +25.7 fs (worst vctrl each); XRn is set to l=11.7 to centre sf against fs
-*   (about +2.4 ps on all, expected). This follows the PFD's output edges: rerun bench spe when the PFD changes (the figures
-*   above are with the PFD's w=4/2 output drivers; with w=2/1 drivers the same sweep read about -7.5 ps
-*   per um of XRn). Local inverter drivers on the four switch gates were tried with the
-*   earlier PFD and gave +22/+34/+38 ps at tt/sf/fs; halving the cascodes' gate area gave -33 ps at tt.
-* en low pulls the PMOS gates to vdd and the NMOS gates to vss: no current, outputs float.
-* Bench pump (junction geometry on every device; XRp l=34, XRn l=11.7): mismatch 0.47 % tt, 1.01 % ss, 0.30 % ff, 0.56 % sf, 0.98 % fs, 1.56 % worst of 20 samples at tt; earlier (XRp l=40) 0.34 % tt, 0.82 % ss, 0.21 % ff, 0.41 % sf,
-* 0.81 % fs over 0.4-1.3 V; Icp 199 uA at tt; idle leakage 9.8 nA at fs (125 C).
-* Bench spe (worst vctrl of 0.4/0.85/1.3 V): with XRp l=34 and XRn l=11.9, -25.1 ps tt, +16.9 ss, -23.9 ff,
-* -30.0 sf, +25.7 fs; with XRn l=11.7 (this netlist; CI run of 2026-12-21, bench spe, |spe| at the worst
-* vctrl): 22.9 ps tt, 19.5 ss, 22.2 ff, 27.1 sf, 28.0 fs, and 14.1-37.4 ps over ten samples at tt. Still
-* open: the sf/fs spread is wider than the 25 ps limit allows, and the sample spread (sigma about 8 ps)
-* remains. Spur -50.5 dBc or lower at every corner.
-* m=N devices also pass mult=N: the kit scales a device's mismatch by 1/sqrt(w*l*mult) and
-* ignores m, so without it N fingers would mismatch like one.
-* Units (20 uA): PMOS 4 x pfet, NMOS 2 x nfet; mirror devices w=20 l=2, cascodes and amplifier devices
-* w=10 l=1 (same W/L, so about the same Vgs for the self-biased cascode). The mirrors got 4x the area of
-* w=10 l=1 after the 20-sample run gave 2.5 % (sigma 0.55 %); cascodes are shielded and stay small.
+* cp: low-mismatch charge pump, Icp = 200 uA
+
+* Self-biased low-voltage cascode mirrors (Sooch) copy one reference: a poly resistor between mirror
+* gate and cascode gate sets the drop across mirror device and switch to about I*R, so vctrl can span
+* 0.4-1.3 V at 1.71 V. The switches steer each source between its output cascode and an identical idle
+* cascode into vc, which the error amplifier holds at vctrl. Half-size dummies in opposite phase remove
+* the switches' charge, and each reference branch carries an always-on copy of its switch.
+* m=N devices also pass mult=N, because the kit scales mismatch by 1/sqrt(w*l*mult) and ignores m.
 .subckt cp vdd vss en iref up upb dn dnb vctrl
 
 * ---- enable -------------------------------------------------------------------------------------
@@ -61,7 +20,7 @@ XMoffc ncg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMPr1 pr1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4   ; mirror unit x4: 20 uA at Vov about 0.1 V
 XMPr2 pr2 vss pr1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1   ; always-on copy of one switch unit: same Vds drop as the outputs
 XMPr3 pg iref pr2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4   ; cascode, same unit as the mirror so Vsg cancel
-XRp pg iref vdd sky130_fd_pr__res_high_po w=1 l=34                 ; about 11.5 kohm x 20 uA = 0.23 V: mirror Vsd about 0.15 V above the up switch's ~0.08 V drop (w=1 x10), leaving the output cascode about 0.04 V more than at 0.27 V (spe at ss/fs, 1.3 V; see the header)
+XRp pg iref vdd sky130_fd_pr__res_high_po w=1 l=34                 ; about 11.5 kohm x 20 uA = 0.23 V: leaves the up output cascode headroom at 1.71 V
 
 * ---- PMOS copy feeding the NMOS reference (200 uA) ---------------------------------------------
 * x10, the same size as the up source: the small reference's own mismatch is common to both, and
@@ -72,7 +31,7 @@ XMPn2 pn2 vss pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMPn3 ncg iref pn2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40   ; cascode
 
 * ---- NMOS reference (200 uA): ng = mirror gate = cascode drain, ncg = cascode gate, I*R above ng -
-XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.7                ; about 1.03 kohm x 200 uA = 0.21 V: mirror Vds; sets where the down switch turns on (spe), see the header
+XRn ncg ng vss sky130_fd_pr__res_high_po w=4 l=11.7                ; about 1.03 kohm x 200 uA = 0.21 V: sets where the down switch turns on, so it centres the static phase error
 XMNr3 ng ncg nr2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20   ; cascode, same as the down source's
 XMNr2 nr2 vdd nr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10   ; always-on copy of the down switch
 XMNr1 nr1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=20 mult=20   ; mirror, the down source's twin

@@ -1,25 +1,22 @@
-* div2tspc: TSPC divide-by-two (rising-edge true-single-phase flip-flop, its inverted output fed back
-* to D), clocked rail-to-rail from cml2cmos at 2.2-2.9 GHz; must divide up to 3.2 GHz at ss and sf.
-* Dynamic: it holds its state on node capacitance, which is ample at these rates. out is buffered to
-* drive the static divide-by-eight.
-* With the junctions in, it divided a rail-to-rail clock (through an n 2 / p 4 inverter) by two at
-* 3.2 GHz and up to 5.5 GHz, the highest tried, at ss and at sf.
-* Every MOSFET carries its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
+* div2tspc: TSPC divide-by-two, its inverted output fed back to D
+
 .subckt div2tspc vdd vss clk out
-* stage 1 (transparent while clk is low): x = not d; p 2 um series pair, n 1 um
-XM1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 1, transparent while clk is low: x = not d
+XM1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; series pfets at 2x the nfet
 XM2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 x d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 2: y precharged high while clk is low, evaluates y = not x on the rising edge; series n 2 um
+
+* stage 2: y precharged while clk is low, y = not x on the rising edge
 XM4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM5 y x n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stage 3: d = not y while clk is high, held otherwise; this is the flip-flop's inverted output,
-* fed back as its own D, so the state toggles on every rising edge
+
+* stage 3: d = not y while clk is high, held otherwise
 XM7 d y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 d clk n3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM9 n3 y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output buffer: two inverters keep the next stage's load off the dynamic node d
+
+* output buffer, keeps the divide-by-eight's load off the dynamic node d
 XM10 db d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM11 db d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12 out db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,11 +1,22 @@
-* div8: static CMOS divide-by-eight of three toggle flip-flops in ripple (fb, 156.25 MHz at lock), and
-* two more after them (fb4 = fb/4, 39 MHz, for the band search's counter). Input: div2tspc's 1.1-1.45 GHz.
-* Each toggle flip-flop is a transmission-gate master-slave D flip-flop, rising edge, whose inverted
-* output s (= not q) is its own D; each stage clocks the next from its q. No reset: the state is
-* defined by the bench's .ic, and any start divides by eight alike.
-* Flip-flop devices: n 0.5 um / p 1 um at minimum length (p twice n for equal edges), keepers at the minimum
-* 0.42 um; the fb and fb4 buffers are sized below.
-* Every MOSFET carries its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
+* div8: static CMOS divide-by-eight (fb) and divide-by-32 (fb4) of the TSPC output
+
+* ---- fb output stage: four inverters tapered about 2.5x from the flop's n 0.5/p 1 --------------------
+.subckt div8_fbout vdd vss in out
+XMo1n fb1 in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; small first stage: q3's own edge stays fast
+XMo1p fb1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; p 2.5x n: the rising edge is the slow one at ss and fs
+XMo2n fb2 fb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo2p fb2 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMo3n fb3 fb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo3p fb3 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo4n out fb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; n 6/p 16: PFD input and wire within 50 ps
+XMo4p out fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Ccw_fb out vss 10f   ; wire to the PFD
+.ends div8_fbout
+
+* ---- divider: five rising-edge toggle flip-flops in ripple, no reset ---------------------------------
+* Each flop is a transmission-gate master-slave D flop whose inverted output s is its own D. Devices
+* n 0.5/p 1 at minimum length, keepers at the minimum 0.42 um. The start state comes from the bench's
+* .ic; every start divides by eight alike.
 .subckt div8 vdd vss clk fb fb4
 * ---- stage 1: clk -> q1 ----
 * local clock: cb = not c, cc = c; both phases from one edge, so the gates never overlap long
@@ -75,21 +86,10 @@ XM3in sf3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM3ip sf3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3jn s3 cb3 sf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3jp s3 cc3 sf3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fb buffer: four inverters from q3 (n 0.75/p 2, 2/5, 4/10, 6/16), so fb = q3, tapered by 1.5-2.7 from the
-* flip-flop's own n 0.5/p 1 output: edges into the PFD's input and wire (20 fF in the bench) within the
-* 50 ps allowed. With the junctions in, two inverters (n 4/p 8 last) rose in 60 ps at ss, set by q3's
-* slow edge under the large first inverter; the longer, gentler taper's slower edge
-* took 37 ps at ss and 29 ps at tt in bench div.
-* p about 2.5 times n: the rising edge is the slow one at ss and fs.
-XMo1n fb1 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMo1p fb1 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo2n fb2 fb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo2p fb2 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMo3n fb3 fb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo3p fb3 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMo4n fb fb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMo4p fb fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ---- stages 4 and 5: q3 -> q4 -> q5, fb/4 for the band search ----
+* fb output stage into the PFD
+Xfbout vdd vss q3 fb div8_fbout
+
+* ---- stages 4 and 5: q3 -> q4 -> q5, fb/4 for the band search's counter ----
 XM4an cb4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM4ap cb4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4bn cc4 cb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -130,7 +130,7 @@ XM5in sf5 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM5ip sf5 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5jn s5 cb5 sf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5jp s5 cc5 sf5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fb4 buffer: two inverters (n 0.5/p 1, then n 1/p 2) into the logic's input
+* fb4 buffer into the logic's input
 XMo5n fb4b q5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo5p fb4b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo6n fb4 fb4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,48 +1,31 @@
-* pfd: tristate phase-frequency detector with reset delay and a hold input (design review, finding DR-1).
-* Ports: vdd vss hold ref fb up upb dn dnb.
-* Two identical resettable TSPC flip-flops with D tied high, clocked by ref (up side) and fb (dn side).
-* Reset r = (both flip-flops fired, delayed) OR hold OR hold retimed on ref's falling edge, so hold
-* asserts the reset at once and releases it half a reference period away from the next rising ref edge
-* (released at the falling edge, the first edge the PFD compares is the next rising ref or fb edge, so a
-* phase error of less than half a period starts with a pulse of the right sign and no runt).
-* The up and dn sides are mirror images, loads included (the fb side carries a dummy of the retiming
-* flip-flop), so their paths match; each output pair is made by one inverter and one always-on
-* transmission gate from the same node, then one inverter each, with a weak cross-coupled pair that
-* pulls the crossing of up/upb (dn/dnb) to mid-rail for the pump's NMOS and PMOS switches.
-* Nfet bodies on vss, pfet bodies on vdd; L = 0.15 everywhere for speed, except the weak pair's nfets
-* (XNk1/XNk2, l=0.3) and the reset-delay bank and starving device (XNb/XOrNs, l=0.5).
-* Every device carries its junction geometry (ad = as = 0.29*w, pd = ps = 2*(w + 0.29)); m=N with mult=N.
-* Scratch runs with the pump's real switch gates on each output (cp's w=1 x10 switch and w=0.5 x10 dummy,
-* plus the 10 fF wire load; ref and fb aligned, 50 ps edges), pulse widths at vdd/2, up / dn:
-*   reset pulse 221/238 ps tt, 281/302 ss, 174/187 ff, 269/281 sf, 250/267 fs (ss and sf above 250 ps, fs at 250/267);
-*   up-dn skew 0-7 ps rising, 10-14 ps falling (up's PMOS-gate load against dn's NMOS-gate load);
-*   up/upb crossings 1-21 ps apart, dn/dnb 0-24 ps, at every corner (was 48-60 ps at sf).
-* hold releases on the falling ref edge and the first pulse follows the next rising edge.
+* pfd: tristate phase-frequency detector with reset delay and a hold input
 
 * ---- resettable TSPC flip-flop, D = 1: qb falls on a rising c edge, rises while r is high ------------
 .subckt pfd_ff vdd vss c r qb
 XP1 n1 r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; arming pull-up, off in reset
 XP2 a c n1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; arms a while c is low
-XN1 a r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset disarms a; w=2 (was 1) shortens the unstarved part of the reset loop
+XN1 a r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset disarms a; w=2 for a short unstarved reset path
 XP3 qb a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a low (reset) pulls qb high: the flop clears; w=4 for the same reason
 XN3 qb c n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; clock device on top, so qb never shares charge with n2
 XN2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; armed and clocked: qb falls (the flop fires)
 .ends pfd_ff
 
 * ---- output pair: q = not qb and qn = qb, crossing together ------------------------------------------
+* One inverter and one always-on transmission gate from qb, then an inverter each; a weak cross-coupled
+* pair pulls the crossing to mid-rail for the pump's NMOS and PMOS switches.
 .subckt pfd_out vdd vss qb q qn p
 XPi p qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; inverting branch: p = not qb; 3/1.5 for the larger qn driver
 XNi p qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDp vss pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; dummy gates on pb: the same load as the reset
 XDq vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; gate's inputs on p, so both branches match
 XPt pb vss qb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always-on transmission gate: pb = qb, delayed
-XNt pb vdd qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2/1, two-thirds of the 3/1.5 inverter beside it (equal when it was 2/1)
-XPq q pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; q = not pb = not qb; w=4/2 drives the pump's ~30 fF of switch gates + 10 fF wire (w=2/1 reached 1.65 V at tt)
+XNt pb vdd qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2/1, two-thirds of the inverter beside it
+XPq q pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; q = not qb; 4/2 for 30 fF of pump switch gates and the wire
 XNq q pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPn qn p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; qn = not p = qb; same size as the q driver
 XNn qn p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPk1 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak cross-coupled pair: aligns the crossing
-XNk1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; of q and qn near mid-rail, about a tenth of the w=4/2 drivers (nfets at l=0.3)
+XNk1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; of q and qn near mid-rail, a tenth of the drivers
 XPk2 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNk2 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pfd_out
@@ -54,7 +37,7 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .ends pfd_inv
 
 .subckt pfd_nor2 vdd vss a b y
-XPa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; two pfets in series: about three times the inverter's p (2.5 vs 0.84)
+XPa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; series pfets, three times the inverter's p
 XPb y b m vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNa y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,12 +63,13 @@ XNg1 g2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * ---- the detector ---------------------------------------------------------------------------------
 .subckt pfd vdd vss hold ref fb up upb dn dnb
-* input buffers, identical on both sides: the flip-flops see sharp, equal clock edges
+* input buffers, identical on both sides
 XBr1 vdd vss ref rfb pfd_inv
 XBr2 vdd vss rfb rc pfd_inv
 XBf1 vdd vss fb fbb pfd_inv
 XBf2 vdd vss fbb fc pfd_inv
-* hold retimed on ref's falling edge; the fb side carries an identical dummy so the clock loads match
+* hold retimed on ref's falling edge, so the first compared edge is a whole rising edge
+* The fb side carries an identical dummy, so the clock loads match.
 XRt vdd vss hold rc rfb hq pfd_dffn
 XRd vdd vss vss fc fbb hqd pfd_dffn
 * the two flip-flops and their output pairs
@@ -93,16 +77,10 @@ XFu vdd vss rc r qbu pfd_ff
 XFd vdd vss fc r qbd pfd_ff
 XOu vdd vss qbu up upb pu pfd_out
 XOd vdd vss qbd dn dnb pd pfd_out
-* reset r = (pu AND pd) OR hr, as one and-or-invert gate (rn) and an inverter. pu and pd are the
-* output pairs' inverting nodes, one gate after qb, so the reset path adds no slow series-pfet NOR.
-* Reset delay: the pu-pd pull-down of rn is starved by XOrNs, 18 unit fingers copying a bank of 10 in
-* the diode XNb, fed from vdd through a poly resistor: the reference (vdd - Vgs)/R is about 25 uA, 2.5 uA
-* a finger, near weak inversion, so Vgs falls steeply when hot and offsets part of the poly's rise (the
-* bank sits at 1.8 uA a finger at ss, 3.6 at ff). Scratch runs, single starved gate: 1.02:1 from ss to ff
-* (a 1:1 copy of one w=1 finger at 23 uA gave 1.49:1), but slowest at sf (slow n, cold). Within the loop
-* the unstarved gates still spread about 2:1 and dominate at ss, so the pulse spreads 1.74:1 (174 ps ff,
-* 302 ps ss); the earlier 1:1 copy at m = 12 gave 2.2:1 (145-320 ps) with junctions and the real load.
-* The hold path (hr) has its own unstarved pull-down, so hold resets at once.
+* reset r = (pu AND pd) OR hr, as an and-or-invert gate on the output pairs' inverting nodes
+* The pu-pd pull-down is starved by XOrNs, a copy of the bank XNb fed from vdd through poly. Near weak
+* inversion its Vgs falls steeply when hot, which offsets part of the poly's rise, so the pulse spreads
+* less over the corners than plain gate delays. The hold pull-down XOrNh is not starved: hold resets at once.
 XHo vdd vss hold hq hh pfd_nor2                                   ; hh = not (hold or hold retimed)
 XHi vdd vss hh hr pfd_inv
 XOrPa mo pu vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; rn pull-up: pu or pd low, and hr low
@@ -110,10 +88,16 @@ XOrPb mo pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XOrPh rn hr mo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOrNa rn pu n5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; rn pull-down: pu and pd high (both fired)
 XOrNb n5 pd ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOrNs ns vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 ; starving device: 1.8x the bank's current; m sets the pulse (m=15 gave 294 ps tt with smaller flop devices)
+XOrNs ns vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18 ; starving device, 1.8x the bank: m sets the pulse
 XOrNh rn hr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; or hold: unstarved
-XRb vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 59 kohm (171 squares at the model's 317 ohm/sq on a 0.33 um effective width, plus the head): some 20-25 uA into the bank
-XNb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10 ; 10 unit fingers: near weak inversion; same finger as XOrNs, so the copy ratio is exact
+XRb vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 59 kohm: 20-25 uA into the bank
+XNb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10 ; 2.5 uA a finger, near weak inversion
 XPr r rn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             ; r drives the four arming devices of both flops
 XNr r rn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads to the pump until drawn
+Ccw_up up vss 10f
+Ccw_upb upb vss 10f
+Ccw_dn dn vss 10f
+Ccw_dnb dnb vss 10f
 .ends pfd

@@ -1,10 +1,7 @@
-* refdiv2: static CMOS divide-by-two of the 156.25 MHz reference, giving the logic's 78.125 MHz clock.
-* One toggle flip-flop, a transmission-gate master-slave D flip-flop on the rising edge of ref whose
-* inverted output s (= not q) is its own D, then a buffer. No reset: the logic does not care which
-* ref edge starts its clock; the bench's .ic gives a defined start.
-* Flip-flop devices: n 0.5 um / p 1 um at minimum length (p twice n), keepers at the minimum 0.42 um; 156 MHz
-* leaves them large margin at every corner.
-* Every MOSFET carries its junction geometry: ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
+* refdiv2: static CMOS divide-by-two of the reference, the logic's 78.125 MHz clock
+
+* One transmission-gate master-slave toggle flop on the rising edge of ref, n 0.5/p 1 and minimum
+* keepers, then a buffer. No reset: the logic does not care which ref edge starts its clock.
 .subckt refdiv2 vdd vss ref clk
 * local clock: cb = not c, cc = c; both phases from one edge, so the gates never overlap long
 XM1an cb1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -31,7 +28,7 @@ XM1in sf1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XM1ip sf1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1jn s1 cb1 sf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1jp s1 cc1 sf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output buffer: two inverters (n 1/p 2, then n 2/p 4) into the logic's clock input
+* output buffer into the logic's clock input
 XMo1n clkb q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo1p clkb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo2n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
