@@ -138,3 +138,73 @@ Kvco times Icp*R (each corner's Icp*R against tt) spans 157 MHz/V (ff) to 235 MH
 points, so fc moves by about -22 % to +17 % around its value at 200 MHz/V. With the plan's 2 MHz there,
 that is about 1.57 to 2.35 MHz. The model's bandwidth row will judge it. What could close the rest is
 a bias level above vdd (ruled out by the gate stress) or a pump current set by the logic for each band.
+
+## Attempt 3: gate bias resistors for a fast gate
+
+Each gate node is held at its level by a bias resistor and coupled to the tank by its MIM, so a step
+of vctrl first moves the gate by the varactor's share of that divider, and the gate then returns to
+its level with the time constant of the resistor and the node's capacitance. With the 100 kohm
+resistors that time constant was hundreds of nanoseconds, so the oscillator's gain at the loop's
+2 MHz was its immediate value and not the static one that the tuning curves and the model use.
+
+We measured it in scratch transients of the oscillator as bench osc builds it (tt, band 6, vctrl
+0.85 V, a 20 mV step of vctrl in 100 ps), with the frequency read from the tank's zero crossings.
+The step run was compared with an identical run without the step, or fitted as a single exponential
+on top of a constant frequency.
+
+| gate bias resistors | immediate step | settled step | immediate / settled | time constant | amplitude |
+|---|---|---|---|---|---|
+| 100 kohm xhigh_po on every level | about 3.0 MHz | 3.25 MHz (fit) | 0.92 | about 340 ns | 1.37 V |
+| 3.6, 7.9, 7.9, 1.6 kohm high_po | 2.24 MHz | 3.08 MHz | 0.73 | 2.9 ns | 1.22 V |
+| 5.4, 11.9, 11.9, 2.5 kohm high_po (kept) | 2.46 MHz | 3.14 MHz | 0.78 | 4.4 ns | 1.26 V |
+
+The first row comes from 250 ns runs with the step at 10 ns. Its fit is dominated by the vdd level
+(3.16 pF of MIM on 100 kohm) and is only as good as the 240 ns after the step allow, since the
+frequency was still rising by 0.004 MHz every 10 ns at the end. The other rows come from 70 ns runs
+with the step at 30 ns. A pole-zero pair with a ratio of 0.92 at 340 ns costs about 8 % of the gain
+and 1.1 degrees at 2 MHz. With 4.4 ns and a ratio of 0.78, the pole sits at 36 MHz and the gain at
+2 MHz is within 0.1 % of the static one, with 0.7 degrees of phase lost.
+
+The resistors were first sized for 6 ns on the estimated gate capacitance, which measured 2.9 ns and
+cost 11 % of the amplitude. They were then made 1.5 times longer, which measured 4.4 ns and costs
+about 8 %. The divider ladder for the levels was made five times wider (18 kohm, 100 uA), because a
+level's own noise now reaches the gates up to the pole and no longer through the old 1 MHz filter.
+
+Bench osc (signoff sim, --samples 0, one corner each, 2026-12-22) with the kept resistors, against
+the same bench in attempt 2:
+
+| corner | Kvco (MHz/V) at vctrl (V) | fmin (GHz) | fmax (GHz) | overlap | stress | amplitude |
+|---|---|---|---|---|---|---|
+| tt | 203.9 at 0.40, 151.4 at 0.72, 224.1 at 1.04, 219.1 at 1.29 | 4.508 | 5.520 | 64.3 % | 2.004 V | 1.043 V |
+| ss | 239.3 at 0.49, 197.8 at 0.80, 236.2 at 1.12 | 4.312 | 5.415 | 62.8 % | 1.819 V | 0.720 V |
+| ff | 152.6 at 0.54, 165.2 at 0.87, 205.7 at 1.13 | 4.676 | 5.612 | 66.3 % | 2.186 V | 1.361 V |
+| sf | 205.1 at 0.44, 211.1 at 0.76, 256.9 at 1.02, 195.5 at 1.28 | 4.521 | 5.636 | 67.5 % | 1.931 V | 1.081 V |
+| fs | 219.3 at 0.56, 202.6 at 0.82, 216.9 at 1.07 | 4.502 | 5.465 | 69.8 % | 1.882 V | 0.958 V |
+
+The range and overlap rows hold at every corner. Stress fell at every corner (ff from 2.248 to
+2.186 V, sf from 1.980 to 1.931 V, tt from 2.051 to 2.004 V), since the swing is smaller. The amplitude
+fell by 6-9 %, and at ss it is 0.720 V against the plan's 0.8 V (0.771 V before).
+
+Kvco now spans 151-257 MHz/V over the five corners, against 155-239 before. The old netlists rerun at tt
+on the same day read the same as attempt 2 (198.0, 177.8 and 219.5 MHz/V). Band 6 at tt moved up by
+about 10 MHz at both ends, its 5 GHz point moved from 0.77 to 0.72 V, and the dip near 0.65 V (172 MHz/V
+in attempt 2's sweep) deepened to 151 MHz/V. Two things changed for the bench and we did not separate them: the smaller swing reshapes
+each level's C-V curve, and the gates now settle to their levels within the bench's 4.3 ns runs,
+where before they kept the charge of the operating point. The unit counts were fitted under the old
+conditions, so the minimax fit has to be repeated with C-V runs at the new swing before the spread can
+come back inside the fallback of 150-250 MHz/V.
+
+Bench model at tt (signoff sim, 2026-12-22) with these resistors read a loop bandwidth of 1.71, 1.96
+and 2.60 MHz in bands 6, 7 and 8, so the row misses in band 8. That band did not hold 5 GHz at tt
+before (4.994 GHz at 1.3 V) and now holds it at 1.29 V, where the model's Kvco is 274 MHz/V. Phase
+margin read 57.9 degrees at worst, and the jitter 271 fs (pump 143, bias 211, filter 69, oscillator
+59, dividers and PFD 16 fs).
+
+The fast-gate resistors were put back, and the varactor stays at attempt 2 (100 kohm gate resistors).
+With them band 8 joins the bands that hold 5 GHz at tt and misses the bandwidth row, and the amplitude
+at ss falls further under the plan's 0.8 V. With the slow gates the oscillator's gain at 2 MHz is about
+92 % of its static value with 1.1 degrees of phase lost (the step run above), which neither the model
+nor the settling run includes. On the model's figures of attempt 2 (bench model, 1.80 to 2.23 MHz over
+the five corners) that gives at least about 1.66 MHz and at least about 56.5 degrees, still inside both
+rows. Fast gates come back together with a refit of the unit counts at the new swing and a capbank step
+that moves the bands down by about 8 MHz.
