@@ -11,7 +11,7 @@ VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all loop check build rtl lint synth osdi tests signoff pending plots \
-        bench-logic bench-reset bench-flow bench-bringup crossings
+        bench-logic bench-reset bench-flow bench-bringup crossings logic-case
 
 all: loop
 
@@ -71,6 +71,10 @@ crossings:
 # Logic bench: pll_ctrl in d_cosim around the model (ngspice and Verilator).
 bench-logic: osdi
 	$(PYTHON) tb/logic_bench.py
+
+# One case of the logic bench, failing (exit 3) when the case fails: the logic fault's check.
+logic-case: osdi
+	$(PYTHON) tb/logic_bench.py --only $(CASE) --strict
 
 # Reset test of pll_ctrl in Icarus.
 bench-reset:

@@ -26,13 +26,18 @@ reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50) -> SPICE t
     reference cycle.
 
 deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
-     options=OPTIONS, max_step_ps=MAX_STEP_PS) -> deck body
+     options=OPTIONS, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US) -> deck body
     The model (model_text, from model/pllmodel.py's subckt(params, edge_ps=EDGE_PS)), instanced as
     Xmodel on the nodes above, with the harness, the reference, edge detectors d_refedge and d_fbedge
     on ref and fb, and a control block that runs the transient and writes events.txt (status and
-    controls), edges_ref.txt and edges_fb.txt. Run it with OMP_NUM_THREADS=1 in the environment: with
-    the model's OpenVAF modules, ngspice's own num_threads=1 still leaves OpenMP costing about half
-    the run.
+    controls), edges_ref.txt and edges_fb.txt. With stop_on (a STATUS bit or flag, such as locked or
+    finished) the run ends tail_us after that bit first rises, or at tstop_us if it never does; the
+    log's line "run_end = T" gives the end (read it with run_end(log)). Run it with OMP_NUM_THREADS=1
+    in the environment: with the model's OpenVAF modules, ngspice's own num_threads=1 still leaves
+    OpenMP costing about half the run.
+
+run_end(log) -> s
+    The model time at which a run of deck() ended; raises CosimError when the log has none.
 
 read_events(path) -> {node: (times, values)}
     Parses ngspice's eprint output (values 0, 1, or -1 for unknown).
@@ -92,6 +97,8 @@ GATE_DELAY_NS = 4.8
 OPTIONS = ".options reltol=3e-2"
 MAX_STEP_PS = 1000
 EDGE_PS = 32.0
+# Model time kept after the bit a run stops on rises: the lock test's 1 us tail and a few us of margin
+STOP_TAIL_US = 5.0
 
 
 class CosimError(Exception):
@@ -220,29 +227,61 @@ def reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50.0):
 
 
 def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
-         options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS):
+         options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US):
     """Deck body: model, harness, reference, edge detectors, transient and event files."""
+    if stop_on is not None and stop_on not in STATUS + FLAGS:
+        raise CosimError(f"cannot stop on {stop_on!r}; a STATUS bit or flag is needed")
     ports = " ".join(MODEL_PORTS)
     half = vdd / 2
+    tran = f"tran {tran_step_ps}p {tstop_us}u 0 {max_step_ps}p"
+    if stop_on is None:
+        run = ["save vctrl", tran, "let run_end = time[length(time) - 1]"]
+    else:
+        # Pause where the bit first rises, then run tail_us on; a bit that never rises runs to tstop_us.
+        # A stop condition reads only saved vectors, hence the save.
+        run = [
+            f"save vctrl {stop_on}",
+            f"stop when v({stop_on}) > {half}",
+            tran,
+            "let run_end = time[length(time) - 1]",
+            f"if run_end < {tstop_us * 0.999}u",
+            "  delete all",
+            f"  let stop_end = run_end + {tail_us}u",
+            "  stop when time > $&stop_end",
+            "  resume",
+            "  let run_end = time[length(time) - 1]",
+            "end",
+        ]
     return "\n".join([
         model_text.strip(),
         options,
         f"Vdd vdd 0 {vdd}",
         f"Xmodel {ports} pllmodel",
         reference(vdd, FREF, step_ppm, step_us),
-        instance(so_path, program, argument, vdd),
+        instance(so_path, program, argument, vdd, status_nodes=stop_on is not None),
         "* edges at the PFD's inputs, for the phase error",
         "a_edges [ref fb] [d_refedge d_fbedge] cs_edge",
         f".model cs_edge adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
         ".control",
-        "save vctrl",
-        f"tran {tran_step_ps}p {tstop_us}u 0 {max_step_ps}p",
+        *run,
+        'echo "run_end = $&run_end"',
         "eprint " + " ".join(f"d_{b}" for b in OUT_BITS) + " > events.txt",
         "eprint d_refedge > edges_ref.txt",
         "eprint d_fbedge > edges_fb.txt",
         "quit",
         ".endc",
     ]) + "\n"
+
+
+def run_end(log):
+    """Model time (s) at which a run of deck() ended, from its log."""
+    ends = [line.split("=", 1)[1] for line in log.splitlines() if line.startswith("run_end = ")]
+    if len(ends) != 1:
+        raise CosimError(f"the run printed {len(ends)} end times, expected one")
+    try:
+        return float(ends[0])
+    except ValueError:
+        raise CosimError(f"unreadable end time {ends[0].strip()!r}") from None
 
 
 def log_problems(log):
@@ -410,22 +449,68 @@ def judge(folder, t_end, reset_release=200e-9):
     return figures
 
 
-def cold_start(params, folder, run_deck, tstop_us=COLD_START_US):
-    """Cold start of the model at params with pll_ctrl; see the module's docstring."""
+def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
+    """Cold start of the model at params with pll_ctrl, judged at the search's end.
+
+    The run stops closed_us after the loop is closed (hold low), or at tstop_us if it never is. The
+    search takes eight count windows (done near 126 us after reset), or ten when it tries the neighbour
+    (near 156 us). model/bench_model.py's calibration() judges the row on the search's end and the
+    model's phase lock after the close; pll_ctrl's locked bit needs 32 windows and is left to the logic
+    bench.
+    """
+    import bench_model  # model/bench_model.py
     import pllmodel  # model/pllmodel.py
 
     so_path = os.path.join(folder, "harness.so")
     if not os.path.exists(so_path):
         so_path = build(folder)
     vdd = float(params.get("vdd", 1.8))
-    body = deck(pllmodel.subckt(params, edge_ps=EDGE_PS), so_path, "cold", 0, tstop_us, vdd=vdd)
-    run_folder, log, _ = run_deck("cold_start", body, ("events.txt", "edges_ref.txt", "edges_fb.txt"))
+
+    # The model needs steps of 100 ps or less while its PFD runs, or a step can jump fb's edge window.
+    # A 100 ps gate ring, enabled by hold low, puts a breakpoint at least every 100 ps from the close
+    # on and leaves the 1 ns bound of the search alone. The gates see no delay in the operating point,
+    # so the ring is also held off until 1 ns. Its bridge output, high until the close, ends the search.
+    bound = "\n".join([
+        "* step bound once the loop is closed",
+        f"Vbound_on bound_on 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "a_bound_on [bound_on] [d_bound_on] cs_bound_adc",
+        f".model cs_bound_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
+        "a_bound_holdb d_hold d_bound_holdb cs_bound_inv",
+        ".model cs_bound_inv d_inverter(rise_delay=1p fall_delay=1p)",
+        "a_bound_ring [d_bound_on d_bound_holdb d_bound] d_bound cs_bound_nand",
+        ".model cs_bound_nand d_nand(rise_delay=100p fall_delay=100p)",
+        "a_bound_bridge [d_bound] [bound] cs_bound_dac",
+        ".model cs_bound_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)",
+        "Rbound bound 0 1meg",
+    ])
+    model = pllmodel.subckt(params, edge_ps=EDGE_PS) + "\n" + bound + "\n"
+    lines = deck(model, so_path, "cold", 0, tstop_us, vdd=vdd).split("\n")
+    tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise CosimError(f"cold start: the deck has {len(tran)} tran lines, expected one")
+
+    # Pause at the close, then run closed_us on; a search that never closes runs to tstop_us. A stop
+    # condition reads only saved vectors, hence the save.
+    k = tran[0]
+    lines[k:k + 1] = [
+        "save bound",
+        "stop when v(bound) < 0.5",
+        lines[k],
+        "let cold_close = time[length(time) - 1]",
+        f"if cold_close < {tstop_us * 0.999}u",
+        "  delete all",
+        f"  let cold_stop = cold_close + {closed_us}u",
+        "  stop when time > $&cold_stop",
+        "  resume",
+        "end",
+        "let cold_end = time[length(time) - 1]",
+        'echo "cold_end = $&cold_end"',
+    ]
+    run_folder, log, _ = run_deck("cold_start", "\n".join(lines), ("events.txt", "edges_ref.txt", "edges_fb.txt"))
     problems = log_problems(log)
     if problems:
         raise CosimError(f"cold start: {' | '.join(problems[:3])}")
-    fig = judge(run_folder, tstop_us * 1e-6)
-    cal_ok = int(fig["done_end"] == 1 and fig["cal_fail_end"] == 0 and fig["locked_end"] == 1
-                 and fig["phase_locked"] == 1 and fig["violations"] == 0 and fig["failed"] == 0)
-    return {"cal_ok": cal_ok, "band": fig["band"], "locked_us": fig["locked_us"], "done_us": fig["done_us"],
-            "cal_fail": fig["cal_fail_end"], "offset_ps": fig["offset_ps"], "phase_locked": fig["phase_locked"],
-            "violations": fig["violations"]}
+    ends = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("cold_end = ")]
+    if len(ends) != 1:
+        raise CosimError("cold start: the run printed no end time")
+    return bench_model.calibration(judge(run_folder, ends[0]), ends[0])

@@ -39,7 +39,11 @@ CLAMP_REACH_V = 0.2
 FLAT_TOP_HZ_PER_V2 = 220e6
 LOCKED_STATE, FAILED_STATE = 6, 7
 REF_LOST_LIMIT_S = 1e-6
-JOBS = 3
+JOBS = 2
+# The bench's longest step, half a reference period. Every edge of ref, fb and the model's gates
+# restarts the step near a picosecond, so 1 ns cost a fifth more points in lock and a bound above half a
+# period saves none.
+MAX_STEP_PS = 3200
 
 
 class BenchError(Exception):
@@ -103,10 +107,12 @@ def closest_band(params, target=F_TARGET):
 
 # ---- cases ---------------------------------------------------------------------------------------
 class Case:
-    def __init__(self, name, program, argument, tstop_us, params, check, step_ppm=0.0, step_us=None, about=""):
+    def __init__(self, name, program, argument, tstop_us, params, check, step_ppm=0.0, step_us=None, about="",
+                 stop_on=None):
         self.name, self.program, self.argument = name, program, argument
         self.tstop_us, self.params, self.check = tstop_us, params, check
         self.step_ppm, self.step_us, self.about = step_ppm, step_us, about
+        self.stop_on = stop_on
 
 
 def common(fig):
@@ -209,10 +215,13 @@ def make_cases(params):
     band = closest_band(params)
     cases = []
 
+    # A case that ends in a lock or at the end of its bus program stops shortly after (stop_on). The
+    # cases that must stay out of lock run their whole time, to give a false lock its chance.
+
     # Cold start with the typical curves
     expected = search_outcomes(params)
     cases.append(Case("cold", "cold", 0, 245, params, partial(check_cold, outcomes=expected),
-                      about=f"cold start, typical curves: one of {sorted(expected)}"))
+                      about=f"cold start, typical curves: one of {sorted(expected)}", stop_on="locked"))
 
     # No band reaches 5.0 GHz: the slowest band at the pump's low clamp is still above it
     lowest = frequency(params, 15, params["vmin"] - CLAMP_REACH_V)
@@ -228,7 +237,8 @@ def make_cases(params):
     if closest_band(short_band) != band or any(f for _, f in neighbour) or (band, 0) in neighbour:
         raise BenchError(f"the neighbour case does not set up as meant: {sorted(neighbour)}")
     cases.append(Case("neighbour", "cold", 0, 290, short_band, partial(check_neighbour, outcomes=neighbour),
-                      about=f"band {band} flat 12 MHz short of 5 GHz: neighbour {sorted(neighbour)}"))
+                      about=f"band {band} flat 12 MHz short of 5 GHz: neighbour {sorted(neighbour)}",
+                      stop_on="locked"))
 
     # After a manual lock the reference steps so the band falls 20 MHz short at the clamp; re-search (DR-3)
     top = frequency(params, band, vmax + CLAMP_REACH_V)
@@ -237,11 +247,11 @@ def make_cases(params):
     about = f"reference up {step_ppm:.0f} ppm at {STEP_US:.0f} us, band {band} 20 MHz short: re-search into " \
             f"{sorted(relock)}"
     cases.append(Case("research", "manual_research", band, 400, params, partial(check_research, outcomes=relock),
-                      step_ppm=step_ppm, step_us=STEP_US, about=about))
+                      step_ppm=step_ppm, step_us=STEP_US, about=about, stop_on="finished"))
 
     # A slip of 20 fb cycles with re-search off: locked again after its windows, lol kept (second review)
     cases.append(Case("slip", "slip", band, 240, params, check_slip,
-                      about=f"manual band {band}, reference gap of 20 cycles after lock"))
+                      about=f"manual band {band}, reference gap of 20 cycles after lock", stop_on="finished"))
 
     # The model held at its clamp 8 and 2 MHz short of 5 GHz: locked stays low (DR-12). The band's curve
     # tops out flat at the last measured level, so wherever the clamp leaves vctrl the loop is short
@@ -255,10 +265,11 @@ def make_cases(params):
 
     # The reference stops 5 us after lock for about a microsecond (DR-13)
     cases.append(Case("ref_stop", "ref_stop", band, 130, params, check_ref_stop,
-                      about=f"manual band {band}, reference stopped 5 us after lock"))
+                      about=f"manual band {band}, reference stopped 5 us after lock", stop_on="finished"))
 
     # Register reset values, read-back, read-only fields, write-one-to-clear
-    cases.append(Case("registers", "registers", 0, 8, params, common, about="register map with the PLL off"))
+    cases.append(Case("registers", "registers", 0, 8, params, common, about="register map with the PLL off",
+                      stop_on="finished"))
     return cases
 
 
@@ -274,7 +285,7 @@ def run_case(case, so_path, folder):
     vdd = float(case.params["vdd"])
     model = pllmodel.subckt(case.params, edge_ps=cosim.EDGE_PS)
     body = cosim.deck(model, so_path, case.program, case.argument, case.tstop_us, vdd=vdd, step_ppm=case.step_ppm,
-                      step_us=case.step_us)
+                      step_us=case.step_us, max_step_ps=MAX_STEP_PS, stop_on=case.stop_on)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
@@ -289,7 +300,7 @@ def run_case(case, so_path, folder):
     problems = cosim.log_problems(log)
     if proc.returncode != 0 or problems:
         raise BenchError(f"ngspice failed ({proc.returncode}): {' | '.join(problems[:3])}")
-    return cosim.judge(folder, case.tstop_us * 1e-6), wall
+    return cosim.judge(folder, cosim.run_end(log)), wall
 
 
 def main(argv=None):
@@ -298,6 +309,7 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="run these cases alone")
     parser.add_argument("--rtl", default="rtl", help="folder of pll_ctrl's sources")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--strict", action="store_true", help="exit 3 when a case fails")
     args = parser.parse_args(argv)
 
     t0 = time.monotonic()
@@ -310,6 +322,10 @@ def main(argv=None):
         print(f"logic bench could not start: {exc}")
         return 2
     if args.only:
+        unknown = sorted(set(args.only) - {c.name for c in cases})
+        if unknown:
+            print(f"logic bench: no case named {', '.join(unknown)}")
+            return 2
         cases = [c for c in cases if c.name in args.only]
 
     results, crashed = {}, []
@@ -343,6 +359,8 @@ def main(argv=None):
     if crashed:
         print(f"logic bench: {len(crashed)} case(s) could not run: {', '.join(crashed)}")
         return 1
+    if args.strict and failures:
+        return 3
     return 0
 
 

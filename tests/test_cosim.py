@@ -140,3 +140,35 @@ def test_reference_step_runs_on_in_phase():
     assert float(after[5]) == pytest.approx((cycles - 1) * period + new_period, rel=1e-9)
     assert float(after[-1].rstrip(")")) == pytest.approx(new_period, rel=1e-6)
     assert "Vref_after" not in cosim.reference(1.8)
+
+
+def test_run_end_read_from_the_log():
+    assert cosim.run_end("Circuit: x\nrun_end = 0.000119394\nngspice-45 done\n") == pytest.approx(119.394e-6)
+    assert cosim.run_end("run_end = 6.52339E-06\n") == pytest.approx(6.52339e-6)
+    with pytest.raises(cosim.CosimError):
+        cosim.run_end("ngspice-45 done\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.run_end("run_end = 1e-6\nrun_end = 2e-6\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.run_end("run_end = nan-ish\n")
+
+
+def test_deck_stops_on_a_status_bit():
+    body = cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245, stop_on="locked", tail_us=5.0)
+    lines = body.splitlines()
+    assert "save vctrl locked" in lines and "stop when v(locked) > 0.9" in lines
+    assert lines.index("stop when v(locked) > 0.9") < lines.index("tran 10p 245u 0 1000p") < lines.index("  resume")
+    assert "  let stop_end = run_end + 5.0u" in lines and "if run_end < 244.755u" in lines
+    bridge = next(line for line in lines if line.startswith("a_outbridge"))
+    assert " locked " in bridge.split("] [")[1]
+    assert lines.index('echo "run_end = $&run_end"') < next(k for k, line in enumerate(lines) if line.startswith("eprint"))
+
+
+def test_deck_without_a_stop_runs_to_the_end():
+    body = cosim.deck("* model", "/tmp/harness.so", "manual", 6, 125)
+    assert "stop when" not in body and "resume" not in body
+    assert 'echo "run_end = $&run_end"' in body
+    bridge = next(line for line in body.splitlines() if line.startswith("a_outbridge"))
+    assert " locked " not in bridge
+    with pytest.raises(cosim.CosimError):
+        cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245, stop_on="hold")

@@ -111,3 +111,11 @@ def test_ref_stop_timing_both_ways():
     early = stop_events(0.3e-6)
     early["d_locked"] = (np.array([0.0]), np.array([0]))
     assert lb.check_ref_stop(figure(lol_end=1, events=early))
+
+
+def test_which_cases_stop_early():
+    typical = lb.pllmodel.load_params(lb.PARAMS)
+    stops = {case.name: case.stop_on for case in lb.make_cases(typical)}
+    assert stops == {"cold": "locked", "no_band": None, "neighbour": "locked", "research": "finished",
+                     "slip": "finished", "clamp_8mhz": None, "clamp_2mhz": None, "ref_stop": "finished",
+                     "registers": "finished"}
