@@ -20,6 +20,8 @@ def read_wrdata(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 4 or data.shape[0] < 10:
         raise ValueError(f"{path}: expected at least two vectors, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not a number")
     t = data[:, 0]
     return t, [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
 

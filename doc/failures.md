@@ -165,3 +165,282 @@ feedback period and corrected in the right sense (bench loop at tt).
 - **Preset settling through R alone too slow (370 ns time constant: 3 mV off after 2 us for 0.8 V;
   scratch).**
   Cause: C1 charges only through R. Fix: a second preset gate on the R-C1 node: 1 mV in 0.72 us at tt.
+
+## Records from the block netlists
+
+Scratch-run figures that the netlists carried in their headers until the review of the first loop
+(finding R-6); each block file now opens with one line.
+
+- **PFD reset pulse and up/dn skew over the corners (scratch runs into the pump's real switch gates
+  plus 10 fF of wire, ref and fb aligned, 50 ps edges).** Pulse at vdd/2, up/dn: 221/238 ps tt,
+  281/302 ss, 174/187 ff, 269/281 sf, 250/267 fs, so ss, sf and fs exceed the plan's 250 ps. Skew 0-7 ps
+  on rising and 10-14 ps on falling edges against the plan's 3 ps. Cause: up drives PMOS switch gates
+  and dn NMOS ones. The up/upb and dn/dnb crossings were 48-60 ps apart at sf; fix: a weak cross-coupled
+  pair on each output pair (nfets at l=0.3), 0-24 ps apart at every corner. A starving device copying
+  one w=1 finger at 23 uA spread a single gate 1.49:1 from ss to ff; the bank near weak inversion gave
+  1.02:1. m=15 on XOrNs gave 294 ps at tt with smaller flop devices, so m=18 with XN1 and XP3 widened.
+  Open: pulse width and skew (README, open budget items).
+- **Loop filter and preset switch (scratch runs of lf with the bias cell's vpre buffer).** R trimmed to
+  l=64.7 um for 10.70 kohm at tt (12.85 ss, 8.92 ff). Switch on-resistance 0.65/0.94/0.76 kohm at vpre
+  0.45/0.85/1.25 V at tt, 1.40 kohm at most (sf, 0.85 V); off-leakage 0.13 nA at most (fs); a 0.45 to
+  1.25 V preset settles to 1 mV in 0.72 us tt, 0.52 ff, 0.68 sf, 0.77 fs, and 1.25 to 0.45 V in
+  0.11-0.26 us. ss was not run, because the scratch ss header stopped on the bias cell.
+- **VCO tail at ss (scratch run, ss, 125 C).** The bias cell's vbn sets the tail to about 5.65 mA, not
+  6.5 mA; with the 60 um pair bench osc still read 0.77 V peak in the lowest band. Open against the
+  plan's 0.8 V (README, open budget items).
+- **Divider chain with junctions (scratch runs and bench div).** The chain divided by exactly 32 from a
+  source of 0.4 V a side at 4.4-6.2 GHz at all five corners (0.3 and 0.6 V also at ss), and at the
+  oscillator's own swing up to 9.99 GHz tt, 7.77 ss and 11.2 ff. div2cml with 394 ohm loads had too
+  little gain in its track pairs; 490 ohm kept. cml2cmos settled at 49.7-53.1 % duty over the same
+  inputs; biasing both inputs from a shorted replica inverter gave 46.6-49.5 % at tt, ss and fs and
+  settled more slowly, so it was not kept. div2tspc divided a rail-to-rail clock up to 5.5 GHz, the
+  highest tried, at ss and sf.
+- **Output buffer on the largest tank swing (bench buffer's deck at ff, band 0, vctrl 1.3 V).** The
+  tank reached 2.02 V differential peak (sides 0.87-2.89 V, 5.65 GHz). Stage 1 still switched
+  symmetrically (crossing duty 49.96-50.05 % over 6 samples), with at most 1.49 V gate-source, 1.44 V
+  gate-drain and 1.41 V drain-source, under the 1.98 V stress limit. The tails draw about 49 unit
+  currents at every corner and the unit reads 84 uA at ss and 119 uA at ff, so 4.1-5.8 mA in all.
+- **Lock flag on a loop 1.5 to 2.5 MHz off (scratch Icarus runs of pll_ctrl in manual mode, fb4 from
+  a behavioural source 0 to 8 MHz off at the output, eight start phases each).** With the sum of
+  (count - 128) cleared whenever it left +-1, 1.5 and 2.0 MHz off set locked at all eight phases, so the
+  design review's 2 MHz case (finding DR-12) would read locked. Cause: the clear comes right after the
+  sum crosses a count boundary, so the next 32 windows start at the most tolerant phase and pass a
+  drift of almost two counts, twice the intended 1.2 MHz. Fix: lockdet also restarts the run of good
+  windows on the first step of the sum after a restart and on any step the same way as the one before,
+  so only a step back (jitter at a boundary) is allowed. After the fix, 1.5 MHz and above never locked
+  at any phase, 1.0 MHz and below and a loop on frequency with 0.6 ns of fb4 jitter locked at every
+  phase.
+- **Tuning curves from one stepped transient (scratch runs, tt, band 6).** Stepping vctrl from 0.625 to
+  0.85 V inside one oscillator transient moved the frequency by 38.3 MHz, where two runs from their own
+  operating points gave 45.8 MHz: Kvco read 16 % low. Cause: the varactor gates sit behind about
+  100 kohm and 1.2 pF, so a vctrl step couples about a sixth of itself onto the gates and leaves them
+  there for hundreds of ns. Fix: model/measure.py runs one deck a band with five transients, each from
+  its own operating point, in place of one stepped transient. A 1 pC kick starts each at nearly its full
+  swing, so 2.6 ns a level suffice (about 3 s of CPU at tt).
+- **Phase state of vco_phase.va (scratch model runs, synthetic parameters).** With idt(x, phi0) the
+  phase started at phi0 in the operating point and restarted from zero in the transient; with an
+  analysis("static") branch for the operating point, ngspice's transient operating point was not flagged
+  static and the phase node went to -1.7e19 rad; and .ac of lf.va with such a branch used its
+  operating-point conductance (1/ron) as if the switch were on. Fix: the operating-point branch of
+  vco_phase.va and cp.va keys on $abstime = 0, and lf.va holds its nodes at the operating point through
+  an always-present 1 Tohm, which .ac sees as nothing.
+- **fb edges reached the model's PFD up to 20 ps late (scratch model runs, fb 300 ps ahead and behind
+  ref).** The bridges see an edge at the first time point after it. $bound_step is not honoured by
+  ngspice's OSDI (a 1 ps bound left 97 points in 5 ns), and an RC load on fb with large charge did not
+  help either: the trapezoidal error test scales its tolerance with the capacitor's current, so a step
+  that lands in the middle of an edge passes, and the rejected steps it did cause doubled the run time.
+  Fix: vco_phase.va raises node near from 110 ps before each fb edge, and while the PFD runs a ring of
+  one 2 ps gate drives a bridge whose breakpoints hold the step there and on ref's rising edges. fb
+  then reaches the pump 0.2 ps later than ref at most (8.3 against 8.1 ps of modelled delay), and the
+  transient's maximum step must stay at or below 100 ps.
+
+## Noise budget (model/budget.py)
+
+- **Impulse sensitivity scattered by 15 % of its peak (scratch run of the kicked oscillator, tt).**
+  Cause: the kicks began at 3 ns, where the period still bends as the oscillator settles, and each
+  kick's shift was read against a straight trend over 12 periods either side; kicks whose pulse began
+  just before a crossing were filed in the next period. Fix: kicks from 4 ns, the trend over 6 periods
+  either side, each kick filed by the start of its pulse. The fit's residual fell from 5.2e10 to
+  3.9e9 rad/C, 1.1 % of the peak of 3.6e11 rad/C.
+- **Tank .noise took 110 s at ff against 4 s at tt (scratch run, ff).** Cause: at ff, with the tank
+  nodes held at the cycle's voltages, gmin stepping failed at every one of the 50 operating points
+  before source stepping converged. Fix: `.options gminsteps=0` in that deck, which goes straight to
+  source stepping; the same noise to five digits in 15 s.
+- **The oscillator's flicker term jumped by 20 dB between neighbouring frequencies (scratch run, tt).**
+  Cause: the sign of a device's transfer into tankn against tankp was read from their correlation, which
+  is only numerical noise where one side of the pair is off and one node takes the whole source (the
+  tail), and the sign was kept continuous over the cycle at the lowest frequency alone. Fix: the sign is
+  kept continuous at every frequency; the term then falls smoothly, close to 1/f, over the sweep.
+- **Tank .noise read the wrong points (scratch run, tt).** Cause: `wrdata` with `set appendwrite`
+  across 50 noise runs wrote rows that did not follow the runs, and noise runs of one frequency point
+  did not leave the two plots (spectrum, integral) that the counted plot names assumed. Fix: every run has at least two points
+  and its plot is written whole as an ASCII raw file, read by name.
+
+## Bench loop: the settling run's numerics and pll_ctrl in the loop
+
+- **The settling run at sf wandered 7.7 ps about its mean in its last microsecond, against 0.03 ps at tt
+  (bench loop at sf, design review R-8).** It looked like a dead zone or a limit cycle of the PFD and
+  pump; it was neither. A copy of that run with the pump's current and the PFD's outputs probed showed a
+  relaxation cycle of 33 reference periods: vctrl swung 11 mV peak to peak (0.824 to 0.835 V), the error
+  ran from -21.6 to -6.6 ps, and on six or seven cycles of each period the up and dn pulses both came out
+  25 ps wider and put +5.8 fC into vctrl, against -1 to -3 fC on the others. Cause: the run's numerics.
+  With a 50 ps step limit and ngspice's default charge tolerance (1e-14 C) the step control walks over
+  the PFD's and pump's switching charges, so the charge per cycle is a ragged function of the phase
+  error. With vctrl held at 0.83 V and fb from -24 to 0 ps against ref (scratch sweep at sf, seventh
+  cycle) it read -0.2, -1.2, +0.9, +2.1, +9.2, +9.7, +8.4, +7.8 and +7.5 fC, a 7 fC jump (about 35 ps of
+  pump current) between -12 and -10 ps. With 2 ps steps, chgtol 1e-18 and reltol 1e-4 the same sweep
+  reads 1.26, 1.90, 2.43, 3.09, 3.43, 3.78, 4.23, 4.59 and 5.28 fC: smooth and monotonic at 0.17 fC/ps,
+  so the PFD and pump have no dead zone there. Fix, tried in a reworked bench loop that did not land
+  (see below): chgtol 1e-17 with a 100 ps step
+  limit, within 0.27 fC of the fine sweep at every point (200 ps stayed within 0.8 fC, 400 ps read
+  -48 fC at one point). Rerun of the same sf settling run with it: no relaxation cycle, vctrl within
+  1.3 mV, settled offset -28.7 ps instead of -13.9 ps. What is left is an irregular wander of the error
+  between -36 and -23 ps with no period, about the size of the remaining numerical charge error a cycle;
+  it stays well inside the 20 ps lock window. The accurate run costs 2.6 times the steps' time of the
+  old one (13.8 against 5.0 minutes for 3.2 us on the shared machine). The reference's breakpoints are
+  part of the fix: a smooth tanh source in its place, tried to save steps, left the same sweep ragged
+  again (-2.6 to +6.6 fC at 200 ps, 1.5 to 4.5 fC out of order at 100 ps), so ref stays a pulse source. The landed bench loop keeps
+  the 50 ps limit and the default tolerance, because at five corners the accurate numerics do not fit
+  the check's time; its sf figures carry this numerical wander.
+- **The settling run with pll_ctrl and the 4 us step after it did not finish within the bench's 30
+  minutes (signoff sim of bench loop at tt).** Cause: the sequencer's bias wait, VCO start and preset
+  settle come before the close, so with the step at 6.6 us and 4 us after it the run was 10.7 us long,
+  at about 4 minutes of wall time a microsecond on the shared machine (13.8 minutes for 3.2 us in the
+  sf rerun above). Tried: the step in a run of its own (the same transistor blocks without the logic,
+  started in lock, the step at 1.8 us), made beside the settling run, which then ended 2.2 us after the
+  release (pll_ctrl released the loop at 2.57 us at tt). With the accurate numerics above that bench
+  still took about 46 minutes at tt (settling run 1509 s, step run 1574 s, both at tt, scratch runs on
+  the shared machine), and the model's step run stopped advancing at 3.82 us. Not landed: bench loop
+  stays as it was, with the logic's controls from sources, and model_agreement and the logic in the
+  settling run stay on signoff/pending.
+- **The settling run with pll_ctrl in d_cosim had not reached 5.5 us after 16 CPU minutes, at the old
+  numerics that ran 3.2 us in 4.3 (scratch run at sf).** Cause: ngspice lowers trtol from 7 to 1
+  whenever a deck holds XSPICE devices (its log says so), which cuts every step. Fix, in the trial bench that did not land: `set xtrtol=7` in the settling run's control block, which keeps the
+  truncation-error test that the charge-tolerance sweep above was checked with.
+
+## Oscillator gain and Icp*R (design review, finding DR-4)
+
+- **Kvco at the 5 GHz point fell to 118.5, 128.9 and 115.3 MHz/V at ff, sf and fs in the bands whose
+  5 GHz point lies near 1.1-1.3 V (bench osc).** Cause: with the body on vctrl each bias level adds
+  negative Kvco once vctrl rises above it, so the three levels at 0.5-0.67 vdd pulled against the vdd
+  level at the top of the range, and the curve's shape moves with each corner's tank swing (0.63 V a
+  side at ss, 0.85 V at ff), temperature and vdd. Fix: levels 0.325, 0.375 and 0.825 vdd with vdd (11, 5,
+  5 and 25 units), from a minimax fit of one unit's large-signal C-V at every corner; the fixed MIM
+  shrinks by the 320 fF a side that the varactor adds. Bench osc then printed the figures in the
+  leitclock attempts record for the loop bandwidth. No level set reaches 175-225 MHz/V at all five
+  corners with this varactor: the fit's bound is about +-21 %. The first fits used three bench points a
+  corner and missed the next design by up to 8 % at ff and sf; nine-point sweeps of one band fix that.
+- **Icp*R read -6.2 % at sf and +4.9 % at fs against tt (bench pump).** Cause: the nfet threshold in
+  Vgs(MN1) (-3.1 and +3.4 %), the 1.5x lvt copy of I1 into the sum, whose diode's Vsd runs from 0.9 V at
+  sf to 0.38 V at fs (-1.7 and +1.8 %), and the iref sink, whose drain the pump holds at 0.21 V at sf
+  (-1.7 %). Fix: the PMOS mirrors at four times the area and the same W/L (w=20 l=4 lvt, w=20 l=2), and
+  R1 l=191 with R2 l=60 so that V stays flat from -40 to 125 C at tt: -5.0 % at sf, +3.6 % at fs (bench
+  pump). Open: the sink's share at sf, which only a higher iref node in the pump would remove.
+- **Weighting R1 and R2 to the five corners (R1 l=175, R2 l=98) left -3.8 % at sf and +1.4 % at fs, but
+  sf at 125 C read -7.8 % and fs at -40 C +5.1 % (scratch operating points of bias and pump).** Cause: it
+  met the corners by tilting V in temperature against the process error. Fix: put back; the weights
+  keep V flat in temperature.
+
+## Logic bench (tb/)
+
+- **The logic bench took about 2 s of CPU per simulated microsecond (scratch runs of the manual
+  program in band 6, 6 us, tt).** Cause: ngspice used the 20 ps print step as its largest step; once
+  the loop closed, the model's 2 ps edge ring and its 100 ps step bound gave 40 k points a
+  microsecond; and OpenMP took about half the time of every point with the OpenVAF modules, although
+  the deck sets num_threads=1. Fix: the bench runs at reltol 3 %, steps up to 1 ns, the edge ring at
+  32 ps and OMP_NUM_THREADS=1, which gives 6 k points a microsecond with the PFD held and 12 k closed.
+  In lock the reference's own breakpoints fall in the ring's window ahead of each fb edge, and the
+  phase error stays within 1.8 ps of its mean (0.6 ps rms, case cold of the logic bench).
+- **Case clamp_2mhz locked although band 6 was 2 MHz short of 5 GHz at vmax (scratch run, tt).**
+  Cause: the model's pump fades out over 20 mV past vmax rather than stopping there, so vctrl crept
+  about 0.1 V higher, where the band's extrapolated curve reached 5.0 GHz, and the loop held lock
+  with a 2.5 ns static phase error. Fix: in the clamp cases the band's curve tops out flat at the last
+  measured level (1.3 V), so the loop is short by exactly the set amount wherever vctrl ends, and the
+  reach of a band elsewhere in the bench is taken 0.2 V past the pump's range.
+- **Case clamp_2mhz read as phase-settled while the loop slipped (logic bench, 1 ns steps, tt).**
+  Cause: off lock no time point need fall in the edge ring's window, so fb's edges reach the edge
+  detectors at the next point and the measured phase error moves in whole steps; over the last
+  microsecond it stood at -88 ps and passed the 20 ps test. Fix: the cases that must stay out of lock
+  are judged on the oscillator's mean frequency over the last 50 us from edge counts (-2.02 MHz in
+  that case), and the phase only where the loop is locked.
+- **Records from the capbank and varactor netlists, moved here when each file was cut to one opening
+  line.** Bank switch width against the lowest band's amplitude at ss (scratch runs with the real loads):
+  0.74 V at 60 um a unit (MIM 6.0 um), 0.78 V at 90 um (MIM 6.3 um), 0.83 V at 120 um, which cost 0.3 GHz
+  of the top band through the off switch's drain capacitance; 90 um was kept. An off 480 um switch (bit 3
+  at the 60 um unit) leaked 5 nA at 125 C through its pull-up; bit 3's 720 um switch was not rerun. On the
+  earlier varactor (levels 0.9, 1.05, 1.2 V and vdd), 7 units on the 0.9 V level gave 166 MHz/V at vctrl
+  0.45 V against 200 in mid-range (tt), and 17 units on the vdd level moved the sag at the top without
+  removing it (147 MHz/V at 1.22 V, tt).
+- **Case research stayed in its manual band after the loss of lock (logic bench, tt).** Cause: the bus
+  program wrote CTRL manual and research together, and pll_ctrl's search in manual mode hands back the
+  manual band at once, so the re-search never counted. Fix: the program locks in manual mode, then
+  writes CTRL enable and research without manual before the reference steps; the search then counts
+  and relocks in band 2 (case research).
+- **Case research stopped advancing at 222 us of model time (logic bench, tt).** Cause not found: the
+  run held one time point for minutes, in ordinary analog steps, during the re-search at the stepped
+  reference, while a second pulse source for the new frequency ran beside the first from 100 us on.
+  Fix: the step is made by one source at a time (the first stops after its last whole cycle, the second
+  starts one new period after that cycle's rising edge), at a set time after the manual lock; the case
+  then ran its 400 us in about 5 minutes.
+
+## Corner crossings
+
+- **Bench div judged a slow start as a failure to divide (crossing slow_cold, first run of make
+  crossings).** Cause: the sweep's runs lasted 86 input cycles and judged fb's second-to-third period;
+  at ss, -40 C and 1.71 V the third fb edge came at 85.3 cycles, so a higher input ran out of time.
+  Fix: 130-cycle runs that judge the last two fb periods. The rerun read the same headroom, 2.5 %.
+- **Divider headroom 2.5 % at slow_cold (ss, -40 C, 1.71 V; make crossings, bench div).** Cause:
+  cml2cmos, driving the TSPC clock at 2.9 GHz, swings only 0.45-1.85 V at a 5.79 GHz input, and the TSPC
+  stage stops (scratch run of the chain at that crossing; div2cml still gives 0.50 V differential).
+  Fix: none yet; open, and listed with the corner crossings.
+- **Static phase error 35.8 ps at fast_hot_low and 55.2 ps at ss_rc_low, both at vctrl 1.3 V (make
+  crossings, bench spe).** Cause: the pump's charge per pulse at 125 C and 1.71 V with vctrl high, as at
+  the fs corner (see the attempts on static_phase_error); DC mismatch and leakage account for under 5 ps.
+  Fix: none in the pump yet; open.
+- **With fb taken through div8's output stage, the settling run at tt missed lock: the error wandered
+  39 ps about its mean, and fb's period jumped by up to 60 ps from cycle to cycle (bench loop run at
+  tt, tanh-edged phase-domain output).** Cause: the phase-domain block's sharp tanh edge comes from a
+  behavioural source, which puts no breakpoint on it, so a 100 ps step could land across the edge and
+  the stage's first inverter saw a different ramp each cycle. Fix, in the trial bench that did not land: the block puts out a plain sine and
+  the output stage squares it up. Scratch rerun of the step run at tt: fb's period varies by 4.6 ps rms
+  (30 ps before) and the error settles smoothly from its start.
+
+## Bench model's run time
+
+- **A step bound made of breakpoints cost 52 k time points a microsecond (scratch cold start, ss
+  parameters, 165 us).** Cause: ngspice cuts the step after every breakpoint to a tenth of the gap to
+  the next one, so a 100 ps gate ring driving a bridge gave about five points per 100 ps once the loop
+  closed, against 12 k a microsecond with no bound. A pure digital ring gave no points at all. Fix:
+  the cold start pauses at the close (stop when on the ring's bridge) and runs only 6 us on, which
+  leaves the bound where the phase is judged and took the run from about 230 s to about 100 s of CPU.
+- **The cold start's stop condition never fired (scratch cold start, ss parameters).** Cause: a
+  `stop when` condition reads the saved vectors only, and the deck saved vctrl alone, so ngspice
+  printed "no such node" at every step and ran to the end. Fix: the bridge's node is saved.
+
+## Varactor gate bias
+
+- **The varactor's gain at the loop's 2 MHz was about 8 % under its static value (scratch vctrl-step
+  transients of the oscillator, tt, band 6).** Cause: each gate sat on 100 kohm to its level with up to
+  3.7 pF on the node, so after a vctrl step the gate took about 340 ns to return to its level, and only
+  0.92 of the static frequency step appeared at once. Fix: gate resistors of 2.5-11.9 kohm on high_po
+  (4.4 ns, 0.78 at once, gain at 2 MHz within 0.1 % of static) and a ladder five times wider. The
+  first sizing (2.9 ns) cost 11 % of the amplitude and was lengthened 1.5 times. The smaller swing
+  moved Kvco at the 5 GHz points to 151-257 MHz/V (bench osc, five corners), against 155-239 before,
+  and ss amplitude to 0.720 V: open until the unit counts are refitted at the new swing.
+- **Loop bandwidth 2.60 MHz in band 8 at tt (signoff sim model --corner tt, with the 4.4 ns gate
+  resistors).** Cause: the bands moved up by about 8 MHz, so band 8 now reaches 5.001 GHz at vctrl
+  1.3 V (4.994 GHz before, bench osc at tt) and holds 5 GHz at 1.29 V, where the model's Kvco is
+  274 MHz/V. Fix: none yet; open. Moving the bands back down by about 8 MHz (about 6 fF a side) takes
+  band 8 out again, and the refit of the unit counts at the new swing has to flatten the top of the range.
+- **The logic bench still took 1472 s of CPU after its cuts (make -s bench-logic at tt, 2 jobs, with
+  other runs sharing the machine), against a share of about 8 minutes of the CI.** Cause: ngspice cuts
+  its step to land on each XSPICE event and may only double it afterwards. Every edge of ref and fb
+  sets off events 1 ps apart in the model's PFD, dividers and bridges, so the step restarts near a
+  picosecond twice a reference period and never grows much past 1 ns. That gives about 64 points a
+  period in lock and 37 with the PFD held. A perf profile of a 12 us run of case slip also put 40 % of
+  the CPU in OpenMP and the kernel, from the parallel region ngspice opens around each OpenVAF model at
+  every iteration, although OMP_NUM_THREADS=1. The bench's own bridge thresholds, the reference's
+  edges and duty, the ring period, xtrtol, delmin, minbreak, vntol and abstol lowered the point count
+  by 4 % at most (scratch runs of case slip, 30 us, tt). Fix, partial: steps up to half a reference
+  period, and the cases that end in a lock stop 5 us after STATUS.locked or the bus program's end rises.
+  Case ref_stop fell from 1.54 M to 1.20 M time points (scratch runs at tt), and the bench from 1908 us
+  to 1788 us of model time. The rest needs fewer events per edge in the model or a way around the
+  OpenMP region.
+
+- **Fast varactor gates pushed band 8 into the bandwidth row (bench model at tt, 2026-12-22).** Cause:
+  smaller gate bias resistors (4.4 ns) lowered the swing and moved every band up by about 8 MHz, so band
+  8 held 5 GHz at 1.29 V with a Kvco of 274 MHz/V and read 2.60 MHz. Fix: not yet; the 100 kohm
+  resistors were put back (about 8 % less gain at 2 MHz than static, still inside the row), and the
+  fast gates wait for a refit of the levels and a capbank step (doc/attempts, loop bandwidth, attempt 3).
+
+## Divider chain at the slow-cold crossing
+
+- **cml2cmos lost the rail at 2.9 GHz with ss devices, -40 C and 1.71 V, and the TSPC stage stopped
+  (bench div at that crossing, headroom 2.5 %).** Cause: the second inverters were half the width of
+  the output inverter they drive, and they also carry the keepers. Widening them alone restored the
+  swing, so their edges set the limit (their own nodes were not probed). A scratch run of div2cml, cml2cmos and div2tspc from
+  the tank's swing put the output at 0.45-1.83 V at a 5.79 GHz input. Fix: second inverters as wide as
+  the output stage (2/4 um), keepers left at their size. The same scratch run reads 0.05-1.83 V at
+  5.79 GHz and divides up to 6.07 GHz, and `signoff sim` of bench div at the crossing reads 10 %
+  (6.092 GHz against 5.538 GHz). cml2cmos and the TSPC stage draw 0.448 mA at tt and 5 GHz, 38 uA more
+  than before, and the output's duty reads 49.1-51.7 % at tt, sf, fs and the crossing.
