@@ -41,7 +41,7 @@ Review of the plan
      - serious
      - The fb4 counter runs freely and lockdet sums (count − 128) over windows; loss of lock when the sum
        leaves ±3.
-     - Logic bench, case move20 (the model moves 20 MHz after lock), CI.
+     - Logic bench, case research (the reference moves so that the locked band ends 20 MHz short at its clamp: loss of lock flagged, re-search relocks), CI.
    * - DR-4
      - The bandwidth row had no margin for the spread of Kvco and Icp·R.
      - serious
@@ -49,6 +49,8 @@ Review of the plan
        V/R reference on the filter's poly.
      - Bench osc prints kvco_min_mhzv and kvco_max_mhzv; bench pump prints icp_r_v; bench model prints
        bw_mhz and pm_deg for every band that can hold 5 GHz (rows loop_bandwidth, phase_margin), CI.
+       Kvco reaches 155–239 MHz/V over the corners, not 175–225 (doc/attempts, loop bandwidth), and
+       the bandwidth row is judged on the model.
    * - DR-5
      - 4 mA in the oscillator could not give the amplitude the divider and buffer were sized for.
      - serious
@@ -72,7 +74,7 @@ Review of the plan
      - serious
      - The chosen band is counted with vctrl preset at 0.45 V and 1.25 V; the counts must bracket W/2,
        else the neighbour, else cal_fail.
-     - Logic bench, cases neighbour and calfail, CI; the logic fault (bracket check on the wrong count).
+     - Logic bench, cases neighbour and no_band, CI; the logic fault (the neighbour tried on the wrong side) is caught by case neighbour.
    * - DR-9
      - The planted pump fault stops failing once the pump is drawn.
      - moderate
@@ -83,24 +85,31 @@ Review of the plan
    * - DR-10
      - CI ran past 30 minutes if every bench measured 16 tuning curves point by point.
      - moderate
-     - One transient a band with vctrl stepped; bench loop measures only the picked band.
-     - The CI log prints each command bench's wall time and the run's CPU time; the README records them.
+     - Bench loop measures only the picked band. Bench model measures each band in one deck of five
+       short transients, each from its own operating point: one transient with vctrl stepped read Kvco
+       16 % low, because the varactor's gates settle with about 120 ns after a step.
+     - The command benches print their own wall time (model_wall_s, logic_wall_s) and .ci/run prints the
+       check's wall and CPU time; the README records them.
    * - DR-11
      - Nothing drove presetb, and no run drove the analog blocks from the logic.
      - serious
-     - pll_ctrl drives preset and presetb from one flop; in the settling run pll_ctrl acts through
-       d_cosim and closes the loop itself; a project row bounds the settled offset at 100 ps.
-     - Bench loop, row settled_offset (project), at every corner, CI.
+     - pll_ctrl drives preset and presetb from one flop (rtl/seq.sv). The settling run closed by
+       pll_ctrl through d_cosim, with a project row bounding its settled offset at 100 ps, was built and
+       run at tt but not landed: with the settling run's accurate numerics it took about 25 minutes.
+     - presetb: the reset test and the logic bench's monitor (presetb always the complement of preset).
+       The closed settling run: open (signoff/pending, loop_logic).
    * - DR-12
      - Four windows called a loop that slips at up to 9.8 MHz locked.
      - serious
-     - Locked after 32 windows (105 µs, about 1.2 MHz), never together with cal_fail.
-     - Logic bench, cases short8, short2 and calfail (locked stays low), CI.
+     - Locked after 32 windows (105 µs, about 1.2 MHz), never together with cal_fail. The run of good
+       windows also restarts on the sum's first step after a restart and on a step the same way as the
+       one before, because the clear alone let a loop 2 MHz off read locked.
+     - Logic bench, cases clamp_8mhz, clamp_2mhz and no_band (locked stays low), CI.
    * - DR-13
      - Losing the reference froze the logic with locked set.
      - serious
      - refwatch in the fb4 domain clears locked, sets the sticky flag and raises ref_lost.
-     - Logic bench, case reflost; the reset test with fb4 stopped, CI.
+     - Logic bench, case ref_stop; the reset test with fb4 stopped, CI.
    * - Case 1 (second round)
      - The drawn pump could be signed off on its schematic.
      - moderate
@@ -139,13 +148,14 @@ Review of the first loop
      - ref and fb reached the PFD from ideal sources; a source stood in for the pump on the bias cell.
      - moderate
      - ref through a 50 Ω source and an input buffer of kit devices (benches/drivers.spice); fb through
-       div8's own output stage; the real pump loads the bias cell in benches osc and buffer.
-     - Benches spe, hold, osc, buffer and loop, CI.
+       div8's own output stage; the real pump loads the bias cell in benches osc, buffer and div.
+     - Benches spe, hold, osc, buffer and div, CI. Bench loop's decks: open (signoff/pending,
+       loop_logic).
    * - R-4
      - The PFD's wire loads sat in bench hold, not in the PFD.
      - moderate
      - Every cw load sits in the block whose net it is.
-     - Benches spe, hold and loop run the PFD with its loads, CI.
+     - Benches spe, hold and loop run the PFD with its loads (blocks/pfd.spice), CI.
    * - R-5
      - The review table was in a file the specification does not name.
      - minor
@@ -165,5 +175,8 @@ Review of the first loop
    * - R-8
      - The settling run at sf wandered 7.7 ps peak in its last microsecond.
      - moderate
-     - Cause recorded in doc/failures.md.
-     - Bench loop at sf, CI.
+     - Neither a dead zone nor a limit cycle: the settling run's step control mis-counted the pump's
+       switching charge (a 7 fC jump between −12 and −10 ps of error at sf; smooth at 0.17 fC/ps with
+       2 ps steps). chgtol 1e-17 with a 100 ps step limit removes the cycle but costs 2.6 times the
+       run time, so the landed bench keeps its numerics.
+     - Scratch charge sweeps and the sf rerun, recorded in doc/failures.md (bench loop).
