@@ -14,7 +14,7 @@ import pllmodel  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = measure.FREF
-LOCK_RUN_US = 7.0          # after the release: a lock at the 4 us limit still leaves the settled tail
+LOCK_RUN_US = 5.5          # after the release: a lock at the 4 us limit still leaves the settled tail
 OFF_HZ = 250e6             # the start of design review DR-2
 OFF_HOLD_US = 3.0
 
@@ -170,9 +170,61 @@ def off_run(params, band, folder):
     return fig
 
 
+# ---- calibration row ----------------------------------------------------------------------------------
+def calibration(fig, t_end):
+    """The calibration row from tb/cosim.py's judge() of a cold start that ended at t_end (s).
+
+    cal_ok is 1 when the search has ended (done, no cal_fail), the logic reports no failure or
+    violation, the band has not changed since the close (hold's last fall), and the model's phase
+    after the close is locked: within 20 ps of its settled mean to the end (model/phase.py), with lock_us
+    counted from the close. pll_ctrl's locked bit is not used. 'problems' names every unmet condition.
+    """
+    problems = []
+    out = {"band": fig["band"], "done_us": fig["done_us"], "cal_fail": fig["cal_fail_end"],
+           "violations": fig["violations"], "close_us": float("nan"), "phase_locked": 0,
+           "lock_us": float("nan"), "offset_ps": float("nan"), "tail_dev_ps": float("nan")}
+    if fig["done_end"] != 1:
+        problems.append("the search has not ended")
+    if fig["cal_fail_end"] != 0:
+        problems.append("the search ended in cal_fail")
+    if fig["failed"] != 0 or fig["violations"] != 0:
+        problems.append("the harness reports a failure or a protocol violation")
+
+    times, values = fig["events"]["d_hold"]
+    falls = [float(t) for k, t in enumerate(times) if k > 0 and values[k] == 0 and values[k - 1] == 1]
+    if fig["hold_end"] != 0 or not falls:
+        problems.append("the loop was never closed")
+    else:
+        t_close = falls[-1]
+        out["close_us"] = (t_close - 200e-9) * 1e6
+        band_times = [t for k in range(4) for t in fig["events"][f"d_b{k}"][0] if t > t_close]
+        if band_times:
+            problems.append("the band changed after the close")
+        if fig["phase_edges"] is None:
+            problems.append("fb did not run")
+        else:
+            tr, err = fig["phase_edges"]
+            after = tr > t_close
+            try:
+                lock = phase.lock_figures(tr[after], err[after], t_end, t_start=t_close)
+            except ValueError as exc:
+                problems.append(f"the closed loop is too short to judge: {exc}")
+            else:
+                out.update(phase_locked=lock["locked"], lock_us=lock["lock_us"], offset_ps=lock["offset_ps"],
+                           tail_dev_ps=lock["tail_dev_ps"])
+                if not lock["locked"]:
+                    problems.append("the model's phase is not locked after the close")
+    out["cal_ok"] = int(not problems)
+    out["problems"] = problems
+    return out
+
+
 # ---- the bench ----------------------------------------------------------------------------------------
 def main():
     start = time.monotonic()
+    # Every ngspice below inherits this: with the OpenVAF modules loaded, OpenMP has been seen to take
+    # about half of a model run although the decks set num_threads=1.
+    os.environ["OMP_NUM_THREADS"] = "1"
     vdd = float(loop.env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     temp = os.environ.get("SIGNOFF_TEMP")
@@ -267,9 +319,12 @@ def main():
     print(f"off250_lock_us = {off['lock_us']:.3f}")
 
     print(f"cal_ok = {int(cal['cal_ok'])}")
-    for key in ("band", "done_us", "locked_us", "cal_fail", "offset_ps", "phase_locked", "violations"):
-        if key in cal and cal[key] is not None:
+    for key in ("band", "done_us", "close_us", "cal_fail", "violations", "phase_locked", "lock_us", "offset_ps",
+                "tail_dev_ps"):
+        if cal[key] is not None and np.isfinite(cal[key]):
             print(f"cal_{key} = {float(cal[key]):.4g}")
+    for msg in cal["problems"]:
+        print(f"bench model: calibration: {msg}", file=sys.stderr)
 
     if jit is not None:
         print(f"jitter_ps = {jit.jitter_ps:.4f}")

@@ -18,6 +18,8 @@ import pllmodel  # noqa: E402
 FREF = 156.25e6
 N = 32
 LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
+COARSE_LEVELS = [0.4, 0.85, 1.3]
+FINE_LEVELS = [0.625, 1.075]
 # ngspice runs at once; LEITCLOCK_JOBS lowers it on a shared machine
 PARALLEL = int(os.environ.get("LEITCLOCK_JOBS", "4"))
 
@@ -235,7 +237,8 @@ Xpfd vdd 0 hold ref fb up upb dn dnb pfd
 * the pump's switches as the load, vctrl held
 Xcp vdd 0 en iref up upb dn dnb vctrl cp
 Vctl vctrl 0 0.85
-.tran 2p {1e-9 + 5 * period} 0 4p
+* 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt)
+.tran 2p {1e-9 + 5 * period} 0 8p
 .control
 run
 wrdata pfd.txt v(up) v(dn)
@@ -279,12 +282,11 @@ def measure_pfd(vdd):
 
 
 # ---- oscillator: every band's tuning curve ----------------------------------------------------------
-def osc_deck(vdd, band):
+def osc_deck(vdd, band, levels):
     # Every level starts from its own operating point: the varactor gates sit behind about 100 kohm
     # and 1.2 pF, so a vctrl step inside one transient reaches only about 5/6 of its effect for hundreds
     # of ns, and a stepped run read Kvco 16 % low (tt, band 6).
     bits = [(band >> k) & 1 for k in range(4)]
-    levels = " ".join(f"{v}" for v in LEVELS)
     return f"""
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -299,10 +301,11 @@ Xbuf vdd 0 vbn tankp tankn op on cmlbuf
 Cserp op 0 140f
 Csern on 0 140f
 * A 1 pC kick starts the tank near its full swing, so five cycles from 1.2 ns on give the frequency
-* within 0.5 MHz of five cycles from 2.2 ns on (tt, band 6, 0.4-1.3 V).
+* within 0.5 MHz of five cycles from 2.2 ns on (tt, band 6, 0.4-1.3 V). An earlier window reads high
+* while the swing settles (three cycles from 1.0 ns: up to 2.3 MHz, tt, band 0).
 Ikick tankp tankn pwl(0 0 10p 20m 60p 20m 70p 0)
 .control
-foreach vv {levels}
+foreach vv {" ".join(f"{v}" for v in levels)}
   alter Vc dc = $vv
   tran 3.3p 2.6n 0 3.3p
   let d = v(tankp) - v(tankn)
@@ -325,20 +328,57 @@ def osc_points(log):
     return out
 
 
-def measure_band(vdd, band):
-    _, log, _ = loop.run_deck(f"m_osc_b{band}", osc_deck(vdd, band))
+def measure_band(vdd, band, levels, name=None):
+    """The band's frequencies at levels, from one transistor run."""
+    _, log, _ = loop.run_deck(name or f"m_osc_b{band}", osc_deck(vdd, band, levels))
     points = osc_points(log)
-    if [v for v, _ in points] != LEVELS or any(not (1e9 < f < 2e10) for _, f in points):
+    if [v for v, _ in points] != list(levels) or any(not (1e9 < f < 2e10) for _, f in points):
         raise ValueError(f"oscillator band {band}: the run measured {points}")
     return [f for _, f in points]
 
 
+def bands_to_complete(coarse, target=pllmodel.F_TARGET):
+    """Bands that hold target between the first and last coarse level, and their neighbours.
+
+    coarse holds each band's frequencies at COARSE_LEVELS. The curves rise with vctrl, so a band holds
+    target inside the control range exactly when its two end points bracket it. The neighbours are
+    taken too because the model's least-squares cubic through five points can move a band's end by a
+    few tenths of a MHz, which decides whether a band within that of 5.0 GHz holds it."""
+    holding = [b for b, f in enumerate(coarse) if min(f[0], f[-1]) <= target <= max(f[0], f[-1])]
+    return sorted({n for b in holding for n in (b - 1, b, b + 1) if 0 <= n < len(coarse)})
+
+
+def merge_curve(coarse, fine=None):
+    """A band's frequencies at LEVELS: measured at COARSE_LEVELS, and at the other levels either
+    measured (fine, at FINE_LEVELS) or read off the quadratic through the three coarse points."""
+    if len(coarse) != len(COARSE_LEVELS) or (fine is not None and len(fine) != len(FINE_LEVELS)):
+        raise ValueError("oscillator: a band's points do not match its levels")
+    measured = dict(zip(COARSE_LEVELS, coarse))
+    if fine is not None:
+        measured.update(zip(FINE_LEVELS, fine))
+        return [measured[v] for v in LEVELS]
+    quadratic = np.polyfit(COARSE_LEVELS, coarse, 2)
+    return [measured[v] if v in measured else float(np.polyval(quadratic, v)) for v in LEVELS]
+
+
 # ---- all of it --------------------------------------------------------------------------------------
 def measure_all(vdd, corner="", temp=None):
+    """Every block's parameters at this corner.
+
+    Tuning curves: every band is measured at 0.4, 0.85 and 1.3 V. The bands that hold 5.0 GHz in the
+    control range, and their neighbours, are measured at 0.625 and 1.075 V as well. The other bands get
+    those two points from the quadratic through their three, which came within 5 MHz (0.12 %) of the
+    measured points on every band of a five-level run at ss. Those bands only serve the search's steps
+    at the 0.85 V preset and the start in a band 250 MHz off. params["f_measured"] marks each band's
+    measured points.
+    """
     with ThreadPoolExecutor(PARALLEL) as pool:
-        bands = [pool.submit(measure_band, vdd, b) for b in range(16)]
+        coarse = [pool.submit(measure_band, vdd, b, COARSE_LEVELS) for b in range(16)]
         pump = pool.submit(measure_pump, vdd)
         pfd = pool.submit(measure_pfd, vdd)
+        coarse = [c.result() for c in coarse]
+        fine = {b: pool.submit(measure_band, vdd, b, FINE_LEVELS, f"m_osc_fine_b{b}")
+                for b in bands_to_complete(coarse)}
         pump = pump.result()
         lf = pool.submit(measure_filter, vdd, pump["vpre00"])
         params = {"corner": corner, "vdd": vdd, "temp": temp, "fref": FREF, "n": N}
@@ -346,7 +386,9 @@ def measure_all(vdd, corner="", temp=None):
         params.update(lf.result())
         params.update(pfd.result())
         params["vctrl_levels"] = LEVELS
-        params["f_bands"] = [b.result() for b in bands]
+        fine = {b: job.result() for b, job in fine.items()}
+        params["f_bands"] = [merge_curve(coarse[b], fine.get(b)) for b in range(16)]
+        params["f_measured"] = [[b in fine or v in COARSE_LEVELS for v in LEVELS] for b in range(16)]
     return pllmodel.check_params(params)
 
 

@@ -52,14 +52,14 @@ judge(folder, t_end) -> dict
     the last 50 us. The phase is only good in lock (see MAX_STEP_PS); off lock offset_hz tells a slip.
     With fb never running those are None. Raises CosimError when a file is missing or garbled.
 
-cold_start(params, folder, run_deck, tstop_us=COLD_START_US) -> dict
+cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0) -> dict
     Bench model's calibration row: the model at a corner's parameters, pll_ctrl in d_cosim, CTRL enable
     and start (re-search off). run_deck is model/loop.py's: run_deck(name, body, outputs) returns
-    (run_folder, log, wall_s) and raises when ngspice fails. Returns cal_ok (1 when the search ends
-    with done and no cal_fail in a band where the model locks, within 20 ps of its settled mean, and
-    STATUS.locked rises), band, locked_us (from the release of reset to STATUS.locked), done_us,
-    cal_fail, offset_ps, phase_locked, violations. The harness is built into folder when it is not there
-    (about 20 s). The run is 290 us of model time, enough for a search that tries a neighbour.
+    (run_folder, log, wall_s) and raises when ngspice fails. The run goes on until pll_ctrl closes the
+    loop (hold falls), then closed_us more with a 100 ps step bound (to tstop_us if it never closes),
+    and returns model/bench_model.py's calibration(): cal_ok, band, done_us, close_us, cal_fail,
+    violations, phase_locked, lock_us, offset_ps, tail_dev_ps, problems. The harness is built into
+    folder when it is not there (about 20 s).
 
 Programs (tb/busmaster.sv): cold, manual BAND (BAND.manual = BAND, CTRL manual + enable; pll_ctrl presets,
 closes and releases the loop itself), manual_research BAND, registers, slip BAND, ref_stop BAND, idle.
@@ -87,7 +87,6 @@ FLAGS = ["finished", "failed", "violation", "ref_off"]
 OUT_BITS = CONTROLS + STATUS + FLAGS
 MODEL_PORTS = ["vdd", "ref", "hold", "preset", "presetb", "psel0", "psel1", "en",
                "b0", "b1", "b2", "b3", "fb", "fb4", "clk", "vctrl"]
-COLD_START_US = 290.0
 MIN_EDGES = 100
 GATE_DELAY_NS = 4.8
 # Cheapest settings found to hold the 20 ps lock window (see doc/failures.md): 3 % relative

@@ -132,3 +132,75 @@ def test_case_file_is_a_parameter_set():
     p = pllmodel.load_params(path)
     assert p["corner"] == "tt"
     assert len(pllmodel.holding_bands(p)) >= 2
+
+
+def cold_figures(close=126e-6, t_end=165e-6, settle_ps=-30.0, lock_after=1.5e-6, band=6, **changes):
+    """A judge() result of a cold start: hold falls at close, the phase error decays from 300 ps to
+    settle_ps and is inside 20 ps of it lock_after the close."""
+    tr = np.arange(1e-6, t_end, 6.4e-9)
+    err = np.full_like(tr, 300e-12)
+    after = tr > close
+    tau = lock_after / np.log(330 / 20.0)
+    err[after] = settle_ps * 1e-12 + 330e-12 * np.exp(-(tr[after] - close) / tau)
+    hold = (np.array([0.0, 54e-12, close]), np.array([0, 1, 0]))
+    events = {"d_hold": hold}
+    for k in range(4):
+        events[f"d_b{k}"] = (np.array([0.0, 60e-6]), np.array([0, (band >> k) & 1]))
+    fig = {"band": band, "done_end": 1, "cal_fail_end": 0, "hold_end": 0, "failed": 0, "violations": 0,
+           "done_us": (close - 200e-9) * 1e6, "events": events, "phase_edges": (tr, err)}
+    fig.update(changes)
+    return fig
+
+
+def test_calibration_known_answer():
+    cal = bench_model.calibration(cold_figures(), 165e-6)
+    assert cal["cal_ok"] == 1 and cal["problems"] == []
+    assert cal["close_us"] == pytest.approx(125.8, abs=1e-6)
+    assert cal["lock_us"] == pytest.approx(1.5, abs=0.01)
+    assert cal["offset_ps"] == pytest.approx(-30.0, abs=0.01)
+    assert cal["band"] == 6
+
+
+def test_calibration_judges_only_after_the_close():
+    # the phase before the close (hold high) is far off and must not count
+    cal = bench_model.calibration(cold_figures(close=150e-6), 165e-6)
+    assert cal["cal_ok"] == 1
+    assert cal["lock_us"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"done_end": 0}, "not ended"),
+    ({"cal_fail_end": 1}, "cal_fail"),
+    ({"violations": 1}, "violation"),
+    ({"failed": 1}, "failure"),
+    ({"hold_end": 1}, "never closed"),
+    ({"phase_edges": None}, "fb did not run"),
+])
+def test_calibration_fails_on_each_condition(changes, problem):
+    cal = bench_model.calibration(cold_figures(**changes), 165e-6)
+    assert cal["cal_ok"] == 0
+    assert any(problem in p for p in cal["problems"])
+
+
+def test_calibration_fails_when_the_run_ends_too_soon_after_the_close():
+    # locked 1.5 us after a close at 163 us leaves no settled microsecond before 165 us
+    cal = bench_model.calibration(cold_figures(close=163e-6), 165e-6)
+    assert cal["cal_ok"] == 0
+    cal = bench_model.calibration(cold_figures(close=164.5e-6), 165e-6)
+    assert cal["cal_ok"] == 0
+
+
+def test_calibration_fails_on_a_band_change_after_the_close():
+    fig = cold_figures()
+    fig["events"]["d_b0"] = (np.array([0.0, 60e-6, 140e-6]), np.array([0, 0, 1]))
+    cal = bench_model.calibration(fig, 165e-6)
+    assert cal["cal_ok"] == 0
+
+
+def test_calibration_fails_when_the_phase_slips():
+    fig = cold_figures()
+    tr, err = fig["phase_edges"]
+    err = err + np.where(tr > 160e-6, 60e-12 * np.sin(2 * np.pi * tr / 0.5e-6), 0)
+    fig["phase_edges"] = (tr, err)
+    cal = bench_model.calibration(fig, 165e-6)
+    assert cal["cal_ok"] == 0 and cal["phase_locked"] == 0

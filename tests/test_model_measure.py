@@ -107,3 +107,44 @@ def test_oscillator_points_parse():
 def test_echoed_missing_fails():
     with pytest.raises(ValueError):
         measure.echoed("vpre00 = 0.85\n", "vpre01")
+
+
+def coarse_bands(step=60e6, kvco=200e6, centre=8):
+    """Band b at 5.0 GHz + (centre - b)*step at 0.85 V, straight with slope kvco, at the coarse levels."""
+    return [[5.0e9 + (centre - b) * step + kvco * (v - 0.85) for v in measure.COARSE_LEVELS] for b in range(16)]
+
+
+def test_bands_to_complete_are_the_holding_bands_and_neighbours():
+    # 180 MHz across the range at 60 MHz a band: bands 7, 8 and 9 hold 5 GHz, so 6 to 10 are completed
+    assert measure.bands_to_complete(coarse_bands()) == [6, 7, 8, 9, 10]
+    # the end bands have one neighbour only
+    assert measure.bands_to_complete(coarse_bands(centre=0)) == [0, 1, 2]
+    assert measure.bands_to_complete(coarse_bands(centre=15)) == [13, 14, 15]
+    # no band reaches 5 GHz
+    assert measure.bands_to_complete(coarse_bands(centre=-5)) == []
+
+
+def test_merge_curve_keeps_measured_points_and_fills_with_the_quadratic():
+    def f(v):
+        return 4.9e9 + 200e6 * (v - 0.4) - 80e6 * (v - 0.4) ** 2
+
+    coarse = [f(v) for v in measure.COARSE_LEVELS]
+    filled = measure.merge_curve(coarse)
+    assert filled == pytest.approx([f(v) for v in measure.LEVELS], rel=1e-12)
+    assert filled[0] == coarse[0] and filled[2] == coarse[1] and filled[4] == coarse[2]
+    # measured fine points are taken as they are, in their own places
+    merged = measure.merge_curve(coarse, [1.0e9, 2.0e9])
+    assert merged == [coarse[0], 1.0e9, coarse[1], 2.0e9, coarse[2]]
+
+
+def test_merge_curve_with_wrong_point_counts_fails():
+    with pytest.raises(ValueError):
+        measure.merge_curve([4.9e9, 5.0e9])
+    with pytest.raises(ValueError):
+        measure.merge_curve([4.9e9, 5.0e9, 5.1e9], [4.95e9])
+
+
+def test_oscillator_deck_runs_the_given_levels():
+    deck = measure.osc_deck(1.8, 5, [0.625, 1.075])
+    assert "foreach vv 0.625 1.075\n" in deck
+    assert "Vb0 b0 0 1.8" in deck and "Vb1 b1 0 0" in deck and "Vb2 b2 0 1.8" in deck

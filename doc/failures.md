@@ -392,7 +392,8 @@ Scratch-run figures that the netlists carried in their headers until the review 
   the next one, so a 100 ps gate ring driving a bridge gave about five points per 100 ps once the loop
   closed, against 12 k a microsecond with no bound. A pure digital ring gave no points at all. Fix:
   the cold start pauses at the close (stop when on the ring's bridge) and runs only 6 us on, which
-  leaves the bound where the phase is judged and took the run from about 230 s to about 100 s of CPU.
+  leaves the bound where the phase is judged and took the run from 204 s to 99 s of CPU (bench model
+  at tt, before and after).
 - **The cold start's stop condition never fired (scratch cold start, ss parameters).** Cause: a
   `stop when` condition reads the saved vectors only, and the deck saved vctrl alone, so ngspice
   printed "no such node" at every step and ran to the end. Fix: the bridge's node is saved.
