@@ -20,9 +20,10 @@ keeps each run's output there as BENCH.CROSSING.log.
 
 ## Results
 
-Two binding rows miss at the crossings, and both are listed as open: the static phase error at the
-hot, low-supply crossings (35.8 ps at fast_hot_low, 55.2 ps at ss_rc_low, limit 25 ps), and the
-divider headroom slow and cold (2.5 %, limit 5 %). The stretch stress row misses at ss_rc_low and
+One binding row misses at the crossings and is listed as open: the static phase error at the hot,
+low-supply crossings (35.8 ps at fast_hot_low, 55.2 ps at ss_rc_low, limit 25 ps). The divider
+headroom slow and cold, 2.5 % in the first runs against a limit of 5 %, reads 10 % since cml2cmos's
+second inverters were widened. The stretch stress row misses at ss_rc_low and
 ff_rc_high (2.009 and 2.083 V). Every other row holds at every crossing.
 
 Every figure below is from `make crossings` (benches/crossings.py) on 2026-12-21 and 2026-12-22:
@@ -99,24 +100,47 @@ step moves with cold, fast devices and high capacitance.
 
 | crossing | oscillator's top | chain divides up to | headroom | fb edge | tank swing a side | row |
 |---|---|---|---|---|---|---|
-| slow_cold | 5.516 GHz | 5.654 GHz | 2.5 % | 34.8 ps | 785 mV | **missed** |
+| slow_cold, first runs | 5.516 GHz | 5.654 GHz | 2.5 % | 34.8 ps | 785 mV | missed |
+| slow_cold, wider cml2cmos | 5.538 GHz | 6.092 GHz | 10 % | 34.8 ps | 732 mV | met |
 | fast_hot_low | 5.748 GHz | 10.92 GHz | 90 % | 31.2 ps | 842 mV | met |
 | ss_rc_low | 5.675 GHz | 7.80 GHz | 37.5 % | 36.9 ps | 899 mV | met |
 | ff_rc_high | 5.554 GHz | 11.66 GHz | 110 % | 23.5 ps | 715 mV | met |
 
-The chain counts 32 from the oscillator itself at every crossing, but slow and cold it divides the
-tank's own swing only up to 2.5 % above the oscillator's top frequency, against the 5 % the row asks.
-A scratch run of the chain at that crossing, driven at the tank's swing, shows where it stops. At
-5.65 GHz every stage toggles (div2cml 2.82 GHz with 0.50 V differential, cml2cmos rail to rail, the TSPC
-stage 1.41 GHz). At 5.79 GHz div2cml still gives 0.50 V, but cml2cmos's output swings only from 0.45 V to
-1.85 V and the TSPC stage stops toggling. So the limit is cml2cmos driving the TSPC clock at 2.9 GHz
-with slow devices at -40 C and 1.71 V; the fix is not small, so the blocks are unchanged and the case
-is listed.
+The chain counts 32 from the oscillator itself at every crossing. In the first runs, slow and cold, it
+divided the tank's own swing only up to 2.5 % above the oscillator's top frequency, against the 5 % the
+row asks. A scratch run of the chain at that crossing, driven at the tank's swing, showed where it
+stopped. At 5.65 GHz every stage toggled (div2cml 2.82 GHz with 0.50 V differential, cml2cmos rail to
+rail, the TSPC stage 1.41 GHz). At 5.79 GHz div2cml still gave 0.50 V, but cml2cmos's output swung only
+from 0.45 V to 1.85 V and the TSPC stage stopped toggling.
+
+cml2cmos's second inverters were half the width of the output inverter they drive, and they also
+carry the keepers. They are now as wide as the output stage (nfet 2 um, pfet 4 um), with the keepers
+unchanged. Driven the same way at the crossing, the output then reaches both rails at 5.79 GHz and the
+chain divides up to 6.07 GHz. The slow_cold row "wider cml2cmos" is `signoff sim signoff/pll.toml div
+--corner ss --at temp=-40 --at vdd=1.71 --samples 0`, started on 2026-12-22 at 02:09 UTC. It simulated the
+varactor and oscillator core being edited that night, which lowered the tank's swing to 732 mV and
+moved the top to 5.538 GHz, so the chain passed with less drive than in the first runs. The other three
+crossings were not rerun after the change.
+
+The wider stage costs 38 uA at tt and 5 GHz (cml2cmos and the TSPC stage together draw 0.448 mA,
+against 0.410 mA before, in a scratch run of the chain from the tank's swing), and the output's duty
+reads 49.1 % at tt, 51.0 % at sf, 51.5 % at fs and 51.7 % at the crossing in the same runs. Bench div
+with the wider stage at the five corners (`signoff sim signoff/pll.toml div --corner C --samples 0`,
+2026-12-22 from 02:14 UTC) ran tt and ff on a copy of the working tree taken at 02:14 and ss, sf and
+fs on the working tree itself, whose varactor was being edited at the same time:
+
+| corner | oscillator's top | chain divides up to | headroom | tank swing a side | row |
+|---|---|---|---|---|---|
+| tt | 5.626 GHz | 10.83 GHz | 92.5 % | 742 mV | met |
+| ss | 5.516 GHz | 7.72 GHz | 40 % | 628 mV | met |
+| ff | 5.722 GHz | 15.16 GHz | 165 % | 876 mV | met |
+| sf | 5.720 GHz | 8.01 GHz | 40 % | 829 mV | met |
+| fs | 5.554 GHz | 9.16 GHz | 65 % | 774 mV | met |
 
 The first run of these crossings judged the period between fb's second and third edges of an 86-cycle
 transient. Slow and cold that third edge came at 85.3 input cycles (5.55 GHz), so a run at a higher
-frequency could end before it; the bench now runs 130 cycles and judges the last two fb
-periods. The rerun read the same 2.5 % at slow_cold, so the miss is the chain's and not the bench's.
+frequency could end before it. The bench now runs 130 cycles and judges the last two fb periods. The
+rerun read the same 2.5 % at slow_cold, so the miss was the chain's and not the bench's.
 
 ### Oscillator (bench osc)
 

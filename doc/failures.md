@@ -439,9 +439,10 @@ Scratch-run figures that the netlists carried in their headers until the review 
 - **cml2cmos lost the rail at 2.9 GHz with ss devices, -40 C and 1.71 V, and the TSPC stage stopped
   (bench div at that crossing, headroom 2.5 %).** Cause: the second inverters were half the width of
   the output inverter they drive, and they also carry the keepers. Widening them alone restored the
-  swing, so their edges set the limit (their own nodes were not probed). A scratch run of div2cml, cml2cmos and div2tspc from
-  the tank's swing put the output at 0.45-1.83 V at a 5.79 GHz input. Fix: second inverters as wide as
-  the output stage (2/4 um), keepers left at their size. The same scratch run reads 0.05-1.83 V at
-  5.79 GHz and divides up to 6.07 GHz, and `signoff sim` of bench div at the crossing reads 10 %
-  (6.092 GHz against 5.538 GHz). cml2cmos and the TSPC stage draw 0.448 mA at tt and 5 GHz, 38 uA more
-  than before, and the output's duty reads 49.1-51.7 % at tt, sf, fs and the crossing.
+  swing, so their edges set the limit (their own nodes were not probed). A scratch run of div2cml,
+  cml2cmos and div2tspc from the tank's swing put the output at 0.45-1.83 V at a 5.79 GHz input.
+  Fix: second inverters as wide as the output stage (2/4 um), keepers left at their size. The same
+  scratch run then reaches both rails at 5.79 GHz and divides up to 6.07 GHz, and `signoff sim` of
+  bench div at the crossing reads 10 % (6.092 GHz against 5.538 GHz). cml2cmos and the TSPC stage draw
+  0.448 mA at tt and 5 GHz, 38 uA more than before, and the output's duty reads 49.1-51.7 % at tt, sf,
+  fs and the crossing.
