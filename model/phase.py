@@ -36,8 +36,12 @@ def rising(t, v, level):
 
 def phase_errors(t, ref, fb, level):
     """(time of each ref edge, fb edge minus ref edge) for every ref edge with an fb edge within half a period."""
-    tr = rising(t, ref, level)
-    tf = rising(t, fb, level)
+    return edge_errors(rising(t, ref, level), rising(t, fb, level))
+
+
+def edge_errors(tr, tf):
+    """The same from edge times: the nearest fb edge to each ref edge, kept within half a period."""
+    tr, tf = np.asarray(tr, dtype=float), np.asarray(tf, dtype=float)
     if len(tr) < 3 or len(tf) < 3:
         raise ValueError(f"too few edges: {len(tr)} ref, {len(tf)} fb")
     period = np.median(np.diff(tr))

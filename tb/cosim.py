@@ -380,15 +380,10 @@ def rising_edges(path):
 
 def phase_errors(ref_edges, fb_edges):
     """(ref edge time, fb edge - ref edge) for each ref edge, taking the nearest fb edge within half a period."""
-    tr, tf = np.asarray(ref_edges), np.asarray(fb_edges)
-    if len(tr) < 3 or len(tf) < 3:
-        raise CosimError(f"too few edges: {len(tr)} ref, {len(tf)} fb")
-    period = np.median(np.diff(tr))
-    j = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
-    near = np.where(np.abs(tf[j] - tr) < np.abs(tf[j - 1] - tr), tf[j], tf[j - 1])
-    err = near - tr
-    keep = np.abs(err) < period / 2
-    return tr[keep], err[keep]
+    try:
+        return phase.edge_errors(ref_edges, fb_edges)
+    except ValueError as exc:
+        raise CosimError(str(exc)) from None
 
 
 def frequency_offset(ref_edges, fb_edges, t_end, span=50e-6, n=32):
