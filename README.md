@@ -3,8 +3,9 @@
 leitclock is a 5.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130 at 1.8 V: the transmit
 clock of a half-rate 10 Gb/s serializer, which uses both clock edges. It multiplies a 156.25 MHz reference
 by 32. Every analog block is designed at transistor level as a hand-written SPICE subcircuit on the
-SKY130 kit; the control logic (SystemVerilog), the behavioural model, the pump's layout and the
-datasheet follow the plan below.
+SKY130 kit; the control logic is SystemVerilog, and a behavioural model in ngspice runs the loop for its
+dynamics, calibration and noise. The pump's layout, the logic's flow, the C bring-up and the datasheet
+are to come.
 
 ## Block diagram
 
@@ -13,108 +14,248 @@ datasheet follow the plan below.
                   │ pfd │───────►│    cp    │──────►│   lf   │──►│ vco + varactor        │────────►│ cmlbuf │─► 5.0 GHz
         fb ──────►│hold │ dn/dnb │ (erramp) │       │ preset │   │ + capbank + coil (pi) │         └────────┘
         │         └─────┘        └──────────┘       └────────┘   └───────────────────────┘
-        │                             ▲ iref            ▲ vpre               │
-        │     ┌──────┐                │                 │                    ▼
-        │     │ bias │────────────────┴─────────────────┴── vbn ──► div2cml ─► cml2cmos ─► div2tspc ─► div8 ─┬─► fb  156.25 MHz
-        │     └──────┘                                                                                       └─► fb4 39.06 MHz
-        └────────────────────────────────────────────────────────────────────────────────────────────────────────┘
- ref ─► refdiv2 ─► clk 78.125 MHz ─► pll_ctrl (logic, not built yet) ─► band[3:0], hold, preset, psel, en
+        │            ▲                ▲ iref            ▲ vpre      ▲ b3..b0 │
+        │            │   ┌──────┐     │                 │           │        ▼
+        │            │   │ bias │─────┴─────────────────┴── vbn ──► div2cml ─► cml2cmos ─► div2tspc ─► div8 ─┬─► fb  156.25 MHz
+        │            │   └──────┘ ▲ en, psel1:0                                                               └─► fb4 39.06 MHz
+        └────────────┼────────────┼──────────────────────────────────────────────────────────────────────────────┘  │
+ ref ─► refdiv2 ─► clk 78.125 MHz ─► pll_ctrl ─► en, hold, preset/presetb, psel1:0, b3..b0                             │
+                                      ▲  └─ bus: sel, we, addr, wdata, rdata                                          │
+                                      └─────────────────────────────────────────── fb4 ────────────────────────────────┘
 ```
 
 Leaf blocks, one subcircuit a file, in blocks/: bias, pfd, cp, lf, vco, varactor, capbank, div2cml,
 cml2cmos, div2tspc, div8, refdiv2, cmlbuf; the coil's pi model in blocks/coil.spice; the levels above
-(osc, divider, pll) only instantiate.
+(osc, divider, pll) only instantiate. The control logic pll_ctrl is SystemVerilog in rtl/.
 
 ## Results
 
-Every figure in the two tables below comes from one run: `bash .ci/run` (that is, `make check`, which is `signoff run
-signoff/pll.toml`) on a clean clone of commit ccadff2, on 2026-12-21, whose report is build/signoff/pll/report.json and
-build/signoff/pll/spec/table.md. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs) and
-mismatch samples the row runs at; all blocks are schematics (nothing is drawn yet). The verdict of that
-run is SIGNOFF OPEN: every row that failed stands on signoff/pending. Later runs of .ci/run on later
-commits, which changed comments, documents and the form of the loop script's decks, printed the same
-row figures (the wall times differ by a few per cent).
+The check is `bash .ci/run`, which builds the logic and the model, runs the tests of the project's own
+measurements and then `signoff run signoff/pll.toml`. The figures below name the run that made them.
+"Schematic" means the blocks' hand-written netlists with junction areas and wire loads (nothing is drawn
+yet); "model" means the behavioural loop on parameters measured from those netlists at the same corner.
 
-| row (specification) | limit | worst | where | bench | state |
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 4e285b8
+on 2026-12-22 (8 cores), whose signoff report is build/signoff/pll/spec/table.md. "Worst" is the worst value over
+the corners (tt, ss, ff, sf, fs) and the mismatch samples the row runs at; "from" says whether the figure
+comes from the schematics or from the model on parameters measured from them. The verdict is SIGNOFF OPEN:
+every row that failed stands on signoff/pending. The static phase error's ten samples gave no figure at
+sample 8 (ngspice: timestep too small), a row already open.
+
+| row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.9 GHz | 4.691 GHz | ff | osc | met |
-| range_high | ≥ 5.1 GHz | 5.306 GHz | ss | osc | met |
-| band_overlap | ≥ 10 % | 62.3 % | sf | osc | met |
-| osc_stress (stretch) | ≤ 1.98 V | 2.27 V | ff | osc | missed |
-| divider_headroom | ≥ 5 % | 25 % | sf | div | met |
-| pump_mismatch | ≤ 2 % | 1.01 % | ss | pump | met |
-| pump_mismatch_mc | ≤ 2 % | 1.56 % | tt, 20 samples | pump | met |
-| static_phase_error | ≤ 25 ps | 27.97 ps (tt 22.9, ss 19.5, ff 22.2, sf 27.1) | fs | spe | missed, pending |
-| static_phase_error_mc | ≤ 25 ps | 37.4 ps | tt, 10 samples | spe | missed, pending |
-| static_phase_error_10ps (stretch) | ≤ 10 ps | 27.97 ps | fs | spe | missed |
-| reference_spur | ≤ -40 dBc | -50.5 dBc | sf | spe | met |
-| duty_cycle | 48-52 % | 49.994 % | ff | buffer | met |
-| duty_cycle_mc | 48-52 % | 49.60 % | tt, 20 samples | buffer | met |
-| loop_lock | 1 | 1 at tt, ss, ff | | loop, settling run | met |
-| loop_count | 1 | 1 at tt, ss, ff | | loop, ten transistor cycles | met |
-| loop_sign | 1 | 1 at tt, ss, ff | | loop, ten transistor cycles | met |
-| power | ≤ 36 mW | 26.77 mW | tt | loop, ten transistor cycles | met |
-| power_20mw (stretch) | ≤ 20 mW | 26.77 mW | tt | loop, ten transistor cycles | missed |
-| hold_drift (the project's row, DR-1) | ≤ 5 mV | 0.016 mV | fs | hold | met |
-| phase_margin, loop_bandwidth, lock_time, calibration, jitter, model_agreement | | not built | | model, loop | pending |
-| logic_bench, logic_calibration_fails, logic_reset, flow_*, bringup | | not built | | logic, reset, flow, bringup | pending |
+| Lowest frequency reached, any band, control 0.4 to 1.3 V | at most 4.9 GHz | 4.6654 GHz | ff | schematic | met on the schematic |
+| Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4036 GHz | ss | schematic | met on the schematic |
+| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.185 % | ss | schematic | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2479 V | ff | schematic | missed on the schematic (stretch) |
+| Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
+| Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 1.0374 % | ss | schematic | met on the schematic |
+| Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.581 % | tt sample 7 | schematic | met on the schematic |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps | 45.714 ps | fs | schematic | missed on the schematic |
+| Static phase error, every mismatch sample | at most 25 ps | ps |  | schematic | not measured |
+| Static phase error, stretch limit | at most 10 ps | 45.714 ps | fs | schematic | missed on the schematic (stretch) |
+| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -49.4 dBc | ff | schematic | met on the schematic |
+| Output duty cycle at the differential crossing | at least 48, at most 52 % | 49.996 % | ff | schematic | met on the schematic |
+| Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.772 % | tt sample 12 | schematic | met on the schematic |
+| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.54 deg | ss | model | met on the schematic |
+| Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 2.2306 MHz | fs | model | met on the schematic |
+| Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
+| Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2591 ps | tt | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.2591 ps | tt | model | met on the schematic (stretch) |
+| Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
+| Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
+| Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
+| The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | % |  | schematic | not measured |
+| Power of the whole loop on transistors | at most 36 mW | 26.71 mW | tt | schematic | met on the schematic |
+| Power of the whole loop, stretch limit | at most 20 mW | 26.71 mW | tt | schematic | missed on the schematic (stretch) |
+| Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | schematic | met |
+| Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | schematic | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | schematic | met |
+| Routing and DRC violations of the logic's layout | at most 0 |  |  | schematic | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | ns |  | schematic | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | ns |  | schematic | not measured |
+| Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | schematic | not measured |
+| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.016042 mV | fs | schematic | met on the schematic |
+| The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
-Bench loop, the two runs of the check (model/loop.py), in the same run:
+Bench loop at the five corners, same run: the settling run locked at every corner with settled offsets
+of -34.3 ps (tt), +3.3 ps (ss), -17.1 ps (ff), -10.8 ps (sf) and -5.4 ps (fs); the ten transistor cycles
+counted 32 in every feedback period and corrected in the right sense at every corner, and the loop drew
+26.71 mW at tt (21.17 ss, 33.90 ff, 25.08 sf, 24.63 fs). Bench model printed its bandwidth for the three
+bands that hold 5 GHz at each corner, 1.80 to 2.23 MHz, with phase margins of 57.5 to 59.7 degrees, and
+jitter of 0.231 to 0.259 ps. The logic bench passed all nine cases (837 s of wall time, 1238 s of CPU).
+Bench model took 426 to 482 s of wall time a corner.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| band picked at 0.85 V (binary search) | 6 | 3 | 10 | oscillator fit |
-| Kvco at the fitted 5.0 GHz point | 190 MHz/V | 208 MHz/V | 169 MHz/V | oscillator fit |
-| vctrl at 5.0 GHz | 0.813 V | 0.821 V | 0.958 V | oscillator fit |
-| locked (within 20 ps of its settled mean) | 1 | 1 | 1 | settling run |
-| settled offset (fb - ref at the PFD) | -34.3 ps | -8.6 ps | -25.6 ps | settling run |
-| lock time after the release, 100 ps start | 0.90 us | 0.17 us | 0.39 us | settling run |
-| feedback periods of 32 oscillator periods | all | all | all | ten transistor cycles |
-| vctrl change with ref 100 ps ahead | +31.7 mV | +26.5 mV | +26.1 mV | ten transistor cycles |
-| power of the whole loop | 26.77 mW | 21.38 mW | 33.89 mW | ten transistor cycles |
-| wall time per simulated us | 1194 s | 1103 s | 1285 s | ten transistor cycles |
+Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
+8 µs of settling and step would take about 2.7 hours a corner at 1194 s of wall time per simulated
+microsecond (design review, finding DR-7): the settling run, with the oscillator and dividers as one
+phase-domain block fitted to this corner's oscillator, and ten reference cycles with every block on
+transistors. Its settling run still takes hold, preset and presetb from sources; the same run closed by
+pll_ctrl through d_cosim, and the model's step compared with the transistors', were built and run at tt
+but cost about 46 minutes a corner with the settling run's accurate numerics (doc/failures.md, bench
+loop), so model_agreement stays open.
 
-The settling run's offset is the static phase error of the loop with its own ripple and fb edges; bench
-spe, which holds vctrl, gives -22.9 ps at tt. Both say that fb leads ref at lock.
+Open budget items of the plan (no row of the specification):
 
-The whole loop on transistors took 1194 s of wall time per simulated microsecond (ten transistor
-cycles, tt, one ngspice thread): settling plus 4 us after a phase step, about 8 us, would take about
-2.7 hours a corner, over the 30 minutes the check allows. So bench loop makes the check's two runs
-(design review, finding DR-7): the settling run, with the oscillator and dividers as one phase-domain
-block fitted to this corner's oscillator, and ten reference cycles with every block on transistors.
+- Kvco at the 5 GHz points reaches 155-239 MHz/V over the five corners against the plan's 175-225 MHz/V
+  (bench osc, signoff sim at each corner, 2026-12-22); a fit of the varactor's levels over all five
+  corners reaches only about +-21 % (doc/attempts/loop_bandwidth.md). The bandwidth row holds in the
+  model.
+- Icp*R 2.121 V at tt, -4.99 % at sf and +3.59 % at fs against +-5 % (bench pump, signoff sim at each
+  corner, 2026-12-22). The pump's iref node sits at 0.21 V at sf, which costs about 1.7 %.
+- The varactor's gates settle with about 340 ns after a vctrl step, so the oscillator's gain at the
+  loop's 2 MHz crossover is about 92 % of its static value with 1.1 degrees lost (scratch step runs, tt).
+  Neither the model nor the settling run includes it; faster gates moved band 8 into the bandwidth row
+  and were put back (doc/attempts/loop_bandwidth.md, attempt 3).
+- The bias cell's flicker on vbn, through the VCO's tail, is the largest jitter source (192 fs of 259 fs
+  at tt, bench model, signoff sim, 2026-12-22).
+- PFD reset pulse 223-239 ps at tt (bench model's PFD run); over the corners 174-302 ps against
+  150-250 ps in earlier scratch runs (doc/failures.md).
+- Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, 2026-12-22).
+- The corner crossings (doc/crossings.md, `make crossings`) miss the static phase error at the hot,
+  low-supply crossings (35.8 and 55.2 ps) and the stretch stress row at the two passive crossings.
 
-Open budget items of the plan (no row of the specification; each names the run that measured it, the
-same run unless it says otherwise):
+## Control logic
 
-- Icp*R: 2.147 V at tt, -6.2 % at sf and +4.9 % at fs against +-5 % (bench pump, icp_r_v).
-- PFD reset pulse 174-302 ps over the corners against 150-250 ps, up/dn skew up to 14 ps against 3 ps
-  (scratch runs of the PFD into the pump's switch gates, recorded in doc/failures.md).
-- Kvco at the 5 GHz point down to 118.5, 128.9 and 115.3 MHz/V at ff, sf and fs (172 at tt) against
-  175-225 MHz/V, in the bands whose 5 GHz point lies near a rail (bench osc, kvco_min_mhzv); the model's
-  bandwidth row will judge it.
-- Oscillator amplitude 0.767 V differential peak at ss against 0.8 V (bench osc, amp_v; 1.12 V at tt);
-  the divider and buffer work at it (benches div and buffer at ss).
-- Pump and bias draw 947 + 236 uA (2.1 mW) at tt against 1.5 mW (bench pump); cmlbuf draws 5.96 mA at ff
-  against 5 mA (bench buffer, ibuf_ma): its tails follow the V/R reference.
-- The bias cell's start-up from en was checked at tt only (scratch run).
+pll_ctrl (rtl/) runs on clk, the reference divided by two by the transistor refdiv2 (78.125 MHz). rst_n
+is asserted asynchronously and released synchronously, once in the clk domain and once in the fb4
+domain. Every analog control (en, hold, preset, presetb, psel1:psel0, b3..b0) comes straight from a
+flop, and presetb is the inverse of the preset flop.
+
+After CTRL.enable is set, the sequencer waits 128 cycles for the bias and 32 for the oscillator, with
+the PFD held (hold high) and vctrl preset to 0.85 V (preset high, psel 00). It then runs the band
+search, or in manual mode takes BAND.manual. The loop is closed by dropping preset, and hold follows
+4 cycles later, so the PFD lets go on a reference edge with vctrl already free.
+
+The feedback is counted by a free-running Gray counter clocked by fb4, which clk samples through a
+two-flop synchroniser. A window is the difference of two samples, so at exactly 5.0 GHz a window of W
+clk cycles holds W/2 counts.
+
+The band search is binary at 0.85 V with W = 1024 (512 counts at 5.0 GHz). Both bands either side of
+the crossing are counted again and the one nearer 512 is kept. That band is then counted at 0.45 V
+(psel 01) and at 1.25 V (psel 10), and the two counts must bracket 512. If the 0.45 V count is still
+above 512 the band is too fast even at the bottom, so code + 1 is checked, and if the 1.25 V count is
+below 512, code - 1 is checked. If the neighbour fails too, STATUS.cal_fail is set and the loop is
+closed in whichever of the two bands missed 512 by fewer counts (state 7). Every window is preceded by
+160 cycles (2.05 µs) of preset settle.
+
+| step | cycles | time |
+|---|---|---|
+| bias wait | 128 | 1.64 µs |
+| VCO start | 32 | 0.41 µs |
+| one search window (settle + count) | 160 + 1024 | 15.2 µs |
+| whole search, bracket met | 8 windows + 160 | 123 µs |
+| whole search, neighbour checked | 10 windows + 160 | 154 µs |
+| close (preset low to hold low) | 4 | 51 ns |
+| lock window | 256 | 3.28 µs |
+| locking to locked (32 windows) | 8192 | 105 µs |
+
+After the close, windows of 256 cycles run back to back and each adds (count - 128) to a running sum.
+In locking (state 5), 32 windows in a row with the sum within ±1 set locked (state 6). The run of good
+windows starts over when the sum leaves ±1 (the sum is then cleared), on the first step of the sum after
+a restart, and on a step the same way as the one before. Only a step back is jitter at a count
+boundary, so a loop more than about 1.2 MHz off at the output never reads locked, whatever its phase
+when the count starts. In locked, a sum outside ±3 is a loss of lock: STATUS.lol is set, and the search
+runs again if CTRL.research is set, else the logic goes back to locking with the sum cleared. locked is
+never set in the failed state.
+
+A watchdog in the fb4 domain counts fb4 cycles and is cleared by a toggle of clk/8. After eight fb4
+cycles with no toggle (about 200 ns) it raises a flag, and STATUS reads locked 0, lol 1 and ref_lost 1 at
+once, although clk is stopped (rdata is combinational while sel is high). When clk runs again, the
+sticky STATUS.lol and STATUS.ref_lost are set before the flag drops, and the logic acts as on a loss of
+lock.
+
+Manual mode (CTRL.manual) skips the search: the band is BAND.manual and vctrl is preset at 0.85 V from
+enable, so the loop closes right after the VCO start. STATUS.done and cal_fail stay 0 in manual mode,
+and with CTRL.research also set a loss of lock hands back the manual band at once.
+
+### Registers
+
+The bus is synchronous to clk. A write happens on a clk edge with sel and we high, and rdata shows the
+register at addr while sel is high, else 0. Other addresses read 0.
+
+| addr | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] enable | rw | 0 | run the sequence; 0 turns everything off |
+| | | [1] start | w, reads 0 | | 1 starts a band search |
+| | | [2] manual | rw | 0 | use BAND.manual, no search |
+| | | [3] research | rw | 0 | search again after a loss of lock |
+| 0x1 | BAND | [3:0] manual | rw | 0x8 | band code for manual mode |
+| | | [11:8] band | ro | 0x8 | band code driving b3..b0 |
+| 0x2 | STATUS | [0] locked | ro | 0 | lock detector satisfied |
+| | | [1] lol | w1c | 0 | sticky loss of lock |
+| | | [2] done | ro | 0 | band search finished |
+| | | [3] cal_fail | ro | 0 | no band brackets 5.0 GHz |
+| | | [4] ref_lost | w1c | 0 | sticky loss of the reference |
+| | | [10:8] state | ro | 0 | 0 off, 1 bias wait, 2 VCO start, 3 search, 4 close, 5 locking, 6 locked, 7 failed |
+| 0x3 | COUNT | [11:0] | ro | 0 | fb4 count of the last finished window (search or lock) |
+| 0x4 | ID | [15:0] | ro | 0x4C43 | |
+
+`make build` lints the logic with Verilator (-Wall) and synthesises it with Yosys (read_slang); a
+warning or a latch fails it. The reset test (tb/reset_tb.sv, Icarus) checks that every output is known
+after reset with fb4 running, with fb4 stopped and with fb4 stopping while locked. The logic bench
+(tb/logic_bench.py) runs pll_ctrl through ngspice's d_cosim (Verilator) around the behavioural model,
+with a scripted bus master and a monitor beside it in tb/; the bus master is chosen by a macro, so a C
+master can drive the same bus through DPI. Its cases are cold, no_band, neighbour, research, slip,
+clamp_8mhz, clamp_2mhz, ref_stop and registers (the docstring of each says what it checks).
+
+## Behavioural model
+
+The model (model/) is one loop in ngspice. vco_phase.va (OpenVAF) integrates only the excess phase,
+φe = ∫ 2π (f_b(vctrl)/32 − fref) dt, from band b's tuning curve measured at that corner, and puts out
+fb = sin(2π·fref·t + φe). lf.va is the filter with the corner's R, C1, C2 and its preset switch, and
+cp.va the pump (±Icp while up or dn is high, with the measured up and down currents and leakage, clamped
+to the pump's measured output range). The PFD is an XSPICE tristate behind adc_bridge with every delay
+given, held in reset by hold, and fb4 and clk come from XSPICE dividers. model/pllmodel.py writes the
+model's SPICE from a parameter set.
+
+Bench model (model/bench_model.py, through `model/loop.py model`) measures the parameters at its corner
+from the transistor blocks: the pump's currents, mismatch, leakage and range (cp with bias), R, C1, C2
+and the switch resistance (lf), the PFD's reset pulse, and every band's tuning curve (all bands at 0.4,
+0.85 and 1.3 V, the bands that can hold 5 GHz and their neighbours also at 0.625 and 1.075 V). It then
+prints the phase margin and bandwidth of every band that can hold 5 GHz, from an .ac of the model's
+open loop (cross-checked against model/budget.py's closed form), the lock time from the preset band
+and vctrl, the cold start with pll_ctrl in d_cosim (calibration), a start 250 MHz off (DR-2), and the
+jitter.
+
+The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis
+and its devices are silent in transient. model/budget.py takes the pump's noise from .noise of cp with
+bias at the lock point (both switches on, scaled by the reset pulse's duty), the filter's from .noise of
+lf, the oscillator's from its impulse sensitivity (24 small charge kicks in one transient) and .noise
+of its devices at 16 points of the cycle, and a kT/C estimate for the dividers and PFD. Each source is
+carried to the output through its closed-loop transfer and integrated from 10 kHz to 40 MHz. The
+reference's own noise and the supply's are left out. doc/phase_noise.png (model/plot_noise.py) shows the
+output phase noise by source at tt.
 
 ## Commands
 
-    make          # bench loop at the typical corner: the settling run and ten transistor cycles, with its figures
-    make check    # CI: build, `signoff run` on each configuration in signoff/, then print signoff/pending
+    make              # bench loop at the typical corner through signoff sim
+    make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
+    make build        # lint and synthesise the logic, compile the model's Verilog-A
+    make tests        # the tests of the project's own measurements (pytest)
+    make bench-logic  # the logic bench (about 25 CPU-minutes, two ngspice runs at once)
+    make crossings    # each block's shortest bench at the corner crossings, outside CI
+    make plots        # the plots in doc/ from the last signoff runs
 
-`bash .ci/run` installs what the check uses and runs `make check`; it took 752 s (12.5 minutes) on 8 cores in the
-run above. Open rows, cells and faults: signoff/pending. The design failures met, with cause and fix:
-doc/failures.md. Each design-review finding and the run that answers it: doc/review.md.
+`bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
+The run named above took 3250 s for its rows on 8 cores before the faults ran; see the end of its log for the whole check.
+LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
+faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
+design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
 
 Folders: blocks/ (one subcircuit a file; osc, divider and pll only instantiate), benches/ (plain ngspice
-decks; spe_post.py and tuning_plot.py read and plot their output), model/ (loop.py, the one loop script;
-phase.py, the lock test; ideal_blocks.spice, the stand-ins used while closing the loop), signoff/
-(pll.toml, the locked limits, pending), tests/faults/ (planted bugs applied to a copy by signoff), doc/.
-rtl/, tb/, sw/, flow/ and layout/ are to come (signoff/pending).
+decks, their post scripts, drivers.spice with the reference buffer and fb driver, crossings.py), rtl/
+(pll_ctrl), tb/ (reset test, d_cosim harness, logic bench), model/ (the behavioural model, bench model,
+bench loop, the noise budget), signoff/ (pll.toml, the locked limits, pending), tests/ (pytest tests,
+tests/cases/model_tt.json with the tt parameters the logic bench starts from, tests/faults/ with the
+planted bugs), doc/. flow/, sw/ and layout/ are to come.
 
-Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py) and doc/lock_transient.png
-(the settling run at tt of the run above, model/plot_lock.py).
+Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
+settling run at tt, model/plot_lock.py, from the clean-clone CI run of commit ef8da02),
+doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
+signoff sim, 2026-12-22).
 
 ## Sign-off
 
