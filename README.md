@@ -240,7 +240,12 @@ output phase noise by source at tt.
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 3250 s for its rows on 8 cores before the faults ran; see the end of its log for the whole check.
+The run named above took 4043 s (67 minutes) of wall time on 8 cores and 28799 s of CPU (480
+core-minutes): the rows 3250 s, the three faults 723 s. That is over the aim of 30 minutes and far over
+the 200 core-minutes that a 2-core machine could finish within CI's 120 minutes. The largest parts are
+bench loop at five corners (its ten transistor cycles), bench model at five corners and again under the
+filter fault (426 to 482 s of wall time a corner with four ngspice runs at once), and the logic bench
+(1238 s of CPU).
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
