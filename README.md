@@ -100,20 +100,20 @@ loop), so model_agreement stays open.
 Open budget items of the plan (no row of the specification):
 
 - Kvco at the 5 GHz points reaches 155-239 MHz/V over the five corners against the plan's 175-225 MHz/V
-  (bench osc, signoff sim at each corner, 2026-12-22); a fit of the varactor's levels over all five
+  (bench osc, kvco_min_mhzv and kvco_max_mhzv, in the CI run above); a fit of the varactor's levels over all five
   corners reaches only about +-21 % (doc/attempts/loop_bandwidth.md). The bandwidth row holds in the
   model.
-- Icp*R 2.121 V at tt, -4.99 % at sf and +3.59 % at fs against +-5 % (bench pump, signoff sim at each
-  corner, 2026-12-22). The pump's iref node sits at 0.21 V at sf, which costs about 1.7 %.
+- Icp*R 2.121 V at tt, -4.99 % at sf and +3.59 % at fs against +-5 % (bench pump, icp_r_v, in the CI run
+  above). The pump's iref node sits at 0.21 V at sf, which costs about 1.7 %.
 - The varactor's gates settle with about 340 ns after a vctrl step, so the oscillator's gain at the
   loop's 2 MHz crossover is about 92 % of its static value with 1.1 degrees lost (scratch step runs, tt).
   Neither the model nor the settling run includes it; faster gates moved band 8 into the bandwidth row
   and were put back (doc/attempts/loop_bandwidth.md, attempt 3).
 - The bias cell's flicker on vbn, through the VCO's tail, is the largest jitter source (192 fs of 259 fs
-  at tt, bench model, signoff sim, 2026-12-22).
-- PFD reset pulse 223-239 ps at tt (bench model's PFD run); over the corners 174-302 ps against
+  at tt, bench model in the CI run above).
+- PFD reset pulse 223-239 ps at tt (bench model's PFD run, in the CI run above); over the corners 174-302 ps against
   150-250 ps in earlier scratch runs (doc/failures.md).
-- Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, 2026-12-22).
+- Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
 - The corner crossings (doc/crossings.md, `make crossings`) miss the static phase error at the hot,
   low-supply crossings (35.8 and 55.2 ps) and the stretch stress row at the two passive crossings.
 
