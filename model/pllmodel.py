@@ -7,10 +7,15 @@ import subprocess
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-MODULES = ("vco_phase", "lf", "cp")
+# pllcore is the loop's oscillator, pump and filter in one module, so that ngspice calls one OpenVAF model
+# per iteration; lf alone serves the open loop's .ac
+MODULES = ("pllcore", "lf")
 VMID = 0.85                  # the curves are fitted in x = vctrl - VMID
 CONTROL_RANGE = (0.4, 1.3)   # the specification's control range, where a band must hold 5 GHz
 F_TARGET = 5.0e9
+
+# ring delay over edge_ps: irrational, so that no multiple of it falls on a whole picosecond
+RING_SKEW = 1 + np.sqrt(2) / 100
 
 REQUIRED = ("vdd", "fref", "n", "iup", "idn", "ileak", "vmin", "vmax", "r", "c1", "c2", "ron",
             "vpre00", "vpre01", "vpre10", "reset", "vctrl_levels", "f_bands")
@@ -77,7 +82,7 @@ def fit_band(levels, freqs):
 
 
 def curve(coef, levels, v):
-    """The curve as vco_phase.va evaluates it: the cubic inside the fitted range, its end slope outside."""
+    """The curve as pllcore.va evaluates it: the cubic inside the fitted range, its end slope outside."""
     f0, k1, k2, k3 = coef
     x = np.asarray(v, dtype=float) - VMID
     xc = np.clip(x, levels[0] - VMID, levels[-1] - VMID)
@@ -136,7 +141,7 @@ def compile_osdi(folder=None):
 
 
 # ---- the model's subcircuit ---------------------------------------------------------------------
-def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0):
+def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0, digital_clocks=False, window_ps=110.0):
     """The model as SPICE text.
 
     subckt(params) returns the model as one subcircuit
@@ -148,16 +153,20 @@ def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0):
     excess phase is the subcircuit's node phi (in rad, probe it as v(xNAME.phi)); it starts at
     params["phi0"] (0 unless set). The filter starts at params["vstart"] (0.85 V unless set) when the
     operating point finds preset low, and at vpre when high. The text opens with a .control block that loads
-    the three OpenVAF modules (vco_phase, lf, cp) with pre_osdi, compiled by compile_osdi() into build/osdi
-    (or osdi_dir) when missing or older than their sources, so a deck needs nothing else. vco_phase holds
-    its phase at phi0 in the operating point, so the model is for transient runs; lf is valid in .ac too.
+    the OpenVAF modules (pllcore, lf) with pre_osdi, compiled by compile_osdi() into build/osdi (or
+    osdi_dir) when missing or older than their sources, so a deck needs nothing else. pllcore holds its
+    phase at phi0 in the operating point, so the model is for transient runs; lf is valid in .ac too.
 
     Timing: the PFD's bridges see an edge at the first time point after it. While the PFD runs, a gated
-    ring puts breakpoints every edge_ps (2 ps) from 110 ps before each fb edge and on each rising ref
-    edge, so both reach the pump within a fraction of a picosecond of each other (fb 0.2 ps later, runs
-    with fb 300 ps ahead and behind). The transient's maximum step must be 100 ps or less, else a step
-    can jump fb's window, and ref must come from a source with breakpoints on its edges (pulse or pwl).
-    A larger edge_ps costs accuracy and saves time points in long runs.
+    ring puts breakpoints every edge_ps (2 ps) from window_ps (110 ps) before each fb edge and on each
+    rising ref edge, so both reach the pump within a fraction of a picosecond of each other (fb 0.2 ps
+    later, runs with fb 300 ps ahead and behind). The transient's maximum step must stay below window_ps,
+    else a step can jump fb's window, and ref must come from a source with breakpoints on its edges
+    (pulse or pwl). A larger edge_ps costs accuracy and saves time points in long runs; a deck that
+    bounds its step by a longer interval widens window_ps to match.
+
+    With digital_clocks the ports fb4 and clk are XSPICE digital nodes, for logic simulated in the same
+    deck (d_cosim): no bridge and no analog edge lies between the dividers and the logic.
     """
     check_params(params)
     p = params
@@ -171,25 +180,38 @@ def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0):
     # flip-flop's clock delay, the AND's delay, the OR's delay and the reset delay (1 ps each but the AND).
     d = 1e-12
     and_delay = max(p["reset"] - 3 * d, d)
+    # The ring's delay is kept off the picosecond grid of the sources' corners. A ring breakpoint that
+    # lands within rounding of a pulse corner made ngspice take steps of 1e-21 s without end.
+    ring = edge_ps * RING_SKEW * 1e-12
+    if digital_clocks:
+        clocks = f"Afb4 dfb fb4 {name}_div4\nAclk dref clk {name}_div2"
+    else:
+        clocks = f"Afb4 dfb dfb4 {name}_div4\nAclk dref dclk {name}_div2\nAclocks [dfb4 dclk] [fb4 clk] {name}_dacv"
     return f"""
 * the model's OpenVAF modules, loaded before the netlist is parsed
 .control
 {load}.endc
 
 .subckt {name} vdd ref hold preset presetb psel0 psel1 en b0 b1 b2 b3 fb fb4 clk vctrl
-* oscillator and divider: excess phase on node phi (rad)
-Nvco vdd vctrl en b0 b1 b2 b3 phi fb near {name}_vco
-.model {name}_vco vco_phase fref={p['fref']:.9e} n={p['n']} phi0={p.get('phi0', 0.0)} vmid={VMID}
-+ vlo={levels[0]} vhi={levels[-1]} {curves}
+* oscillator and divider (excess phase on node phi, in rad), pump clamped to its output range, and
+* filter with the preset switch
+Ncore vdd vctrl en b0 b1 b2 b3 phi fb near upa dna preset presetb psel0 psel1 c1top {name}_core
+.model {name}_core pllcore fref={p['fref']:.9e} n={p['n']} phi0={p.get('phi0', 0.0)} vmid={VMID}
++ vlo={levels[0]} vhi={levels[-1]} before={window_ps * 1e-12:.4e} {curves}
++ iup={p['iup']:.6e} idn={p['idn']:.6e} ileak={p['ileak']:.6e} vmin={p['vmin']:.4f} vmax={p['vmax']:.4f}
++ r={p['r']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} ron={p['ron']:.6e}
++ vpre00={p['vpre00']:.4f} vpre01={p['vpre01']:.4f} vpre10={p['vpre10']:.4f} vstart={p.get('vstart', VMID):.4f}
 
-* The bridges see a crossing only at the next time point. From 110 ps before each fb edge to 20 ps
+* The bridges see a crossing only at the next time point. From {window_ps:g} ps before each fb edge to 20 ps
 * after it (node near), and on ref's rising edges up to mid-swing, while hold lets the PFD run, a ring
 * of one gate of {edge_ps} ps toggles a bridge whose breakpoints hold the step near {edge_ps / 2} ps. The
-* transient's maximum step must stay at or below 100 ps, so that no step jumps fb's window, and ref's
+* transient's maximum step must stay below {window_ps:g} ps, so that no step jumps fb's window, and ref's
 * source must put breakpoints on its edges (pulse or pwl).
 Bref refsq 0 v = v(vdd)*0.5*(1 + tanh((v(ref) - 0.5*v(vdd))/0.005))
-Brefnear refnear 0 v = (v(ref) > 0.02*v(vdd) && v(ref) < 0.5*v(vdd)) ? v(vdd) : 0
-Anear [near refnear] [dnear drefnear] {name}_adc
+Anear [near] [dnear] {name}_adc
+* ref's window opens when ref leaves its low level and closes at dref, so the falling edge opens none
+Arefabove [ref] [drefabove] {name}_adclow
+Arefwin one drefabove NULL dref drefnear drefnearb {name}_dff
 Aeither [dnear drefnear] either {name}_or2
 Aactive [dhold hq] active {name}_nor
 Aring [either active ring] ring {name}_nand
@@ -206,19 +228,11 @@ Ahq dhold drefb NULL NULL hq hqb {name}_dff
 Arst [both dhold hq] rst {name}_or
 Aout [up dn] [upa dna] {name}_dac
 
-* pump, clamped to its output range, and filter with the preset switch
-Ncp vdd en upa dna vctrl {name}_cp
-Nlf vdd vctrl preset presetb psel0 psel1 c1top {name}_lf
-.model {name}_cp cp iup={p['iup']:.6e} idn={p['idn']:.6e} ileak={p['ileak']:.6e} vmin={p['vmin']:.4f} vmax={p['vmax']:.4f}
-.model {name}_lf lf r={p['r']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} ron={p['ron']:.6e}
-+ vpre00={p['vpre00']:.4f} vpre01={p['vpre01']:.4f} vpre10={p['vpre10']:.4f} vstart={p.get('vstart', VMID):.4f}
-
 * the logic's clocks: fb4 = fb/4, clk = ref/2
-Afb4 dfb dfb4 {name}_div4
-Aclk dref dclk {name}_div2
-Aclocks [dfb4 dclk] [fb4 clk] {name}_dacv
+{clocks}
 
 .model {name}_adc adc_bridge(in_low={vdd / 2 - 0.01:.4f} in_high={vdd / 2 + 0.01:.4f} rise_delay={d} fall_delay={d})
+.model {name}_adclow adc_bridge(in_low={0.02 * vdd - 0.001:.4f} in_high={0.02 * vdd + 0.001:.4f} rise_delay={d} fall_delay={d})
 .model {name}_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12)
 .model {name}_dacv dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30e-12 t_fall=30e-12)
 .model {name}_one d_pullup(load=0)
@@ -228,8 +242,8 @@ Aclocks [dfb4 dclk] [fb4 clk] {name}_dacv
 .model {name}_inv d_inverter(rise_delay={d} fall_delay={d})
 .model {name}_or2 d_or(rise_delay={d} fall_delay={d})
 .model {name}_nor d_nor(rise_delay={d} fall_delay={d})
-.model {name}_nand d_nand(rise_delay={edge_ps * 1e-12:.3e} fall_delay={edge_ps * 1e-12:.3e})
-.model {name}_dacr dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={edge_ps * 1e-12:.3e} t_fall={edge_ps * 1e-12:.3e})
+.model {name}_nand d_nand(rise_delay={ring:.10e} fall_delay={ring:.10e})
+.model {name}_dacr dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={ring:.10e} t_fall={ring:.10e})
 .model {name}_div4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={d} fall_delay={d})
 .model {name}_div2 d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay={d} fall_delay={d})
 .ends {name}
@@ -299,22 +313,42 @@ def reference(vdd, delay=PERIOD / 2, step=0.0, t_step=None):
     ])
 
 
-def transient_body(params, sources, ref, t_stop, probes="v(ref) v(fb) v(vctrl)", name="pllmodel"):
+# Bound on a model run's time points: about 60 k a microsecond are taken in lock with the 2 ps ring
+POINTS_PER_US = 200e3
+
+
+def bounded_run(t_stop, points_per_us=POINTS_PER_US, spare=10000):
+    """Control lines that run the transient for at most a count of time points and print an error line
+    (which pllmodel.run and the benches treat as a failed run) when it ends short of t_stop."""
+    limit = int(round(points_per_us * t_stop * 1e6)) + spare
+    return "\n".join([
+        f"stop after {limit}",
+        "run",
+        "let model_end = time[length(time) - 1]",
+        f"if model_end < {t_stop * (1 - 1e-9):.12g}",
+        f'  echo "error: the transient stopped at $&model_end s after {limit} time points"',
+        "end",
+    ])
+
+
+def transient_body(params, sources, ref, t_stop, probes="v(ref) v(fb) v(vctrl)", name="pllmodel", edge_ps=2.0,
+                   max_step_ps=100.0):
     return f"""
-{subckt(params, name)}
+{subckt(params, name, edge_ps=edge_ps)}
 {sources}
 {ref}
 Xm vdd ref hold preset presetb psel0 psel1 en b0 b1 b2 b3 fb fb4 clk vctrl {name}
-.tran 10p {t_stop} 0 100p
+.tran 10p {t_stop} 0 {max_step_ps:g}p
 .control
 save {probes}
-run
+{bounded_run(t_stop, POINTS_PER_US * 2.0 / edge_ps)}
 wrdata run.txt {probes}
 .endc
 """
 
 
-def step_response(params, band, folder, run_deck=None, t_step=1.5e-6, step=100e-12, after=4e-6):
+def step_response(params, band, folder, run_deck=None, t_step=1.5e-6, step=100e-12, after=4e-6, edge_ps=2.0,
+                  max_step_ps=100.0):
     """The model locked in `band`, then every ref edge `step` later (100 ps) from t_step on.
 
     The run starts in lock: vctrl at the band's 5 GHz point, hold and preset low, fb's edges on ref's.
@@ -323,7 +357,7 @@ def step_response(params, band, folder, run_deck=None, t_step=1.5e-6, step=100e-
     run_deck(name, body, outputs) -> (folder, log, wall), as model/loop.py's, runs the deck when given
     (in a folder of that name); else pllmodel.run writes it into folder.
     """
-    from phase import phase_errors, read_wrdata
+    from phase import edge_errors, read_wrdata, rising
 
     point = lock_point(params, band)
     if point is None:
@@ -333,10 +367,27 @@ def step_response(params, band, folder, run_deck=None, t_step=1.5e-6, step=100e-
     p = dict(params, vstart=point[0], phi0=float(-2 * np.pi * (delay + 20e-12) / PERIOD))
     # swap the reference while both trains are low, three quarters into a cycle
     t_swap = (np.floor(t_step / PERIOD) + 0.75) * PERIOD + delay
-    body = transient_body(p, controls(vdd, band), reference(vdd, delay, step, t_swap), t_swap + after)
+    body = transient_body(p, controls(vdd, band), reference(vdd, delay, step, t_swap), t_swap + after,
+                          probes="v(ref) v(fb) v(xm.phi)", edge_ps=edge_ps, max_step_ps=max_step_ps)
     if run_deck is None:
         out, _, _ = run(folder, body, ["run.txt"])
     else:
         out, _, _ = run_deck(os.path.basename(folder.rstrip("/")), body, ["run.txt"])
-    t, (ref, fb, _) = read_wrdata(os.path.join(out, "run.txt"))
-    return phase_errors(t, ref, fb, vdd / 2)
+    t, (ref, _, phi) = read_wrdata(os.path.join(out, "run.txt"))
+    return edge_errors(rising(t, ref, vdd / 2), phase_edges(t, phi, params["fref"]))
+
+
+def phase_edges(t, phi, fref):
+    """fb's rising edges from the excess phase: the times at which 2*pi*fref*t + phi passes a whole turn.
+
+    fb itself switches within 0.02 ps, so its samples place an edge only to within a time step; the
+    phase is smooth, and interpolating it places the edge to well under a femtosecond.
+    """
+    t, phi = np.asarray(t, dtype=float), np.asarray(phi, dtype=float)
+    turns = fref * t + phi / (2 * np.pi)
+    # wrdata rounds time to 10 fs late in a run, so close points can step back by 2e-6 of a turn
+    if len(t) < 2 or np.any(np.diff(turns) < -1e-5) or not np.all(np.isfinite(turns)):
+        raise ValueError("the oscillator's phase does not advance")
+    turns = np.maximum.accumulate(turns)
+    whole = np.arange(np.floor(turns[0]) + 1, np.floor(turns[-1]) + 1)
+    return np.interp(whole, turns, t)

@@ -8,10 +8,11 @@ build(folder, rtl_dir="rtl", defines=(), extra_sources=()) -> path of harness.so
     C++), which is linked into harness.so.
 
 instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
-         status_nodes=False) -> SPICE text
+         status_nodes=False, digital_clocks=False) -> SPICE text
     The d_cosim instance with its bridges, at the top level of a deck. Analog inputs: the nodes named by
-    clk and fb4 (0/vdd levels, threshold vdd/2). rst_n is driven inside the text: high at time 0, low
-    from reset_ns[0] to reset_ns[1], so pll_ctrl sees a real reset edge. Analog outputs, 0/vdd with
+    clk and fb4 (0/vdd levels, threshold vdd/2); with digital_clocks the model drives the digital nodes
+    d_clk and d_fb4 itself and only the reset is bridged. rst_n is driven inside the text: high at time
+    0, low from reset_ns[0] to reset_ns[1], so pll_ctrl sees a real reset edge. Analog outputs, 0/vdd with
     50 ps edges: en hold preset presetb psel0 psel1 b0 b1 b2 b3, on nodes of those names unless nodes
     maps a name to another node (nodes={"en": "xpll.en"}). Every output of the harness is also the
     digital node d_NAME (for eprint): the controls, the live STATUS bits locked lol done cal_fail
@@ -26,8 +27,10 @@ reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50) -> SPICE t
     reference cycle.
 
 deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
-     options=OPTIONS, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US) -> deck body
-    The model (model_text, from model/pllmodel.py's subckt(params, edge_ps=EDGE_PS)), instanced as
+     options=OPTIONS, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US, digital_clocks=False)
+    -> deck body
+    The model (model_text, from model/pllmodel.py's subckt(params, edge_ps=EDGE_PS), with
+    digital_clocks=True when the deck is built with it), instanced as
     Xmodel on the nodes above, with the harness, the reference, edge detectors d_refedge and d_fbedge
     on ref and fb, and a control block that runs the transient and writes events.txt (status and
     controls), edges_ref.txt and edges_fb.txt. With stop_on (a STATUS bit or flag, such as locked or
@@ -56,10 +59,10 @@ cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0) -> dict
     Bench model's calibration row: the model at a corner's parameters, pll_ctrl in d_cosim, CTRL enable
     and start (re-search off). run_deck is model/loop.py's: run_deck(name, body, outputs) returns
     (run_folder, log, wall_s) and raises when ngspice fails. The run goes on until pll_ctrl closes the
-    loop (hold falls), then closed_us more with a 100 ps step bound (to tstop_us if it never closes),
+    loop (hold falls), then closed_us more with a 500 ps step bound (to tstop_us if it never closes),
     and returns model/bench_model.py's calibration(): cal_ok, band, done_us, close_us, cal_fail,
     violations, phase_locked, lock_us, offset_ps, tail_dev_ps, problems. The harness is built into
-    folder when it is not there (about 20 s).
+    folder when it is not there (about 17 s of CPU).
 
 Programs (tb/busmaster.sv): cold, manual BAND (BAND.manual = BAND, CTRL manual + enable; pll_ctrl presets,
 closes and releases the loop itself), manual_research BAND, registers, slip BAND, ref_stop BAND, idle.
@@ -90,12 +93,19 @@ MODEL_PORTS = ["vdd", "ref", "hold", "preset", "presetb", "psel0", "psel1", "en"
 MIN_EDGES = 100
 GATE_DELAY_NS = 4.8
 # Cheapest settings found to hold the 20 ps lock window (see doc/failures.md): 3 % relative
-# tolerance, steps up to 1 ns, and the model's edge ring at 32 ps. In lock the reference's own
-# breakpoints land in the ring's window ahead of each fb edge, so the model's 100 ps step bound is
-# not needed there; off lock an fb edge can reach the PFD up to a step late, which moves no count.
+# tolerance, steps up to half a reference period, and the model's edge ring at 32 ps. In lock the
+# reference's own breakpoints land in the ring's window ahead of each fb edge, so the model's 100 ps
+# step bound is not needed there; off lock an fb edge can reach the PFD up to a step late, which
+# moves no count. Every edge of ref and fb restarts the step near a picosecond, so a bound of 1 ns
+# cost a fifth more points and one above half a period saves none.
 OPTIONS = ".options reltol=3e-2"
-MAX_STEP_PS = 1000
+MAX_STEP_PS = 3200
 EDGE_PS = 32.0
+# The cold start's step bound once the loop is closed, and the model's window ahead of each fb edge
+# that goes with it. A breakpoint restarts the step near a picosecond, so a 100 ps bound with a 110 ps
+# window cost 52 k points a microsecond; the ring's steps in a longer window cost less than that.
+BOUND_PS = 500.0
+BOUND_WINDOW_PS = 520.0
 # Model time kept after the bit a run stops on rises: the lock test's 1 us tail and a few us of margin
 STOP_TAIL_US = 5.0
 
@@ -130,7 +140,9 @@ def build(folder, rtl_dir="rtl", defines=(), extra_sources=()):
     for stale in (target, os.path.join(folder, ".so")):
         if os.path.exists(stale):
             os.remove(stale)
-    args = ["ngspice", "--", vlnggen(), "--top-module", "harness", "-Wno-fatal"]
+    # Verilator's runtime library is the larger part of the compile and is not where a run spends its
+    # time, so it is built without optimisation (the harness itself keeps Verilator's -Os).
+    args = ["ngspice", "--", vlnggen(), "--top-module", "harness", "-Wno-fatal", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
     args += [f"-D{d}" for d in defines] + sources
     proc = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
@@ -161,7 +173,7 @@ def _constant(node, bit):
 
 
 def instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
-             status_nodes=False):
+             status_nodes=False, digital_clocks=False):
     if program not in PROGRAMS:
         raise CosimError(f"unknown program {program!r}; known: {', '.join(PROGRAMS)}")
     if not 0 <= argument <= 15:
@@ -176,6 +188,7 @@ def instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_
     lines = [
         f"* pll_ctrl through d_cosim: program {program}, argument {argument}",
         f"Vrst_n cs_rst_n 0 pwl(0 {vdd} {r0}n {vdd} {r0 + 0.05}n 0 {r1}n 0 {r1 + 0.05}n {vdd})",
+        "a_inbridge [cs_rst_n] [d_rst_n] cs_adc" if digital_clocks else
         f"a_inbridge [{clk} {fb4} cs_rst_n] [d_clk d_fb4 d_rst_n] cs_adc",
         f".model cs_adc adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
         ".model cs_pullup d_pullup",
@@ -226,11 +239,13 @@ def reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50.0):
 
 
 def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
-         options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US):
+         options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US,
+         digital_clocks=False):
     """Deck body: model, harness, reference, edge detectors, transient and event files."""
     if stop_on is not None and stop_on not in STATUS + FLAGS:
         raise CosimError(f"cannot stop on {stop_on!r}; a STATUS bit or flag is needed")
-    ports = " ".join(MODEL_PORTS)
+    clocks = {"fb4": "d_fb4", "clk": "d_clk"} if digital_clocks else {}
+    ports = " ".join(clocks.get(port, port) for port in MODEL_PORTS)
     half = vdd / 2
     tran = f"tran {tran_step_ps}p {tstop_us}u 0 {max_step_ps}p"
     if stop_on is None:
@@ -257,7 +272,7 @@ def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0
         f"Vdd vdd 0 {vdd}",
         f"Xmodel {ports} pllmodel",
         reference(vdd, FREF, step_ppm, step_us),
-        instance(so_path, program, argument, vdd, status_nodes=stop_on is not None),
+        instance(so_path, program, argument, vdd, status_nodes=stop_on is not None, digital_clocks=digital_clocks),
         "* edges at the PFD's inputs, for the phase error",
         "a_edges [ref fb] [d_refedge d_fbedge] cs_edge",
         f".model cs_edge adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
@@ -460,10 +475,12 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
         so_path = build(folder)
     vdd = float(params.get("vdd", 1.8))
 
-    # The model needs steps of 100 ps or less while its PFD runs, or a step can jump fb's edge window.
-    # A 100 ps gate ring, enabled by hold low, puts a breakpoint at least every 100 ps from the close
-    # on and leaves the 1 ns bound of the search alone. The gates see no delay in the operating point,
+    # While the PFD runs, no step may jump the model's window ahead of each fb edge. A gate ring, enabled
+    # by hold low, puts a breakpoint at least every BOUND_PS from the close on, with the window opened
+    # a little wider, and leaves the search's step alone. The gates see no delay in the operating point,
     # so the ring is also held off until 1 ns. Its bridge output, high until the close, ends the search.
+    # Like the model's own ring, its delay is kept off the picosecond grid of the pulse corners.
+    ring = BOUND_PS * pllmodel.RING_SKEW * 1e-12
     bound = "\n".join([
         "* step bound once the loop is closed",
         f"Vbound_on bound_on 0 pwl(0 0 1n 0 1.05n {vdd})",
@@ -472,13 +489,14 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
         "a_bound_holdb d_hold d_bound_holdb cs_bound_inv",
         ".model cs_bound_inv d_inverter(rise_delay=1p fall_delay=1p)",
         "a_bound_ring [d_bound_on d_bound_holdb d_bound] d_bound cs_bound_nand",
-        ".model cs_bound_nand d_nand(rise_delay=100p fall_delay=100p)",
+        f".model cs_bound_nand d_nand(rise_delay={ring:.10e} fall_delay={ring:.10e})",
         "a_bound_bridge [d_bound] [bound] cs_bound_dac",
         ".model cs_bound_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)",
         "Rbound bound 0 1meg",
     ])
-    model = pllmodel.subckt(params, edge_ps=EDGE_PS) + "\n" + bound + "\n"
-    lines = deck(model, so_path, "cold", 0, tstop_us, vdd=vdd).split("\n")
+    model = pllmodel.subckt(params, edge_ps=EDGE_PS, digital_clocks=True, window_ps=BOUND_WINDOW_PS)
+    model += "\n" + bound + "\n"
+    lines = deck(model, so_path, "cold", 0, tstop_us, vdd=vdd, digital_clocks=True).split("\n")
     tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
     if len(tran) != 1:
         raise CosimError(f"cold start: the deck has {len(tran)} tran lines, expected one")

@@ -33,17 +33,13 @@ SLIPPING_HZ = 1e6
 STEP_US = 115.0
 SLIP_SHORT_HZ = 20e6
 NO_BAND_MARGIN_HZ = 50e6
-# The model's pump fades out over 20 mV past either end of its range (model/cp.va), so vctrl can creep
-# that far and a little more; a band's reach is taken 0.2 V past the range.
+# The model's pump fades out over 20 mV past either end of its range (model/pllcore.va), so vctrl can
+# creep that far and a little more; a band's reach is taken 0.2 V past the range.
 CLAMP_REACH_V = 0.2
 FLAT_TOP_HZ_PER_V2 = 220e6
 LOCKED_STATE, FAILED_STATE = 6, 7
 REF_LOST_LIMIT_S = 1e-6
 JOBS = 2
-# The bench's longest step, half a reference period. Every edge of ref, fb and the model's gates
-# restarts the step near a picosecond, so 1 ns cost a fifth more points in lock and a bound above half a
-# period saves none.
-MAX_STEP_PS = 3200
 
 
 class BenchError(Exception):
@@ -283,9 +279,9 @@ def run_case(case, so_path, folder):
 
     os.makedirs(folder, exist_ok=True)
     vdd = float(case.params["vdd"])
-    model = pllmodel.subckt(case.params, edge_ps=cosim.EDGE_PS)
+    model = pllmodel.subckt(case.params, edge_ps=cosim.EDGE_PS, digital_clocks=True)
     body = cosim.deck(model, so_path, case.program, case.argument, case.tstop_us, vdd=vdd, step_ppm=case.step_ppm,
-                      step_us=case.step_us, max_step_ps=MAX_STEP_PS, stop_on=case.stop_on)
+                      step_us=case.step_us, stop_on=case.stop_on, digital_clocks=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
     with open(os.path.join(folder, "deck.sp"), "w") as f:

@@ -157,7 +157,7 @@ def test_deck_stops_on_a_status_bit():
     body = cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245, stop_on="locked", tail_us=5.0)
     lines = body.splitlines()
     assert "save vctrl locked" in lines and "stop when v(locked) > 0.9" in lines
-    assert lines.index("stop when v(locked) > 0.9") < lines.index("tran 10p 245u 0 1000p") < lines.index("  resume")
+    assert lines.index("stop when v(locked) > 0.9") < lines.index("tran 10p 245u 0 3200p") < lines.index("  resume")
     assert "  let stop_end = run_end + 5.0u" in lines and "if run_end < 244.755u" in lines
     bridge = next(line for line in lines if line.startswith("a_outbridge"))
     assert " locked " in bridge.split("] [")[1]
@@ -172,3 +172,15 @@ def test_deck_without_a_stop_runs_to_the_end():
     assert " locked " not in bridge
     with pytest.raises(cosim.CosimError):
         cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245, stop_on="hold")
+
+
+def test_deck_with_digital_clocks():
+    # the model drives the harness's clk and fb4 inputs directly: only the reset is bridged
+    body = cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245, digital_clocks=True)
+    lines = body.splitlines()
+    model = next(line for line in lines if line.startswith("Xmodel")).split()
+    assert model[cosim.MODEL_PORTS.index("fb4") + 1] == "d_fb4" and model[cosim.MODEL_PORTS.index("clk") + 1] == "d_clk"
+    assert "a_inbridge [cs_rst_n] [d_rst_n] cs_adc" in lines
+    analog = cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245).splitlines()
+    assert "a_inbridge [clk fb4 cs_rst_n] [d_clk d_fb4 d_rst_n] cs_adc" in analog
+    assert next(line for line in analog if line.startswith("Xmodel")).split()[1:-1] == cosim.MODEL_PORTS

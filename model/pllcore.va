@@ -1,12 +1,13 @@
-// Phase-domain oscillator and feedback divider: only the excess phase is integrated.
+// The loop's continuous part in one module: phase-domain oscillator and divider, pump, filter.
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco_phase(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near);
-  input vdd, vctrl, en, b0, b1, b2, b3;
-  inout phi, fb, near;
-  electrical vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near;
+module pllcore(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near, up, dn, preset, presetb, psel0, psel1, c1top);
+  input vdd, en, b0, b1, b2, b3, up, dn, preset, presetb, psel0, psel1;
+  inout vctrl, phi, fb, near, c1top;
+  electrical vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near, up, dn, preset, presetb, psel0, psel1, c1top;
 
+  // oscillator and divider
   parameter real fref = 156.25e6;
   parameter real n = 32;
   parameter real phi0 = 0;
@@ -37,10 +38,33 @@ module vco_phase(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near);
   parameter real before = 110e-12;
   parameter real after = 20e-12;
 
+  // pump: up and dn are 0 to 1 V from the PFD's bridges; ileak is the current out of vctrl with both
+  // switches off (positive pulls vctrl down); the sources fade out over vedge past either end of the range
+  parameter real iup = 200e-6;
+  parameter real idn = 200e-6;
+  parameter real ileak = 0;
+  parameter real vmin = 0.3;
+  parameter real vmax = 1.5;
+  parameter real vedge = 0.02;
+
+  // filter: R in series with C1, C2 across, and the band search's preset switch
+  parameter real r = 10.7e3;
+  parameter real c1 = 30e-12;
+  parameter real c2 = 2.0e-12;
+  parameter real ron = 1.0e3;
+  parameter real vpre00 = 0.85;
+  parameter real vpre01 = 0.45;
+  parameter real vpre10 = 1.25;
+  // where both filter nodes sit at the operating point with preset low
+  parameter real vstart = 0.85;
+
   integer band;
   real f0, k1, k2, k3, x, xc, f, on, theta, psi, w;
+  real room_up, room_dn;
+  real closed, s0, s1, vpre;
 
   analog begin
+    // tuning curve of the selected band
     band = (V(b0) > V(vdd)/2) + 2*(V(b1) > V(vdd)/2) + 4*(V(b2) > V(vdd)/2) + 8*(V(b3) > V(vdd)/2);
     case (band)
       0: begin f0 = f0_0; k1 = k1_0; k2 = k2_0; k3 = k3_0; end
@@ -81,5 +105,30 @@ module vco_phase(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near);
     psi = theta - 2*`M_PI*floor(theta/(2*`M_PI));
     w = 2*`M_PI*max(f, 1e6)/n;
     V(near) <+ ($abstime > 0 && (psi < w*after || 2*`M_PI - psi < w*before)) ? V(vdd) : 0;
+
+    // pump, clamped to its output range. There is no pump current at the operating point: the leakage
+    // alone would move vctrl there by volts against the filter's 1 Tohm.
+    room_up = 0.5*(1 + tanh((vmax - V(vctrl))/vedge));
+    room_dn = 0.5*(1 + tanh((V(vctrl) - vmin)/vedge));
+    if ($abstime > 0)
+      I(vctrl) <+ -on*(iup*V(up)*room_up - idn*V(dn)*room_dn) + ileak*room_dn;
+
+    // filter; the preset switch is an nfet on preset and a pfet on presetb in parallel, ron with both on
+    closed = 0.25*(1 + tanh((V(preset) - V(vdd)/2)/0.02)) + 0.25*(1 - tanh((V(presetb) - V(vdd)/2)/0.02));
+    s0 = 0.5*(1 + tanh((V(psel0) - V(vdd)/2)/0.02));
+    s1 = 0.5*(1 + tanh((V(psel1) - V(vdd)/2)/0.02));
+    vpre = vpre00 + s0*(1 - s1)*(vpre01 - vpre00) + s1*(1 - s0)*(vpre10 - vpre00);
+
+    I(vctrl, c1top) <+ V(vctrl, c1top)/r;
+    I(c1top) <+ ddt(c1*V(c1top));
+    I(vctrl) <+ ddt(c2*V(vctrl));
+
+    // preset: both the output and the R-C1 node go to vpre through the switch
+    I(vctrl) <+ closed*(V(vctrl) - vpre)/ron;
+    I(c1top) <+ closed*(V(c1top) - vpre)/ron;
+
+    // 1 Tohm to vstart, so that the operating point is defined with preset low
+    I(vctrl) <+ 1e-12*(V(vctrl) - vstart);
+    I(c1top) <+ 1e-12*(V(c1top) - vstart);
   end
 endmodule
