@@ -1,5 +1,6 @@
 """Bench model: the blocks measured at this corner, then the behavioural loop on those parameters."""
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -219,6 +220,15 @@ def calibration(fig, t_end):
     return out
 
 
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 # ---- the bench ----------------------------------------------------------------------------------------
 def main():
     start = time.monotonic()
@@ -334,6 +344,7 @@ def main():
         failed.append("jitter: model/budget.py has no jitter entry point")
 
     print(f"model_wall_s = {time.monotonic() - start:.1f}")
+    print(f"model_cpu_s = {cpu_seconds():.1f}")
     for msg in failed:
         print(f"bench model: {msg}", file=sys.stderr)
     return 1 if failed else 0

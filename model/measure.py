@@ -42,6 +42,23 @@ def echoed(log, name):
 
 
 # ---- pump and bias ------------------------------------------------------------------------------
+# The figures are read at 0.85 V and where each source falls to half near the rails. Under HSPICE
+# compatibility (ngbehavior=hsa) every DC sweep point is a whole operating point with gmin stepping,
+# some 0.14 s each, so each source is swept only over the spans it needs, on the 20 mV grid.
+SWEEP_STEP = 0.02
+SWEEP_SPANS = {"low": (0.0, 0.5), "mid": (0.82, 0.88), "high": (1.2, None)}
+PUMP_SWEEPS = {"up": ["mid", "high"], "dn": ["low", "mid"], "idle": ["mid"]}
+
+
+def _sweeps(source, vdd):
+    lines = []
+    for name in PUMP_SWEEPS[source]:
+        start, stop = SWEEP_SPANS[name]
+        lines += [f"dc Vctl {start:g} {vdd if stop is None else stop:g} {SWEEP_STEP:g}",
+                  f"wrdata {source}_{name}.txt i(Vctl)"]
+    return "\n".join(lines)
+
+
 def pump_deck(vdd):
     return f"""
 Vdd vdd 0 {vdd}
@@ -72,67 +89,69 @@ op
 let x = v(vpre)
 echo "vpre10 = $&x"
 alter Vp1 dc = 0
-
-dc Vctl 0 {vdd} 0.02
-wrdata up.txt i(Vctl)
+{_sweeps("up", vdd)}
 alter Vup dc = 0
 alter Vupb dc = {vdd}
 alter Vdn dc = {vdd}
 alter Vdnb dc = 0
-dc Vctl 0 {vdd} 0.02
-wrdata dn.txt i(Vctl)
+{_sweeps("dn", vdd)}
 alter Vdn dc = 0
 alter Vdnb dc = {vdd}
-dc Vctl 0 {vdd} 0.02
-wrdata idle.txt i(Vctl)
+{_sweeps("idle", vdd)}
 .endc
 """
 
 
-def pump_figures(v, i_up, i_dn, i_idle, v_mid=0.85):
+def pump_figures(up, dn, idle, v_mid=0.85):
     """Pump currents at v_mid, and its output range.
 
-    i_up, i_dn and i_idle are the currents into the vctrl source (positive: the pump raises vctrl) with
-    up only, down only and both off. The range ends where each source falls to half its value at v_mid.
+    up, dn and idle are (vctrl, current) sweeps of the current into the vctrl source (positive: the
+    pump raises vctrl) with up only, down only and both off; each may have gaps between its spans. The
+    range ends where each source falls to half its value at v_mid, and must not lie in a gap.
     """
-    v = np.asarray(v, dtype=float)
-    up = np.asarray(i_up, dtype=float)
-    dn = -np.asarray(i_dn, dtype=float)
-    idle = np.asarray(i_idle, dtype=float)
-    if len(v) < 10 or np.any(np.diff(v) <= 0):
-        raise ValueError("pump sweep: vctrl must rise over at least 10 points")
-    iup = float(np.interp(v_mid, v, up))
-    idn = float(np.interp(v_mid, v, dn))
+    def sweep(pair, name):
+        v, i = (np.asarray(x, dtype=float) for x in pair)
+        if v.shape != i.shape or len(v) < 2 or np.any(np.diff(v) <= 0) or not (v[0] <= v_mid <= v[-1]):
+            raise ValueError(f"pump sweep {name}: vctrl must rise through {v_mid} V")
+        return v, i
+
+    v_up, i_up = sweep(up, "up")
+    v_dn, i_dn = sweep(dn, "down")
+    v_idle, i_idle = sweep(idle, "idle")
+    i_dn = -i_dn
+    iup = float(np.interp(v_mid, v_up, i_up))
+    idn = float(np.interp(v_mid, v_dn, i_dn))
     if iup <= 0 or idn <= 0:
         raise ValueError(f"pump: no current at {v_mid} V (up {iup:.3g} A, down {idn:.3g} A)")
 
-    def edge(i, ref, rising):
+    def edge(v, i, ref, rising):
+        step = float(np.min(np.diff(v)))
         above = i >= ref / 2
-        mid = int(np.argmin(np.abs(v - v_mid)))
-        if rising:
-            k = mid
-            while k + 1 < len(v) and above[k + 1]:
-                k += 1
-            if k + 1 == len(v):
-                return float(v[-1])
-            return float(v[k] + (ref / 2 - i[k]) * (v[k + 1] - v[k]) / (i[k + 1] - i[k]))
-        k = mid
-        while k - 1 >= 0 and above[k - 1]:
-            k -= 1
-        if k == 0:
-            return float(v[0])
-        return float(v[k - 1] + (ref / 2 - i[k - 1]) * (v[k] - v[k - 1]) / (i[k] - i[k - 1]))
+        k = int(np.argmin(np.abs(v - v_mid)))
+        direction = 1 if rising else -1
+        while 0 <= k + direction < len(v) and above[k + direction]:
+            k += direction
+        if not 0 <= k + direction < len(v):
+            return float(v[k])
+        j = k + direction
+        if abs(v[j] - v[k]) > 1.5 * step:
+            raise ValueError(f"pump: the range end lies between {min(v[j], v[k]):.3f} and {max(v[j], v[k]):.3f} V, "
+                             "outside the swept spans")
+        return float(v[k] + (ref / 2 - i[k]) * (v[j] - v[k]) / (i[j] - i[k]))
 
-    return {"iup": iup, "idn": idn, "ileak": float(-np.interp(v_mid, v, idle)),
-            "vmin": edge(dn, idn, rising=False), "vmax": edge(up, iup, rising=True)}
+    return {"iup": iup, "idn": idn, "ileak": float(-np.interp(v_mid, v_idle, i_idle)),
+            "vmin": edge(v_dn, i_dn, idn, rising=False), "vmax": edge(v_up, i_up, iup, rising=True)}
+
+
+def read_sweep(folder, source, spans):
+    parts = [read_columns(os.path.join(folder, f"{source}_{name}.txt"), 1) for name in spans]
+    return np.concatenate([v for v, _ in parts]), np.concatenate([i for _, (i,) in parts])
 
 
 def measure_pump(vdd):
-    folder, log, _ = loop.run_deck("m_pump", pump_deck(vdd), ["up.txt", "dn.txt", "idle.txt"])
-    v, (iu,) = read_columns(os.path.join(folder, "up.txt"), 1)
-    _, (idn,) = read_columns(os.path.join(folder, "dn.txt"), 1)
-    _, (idle,) = read_columns(os.path.join(folder, "idle.txt"), 1)
-    out = pump_figures(v, iu, idn, idle)
+    outputs = [f"{source}_{name}.txt" for source, spans in PUMP_SWEEPS.items() for name in spans]
+    folder, log, _ = loop.run_deck("m_pump", pump_deck(vdd), outputs)
+    out = pump_figures(*(read_sweep(folder, source, spans) for source, spans in PUMP_SWEEPS.items()))
     for k in ("vpre00", "vpre01", "vpre10"):
         out[k] = echoed(log, k)
     return out
@@ -237,8 +256,9 @@ Xpfd vdd 0 hold ref fb up upb dn dnb pfd
 * the pump's switches as the load, vctrl held
 Xcp vdd 0 en iref up upb dn dnb vctrl cp
 Vctl vctrl 0 0.85
-* 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt)
-.tran 2p {1e-9 + 5 * period} 0 8p
+* 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt). The PFD lets go on ref's fall
+* at 10.6 ns, and the run ends 1 ns after the third pulse from there begins.
+.tran 2p {2e-9 + 4 * period} 0 8p
 .control
 run
 wrdata pfd.txt v(up) v(dn)
@@ -282,17 +302,63 @@ def measure_pfd(vdd):
 
 
 # ---- oscillator: every band's tuning curve ----------------------------------------------------------
+OSC_STOP = 2.6e-9          # six cycles from 1.2 ns at the slowest band's 0.4 V point and some
+
+
+def osc_stop(f_slowest):
+    return 1.2e-9 + 6 / f_slowest + 20e-12
+
+
 def osc_deck(vdd, band, levels):
+    return osc_bands_deck(vdd, [band], levels, label=False, early=False)
+
+
+def osc_bands_deck(vdd, bands, levels, label=True, f_floor=None, early=True):
+    """The oscillator at every level of every band in bands, one transient a point.
+
+    With label, each point is echoed as 'band B point V = F', else as 'point V = F'. With early, the
+    levels must rise, and each run ends as early as the frequencies already measured allow; f_floor
+    may give a frequency below each band's first level (Hz), so that its first run ends early too."""
     # Every level starts from its own operating point: the varactor gates sit behind about 100 kohm
     # and 1.2 pF, so a vctrl step inside one transient reaches only about 5/6 of its effect for hundreds
     # of ns, and a stepped run read Kvco 16 % low (tt, band 6).
-    bits = [(band >> k) & 1 for k in range(4)]
+    if early and list(levels) != sorted(levels):
+        raise ValueError("oscillator: the levels must rise")
+    f_floor = f_floor or {}
+    bands = sorted(bands, reverse=True)
+    first = [(bands[0] >> k) & 1 for k in range(4)]
+    # A run ends 20 ps after the latest time its sixth rising crossing from 1.2 ns on can fall. The
+    # frequency rises with vctrl and falls with the code, so the previous level of the band bounds it
+    # from below, and for a band's first level the first level of the band one code up does. The
+    # bands therefore run from the highest code down.
+    steps = [f"set tband = {OSC_STOP:g}"]
+    for n, band in enumerate(bands):
+        if n:
+            steps += [f"alter Vb{k} dc = {vdd * ((band >> k) & 1)}" for k in range(4)]
+        if early and band in f_floor:
+            steps.append(f"set tband = {osc_stop(f_floor[band]):.6g}")
+        steps += ["set tstop = $tband",
+                  f"foreach vv {' '.join(f'{v}' for v in levels)}",
+                  "  alter Vc dc = $vv",
+                  "  tran 3.3p $tstop 0 3.3p",
+                  "  let d = v(tankp) - v(tankn)",
+                  "  meas tran tper TRIG d VAL=0 TD=1.2n RISE=1 TARG d VAL=0 TD=1.2n RISE=6",
+                  "  let f = 5/tper",
+                  f'  echo "{f"band {band} " if label else ""}point $vv = $&f"',
+                  *(["  let next = 1.2e-9 + 6/f + 20e-12",
+                     "  set tstop = \"$&next\"",
+                     f"  if $vv = {levels[0]}",
+                     "    set tband = \"$&next\"",
+                     "  end"] if early else []),
+                  "  destroy all",
+                  "end"]
+    body = "\n".join(steps)
     return f"""
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Viref vdd iref 0.8
 Xbias vdd 0 en 0 0 iref vbn vpre bias
-{chr(10).join(f"Vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(bits))}
+{chr(10).join(f"Vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(first))}
 Vc vctrl 0 0.85
 Xo vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
 * the divider's and the buffer's inputs load the tank as in the loop
@@ -305,15 +371,7 @@ Csern on 0 140f
 * while the swing settles (three cycles from 1.0 ns: up to 2.3 MHz, tt, band 0).
 Ikick tankp tankn pwl(0 0 10p 20m 60p 20m 70p 0)
 .control
-foreach vv {" ".join(f"{v}" for v in levels)}
-  alter Vc dc = $vv
-  tran 3.3p 2.6n 0 3.3p
-  let d = v(tankp) - v(tankn)
-  meas tran tper TRIG d VAL=0 TD=1.2n RISE=1 TARG d VAL=0 TD=1.2n RISE=6
-  let f = 5/tper
-  echo "point $vv = $&f"
-  destroy all
-end
+{body}
 .endc
 """
 
@@ -328,24 +386,63 @@ def osc_points(log):
     return out
 
 
-def measure_band(vdd, band, levels, name=None):
-    """The band's frequencies at levels, from one transistor run."""
-    _, log, _ = loop.run_deck(name or f"m_osc_b{band}", osc_deck(vdd, band, levels))
-    points = osc_points(log)
+def band_points(log):
+    """{band: [(vctrl, f), ...]} from the 'band B point V = F' lines of a run of several bands."""
+    out = {}
+    for line in log.splitlines():
+        if line.startswith("band ") and " point " in line:
+            head, f = line.split("=")
+            _, band, _, v = head.split()
+            out.setdefault(int(band), []).append((float(v), float(f)))
+    return out
+
+
+def check_points(band, points, levels):
     if [v for v, _ in points] != list(levels) or any(not (1e9 < f < 2e10) for _, f in points):
         raise ValueError(f"oscillator band {band}: the run measured {points}")
     return [f for _, f in points]
 
 
-def bands_to_complete(coarse, target=pllmodel.F_TARGET):
-    """Bands that hold target between the first and last coarse level, and their neighbours.
+def measure_band(vdd, band, levels, name=None):
+    """The band's frequencies at levels, from one transistor run."""
+    _, log, _ = loop.run_deck(name or f"m_osc_b{band}", osc_deck(vdd, band, levels))
+    return check_points(band, osc_points(log), levels)
+
+
+def measure_bands(vdd, bands, levels, name, f_floor=None):
+    """{band: frequencies at levels} for several bands in one transistor run (f_floor as in
+    osc_bands_deck)."""
+    _, log, _ = loop.run_deck(name, osc_bands_deck(vdd, bands, levels, f_floor=f_floor))
+    points = band_points(log)
+    if sorted(points) != sorted(bands):
+        raise ValueError(f"oscillator: the run {name} measured bands {sorted(points)}, not {sorted(bands)}")
+    return {b: check_points(b, points[b], levels) for b in bands}
+
+
+def groups(items, count):
+    """items dealt into at most count groups of nearly equal size, in order."""
+    count = max(1, min(count, len(items)))
+    size, extra = divmod(len(items), count)
+    out, start = [], 0
+    for k in range(count):
+        stop = start + size + (k < extra)
+        out.append(items[start:stop])
+        start = stop
+    return out
+
+
+# A band is completed when 5.0 GHz lies within this of its end points, and so within the control range
+# or close to it. The model's least-squares cubic through five points moves a band's end by a few
+# tenths of a MHz at most, so a band further off keeps its side of 5.0 GHz with three points.
+COMPLETE_MARGIN = 2e6
+
+
+def bands_to_complete(coarse, target=pllmodel.F_TARGET, margin=COMPLETE_MARGIN):
+    """Bands whose first and last coarse levels bracket target, widened by margin on both sides.
 
     coarse holds each band's frequencies at COARSE_LEVELS. The curves rise with vctrl, so a band holds
-    target inside the control range exactly when its two end points bracket it. The neighbours are
-    taken too because the model's least-squares cubic through five points can move a band's end by a
-    few tenths of a MHz, which decides whether a band within that of 5.0 GHz holds it."""
-    holding = [b for b, f in enumerate(coarse) if min(f[0], f[-1]) <= target <= max(f[0], f[-1])]
-    return sorted({n for b in holding for n in (b - 1, b, b + 1) if 0 <= n < len(coarse)})
+    target inside the control range exactly when its two end points bracket it."""
+    return [b for b, f in enumerate(coarse) if min(f[0], f[-1]) - margin <= target <= max(f[0], f[-1]) + margin]
 
 
 def merge_curve(coarse, fine=None):
@@ -365,20 +462,25 @@ def merge_curve(coarse, fine=None):
 def measure_all(vdd, corner="", temp=None):
     """Every block's parameters at this corner.
 
-    Tuning curves: every band is measured at 0.4, 0.85 and 1.3 V. The bands that hold 5.0 GHz in the
-    control range, and their neighbours, are measured at 0.625 and 1.075 V as well. The other bands get
-    those two points from the quadratic through their three, which came within 5 MHz (0.12 %) of the
-    measured points on every band of a five-level run at ss. Those bands only serve the search's steps
-    at the 0.85 V preset and the start in a band 250 MHz off. params["f_measured"] marks each band's
-    measured points.
+    Tuning curves: every band is measured at 0.4, 0.85 and 1.3 V, several bands to a run. The bands
+    that hold 5.0 GHz in the control range, or come within COMPLETE_MARGIN of it, are measured at 0.625
+    and 1.075 V as well. The other bands get those two points from the quadratic through their three,
+    which came within 5 MHz (0.12 %) of the measured points on every band of a five-level run at ss.
+    Those bands only serve the search's steps at the 0.85 V preset and the start in a band 250 MHz off.
+    params["f_measured"] marks each band's measured points.
     """
     with ThreadPoolExecutor(PARALLEL) as pool:
-        coarse = [pool.submit(measure_band, vdd, b, COARSE_LEVELS) for b in range(16)]
+        coarse_runs = [pool.submit(measure_bands, vdd, part, COARSE_LEVELS, f"m_osc_{k}")
+                       for k, part in enumerate(groups(list(range(16)), PARALLEL))]
         pump = pool.submit(measure_pump, vdd)
         pfd = pool.submit(measure_pfd, vdd)
-        coarse = [c.result() for c in coarse]
-        fine = {b: pool.submit(measure_band, vdd, b, FINE_LEVELS, f"m_osc_fine_b{b}")
-                for b in bands_to_complete(coarse)}
+        coarse = {}
+        for run in coarse_runs:
+            coarse.update(run.result())
+        coarse = [coarse[b] for b in range(16)]
+        fine_runs = [pool.submit(measure_bands, vdd, part, FINE_LEVELS, f"m_osc_fine_{k}",
+                                 {b: coarse[b][0] for b in part})
+                     for k, part in enumerate(groups(bands_to_complete(coarse), PARALLEL))]
         pump = pump.result()
         lf = pool.submit(measure_filter, vdd, pump["vpre00"])
         params = {"corner": corner, "vdd": vdd, "temp": temp, "fref": FREF, "n": N}
@@ -386,7 +488,9 @@ def measure_all(vdd, corner="", temp=None):
         params.update(lf.result())
         params.update(pfd.result())
         params["vctrl_levels"] = LEVELS
-        fine = {b: job.result() for b, job in fine.items()}
+        fine = {}
+        for run in fine_runs:
+            fine.update(run.result())
         params["f_bands"] = [merge_curve(coarse[b], fine.get(b)) for b in range(16)]
         params["f_measured"] = [[b in fine or v in COARSE_LEVELS for v in LEVELS] for b in range(16)]
     return pllmodel.check_params(params)

@@ -13,7 +13,16 @@ def pump_sweep(i_up=200e-6, i_dn=196e-6, v_top=1.6, v_bottom=0.2, leak=-30e-12):
     v = np.arange(0, 1.8001, 0.02)
     up = i_up * 0.5 * (1 + np.tanh((v_top - v) / 0.03))
     dn = -i_dn * 0.5 * (1 + np.tanh((v - v_bottom) / 0.03))
-    return v, up, dn, np.full_like(v, leak)
+    return (v, up), (v, dn), (v, np.full_like(v, leak))
+
+
+def spans(pair, *ranges):
+    """The points of a sweep inside the given (start, stop) ranges."""
+    v, i = pair
+    keep = np.zeros(len(v), dtype=bool)
+    for start, stop in ranges:
+        keep |= (v >= start - 1e-9) & (v <= stop + 1e-9)
+    return v[keep], i[keep]
 
 
 def test_pump_currents_and_range():
@@ -32,16 +41,31 @@ def test_pump_range_ends_move_with_the_sources():
     assert fig["vmin"] == pytest.approx(0.5, abs=0.005)
 
 
-def test_pump_swapped_signs_fail():
-    v, up, dn, idle = pump_sweep()
+def test_pump_spans_give_the_whole_sweep_figures():
+    up, dn, idle = pump_sweep()
+    whole = measure.pump_figures(up, dn, idle)
+    split = measure.pump_figures(spans(up, (0.82, 0.88), (1.2, 1.8)), spans(dn, (0, 0.5), (0.82, 0.88)),
+                                 spans(idle, (0.82, 0.88)))
+    assert split == pytest.approx(whole, rel=1e-12)
+
+
+def test_pump_range_end_between_spans_fails():
+    # the up source falls to half at 1.0 V, between the mid span and the high one
+    up, dn, idle = pump_sweep(v_top=1.0)
     with pytest.raises(ValueError):
-        measure.pump_figures(v, dn, up, idle)
+        measure.pump_figures(spans(up, (0.82, 0.88), (1.2, 1.8)), dn, idle)
+
+
+def test_pump_swapped_signs_fail():
+    up, dn, idle = pump_sweep()
+    with pytest.raises(ValueError):
+        measure.pump_figures(dn, up, idle)
 
 
 def test_pump_garbled_sweep_fails():
-    v, up, dn, idle = pump_sweep()
+    (v, up), dn, idle = pump_sweep()
     with pytest.raises(ValueError):
-        measure.pump_figures(v[::-1], up, dn, idle)
+        measure.pump_figures((v[::-1], up), dn, idle)
 
 
 def filter_admittance(r, c1, c2, f):
@@ -104,6 +128,17 @@ def test_oscillator_points_parse():
     assert measure.osc_points(log) == [(0.4, 4.9e9), (0.625, 4.95e9)]
 
 
+def test_band_points_parse_and_keep_bands_apart():
+    log = "band 3 point 0.4 = 4.9E+09\npoint 0.4 = 1\nband 12 point 0.4 = 4.6E+09\nband 3 point 0.85 = 5.0E+09\n"
+    assert measure.band_points(log) == {3: [(0.4, 4.9e9), (0.85, 5.0e9)], 12: [(0.4, 4.6e9)]}
+
+
+def test_groups_deal_every_band_once():
+    assert measure.groups(list(range(16)), 4) == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]
+    assert measure.groups([5, 6, 7], 2) == [[5, 6], [7]]
+    assert measure.groups([5], 4) == [[5]]
+
+
 def test_echoed_missing_fails():
     with pytest.raises(ValueError):
         measure.echoed("vpre00 = 0.85\n", "vpre01")
@@ -114,14 +149,20 @@ def coarse_bands(step=60e6, kvco=200e6, centre=8):
     return [[5.0e9 + (centre - b) * step + kvco * (v - 0.85) for v in measure.COARSE_LEVELS] for b in range(16)]
 
 
-def test_bands_to_complete_are_the_holding_bands_and_neighbours():
-    # 180 MHz across the range at 60 MHz a band: bands 7, 8 and 9 hold 5 GHz, so 6 to 10 are completed
-    assert measure.bands_to_complete(coarse_bands()) == [6, 7, 8, 9, 10]
-    # the end bands have one neighbour only
-    assert measure.bands_to_complete(coarse_bands(centre=0)) == [0, 1, 2]
-    assert measure.bands_to_complete(coarse_bands(centre=15)) == [13, 14, 15]
+def test_bands_to_complete_are_the_holding_bands():
+    # 180 MHz across the range at 60 MHz a band: bands 7, 8 and 9 hold 5 GHz
+    assert measure.bands_to_complete(coarse_bands()) == [7, 8, 9]
+    assert measure.bands_to_complete(coarse_bands(centre=0)) == [0, 1]
+    assert measure.bands_to_complete(coarse_bands(centre=15)) == [14, 15]
     # no band reaches 5 GHz
     assert measure.bands_to_complete(coarse_bands(centre=-5)) == []
+
+
+def test_bands_to_complete_take_a_band_just_short_of_5_ghz():
+    # band 9's top end 1 MHz below 5 GHz, band 7's bottom end 1 MHz above: both inside the margin
+    coarse = coarse_bands(step=82e6, kvco=180e6)
+    assert measure.bands_to_complete(coarse) == [7, 8, 9]
+    assert measure.bands_to_complete(coarse, margin=0) == [8]
 
 
 def test_merge_curve_keeps_measured_points_and_fills_with_the_quadratic():
@@ -148,3 +189,18 @@ def test_oscillator_deck_runs_the_given_levels():
     deck = measure.osc_deck(1.8, 5, [0.625, 1.075])
     assert "foreach vv 0.625 1.075\n" in deck
     assert "Vb0 b0 0 1.8" in deck and "Vb1 b1 0 0" in deck and "Vb2 b2 0 1.8" in deck
+
+
+def test_bands_deck_starts_from_the_slowest_band_and_its_floor():
+    deck = measure.osc_bands_deck(1.8, [5, 7, 6], [0.625, 1.075], f_floor={7: 4.8e9})
+    # the highest code has the lowest frequencies, so it runs first and bounds the next band's runs
+    assert deck.index('echo "band 7 point') < deck.index('echo "band 6 point') < deck.index('echo "band 5 point')
+    assert f"set tband = {1.2e-9 + 6 / 4.8e9 + 20e-12:.6g}\n" in deck
+    assert deck.count("tran 3.3p $tstop 0 3.3p") == 3
+
+
+def test_bands_deck_with_falling_levels_fails():
+    with pytest.raises(ValueError):
+        measure.osc_bands_deck(1.8, [5], [1.3, 0.4])
+    # the single-band deck keeps its fixed window and takes the levels in any order
+    assert "foreach vv 1.3 0.4\n" in measure.osc_deck(1.8, 5, [1.3, 0.4])
