@@ -4,12 +4,12 @@ div: the feedback divider chain (div2cml, cml2cmos, div2tspc, div8) and its head
 * the chain (osc_div32_ok) and the slower of fb's rise and fall (10-90 %) into a PFD-like load
 * (fb_slew_ps).
 * Part 2: the oscillator off, a source of the tank's own common mode (vdd) and swing (the smaller
-* amplitude of part 1, differential sine) drives the same chain, swept up from fosc_max in 20 % steps
-* until the chain no longer divides by exactly 32, then bisected three times: fdiv_max_ghz, the
+* amplitude of part 1, differential sine) drives the same chain, swept up from fosc_max in 40 % steps
+* until the chain no longer divides by exactly 32, then bisected four times: fdiv_max_ghz, the
 * highest input divided by exactly 32 (within 2.5 % of fosc_max), and
 * headroom_pct = (fdiv_max/fosc_max - 1)*100.
 * Exactly 32: the last two fb periods of a 130-cycle run are each 32 input periods within half an input
-* period; in part 1, two consecutive fb periods after 10 ns.
+* period; in part 1, two consecutive fb periods after 4 ns.
 * Edges are counted before they are measured, so a chain that stops dividing fails no measure.
 .include blocks/coil.spice
 .include blocks/vco.spice
@@ -89,9 +89,10 @@ while k < 2
   alterparam rsrc = 1G
   alterparam amp = 0
   reset
-  * 50 steps a cycle at up to 6 GHz; 10 ns to start (the frequency from 10 ns was within 0.05 % of
-  * the one from 24 ns at tt), then three fb periods (about 18 ns)
-  tran 3.3p 30n
+  * 50 steps a cycle at up to 6 GHz. The frequency is taken from 10 ns (within 0.05 % of the one
+  * from 24 ns at tt), the count from 4 ns, when the tank is already near its full swing: three fb
+  * periods end by 23 ns at 5.2 GHz.
+  tran 3.3p 25n
   let vd = v(tankp) - v(tankn)
   * the oscillator's zero crossings after 10 ns, counted before they are measured
   let hv = vd gt 0
@@ -108,7 +109,7 @@ while k < 2
   if nz > 42
     meas tran tz1 when vd=0 rise=1 from=10n
     meas tran tz2 when vd=0 rise=41 from=10n
-    meas tran ap max vd from=20n to=30n
+    meas tran ap max vd from=20n to=25n
   end
   if tz1 < 0 or tz2 < 0 or ap < 0
     echo "ERROR: the oscillator did not run at vctrl = $&vcv"
@@ -118,18 +119,18 @@ while k < 2
     let fosc[k] = 40/(tz2 - tz1)
     let aosc[k] = ap/2
   end
-  * the count through the chain: two fb periods of 32 tank periods each, after 10 ns
+  * the count through the chain: two fb periods of 32 tank periods each, after 4 ns
   let hf = v(fb) gt v(vh)
   let hfa = hf[1,$&nm1]
   let hfb = hf[0,$&nm2]
-  let nf = mean(hfa*(1 - hfb)*(tm gt 10n))*length(hfa)
+  let nf = mean(hfa*(1 - hfb)*(tm gt 4n))*length(hfa)
   let f1 = -1
   let f2 = -1
   let f3 = -1
   if nf > 2.5
-    meas tran f1 when v(fb)=v(vh) rise=1 from=10n
-    meas tran f2 when v(fb)=v(vh) rise=2 from=10n
-    meas tran f3 when v(fb)=v(vh) rise=3 from=10n
+    meas tran f1 when v(fb)=v(vh) rise=1 from=4n
+    meas tran f2 when v(fb)=v(vh) rise=2 from=4n
+    meas tran f3 when v(fb)=v(vh) rise=3 from=4n
   end
   if f1 < 0 or f2 < 0 or f3 < 0 or bad > 0
     echo "ERROR: fb did not toggle three times with the oscillator at vctrl = $&vcv"
@@ -206,9 +207,9 @@ let m1 = 0
 let m2 = 0
 let ng = 0
 while step < 12
-  * coarse: fosc_max, then up in steps of 20 %; after the first failure, halve the interval
+  * coarse: fosc_max, then up in steps of 40 %; after the first failure, halve the interval
   if ffail = 0
-    let f = fosc_max*(1 + 0.2*step)
+    let f = fosc_max*(1 + 0.4*step)
   else
     let f = (fpass + ffail)/2
   end
@@ -226,7 +227,9 @@ while step < 12
   let hgb = hg[0,$&nm2]
   let ng = mean(hga*(1 - hgb))*length(hga)
   * The chain can take 20 input cycles or more to start (ss, cold), and fb's first edge can come from
-  * the release of the .ic itself, so the last two fb periods of the run are judged.
+  * the release of the .ic itself, so the last two fb periods of the run are judged. The first real
+  * period is not to be trusted near the limit: at tt and 10.8 GHz it read 32.7 input periods, and
+  * the next two 32.0.
   let pass = 0
   if ng > 3.5
     let ngi = floor(ng + 0.5)
@@ -258,7 +261,10 @@ while step < 12
   if fpass = 0
     break
   end
-  * three halvings of the 20 % step: fdiv_max within 2.5 % of fosc_max under the chain's limit
+  if ffail = 0 and step > 5
+    break
+  end
+  * four halvings of the 40 % step: fdiv_max within 2.5 % of fosc_max under the chain's limit
   if ffail > 0 and ffail - fpass < 0.026*fosc_max
     break
   end
@@ -268,7 +274,7 @@ if fpass = 0
   let bad = 1
 end
 if ffail = 0
-  echo "note: no failure up to 3.2 times fosc_max; fdiv_max is the last point run"
+  echo "note: no failure up to 3 times fosc_max; fdiv_max is the last point run"
 end
 let fdiv_max_ghz = fpass/1e9
 let headroom = (fpass/fosc_max - 1)*100
