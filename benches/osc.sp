@@ -1,10 +1,11 @@
 osc bench: tuning range, band overlap, Kvco at 5 GHz, amplitude and device stress of the LC oscillator
 * The oscillator (vco, varactor, capbank, coil) with its real tank loads, one band and one control voltage a run.
 * Every band runs at vctrl 0.4 V and 1.3 V; each band that holds 5.0 GHz then gets a secant step to
-* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 4.3 ns: a 50 ps current kick starts the
-* tank at about half its amplitude, and the period is measured over five cycles after 2.8 ns (six
-* crossings fit down to 4.1 GHz; max step 3.3 ps: over 50 steps a cycle up to 6 GHz). A run at ss,
-* lowest band, gave the same frequency within 0.02 % from 2.5 ns on as from 4 ns on, amplitude within 1 %.
+* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 3.5 ns: a 50 ps current kick of 0.75 pC
+* starts the tank near its amplitude, and the period is measured over five cycles after 2.0 ns (six
+* crossings fit down to 4.1 GHz; max step 3.3 ps: over 50 steps a cycle up to 6 GHz). Against the
+* former 0.5 pC kick read after 2.8 ns, no band at tt, ss or ff moved by more than 0.4 MHz (0.008 %)
+* in frequency or 0.12 % in amplitude.
 .include blocks/vco.spice
 .include blocks/varactor.spice
 .include blocks/capbank.spice
@@ -41,8 +42,8 @@ Xdiv vdd 0 vbn tankp tankn dp dn div2cml
 Xbuf vdd 0 vbn tankp tankn op on cmlbuf
 Cserp op 0 140f
 Csern on 0 140f
-* start-up kick: 10 mA for 50 ps across the tank (0.5 pC)
-Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
+* start-up kick: 15 mA for 50 ps across the tank (0.75 pC)
+Ikick tankp tankn pwl(0 0 10p 15m 60p 15m 70p 0)
 
 .control
 let nb = 16
@@ -104,14 +105,14 @@ while b lt nb
       let vv = va + 0.1
     end
     alter vc dc = $&vv
-    tran 3.3p 4.3n 0 3.3p
+    tran 3.3p 3.5n 0 3.3p
     let d = v(tankp) - v(tankn)
     let tper = 0
-    meas tran tper TRIG d VAL=0 TD=2.8n RISE=1 TARG d VAL=0 TD=2.8n RISE=6
+    meas tran tper TRIG d VAL=0 TD=2.0n RISE=1 TARG d VAL=0 TD=2.0n RISE=6
     let dmax = 0
     let dmin = 0
-    meas tran dmax MAX d FROM=2.8n TO=4.3n
-    meas tran dmin MIN d FROM=2.8n TO=4.3n
+    meas tran dmax MAX d FROM=2.0n TO=3.5n
+    meas tran dmin MIN d FROM=2.0n TO=3.5n
     if tper le 0
       echo "error: no oscillation measured in band $&b at vctrl $&vv"
       let nfail = nfail + 1
@@ -220,7 +221,7 @@ while b lt nb
     let y = abs(v(xo.xbank.un3) - v(b3))
     let st = (st + y + abs(st - y))/2
     let smax = 0
-    meas tran smax MAX st FROM=2.8n TO=4.3n
+    meas tran smax MAX st FROM=2.0n TO=3.5n
     if smax gt stress
       let stress = smax
     end

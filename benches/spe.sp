@@ -10,9 +10,19 @@ bench spe: static phase error and reference spur from pfd, cp, lf and the oscill
 *
 * chgtol 1e-17 keeps the step control on the charges of the small PFD and switch devices. At the
 * default 1e-14 it steps 50 ps straight through the pump's edges and the charge slope reads half of Icp.
+* Between edges the step may grow to 200 ps. At 50 ps the trapezoidal rule rang on the clock drivers'
+* outputs through the quiet half cycles, and one mismatch sample stopped on "timestep too small" at
+* the next fb edge.
 *
-* The Kvco runs drive a second varactor with the tank's 5 GHz swing about vdd at vctrl +-25 mV; they are
-* 4 ns transients of their own, so the 5 GHz sine never holds the pump runs' steps down (ak is 0 there).
+* The pump's error amplifier gets a nodeset at vctrl: without it every operating point went through
+* gmin stepping, about 2000 iterations. The master of the PFD's hold retiming flop starts at hold's
+* level (.ic, so the operating point keeps it): at DC it holds either state, and with the nodeset one
+* mismatch sample started held at vctrl 0.85 V and missed the first compared edge.
+*
+* The Kvco runs drive one more varactor for each held vctrl with the tank's 5 GHz swing about vdd at
+* vctrl +-25 mV, in two 2.4 ns transients of their own with the clocks held off, so the 5 GHz sine never
+* holds the pump runs' steps down (ak is 0 there). The post script reads the last ten cycles, which gave
+* the same Kvco within 0.1 MHz/V as those of a 4 ns run.
 * The AC run gives the filter's impedance at 156.25 MHz; the pump's own output capacitance is left
 * out, so the spur reads high.
 .include blocks/bias.spice
@@ -22,7 +32,7 @@ bench spe: static phase error and reference spur from pfd, cp, lf and the oscill
 .include blocks/varactor.spice
 .include blocks/div8.spice
 .include benches/drivers.spice
-.param vc=0.85 dly=0 dvk=0 ak=0
+.param vc=0.85 dly=0 dvk=0 ak=0 tclk=1n
 .options chgtol=1e-17
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -34,12 +44,12 @@ Vprb preb 0 {vdd}
 Xbias vdd 0 en ps0 ps1 iref vbn vpre bias
 
 * ref: 100 ps edges through 50 ohm into the input buffer
-Vrefs refs 0 pulse(0 {vdd} 1n 100p 100p 3.1n 6.4n)
+Vrefs refs 0 pulse(0 {vdd} {tclk} 100p 100p 3.1n 6.4n)
 Rrefs refs refin 50
 Xrefdrv vdd 0 refin ref refdrv
 
 * fb: the divided clock, delayed by dly, through div8's output stage
-Vfbs fbs 0 pulse(0 {vdd} {1n + dly} 40p 40p 3.16n 6.4n)
+Vfbs fbs 0 pulse(0 {vdd} {tclk + dly} 40p 40p 3.16n 6.4n)
 Xfbdrv vdd 0 fbs fb fbdrv
 
 Xpfd vdd 0 hold ref fb up upb dn dnb pfd
@@ -47,12 +57,22 @@ Xcp vdd 0 en iref up upb dn dnb vctrl cp
 Xlf vctrl 0 pre preb vpre lf
 Xvar vdd 0 vdd vdd vctrl varactor
 Vc vctrl 0 {vc}
+.nodeset v(xcp.vc)={vc} v(xcp.ccz)={vc} v(xcp.oa)={vdd - 1.14} v(xcp.ob)={vdd - 1.18}
+.ic v(xpfd.xrt.m)=0
 
-* varactor in the tank's large signal
-Vtp tp 0 sin({vdd} {ak} 5e9)
-Vtn tn 0 sin({vdd} {-ak} 5e9)
-Vk vk 0 {vc + dvk}
-Xvk vdd 0 tp tn vk varactor
+* varactors in the tank's large signal, one for each held vctrl
+Vtp1 tp1 0 sin({vdd} {ak} 5e9)
+Vtn1 tn1 0 sin({vdd} {-ak} 5e9)
+Vk1 vk1 0 {0.4 + dvk}
+Xvk1 vdd 0 tp1 tn1 vk1 varactor
+Vtp2 tp2 0 sin({vdd} {ak} 5e9)
+Vtn2 tn2 0 sin({vdd} {-ak} 5e9)
+Vk2 vk2 0 {0.85 + dvk}
+Xvk2 vdd 0 tp2 tn2 vk2 varactor
+Vtp3 tp3 0 sin({vdd} {ak} 5e9)
+Vtn3 tn3 0 sin({vdd} {-ak} 5e9)
+Vk3 vk3 0 {1.3 + dvk}
+Xvk3 vdd 0 tp3 tn3 vk3 varactor
 
 * filter and control port, 1 A of AC; 1 Gohm gives the node its DC level
 Iac 0 va dc 0 ac 1
@@ -86,27 +106,34 @@ set dlyp = "$&dp"
 * pump runs, 1n + 7.5 reference cycles: the 7th cycle's window ends at 49.0 ns
 foreach v 0.4 0.85 1.3
   alterparam vc = $v
-  alterparam ak = 0
-  alterparam dvk = 0
   alterparam dly = $dlym
   reset
-  tran 1p 49.2n 0 50p
+  tran 1p 49.2n 0 200p
   wrdata spe_{$v}_m.txt i(vc) v(ref) v(fb)
   alterparam dly = $dlyp
   reset
-  tran 1p 49.2n 0 50p
+  tran 1p 49.2n 0 200p
   wrdata spe_{$v}_p.txt i(vc) v(ref) v(fb)
-  alterparam ak = 0.45
-  alterparam dvk = -0.025
-  reset
-  tran 1p 4n 0 4p
-  wrdata spe_{$v}_km.txt i(vtp)
-  alterparam dvk = 0.025
-  reset
-  tran 1p 4n 0 4p
-  wrdata spe_{$v}_kp.txt i(vtp)
-  let runs = runs + 4
+  let runs = runs + 2
 end
+
+* Kvco runs: clocks held off past the end
+alterparam tclk = 10n
+alterparam ak = 0.45
+alterparam dvk = -0.025
+reset
+tran 1p 2.4n 0 4p
+wrdata spe_0.4_km.txt i(vtp1)
+wrdata spe_0.85_km.txt i(vtp2)
+wrdata spe_1.3_km.txt i(vtp3)
+alterparam dvk = 0.025
+reset
+tran 1p 2.4n 0 4p
+wrdata spe_0.4_kp.txt i(vtp1)
+wrdata spe_0.85_kp.txt i(vtp2)
+wrdata spe_1.3_kp.txt i(vtp3)
+let runs = runs + 2
+
 ac lin 1 156.25e6 156.25e6
 let zr = real(v(va))
 let zi = imag(v(va))

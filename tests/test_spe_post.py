@@ -35,11 +35,12 @@ def write_pairs(path, t, signals):
     np.savetxt(path, np.column_stack(cols), fmt="%.9e")
 
 
-def make_run(folder, spe_true, spur_amp=20e-6, kvco=100e6, t_end=49.2e-9, zmag=500.0, icp=ICP):
+def make_run(folder, spe_true, spur_amp=20e-6, kvco=100e6, t_end=49.2e-9, zmag=500.0, icp=ICP,
+             tk_end=2.4e-9):
     """Deck output whose charge is icp * (skew - spe_true) per cycle, with a fundamental of spur_amp."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.log"), "w") as f:
-        f.write(f"path_ps = 130.0\nzlf_re_ohm = 0\nzlf_im_ohm = {-zmag}\nspe_runs = 12\n")
+        f.write(f"path_ps = 130.0\nzlf_re_ohm = 0\nzlf_im_ohm = {-zmag}\nspe_runs = 8\n")
     for vc, spe in spe_true.items():
         t = np.arange(0, t_end + STEP / 2, STEP)
         for tag in ("m", "p"):
@@ -49,7 +50,7 @@ def make_run(folder, spe_true, spur_amp=20e-6, kvco=100e6, t_end=49.2e-9, zmag=5
             write_pairs(os.path.join(folder, f"spe_{vc}_{tag}.txt"), t,
                         [i_vc, clock(t, ref_edge), clock(t, ref_edge + skew)])
         # the varactor's 5 GHz current: amplitude C * 2 * 0.45 V * w, C stepping by -Kvco * dV * 2 C / F0
-        tk = np.arange(0, 4e-9 + 0.5e-12, 0.5e-12)
+        tk = np.arange(0, tk_end + 0.25e-12, 0.5e-12)
         w0 = 2 * np.pi * F0
         dc = kvco * 0.05 * C_TANK / (F0 / 2)
         for tag, c in (("km", C_TANK + dc / 2), ("kp", C_TANK - dc / 2)):
@@ -132,6 +133,14 @@ def test_truncated_transient_fails(tmp_path):
     assert rc != 0 and "stops at" in err
 
 
+def test_truncated_kvco_transient_fails(tmp_path):
+    make_run(tmp_path, {"0.4": 0.0, "0.85": 0.0, "1.3": 0.0})
+    make_run(tmp_path / "short", {"1.3": 0.0}, tk_end=1.6e-9)
+    os.replace(tmp_path / "short" / "spe_1.3_km.txt", tmp_path / "spe_1.3_km.txt")
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "stops at" in err
+
+
 def test_garbled_file_fails(tmp_path):
     make_run(tmp_path, {"0.4": 0.0, "0.85": 0.0, "1.3": 0.0})
     with open(tmp_path / "spe_0.4_m.txt", "a") as f:
@@ -151,6 +160,6 @@ def test_missing_clock_column_fails(tmp_path):
 def test_missing_impedance_fails(tmp_path):
     make_run(tmp_path, {"0.4": 0.0, "0.85": 0.0, "1.3": 0.0})
     with open(tmp_path / "run.log", "w") as f:
-        f.write("spe_runs = 12\n")
+        f.write("spe_runs = 8\n")
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "impedance" in err
