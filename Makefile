@@ -51,6 +51,8 @@ signoff:
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; $(SIGNOFF) run $$cfg; \
+	  name=$$(basename $$cfg .toml); echo "== wall time of each bench run ($$name)"; \
+	  $(PYTHON) benches/run_times.py build/signoff/$$name/spec; \
 	done
 
 pending:

@@ -93,11 +93,13 @@ Review of the plan
    * - DR-11
      - Nothing drove presetb, and no run drove the analog blocks from the logic.
      - serious
-     - pll_ctrl drives preset and presetb from one flop (rtl/seq.sv). The settling run closed by
-       pll_ctrl through d_cosim, with a project row bounding its settled offset at 100 ps, was built and
-       run at tt but not landed: with the settling run's accurate numerics it took about 25 minutes.
+     - pll_ctrl drives preset and presetb from one flop (rtl/seq.sv). Bench loop's settling run has
+       pll_ctrl in d_cosim on the transistor refdiv2's clock: the bus writes the band in manual mode, and
+       the sequencer enables the bias, presets, closes and releases the loop, with no source on hold,
+       preset or presetb. A preset left on after the close holds vctrl at vpre, far from the lock point.
      - presetb: the reset test and the logic bench's monitor (presetb always the complement of preset).
-       The closed settling run: open (signoff/pending, loop_logic).
+       The closed run: bench loop at every corner (rows loop_lock and settled_offset, at most 100 ps),
+       CI.
    * - DR-12
      - Four windows called a loop that slips at up to 9.8 MHz locked.
      - serious
@@ -149,8 +151,7 @@ Review of the first loop
      - moderate
      - ref through a 50 Ω source and an input buffer of kit devices (benches/drivers.spice); fb through
        div8's own output stage; the real pump loads the bias cell in benches osc, buffer and div.
-     - Benches spe, hold, osc, buffer and div, CI. Bench loop's decks: open (signoff/pending,
-       loop_logic).
+     - Benches spe, hold, osc, buffer and div, and bench loop's settling, step and ten-cycle runs, CI.
    * - R-4
      - The PFD's wire loads sat in bench hold, not in the PFD.
      - moderate
@@ -177,6 +178,8 @@ Review of the first loop
      - moderate
      - Neither a dead zone nor a limit cycle: the settling run's step control mis-counted the pump's
        switching charge (a 7 fC jump between −12 and −10 ps of error at sf; smooth at 0.17 fC/ps with
-       2 ps steps). chgtol 1e-17 with a 100 ps step limit removes the cycle but costs 2.6 times the
-       run time, so the landed bench keeps its numerics.
-     - Scratch charge sweeps and the sf rerun, recorded in doc/failures.md (bench loop).
+       2 ps steps). The same ragged charge let a 100 ps reference step move the settled offset by
+       18.7 ps at tt. Finer numerics cost three times the settling run or more at five corners, so the
+       settling run keeps the defaults, whose wander stays inside the 20 ps lock window.
+     - Scratch charge sweeps and the sf rerun, recorded in doc/failures.md (bench loop); row
+       model_agreement, open (doc/attempts/model_agreement.md).

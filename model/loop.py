@@ -3,47 +3,51 @@
 
 Run by signoff at a corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD set),
 it simulates every figure it prints, at that corner, in its own run folder, and exits non-zero when a
-simulation fails. Plan: the leitclock architecture, sections Model and Benches and rows.
+simulation fails.
 
-bench loop, in order:
- 1. The oscillator's fit at this corner: the osc level (vco, varactor, capbank, coil) with the divider's
-    and buffer's inputs as load, biased by the bias cell. The band is the one the search would pick:
-    closest to 5.0 GHz with vctrl at the preset 0.85 V, by a binary search of the code as the logic does
-    it. Its tuning curve f(v) is measured at five control voltages and fitted with a quadratic.
- 2. The settling run: PFD, pump, filter and bias as transistors; the oscillator and dividers as one
-    phase-domain block, fb = sin(2*pi*fref*t + phi) with phi = integral of 2*pi*(f(v)/32 - fref) (only
-    the excess phase, design review DR-2). Starts in the preset band with vctrl preset, hold released
-    on a ref edge with fb 100 ps behind ref. Prints locked (within 20 ps of its own settled mean to the
-    end, DR-6), the settled offset apart, and the lock time.
- 3. Ten reference cycles on transistors alone (blocks/pll.spice), started in lock: vctrl and the
-    filter's C1 node held at the fitted 5.0 GHz point by ideal switches while the oscillator and dividers
-    run up with the PFD held (a first pass finds fb's edges), then ref placed 100 ps ahead of fb, the
-    switches opened and hold released. Prints count_ok (every fb period is 32 oscillator periods), sign_ok (vctrl
-    moves the way that pulls fb toward ref, given the sign of the measured gain), power_mw, and the wall
-    time of this whole-transistor run per simulated microsecond (design review DR-7).
+Bench loop fits the band the search would pick, then makes two runs. The settling run has the PFD,
+pump, filter, bias, reference buffer and refdiv2 on transistors, the oscillator and dividers as one
+phase-domain block fitted at this corner, and pll_ctrl in d_cosim on refdiv2's clock: the logic enables,
+presets, closes and releases the loop, and once it has settled every reference edge comes 100 ps later.
+The model makes the same step on this corner's pump, filter, PFD and band. The ten-cycle run has every
+block on transistors, started in lock.
 """
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
 import phase  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 FREF = 156.25e6
+PERIOD = 1 / FREF
 N = 32
 F_TARGET = 5.0e9
 V_PRESET = 0.85            # psel 00: the band search's preset
-STEP_PS = 100.0            # the phase error the runs start from
-SETTLE_US = 3.0            # settling run after the hold is released
+LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
+VMID = 0.85
+STEP_PS = 100.0            # the phase error the runs start from, and the reference step
+STEP_AT_US = 4.8           # the reference step; pll_ctrl releases the loop at about 2.57 us
+LOCK_ROOM_US = 2.0         # at least this between the release and the step: lock, then the settled tail
+RESPONSE_US = 4.0          # the step response compared with the model
+MODEL_STEP_US = 1.5
 TEN_CYCLES = 10
+TEN_WARM = 8e-9            # fb runs at 32 oscillator periods from its first edge (about 3 ns, tt)
+TEN_PAUSE = 1e-9 + 2.75 * PERIOD   # ref's source low, two fb edges after TEN_WARM: the run stops here
+
+# Settling run numerics (design review, finding R-8; the design failures, bench loop)
+OPTIONS, MAX_STEP = "", "50p"
 
 ROOT = os.getcwd()
-LEVELS = ["blocks/coil.spice", "blocks/osc.spice", "blocks/divider.spice", "blocks/pll.spice"]
+LEVEL_FILES = ["blocks/coil.spice", "blocks/osc.spice", "blocks/divider.spice", "blocks/pll.spice",
+               "benches/drivers.spice"]
 # While closing the loop one swap at a time, LEITCLOCK_IDEAL=pfd,cp,lf,bias puts ideal stand-ins
 # (model/ideal_blocks.spice) in the settling run in place of those blocks. signoff never sets it.
 IDEAL = [b for b in os.environ.get("LEITCLOCK_IDEAL", "").split(",") if b]
@@ -60,21 +64,25 @@ def env(name):
     return value
 
 
-def run_deck(name, body, outputs=()):
+def run_deck(name, body, outputs=(), timeout=None):
     """Write DIR/name/deck.sp (corner header, cells, levels, body) and run ngspice on one thread."""
     folder = os.path.join(env("SIGNOFF_DIR"), name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     lines = [f"leitclock {name}", f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
-    lines += [f".include {os.path.join(ROOT, p)}" for p in LEVELS]
+    lines += [f".include {os.path.join(ROOT, p)}" for p in LEVEL_FILES]
     if IDEAL:
         lines.append(f".include {os.path.join(ROOT, 'model/ideal_blocks.spice')}")
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
     t0 = time.monotonic()
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SimFailed(f"{name}: ngspice had not finished after {timeout:.0f} s; see {folder}") from None
     wall = time.monotonic() - t0
     log = proc.stdout + proc.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as f:
@@ -100,123 +108,212 @@ def controls(vdd, code=None):
     return "\n".join(lines)
 
 
-# ---- 1. the oscillator at this corner -----------------------------------------------------------
-def osc_deck(code, vctrl, vdd):
-    return f"""
-{controls(vdd, code)}
-Xbias vdd 0 en ps0 ps1 iref vbn vpre bias
-Viref vdd iref 0.8
-Vc vctrl 0 {vctrl}
-Xosc vdd 0 en vbn vctrl b0 b1 b2 b3 tankp tankn osc
-* the divider's and the buffer's inputs load the tank as in the loop
-Xd2 vdd 0 vbn tankp tankn d2p d2n div2cml
-Xbf vdd 0 vbn tankp tankn bop bon cmlbuf
-Rbp bop 0 1g
-Rbn bon 0 1g
-* a 50 ps current kick starts the tank
-Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
-.tran 2p 12n 0 4p
-.control
-run
-let vd = v(tankp) - v(tankn)
-meas tran t0 when vd=0 rise=30
-meas tran t1 when vd=0 rise=50
-let f_ghz = 20/(t1-t0)/1e9
-echo "oscf = $&f_ghz"
-.endc
-"""
-
-
-def osc_freq(code, vctrl, vdd):
-    _, log, _ = run_deck(f"osc_b{code}_v{int(round(vctrl * 1000))}", osc_deck(code, vctrl, vdd))
-    for ln in log.splitlines():
-        if ln.startswith("oscf ="):
-            return float(ln.split("=")[1]) * 1e9
-    raise SimFailed(f"osc band {code} at {vctrl} V: no frequency measured")
-
-
-def fit_oscillator(vdd):
-    # Binary search as the logic does it: band code up means frequency down.
-    lo, hi = 0, 15
-    seen = {}
-    while lo < hi:
-        mid = (lo + hi) // 2
-        seen[mid] = osc_freq(mid, V_PRESET, vdd)
-        if seen[mid] > F_TARGET:
-            lo = mid + 1
-        else:
-            hi = mid
-    cands = [c for c in (lo - 1, lo) if 0 <= c <= 15]
-    for c in cands:
-        if c not in seen:
-            seen[c] = osc_freq(c, V_PRESET, vdd)
-    band = min(cands, key=lambda c: abs(seen[c] - F_TARGET))
-    vs = [0.4, 0.625, V_PRESET, 1.075, 1.3]
-    fs = [seen[band] if v == V_PRESET else osc_freq(band, v, vdd) for v in vs]
-    coef = np.polyfit(vs, fs, 2)
-    roots = [r.real for r in np.roots(coef - np.array([0, 0, F_TARGET])) if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.4]
-    v_lock = min(roots, key=lambda r: abs(r - V_PRESET)) if roots else None
-    kvco = float(np.polyval(np.polyder(coef), v_lock if v_lock else V_PRESET))
-    return band, vs, fs, coef, v_lock, kvco
-
-
 def cell(name):
     return f"ideal_{name}" if name in IDEAL else name
 
 
-# ---- 2. the settling run --------------------------------------------------------------------------
-def settling_deck(band, coef, vdd, t_rel):
-    a, b, c = coef
-    # Until the release the block runs at exactly N*fref (the search has just preset vctrl and the band),
-    # so that the first edge the PFD compares after the release finds fb STEP_PS behind ref. The ref
-    # pulse's mid-rise is at 20 ps into each period.
-    phi0 = -2 * np.pi * FREF * (STEP_PS + 20.0) * 1e-12
-    period = 1 / FREF
-    return f"""
-{controls(vdd)}
-Vref ref 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12} {period})
-* the search's end: preset falls, then hold falls and the PFD lets go on the next ref edge
-Vpre preset 0 pwl(0 {vdd} {t_rel - 60e-9} {vdd} {t_rel - 59.9e-9} 0)
-Vpreb presetb 0 pwl(0 0 {t_rel - 60e-9} 0 {t_rel - 59.9e-9} {vdd})
-Vhold hold 0 pwl(0 {vdd} {t_rel - period / 4} {vdd} {t_rel - period / 4 + 0.1e-9} 0)
-Xbias vdd 0 en ps0 ps1 iref vbn vpre {cell('bias')}
-Xpfd vdd 0 hold ref fb up upb dn dnb {cell('pfd')}
-Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
-Xlf vctrl 0 preset presetb vpre {cell('lf')}
-* oscillator and dividers: one phase-domain block fitted at this corner (band {band}); its excess phase
-* runs from the release on
-Vrun run 0 pwl(0 0 {t_rel} 0 {t_rel + 1e-12} 1)
-Bphi 0 phi i = v(run)*(2*pi*(({a:.6e})*v(vctrl)*v(vctrl) + ({b:.6e})*v(vctrl) + ({c:.6e}))/{N} - 2*pi*{FREF})
+# ---- the band the search picks, and its curve ---------------------------------------------------------
+def fit_oscillator(vdd):
+    """Binary search of the code at the 0.85 V preset as the logic makes it (code up, frequency down),
+    the nearer of the last two, then that band at the other four levels. Returns (band, levels, freqs,
+    cubic coefficients, vctrl at 5.0 GHz or None, Kvco there)."""
+    import measure
+    import pllmodel
+
+    def f_mid(code):
+        return measure.measure_band(vdd, code, [V_PRESET], f"osc_b{code}_v850")[0]
+
+    lo, hi = 0, 15
+    seen = {}
+    while lo < hi:
+        mid = (lo + hi) // 2
+        seen[mid] = f_mid(mid)
+        if seen[mid] > F_TARGET:
+            lo = mid + 1
+        else:
+            hi = mid
+    candidates = [c for c in (lo - 1, lo) if 0 <= c <= 15]
+    for c in candidates:
+        if c not in seen:
+            seen[c] = f_mid(c)
+    band = min(candidates, key=lambda c: abs(seen[c] - F_TARGET))
+    others = [v for v in LEVELS if v != V_PRESET]
+    rest = dict(zip(others, measure.measure_band(vdd, band, others, f"osc_b{band}_curve")))
+    freqs = [seen[band] if v == V_PRESET else rest[v] for v in LEVELS]
+    coef = pllmodel.fit_band(LEVELS, freqs)
+    params = {"vctrl_levels": LEVELS, "f_bands": [freqs] * 16}
+    point = pllmodel.lock_point(params, band)
+    v_lock, kvco = point if point else (None, coef[1])
+    return band, LEVELS, freqs, coef, v_lock, kvco
+
+
+# ---- the settling run, with pll_ctrl, and the step --------------------------------------------------------
+def reference(vdd, t_swap=None, step=0.0):
+    """ref's source: 40 ps edges, mid-rise 20 ps into each period; from t_swap (in the low half of a
+    cycle) every edge comes `step` later. Two pulse trains, swapped while both are low. Their
+    breakpoints on every edge are needed: a smooth source left the pump's charge ragged."""
+    pulse = f"pulse(0 {vdd} {{}} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})"
+    if t_swap is None or not step:
+        return f"Vref refsrc 0 {pulse.format(0)}"
+    return "\n".join([
+        f"Vra refa 0 {pulse.format(0)}",
+        f"Vrb refb 0 {pulse.format(step)}",
+        f"Vsel refsel 0 pwl(0 0 {t_swap} 0 {t_swap + 10e-12} 1)",
+        "Bref refsrc 0 v = v(refa)*(1 - v(refsel)) + v(refb)*v(refsel)",
+    ])
+
+
+def phase_block(band, coef, vdd, gate):
+    """Oscillator and dividers as one phase-domain block on the band's cubic; its excess phase runs while
+    `gate` is true, and fb leaves through div8's own output stage. The block puts out a plain sine, which
+    the stage squares up: a sharp edge from a behavioural source has no breakpoint, and a step across it
+    moved fb's edge by up to 60 ps a cycle."""
+    f0, k1, k2, k3 = coef
+    x = f"(v(vctrl) - {VMID})"
+    f = f"({f0:.6e} + ({k1:.6e})*{x} + ({k2:.6e})*{x}*{x} + ({k3:.6e})*{x}*{x}*{x})"
+    return f"""* oscillator and dividers: one phase-domain block fitted at this corner (band {band})
+Bphi 0 phi i = ({gate})*(2*pi*{f}/{N} - 2*pi*{FREF})
 Cphi phi 0 1
-Bfb fb 0 v = {vdd}/2*(1 + tanh(50*sin(2*pi*{FREF}*time + v(phi))))
+Bq fbq 0 v = v(en)/2*(1 + sin(2*pi*{FREF}*time + v(phi)))
+Xfbout vdd 0 fbq fb fbdrv
+Bq4 fb4 0 v = v(en)/2*(1 + tanh(50*sin((2*pi*{FREF}*time + v(phi))/4)))"""
+
+
+def settling_deck(band, coef, vdd, so_path, t_swap, t_stop):
+    import cosim
+
+    # While hold is high the block's excess phase stands still, so the first edge the PFD compares
+    # after pll_ctrl releases it finds fb about STEP_PS behind ref (before the drivers' delays).
+    phi0 = -2 * np.pi * FREF * (STEP_PS + 20.0) * 1e-12
+    return f"""
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+* reference: 50 ohm source into the input buffer; every edge {STEP_PS:g} ps later from {t_swap * 1e6:.4f} us
+{reference(vdd, t_swap, STEP_PS * 1e-12)}
+Rsrc refsrc refin 50
+Xrefin vddr 0 refin ref refdrv
+Xrefdiv vdd 0 ref clk refdiv2
+{cosim.instance(so_path, "manual", band, vdd)}
+{loop_blocks("psel0 psel1")}
+{phase_block(band, coef, vdd, f"1 - v(hold)/{vdd}")}
 .ic v(phi)={phi0} v(vctrl)={V_PRESET}
-.tran 5p {t_rel + SETTLE_US * 1e-6} 0 50p
-.control
-run
-wrdata settle.txt v(ref) v(fb) v(vctrl)
-.endc
+{control_block(OPTIONS, MAX_STEP, t_stop, "settle.txt",
+               "eprint " + " ".join("d_" + n for n in cosim.CONTROLS) + " > events.txt")}
 """
 
 
-# ---- 3. ten reference cycles on transistors alone ---------------------------------------------------
-def ten_deck(band, v_lock, vdd, t_ref0, t_stop, hold_off):
-    period = 1 / FREF
+def loop_blocks(psel):
+    return f"""Xbias vdd 0 en {psel} iref vbn vpre {cell('bias')}
+Xpfd vdd 0 hold ref fb up upb dn dnb {cell('pfd')}
+Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
+Xlf vctrl 0 preset presetb vpre {cell('lf')}"""
+
+
+def control_block(options, max_step, t_stop, out, extra=""):
+    return f"""{options}
+.tran 5p {t_stop} 0 {max_step}
+.control
+* XSPICE devices would cut trtol to 1, which shortens every step and buys no accuracy here
+set xtrtol=7
+save v(ref) v(fb) v(vctrl)
+run
+wrdata {out} v(ref) v(fb) v(vctrl)
+{extra}
+.endc"""
+
+
+def step_time():
+    """The swap of the reference trains: three quarters into the cycle after STEP_AT_US."""
+    return (np.floor(STEP_AT_US * 1e-6 * FREF) + 0.75) * PERIOD
+
+
+def fall_times(events, node):
+    times, values = events[node]
+    return [float(times[k]) for k in range(1, len(values)) if values[k] == 0 and values[k - 1] == 1]
+
+
+def run_settling(band, coef, vdd, so_path):
+    """The settling run: lock figures from the release to the step, and the run's edges and errors."""
+    import cosim
+
+    t_swap = step_time()
+    t_stop = t_swap + (RESPONSE_US + 0.05) * 1e-6
+    folder, log, wall = run_deck("settle", settling_deck(band, coef, vdd, so_path, t_swap, t_stop),
+                                 ["settle.txt", "events.txt"])
+    problems = cosim.log_problems(log)
+    if problems:
+        raise SimFailed(f"settling run: {' | '.join(problems[:3])}")
+    events = cosim.read_events(os.path.join(folder, "events.txt"))
+    t_release = [t for t in fall_times(events, "d_hold") if t > 0.2e-6]
+    t_close = [t for t in fall_times(events, "d_preset") if t > 0.2e-6]
+    if not t_release or not t_close:
+        raise SimFailed("settling run: pll_ctrl never closed the loop (no fall of preset and hold after reset)")
+    t_release, t_close = t_release[0], t_close[0]
+    if t_release > t_swap - LOCK_ROOM_US * 1e-6:
+        raise SimFailed(f"settling run: the loop was released at {t_release * 1e6:.2f} us, too late to settle "
+                        f"before the step at {t_swap * 1e6:.2f} us")
+    late = {n: cosim.value_at(events, f"d_{n}", t_stop) for n in ("hold", "preset", "presetb", "en")}
+    t, (ref, fb, _) = phase.read_wrdata(os.path.join(folder, "settle.txt"))
+    tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
+    before = (tr > t_release) & (tr <= t_swap)
+    fig = phase.lock_figures(tr[before], err[before], t_swap, t_start=t_release)
+    fig.update(wall=wall, t_release=t_release, t_close=t_close, band_used=cosim.band_at(events, t_stop),
+               late=late, start_err_ps=float(err[before][0] * 1e12), tr=tr, err=err, t_swap=t_swap)
+    return fig
+
+
+def model_step(band, freqs, vdd):
+    """The model on this corner's pump, filter and PFD with the band's measured curve makes the same
+    reference step: (time after the step, response from its own settled offset, wall)."""
+    import measure
+    import pllmodel
+
+    started = time.monotonic()
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "fref": FREF, "n": N}
+    pump = measure.measure_pump(vdd)
+    params.update(pump)
+    params.update(measure.measure_filter(vdd, pump["vpre00"]))
+    params.update(measure.measure_pfd(vdd))
+    params["vctrl_levels"] = list(LEVELS)
+    # Only the picked band is measured here; the run holds its code, so the other rows are never read.
+    params["f_bands"] = [list(freqs)] * 16
+    pllmodel.check_params(params)
+    tr, err = pllmodel.step_response(params, band, os.path.join(env("SIGNOFF_DIR"), "model_step"), run_deck,
+                                     t_step=MODEL_STEP_US * 1e-6, step=STEP_PS * 1e-12, after=RESPONSE_US * 1e-6)
+    t_swap = (np.floor(MODEL_STEP_US * 1e-6 / PERIOD) + 0.75) * PERIOD + PERIOD / 2
+    t_resp, resp, _ = phase.step_response(tr, err, t_swap, RESPONSE_US * 1e-6)
+    return t_resp, resp, time.monotonic() - started
+
+
+# ---- ten reference cycles on transistors alone ---------------------------------------------------------
+def ten_deck(band, v_lock, vdd):
+    """The whole loop on transistors. Until TEN_PAUSE the PFD is held and vctrl and the filter's C1 node
+    sit at the fitted 5.0 GHz point behind ideal switches while the oscillator and dividers run up; the
+    run then stops, finds fb's period and the input buffer's delay, moves ref so that its next edge at
+    the PFD comes 100 ps ahead of fb's, releases the switches 3 ns and the PFD 1 ns before it, and goes
+    on for ten cycles."""
+    half = vdd / 2
+    t_end = TEN_PAUSE + 5e-9 + (TEN_CYCLES + 1.5) * PERIOD
+    pulse = f"0 {vdd} {{}} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD}"
     return f"""
 {controls(vdd, band)}
+Vddr vddr 0 {vdd}
 Vpre preset 0 0
 Vpreb presetb 0 {vdd}
-Vhold hold 0 pwl(0 {vdd} {hold_off} {vdd} {hold_off + 0.1e-9} 0)
-Vref ref 0 pulse(0 {vdd} {t_ref0} 40p 40p {period / 2 - 40e-12} {period})
+Vhold hold 0 pwl(0 {vdd} 1 {vdd})
+* reference: 50 ohm source into the input buffer, on its own supply so the loop's power leaves it out
+Vref refsrc 0 pulse({pulse.format("1n")})
+Rsrc refsrc refin 50
+Xrefin vddr 0 refin ref refdrv
 Xpll vdd 0 en hold preset presetb ps0 ps1 b0 b1 b2 b3 ref clk fb fb4 clkp clkn vctrl tankp tankn pll
 * the serializer's load on the buffer: 100 fF a side plus 40 fF of wire
 Clp clkp 0 140f
 Cln clkn 0 140f
-* Started in lock: vctrl and the filter's C1 node sit at the fitted 5.0 GHz point, held there by ideal
-* switches (off: 1e15 ohm) until 2 ns before the PFD is let go; the .ic alone is lost where ngspice's
-* operating point does not converge. A 50 ps current kick starts the tank.
+* The .ic alone is lost where ngspice's operating point does not converge, so ideal switches (off: 1e15
+* ohm) hold vctrl and C1 until the run places ref. A 50 ps current kick starts the tank.
 .ic v(vctrl)={v_lock} v(xpll.xlf.n1)={v_lock}
 Vset vset 0 {v_lock}
-Vinit init 0 pwl(0 1 {hold_off - 2e-9} 1 {hold_off - 1.9e-9} 0)
+Vinit init 0 pwl(0 1 1 1)
 Sv vctrl vset init 0 swinit
 Sn xpll.xlf.n1 vset init 0 swinit
 .model swinit sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
@@ -224,13 +321,101 @@ Sn xpll.xlf.n1 vset init 0 swinit
 * (without it, source stepping hits a singular matrix at the varactor's gate nodes at ff); 10 pA a volt.
 .options rshunt=1e11
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
-.tran 2p {t_stop} 0 4p
+.tran 2p {t_end} 0 4p
 .control
+stop when time > {TEN_PAUSE}
 run
+delete all
+meas tran fb_first when v(fb)={half} rise=1 td={TEN_WARM}
+meas tran fb_last when v(fb)={half} rise=last
+meas tran src_last when v(refsrc)={half} rise=last
+meas tran ref_last when v(ref)={half} rise=last
+let periods = floor((fb_last - fb_first)/{PERIOD} + 0.5)
+let fb_period = (fb_last - fb_first)/periods
+let ahead = ceil(({TEN_PAUSE + 5e-9} - fb_last)/fb_period)
+let t_fb = fb_last + ahead*fb_period
+let t_ref = t_fb - {(STEP_PS + 20) * 1e-12} - (ref_last - src_last)
+let t_hold = t_ref - 1e-9
+let t_hold2 = t_hold + 0.1e-9
+let t_init = t_ref - 3e-9
+let t_init2 = t_init + 0.1e-9
+echo "ten_plan $&periods $&fb_period $&t_fb $&t_ref $&ref_last $&src_last"
+alter @Vref[pulse] = [ {pulse.format("$&t_ref")} ]
+alter @Vhold[pwl] = [ 0 {vdd} $&t_hold {vdd} $&t_hold2 0 ]
+alter @Vinit[pwl] = [ 0 1 $&t_init 1 $&t_init2 0 ]
+resume
 let vd = v(tankp) - v(tankn)
-wrdata ten.txt v(ref) v(fb) v(vctrl) vd i(vdd)
+wrdata ten.txt v(ref) v(fb) v(vctrl) vd i(vdd) v(refsrc) v(hold)
 .endc
 """
+
+
+def ten_plan(log):
+    """The numbers the ten-cycle run printed when it placed ref: periods counted, fb period, predicted
+    fb edge, ref's new delay, and the last ref and source edges before the pause."""
+    for line in log.splitlines():
+        if line.startswith("ten_plan "):
+            values = [float(x) for x in line.split()[1:]]
+            if len(values) == 6 and all(np.isfinite(values)):
+                return values
+    raise SimFailed("ten cycles: the run did not place ref (no ten_plan line)")
+
+
+def ten_cycles(band, v_lock, kvco, vdd):
+    half = vdd / 2
+    folder, log, wall = run_deck("ten", ten_deck(band, v_lock, vdd), ["ten.txt"])
+    periods, fb_period, t_fb, t_ref, ref_last, src_last = ten_plan(log)
+    if periods < 1 or abs(fb_period - PERIOD) > 0.01 * PERIOD:
+        raise SimFailed(f"ten cycles: fb ran at {fb_period * 1e9:.3f} ns over {periods:.0f} periods in the warm-up")
+    buffer_delay = ref_last - src_last
+    if not 0 < buffer_delay < 1e-9:
+        raise SimFailed(f"ten cycles: reference buffer delay {buffer_delay * 1e12:.0f} ps out of range")
+    t, (ref, fb, vc, vt, idd, src, hold) = phase.read_wrdata(os.path.join(folder, "ten.txt"))
+    t_ref0 = t_ref + 20e-12                        # mid-rise of ref's first placed edge at its source
+    t_stop = t_ref0 + (TEN_CYCLES + 0.5) * PERIOD
+    if t[-1] < t_stop:
+        raise SimFailed(f"ten cycles: the run ended at {t[-1] * 1e9:.1f} ns, before {t_stop * 1e9:.1f} ns")
+    fbe = phase.rising(t, fb, half)
+    fbe = fbe[(fbe > t_ref0 - PERIOD / 2) & (fbe < t_stop)]
+    osc = phase.rising(t, vt, 0.0)
+    counts = [int(np.sum((osc >= a) & (osc < b))) for a, b in zip(fbe[:-1], fbe[1:])]
+    tr, err = phase.phase_errors(t, ref, fb, half)
+    keep = (tr > t_ref0) & (tr < t_stop)
+    tr, err = tr[keep], err[keep]
+    if len(err) < TEN_CYCLES - 1:
+        raise SimFailed(f"ten cycles: {len(err)} ref edges compared after ref was placed")
+    first = (t >= t_ref0) & (t < t_ref0 + PERIOD)
+    last = (t >= t_stop - 1.5 * PERIOD) & (t < t_stop - 0.5 * PERIOD)
+    dv = float(np.mean(vc[last]) - np.mean(vc[first]))
+    lead = float(np.mean(err[:3]))                     # fb - ref: positive when ref is ahead of fb
+    win = (t >= t_ref0) & (t <= t_stop)
+    power = -trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * vdd
+    return {
+        "count_ok": int(len(counts) >= TEN_CYCLES - 1 and all(c == N for c in counts)),
+        "count_min": min(counts) if counts else 0,
+        "count_max": max(counts) if counts else 0,
+        "sign_ok": int(np.sign(dv) == np.sign(lead) * np.sign(kvco) and abs(dv) > 0),
+        "start_err_ps": lead * 1e12,
+        "dv_mv": dv * 1000,
+        "power_mw": power * 1000,
+        "buffer_delay_ps": buffer_delay * 1e12,
+        "s_per_us": wall / (t[-1] * 1e6),
+        "wall": wall,
+    }
+
+
+def ten_and_model(band, freqs, v_lock, kvco, vdd):
+    return ten_cycles(band, v_lock, kvco, vdd), model_step(band, freqs, vdd)
+
+
+def write_responses(t_a, resp_a, t_b, resp_b):
+    path = os.path.join(env("SIGNOFF_DIR"), "step_responses.txt")
+    with open(path, "w") as f:
+        f.write("# generated by model/loop.py (bench loop): time after the step (s), phase error from the settled "
+                "offset (s); settling run, then model\n")
+        for name, t, r in (("transistors", t_a, resp_a), ("model", t_b, resp_b)):
+            f.write(f"# {name}\n")
+            f.writelines(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, r))
 
 
 def main():
@@ -241,70 +426,77 @@ def main():
     if mode != "loop":
         print("usage: loop.py model|loop", file=sys.stderr)
         return 2
-    vdd = float(env("SIGNOFF_VDD"))
-    half = vdd / 2
+    import cosim
 
-    band, vs, fs, coef, v_lock, kvco = fit_oscillator(vdd)
+    started = time.monotonic()
+    vdd = float(env("SIGNOFF_VDD"))
+
+    # pll_ctrl for d_cosim, compiled while the oscillator is fitted
+    with ThreadPoolExecutor(1) as pool:
+        harness = pool.submit(cosim.build, os.path.join(env("SIGNOFF_DIR"), "harness"))
+        band, levels, freqs, coef, v_lock, kvco = fit_oscillator(vdd)
+        so_path = harness.result()
     print(f"fit_band = {band}")
-    for v, f in zip(vs, fs):
+    for v, f in zip(levels, freqs):
         print(f"fit_f{int(round(v * 1000))}mv_ghz = {f / 1e9:.5f}")
     print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     if v_lock is None:
-        raise SimFailed(f"band {band} does not reach 5.0 GHz over 0.3-1.4 V at this corner")
+        raise SimFailed(f"band {band} does not reach 5.0 GHz over the control range at this corner")
     print(f"fit_vlock_v = {v_lock:.4f}")
 
-    # 2. settling run
-    t_rel = 32 / FREF                                 # release on the 33rd ref edge (204.8 ns)
-    folder, _, wall = run_deck("settle", settling_deck(band, coef, vdd, t_rel), ["settle.txt"])
-    t, (ref, fb, vc) = phase.read_wrdata(os.path.join(folder, "settle.txt"))
-    tr, err = phase.phase_errors(t, ref, fb, half)
-    after = tr > t_rel
-    fig = phase.lock_figures(tr[after], err[after], t[-1], t_start=t_rel)
+    # The settling run and the other runs are independent: they run side by side.
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(run_settling, band, coef, vdd, so_path)
+        others = None if IDEAL else pool.submit(ten_and_model, band, freqs, v_lock, kvco, vdd)
+        fig = settling.result()
+        ten, model = others.result() if others else (None, None)
+
+    print(f"settle_band = {fig['band_used']}")
+    print(f"settle_close_us = {fig['t_close'] * 1e6:.3f}")
+    print(f"settle_release_us = {fig['t_release'] * 1e6:.3f}")
     print(f"locked = {fig['locked']}")
     print(f"settled_offset_ps = {fig['offset_ps']:.2f}")
+    print(f"settled_offset_abs_ps = {abs(fig['offset_ps']):.2f}")
     print(f"settle_lock_us = {fig['lock_us']:.3f}")
     print(f"settled_dev_ps = {fig['tail_dev_ps']:.2f}")
-    print(f"settle_start_err_ps = {err[after][0] * 1e12:.1f}")
-    print(f"settle_wall_s = {wall:.1f}")
+    print(f"settle_start_err_ps = {fig['start_err_ps']:.1f}")
+    print(f"settle_wall_s = {fig['wall']:.1f}")
+    if fig["band_used"] != band:
+        raise SimFailed(f"settling run: pll_ctrl drove band {fig['band_used']}, not the {band} it was given")
+    bad = {n: v for n, v in fig["late"].items() if v != {"hold": 0, "preset": 0, "presetb": 1, "en": 1}[n]}
+    if bad:
+        raise SimFailed(f"settling run: at its end pll_ctrl drove {bad}")
     if IDEAL:
-        print(f"bench loop: ideal stand-ins for {', '.join(IDEAL)}; the ten transistor cycles are not run", file=sys.stderr)
+        print(f"bench loop: ideal stand-ins for {', '.join(IDEAL)}; the other runs are not made", file=sys.stderr)
         return 1
 
-    # 3. ten reference cycles on transistors alone
-    period = 1 / FREF
-    t_warm = 30e-9
-    folder, _, _ = run_deck("ten_warm", ten_deck(band, v_lock, vdd, 1.0, t_warm + 2 * period, 1.0), ["ten.txt"])
-    t, (ref, fb, vc, vt, idd) = phase.read_wrdata(os.path.join(folder, "ten.txt"))
-    fbe = phase.rising(t, fb, half)
-    fbe = fbe[fbe > t_warm]
-    if len(fbe) < 1:
-        raise SimFailed("ten cycles: no fb edge after the warm-up; the oscillator or the dividers did not start")
-    # ref 100 ps ahead of fb; the PFD is let go just before that ref edge.
-    t_ref0 = fbe[0] - STEP_PS * 1e-12 - 20e-12      # the pulse's mid-rise is 20 ps after its start
-    t_stop = t_ref0 + (TEN_CYCLES + 0.5) * period
-    folder, _, wall = run_deck("ten", ten_deck(band, v_lock, vdd, t_ref0, t_stop, t_ref0 - 1e-9), ["ten.txt"])
-    t, (ref, fb, vc, vt, idd) = phase.read_wrdata(os.path.join(folder, "ten.txt"))
-    fbe = phase.rising(t, fb, half)
-    fbe = fbe[fbe > t_ref0 - period / 2]
-    osc = phase.rising(t, vt, 0.0)
-    counts = [int(np.sum((osc >= a) & (osc < b))) for a, b in zip(fbe[:-1], fbe[1:])]
-    count_ok = int(len(counts) >= TEN_CYCLES - 1 and all(c == N for c in counts))
-    print(f"count_ok = {count_ok}")
-    print(f"count_min = {min(counts) if counts else 0}")
-    print(f"count_max = {max(counts) if counts else 0}")
-    tr, err = phase.phase_errors(t, ref, fb, half)
-    first = (t >= t_ref0) & (t < t_ref0 + period)
-    last = (t >= t_stop - 1.5 * period) & (t < t_stop - 0.5 * period)
-    dv = float(np.mean(vc[last]) - np.mean(vc[first]))
-    lead = float(np.mean(err[:3]))                     # fb - ref: positive when ref is ahead of fb
-    sign_ok = int(np.sign(dv) == np.sign(lead) * np.sign(kvco) and abs(dv) > 0)
-    print(f"sign_ok = {sign_ok}")
-    print(f"ten_start_err_ps = {lead * 1e12:.1f}")
-    print(f"ten_dvctrl_mv = {dv * 1000:.3f}")
-    win = (t >= t_ref0) & (t <= t_stop)
-    p = -trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * vdd
-    print(f"power_mw = {p * 1000:.2f}")
-    print(f"tran_s_per_us = {wall / ((t_stop) * 1e6):.0f}")
+    # the step, transistors against the model
+    t_resp, resp, offset = phase.step_response(fig["tr"], fig["err"], fig["t_swap"], RESPONSE_US * 1e-6)
+    t_model, resp_model, model_wall = model
+    print(f"step_offset_ps = {offset * 1e12:.2f}")
+    print(f"step_first_ps = {resp[0] * 1e12:.1f}")
+    print(f"step_peak_ps = {resp[np.argmax(np.abs(resp))] * 1e12:.1f}")
+    print(f"step_end_ps = {resp[-1] * 1e12:.2f}")
+    print(f"model_step_first_ps = {resp_model[0] * 1e12:.1f}")
+    print(f"model_step_peak_ps = {resp_model[np.argmax(np.abs(resp_model))] * 1e12:.1f}")
+    print(f"model_step_wall_s = {model_wall:.1f}")
+    for name, r in (("settling run", resp), ("model", resp_model)):
+        if abs(r[0] + STEP_PS * 1e-12) > 0.5 * STEP_PS * 1e-12:
+            raise SimFailed(f"{name}: the first error after the step is {r[0] * 1e12:.1f} ps, not about -{STEP_PS:g} ps")
+    error_pct = phase.response_difference(t_resp, resp, t_model, resp_model, STEP_PS * 1e-12, RESPONSE_US * 1e-6)
+    print(f"model_error_pct = {error_pct:.2f}")
+    write_responses(t_resp, resp, t_model, resp_model)
+
+    # ten reference cycles on transistors alone
+    for key in ("count_ok", "count_min", "count_max", "sign_ok"):
+        print(f"{key} = {ten[key]}")
+    print(f"ten_start_err_ps = {ten['start_err_ps']:.1f}")
+    print(f"ten_dvctrl_mv = {ten['dv_mv']:.3f}")
+    print(f"ten_ref_buffer_ps = {ten['buffer_delay_ps']:.1f}")
+    print(f"power_mw = {ten['power_mw']:.2f}")
+    print(f"tran_s_per_us = {ten['s_per_us']:.0f}")
+    print(f"ten_wall_s = {ten['wall']:.1f}")
+    print(f"loop_wall_s = {time.monotonic() - started:.0f}")
     return 0
 
 
@@ -313,4 +505,7 @@ if __name__ == "__main__":
         sys.exit(main())
     except (SimFailed, ValueError) as exc:
         print(f"bench loop failed: {exc}", file=sys.stderr)
+        sys.exit(1)
+    except Exception as exc:  # cosim.CosimError and the like: a run that can't finish fails the bench
+        print(f"bench loop failed: {type(exc).__name__}: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -67,6 +67,54 @@ def lock_figures(tr, err, t_end, t_start=0.0):
             "tail_dev_ps": float(dev[tail].max())}
 
 
+def step_response(tr, err, t_step, span, tail_us=SETTLED_TAIL_US):
+    """Phase error after a reference step, from the settled offset before it.
+
+    tr, err are the ref edges and errors of phase_errors. The offset is the mean error over the last
+    tail_us before t_step; the response is every edge in (t_step, t_step + span], as
+    (time after the step, error minus that offset)."""
+    tr = np.asarray(tr, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if tr.shape != err.shape or tr.ndim != 1 or not np.all(np.isfinite(tr)) or not np.all(np.isfinite(err)):
+        raise ValueError("step response: edge times and errors must be finite and of one length")
+    before = (tr > t_step - tail_us * 1e-6) & (tr <= t_step)
+    after = (tr > t_step) & (tr <= t_step + span)
+    if before.sum() < 10:
+        raise ValueError("step response: too few edges before the step for a settled offset")
+    if after.sum() < 10 or tr[after][-1] < t_step + 0.9 * span:
+        raise ValueError("step response: the run ends before the span after the step")
+    offset = float(np.mean(err[before]))
+    return tr[after] - t_step, err[after] - offset, offset
+
+
+def response_difference(ta, ea, tb, eb, step, span):
+    """Largest difference of two step responses over span, as a percentage of the step.
+
+    Each response is (time after the step, error from its own offset). Both are put on one grid of
+    reference periods from the later of their first edges, so the figure does not depend on which
+    is given first."""
+    curves = []
+    for t, e in ((ta, ea), (tb, eb)):
+        t = np.asarray(t, dtype=float)
+        e = np.asarray(e, dtype=float)
+        if t.ndim != 1 or t.shape != e.shape or len(t) < 10:
+            raise ValueError("response difference: each response needs at least 10 points of time and error")
+        if not np.all(np.isfinite(t)) or not np.all(np.isfinite(e)) or np.any(np.diff(t) <= 0):
+            raise ValueError("response difference: times must rise and every value be finite")
+        if t[0] < 0 or t[0] > 0.05 * span or t[-1] < 0.9 * span:
+            raise ValueError(f"response difference: a response covers {t[0] * 1e6:.3f}-{t[-1] * 1e6:.3f} us, not the span")
+        curves.append((t, e))
+    if not step or not np.isfinite(step):
+        raise ValueError("response difference: the step must be a non-zero number")
+    period = min(float(np.median(np.diff(t))) for t, _ in curves)
+    start = max(curves[0][0][0], curves[1][0][0])
+    stop = min(curves[0][0][-1], curves[1][0][-1], span)
+    grid = np.arange(start, stop, period)
+    a = np.interp(grid, *curves[0])
+    b = np.interp(grid, *curves[1])
+    return float(np.max(np.abs(a - b)) / abs(step) * 100)
+
+
 if __name__ == "__main__":
     t, vs = read_wrdata(sys.argv[1])
     level = float(sys.argv[2]) if len(sys.argv) > 2 else 0.9

@@ -90,12 +90,18 @@ Bench model took 426 to 482 s of wall time a corner.
 
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
 8 µs of settling and step would take about 2.7 hours a corner at 1194 s of wall time per simulated
-microsecond (design review, finding DR-7): the settling run, with the oscillator and dividers as one
-phase-domain block fitted to this corner's oscillator, and ten reference cycles with every block on
-transistors. Its settling run still takes hold, preset and presetb from sources; the same run closed by
-pll_ctrl through d_cosim, and the model's step compared with the transistors', were built and run at tt
-but cost about 46 minutes a corner with the settling run's accurate numerics (doc/failures.md, bench
-loop), so model_agreement stays open.
+microsecond (design review, finding DR-7). In the settling run the PFD, pump, filter, bias, reference
+buffer and refdiv2 are transistors, the oscillator and dividers one phase-domain block fitted to this
+corner's oscillator, and pll_ctrl runs in d_cosim on refdiv2's clock: the bus writes the band in manual
+mode, and the sequencer enables the bias, presets vctrl, closes the loop and releases the PFD (about
+2.57 µs), with no source on hold, preset or presetb (DR-11). Once settled, at 4.8 µs, every reference
+edge comes 100 ps later, and the model makes the same step on this corner's pump, filter, PFD and band
+(row model_agreement). The ten-cycle run has every block on transistors, started in lock, and places
+ref 100 ps ahead of fb by stopping once the dividers run and resuming with ref moved.
+doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from signoff sim of bench loop
+at tt on 2026-12-22). The step response misses the 20 % row by the settling run's numerics (21.8 % at tt,
+18.0 % at sf, same runs): the default charge tolerance lets the loop settle 18.7 ps from its earlier
+offset after a pure phase step (doc/attempts/model_agreement.md).
 
 Open budget items of the plan (no row of the specification):
 
@@ -203,13 +209,15 @@ clamp_8mhz, clamp_2mhz, ref_stop and registers (the docstring of each says what 
 
 ## Behavioural model
 
-The model (model/) is one loop in ngspice. vco_phase.va (OpenVAF) integrates only the excess phase,
-φe = ∫ 2π (f_b(vctrl)/32 − fref) dt, from band b's tuning curve measured at that corner, and puts out
-fb = sin(2π·fref·t + φe). lf.va is the filter with the corner's R, C1, C2 and its preset switch, and
-cp.va the pump (±Icp while up or dn is high, with the measured up and down currents and leakage, clamped
-to the pump's measured output range). The PFD is an XSPICE tristate behind adc_bridge with every delay
-given, held in reset by hold, and fb4 and clk come from XSPICE dividers. model/pllmodel.py writes the
-model's SPICE from a parameter set.
+The model (model/) is one loop in ngspice. pllcore.va (OpenVAF) holds the oscillator, the pump and the
+filter. The oscillator integrates only the excess phase, φe = ∫ 2π (f_b(vctrl)/32 − fref) dt, from band
+b's tuning curve measured at that corner, and puts out fb = sin(2π·fref·t + φe). The pump gives ±Icp
+while up or dn is high, with the measured up and down currents and leakage, clamped to the pump's
+measured output range. The filter has the corner's R, C1, C2 and its preset switch (lf.va is the same
+filter alone, for the open loop's .ac). The three sit in one module because ngspice spends a parallel
+region on every OpenVAF model type at every iteration. The PFD is an XSPICE tristate behind adc_bridge
+with every delay given, held in reset by hold, and fb4 and clk come from XSPICE dividers.
+model/pllmodel.py writes the model's SPICE from a parameter set.
 
 Bench model (model/bench_model.py, through `model/loop.py model`) measures the parameters at its corner
 from the transistor blocks: the pump's currents, mismatch, leakage and range (cp with bias), R, C1, C2
@@ -235,7 +243,7 @@ output phase noise by source at tt.
     make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
     make build        # lint and synthesise the logic, compile the model's Verilog-A
     make tests        # the tests of the project's own measurements (pytest)
-    make bench-logic  # the logic bench (about 25 CPU-minutes, two ngspice runs at once)
+    make bench-logic  # the logic bench (about 14 CPU-minutes, two ngspice runs at once)
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 
@@ -258,7 +266,7 @@ tests/cases/model_tt.json with the tt parameters the logic bench starts from, te
 planted bugs), doc/. flow/, sw/ and layout/ are to come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
-settling run at tt, model/plot_lock.py, from the clean-clone CI run of commit ef8da02),
+settling run at tt with pll_ctrl and the step, model/plot_lock.py, from signoff sim of bench loop at tt),
 doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
 signoff sim, 2026-12-22).
 

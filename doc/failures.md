@@ -446,3 +446,172 @@ Scratch-run figures that the netlists carried in their headers until the review 
   bench div at the crossing reads 10 % (6.092 GHz against 5.538 GHz). cml2cmos and the TSPC stage draw
   0.448 mA at tt and 5 GHz, 38 uA more than before, and the output's duty reads 49.1-51.7 % at tt, sf,
   fs and the crossing.
+
+## Bench spe's mismatch sample 8
+
+- **Sample 8 at tt gave no static phase error: ngspice stopped on "timestep too small" at 39.27 ns,
+  naming vtn#branch (clean-clone CI run of 4e285b8, and a scratch rerun of that run's deck).** The
+  pump run at vctrl 1.3 V with fb 20 ps early had its last accepted point on the fb source's edge at
+  39.273 ns, and every step after it failed down to 6e-23 s. Through the quiet half cycle before that
+  edge the step sat at its 50 ps limit and the trapezoidal rule rang on the clock drivers' outputs:
+  v(fb) flipped by about 15 uV from one point to the next. vtn is only the DC source of the Kvco
+  varactor, whose capacitor currents blow up at such steps, so the name points at the symptom. Fix:
+  a 200 ps step limit in the pump runs, which puts the points elsewhere. The same deck with 100 ps or
+  200 ps then ran to the end, and the reworked bench gave 6.716 ps for sample 8 (scratch run of the
+  sample's deck). At tt and fs the figures moved by 0.23 ps at most, under the bench's own settling
+  figure of about 1.1 ps.
+
+## The model's step run
+
+- **The model's phase-step run stopped advancing at 3.837 us and never finished (scratch run of
+  pllmodel.step_response on bench model's tt parameters, band 6, ref 100 ps later from 1.5 us).**
+  From 3.83694 us on, ngspice accepted points 1e-21 s apart, one rounding step of the time, without
+  end. That time is the end of a ref rise, a corner of the pulse source. The edge ring of 2 ps had
+  started on an earlier corner, so its bridge put a breakpoint within rounding of this one. The same
+  deck run in pieces of 100 ns finished, so it hangs only on some step histories. Fix: the ring's
+  delay, and that of the cold start's step-bound ring, is 1.41 % off the picosecond grid, so no
+  multiple of it falls on a pulse corner over a window. A model run now stops after 200 k time
+  points a microsecond (at the 2 ps ring) and prints an error when it ends short of its stop time,
+  which fails the run. The step run then takes 12 to 15 s of CPU for its 5.5 us, against 28 to 33 s
+  with a 0.5 ps ring and 25 ps steps. Its error response differs from that finer run by 0.80 ps at
+  most (0.42 ps rms) after the step. fb's edges are read from the excess phase: taken from fb's
+  samples they landed up to a time step late, 0.88 ps of spread before the step against 0.01 ps now.
+
+## Bench model's block runs
+
+- **The pump's sweeps took 38 s of CPU for 276 DC points (bench model at tt, scratch run before the
+  change).** Cause: under HSPICE compatibility (ngbehavior=hsa, which the kit needs) ngspice solves
+  every DC sweep point as a fresh operating point, and with the bias cell each one fails plain Newton
+  and goes through gmin stepping (about 160 iterations a point, against 15 without hsa). Fix: each
+  source is swept only over the spans its figures are read from (0.82-0.88 V, and the rail side out to
+  where it falls to half), on the same 20 mV grid, and a range end that falls between spans fails the
+  run. The pump deck fell to 11 s of CPU with every pump and preset figure unchanged at tt and ss.
+- **The tuning curves cost about 4 CPU-s a point (bench model at tt).** Cause: every point is a
+  2.6 ns transient at 3.3 ps steps (about 800 steps, 3.3 Newton iterations each) of 117 MOSFETs, 66 of
+  them in the bias cell, and parsing is only 0.5 s a run. ngspice's bypass option cut the CPU by about
+  a fifth but moved the points by up to 0.96 MHz (bands 0, 6 and 15 at tt), so it is not used. Fix,
+  partial: several bands run in one deck, the fine levels are run only for the bands within 2 MHz of
+  holding 5.0 GHz (three bands instead of five at tt and ss), and each run ends 20 ps after the latest
+  time its sixth crossing can fall, given the frequencies already measured (about 755 points a run
+  instead of 805). Every band figure came out unchanged at tt and ss. The curves still take about
+  200 CPU-s a corner, because the settling window and the step are left as they are.
+
+## Run time of benches hold and div
+
+- **Bench hold took 627 s of CPU at tt for 2.5 us in which vctrl sits still (signoff sim hold --corner
+  tt, machine shared with other runs).** Cause: the run is not quiet. Every edge of ref and fb switches
+  the drivers and the held PFD's input buffers and retiming flops, and the free-running PFD fires and
+  resets on every ref edge, so the step falls to 3-30 ps around each edge. A scratch run of 0.5 us took
+  120 points a reference cycle with the 100 ps cap and 93 with a 1 ns cap, at 4.3 Newton iterations a
+  point. The drift itself is static from the start, because the run starts from its DC point with the
+  switch closed. |vctrl - vpre| averaged 40.8 nV in every 25 ns slice of that run, with edge glitches up
+  to 60.2 nV after the first 25 ns, and its largest value from 0.1 to 0.5 us (60.16 nV) matched the one
+  from 0.5 to 2.5 us in the full run (60.12 nV). Fix: the run ends at 0.53 us, drift_mv is the largest
+  value after 0.1 us (two periods of fb's 4.7 MHz beat against ref), the PFD's power is averaged over 64
+  whole reference cycles, and the step cap is 1 ns. At tt the CPU went from 627 to 108 s, drift_mv from
+  6.0122e-05 to 6.0164e-05 mV, pfd_mw from 0.17748 to 0.17772 mW and vpre_v stayed at 0.85579 V. At fs it
+  went from 516 to 113 s, with drift_mv 0.0160415 and 0.0160417 mV, pfd_mw 0.16471 and 0.1649 mW, and
+  vpre_v 0.81398 V both ways. The power moved by about 0.1 %, from the shorter average and the coarser
+  cap.
+- **Bench div took 712 s of CPU at tt and 518 s at ss (signoff sim div, machine shared with other
+  runs).** Cause: each point of the search is a 130-cycle transient of the whole deck at 50 steps a
+  cycle, about 300 MOSFETs at every step (the chain 155, the bias cell 66, the idle pump 44 and the
+  oscillator 31, even when it is off), at 3.4 Newton iterations a point. That is about 51 s a point, and
+  tt needed 9 points with 20 % steps. Each run of part 1 took 76 s for 30 ns. Fix, partial: the sweep now
+  climbs in 40 % steps and halves four times, which lands on the same 2.5 % grid. Part 1 counts fb from
+  4 ns and ends at 25 ns. tt then needed 8 points (9 before) and ss 7, as before. At ff the sweep ran
+  10 points and read 167.5 % (773 s of CPU). By count (not rerun with the old sweep), the old one would
+  have used up its 12 points there at 165 % with the last halving left out. At the slow-cold crossing it
+  read 10 %, as before, in 6 points where the old sweep takes 5. At tt the CPU went from 712 to 643 s and
+  at ss from 518 to 512 s, with fosc, amp_mv, osc_div32_ok, fdiv_max_ghz and headroom_pct unchanged at
+  both corners (92.5 % at tt, 40 % at ss). fb_slew_ps moved from 29.34 to 29.38 ps at tt and from 36.93
+  to 36.89 ps at ss, because an earlier fb edge is measured. Runs of 100 cycles that judged the first fb
+  period after the start read 90 % at tt. At 10.8 GHz that period was 32.7 input periods and the next two
+  32.0, so the 130-cycle runs stay. The rest of the cost is the step rule, the resolution and the start
+  of each run from its .ic.
+
+## Run time of benches osc and spe
+
+- **Bench spe took 381 s of CPU at tt, and 369 s of wall time a mismatch sample in the CI run (signoff
+  sim at tt, before).** Cause: thirteen transients, each from an operating point that went through
+  gmin stepping (about 2000 iterations, 3 to 5 s), and six 4 ns Kvco transients that carried the
+  whole pump and PFD at 4 ps steps. Fix: a nodeset on the pump's error amplifier (vc, its Miller node
+  and the two first-stage outputs), which brings each operating point to about 70 iterations; one
+  extra varactor for each held vctrl, so the Kvco needs two 2.4 ns runs with the clocks held off; and
+  the 200 ps step limit of the note on sample 8. 254 s of CPU at tt after (signoff sim, the machine
+  shared with other runs both times), with the same figures within 0.23 ps and 0.1 MHz/V. The six
+  49 ns pump runs are now nearly all of it, about 2800 time points each, most of them at the clock
+  edges under chgtol 1e-17.
+- **Bench osc took 395 s of CPU at tt (signoff sim, before).** Cause: 41 runs of 4.3 ns at the 3.3 ps
+  step that 50 steps a cycle need, each starting from a 0.5 pC kick and read after 2.8 ns. Fix: a
+  0.75 pC kick and the same 1.5 ns window read after 2.0 ns, in 3.5 ns runs: 327 s at tt, 284 s at ss
+  and 473 s at ff, with other runs sharing the machine. Against the runs before (tt) and the CI run of
+  4e285b8 (ss, ff), no band's frequency moved by more than 0.4 MHz (0.008 %) or its amplitude by
+  more than 0.12 %, stress_v by 0.5 mV, Kvco by up to 0.6 MHz/V and vctrl_5g by 0.6 mV. The kick's size alone moved the old reading after 2.8 ns
+  by 0.15 MHz (tt, band 0, 0.5 against 0.75 pC), so these moves are of the bench's own settling. The
+  rest stands on 41 runs, each from its own operating point, at one step limit for the whole run: the
+  varactor gates take about 340 ns to settle after a vctrl step and the bank's off switch nodes hang
+  on leakage, so a run cannot move to another band or control voltage.
+
+## Bench loop: the step, the ten cycles and the run time
+
+- **A 100 ps reference step made inside the settling run moved the settled offset by +18.7 ps (bench
+  loop at tt, pll_ctrl in the run, 50 ps step limit, default charge tolerance).** Before the step the
+  offset was -18.3 ps; 0.6 us after it the error sat at +0.4 ps and stayed there for the rest of the
+  4 us. A pure phase step leaves vctrl where it was, so the loop must come back to the same offset.
+  Cause: the default numerics' charge per cycle is a ragged function of the phase error (see the R-8
+  note above), with more than one zero crossing, and the step moved the loop from one to another. A
+  comparison with the model reads 21.8 % at tt from this. Tried: the step in a run of its own with
+  chgtol 1e-17 and a 200 ps step limit, started in lock (27.4 % at tt, edge-to-edge noise of +-15 ps
+  through div8's output stage, 1734 s of wall time). Not fixed: the step stays inside the settling run
+  and row model_agreement stays open (the leitclock attempts record for the model's agreement).
+- **The ten-cycle run spent a third of its time on a warm-up that was simulated twice (bench loop, tt:
+  229 s for the first pass, 547 s for the second).** The first pass only found fb's edges so that the
+  second could place ref 100 ps ahead of fb. Fix: one run that stops once the dividers run, measures fb's
+  period and the input buffer's delay with meas, moves ref's pulse and the hold and switch releases with
+  alter, and resumes. fb counts 32 from its first edge at 2.9 ns, so the warm-up is 8 ns plus two fb
+  edges instead of 30 ns.
+- **An 8 ps step limit in the ten-cycle run (25 steps an oscillator cycle) read fb's period as 6.426 ns
+  against 6.401 ns with 4 ps (scratch copy of the tt run).** Trapezoidal integration runs an LC tank
+  slow by about (2 pi/25)^2/12 at that step, so the loop would not start in lock. Fix: kept 4 ps (50
+  steps a cycle).
+- **ngspice's device bypass (.options bypass=1) saved 7 % of the settling run's load time (scratch
+  0.3 us copy at tt: 32.4 against 37.3 s), so the deck does without it.** The matrix load is three
+  quarters of that run's time (25 k points a microsecond, 3.4 iterations a point, 1.25 ms an iteration
+  for about 200 transistors on a loaded machine).
+
+## The logic bench's and the cold start's CPU time
+
+- **The logic bench took 1571 s of CPU and the cold start inside bench model 117 s at tt (tb/logic_bench.py
+  in a scratch folder, and cosim.cold_start on bench model's tt parameters, both on the code before
+  this note).** Causes, from ngspice's run statistics and a perf profile: every call of an OpenVAF
+  model type sits in an OpenMP parallel region whose barrier makes a futex system call even on one
+  thread, and libgomp and the kernel took 40 % of the profile with three model types loaded; ref's
+  falling edge opened the edge ring's window as its rising edge did; the harness took fb4 and clk
+  through a bridge and back; after the close the cold start's 100 ps step bound restarted the step
+  64 times a cycle (52 k points a microsecond, see bench model's run time above); and the search
+  ran with a 1 ns step bound. Fix: oscillator, pump and filter in one
+  OpenVAF module (model/pllcore.va), which took a 20 us logic case from 13.0 to 8.8 s of CPU at the
+  same points; ref's window opens on rising edges only (20 % fewer points in lock); fb4 and clk go to
+  the harness as digital nodes; the cold start bounds its step at 500 ps with fb's window opened
+  520 ps ahead (25 k points a microsecond after the close); the search's step bound is 3.2 ns as in the logic bench; and Verilator's runtime is
+  compiled without optimisation (a harness build fell from 21 to 17 s of CPU). The logic bench then
+  took 842 s of CPU with every case passing as before, and the cold start 65 s with its build, with
+  the same band (6), search end (125.586 us) and close; its lock time moved from 1.05 to 1.10 us and
+  its tail deviation from 1.8 to 2.8 ps, inside the 32 ps ring's placement of an edge. Open: about
+  four Newton iterations a time point in these decks against two without bridges. Each adc_bridge on
+  a node that moves adds about half an iteration (a scratch run of the model alone: 2.07 a point
+  with none, 2.76 with one on fb, 3.9 with the model's own), and the reference's four pulse corners
+  each restart the step, 27 points a cycle during the search. A reference high for only 10 ps, tried
+  to merge its corners, changed the search's outcome at tt (band 9 instead of 6) and was not kept.
+
+## Bench spe's hold flop at the operating point
+
+- **Sample 9 read 7.932 ps at vctrl 0.85 V against 6.678 ps before the nodeset on the pump's error
+  amplifier (signoff sim of bench spe with its ten samples at tt).** Cause: the master of the PFD's
+  hold retiming flop holds either state at DC, and the new operating point of the path run and of both
+  0.85 V pump runs came up with hold retimed high, so the PFD skipped the first compared edge and the
+  7th cycle had settled less far. Fix: .ic on that master at hold's level, which the operating point
+  keeps (a nodeset there did not hold in the transient's operating point). Scratch rerun of sample 9:
+  hold retimed low in every run, 7.022 ps at 0.85 V. The ten samples and the corners above ran
+  before the .ic went in.
