@@ -42,8 +42,9 @@ TEN_CYCLES = 10
 TEN_WARM = 8e-9            # fb runs at 32 oscillator periods from its first edge (about 3 ns, tt)
 TEN_PAUSE = 1e-9 + 2.75 * PERIOD   # ref's source low, two fb edges after TEN_WARM: the run stops here
 
-# Settling run numerics (design review, finding R-8; the design failures, bench loop)
-OPTIONS, MAX_STEP = "", "50p"
+# Settling run numerics (design review, finding R-8; the design failures, bench loop): 50 ps from just
+# before each pair of PFD edges to 2 ns after (model/stepcap.va), up to 1 ns between
+OPTIONS, MAX_STEP, FINE_STEP = "", "1n", "50p"
 
 ROOT = os.getcwd()
 LEVEL_FILES = ["blocks/coil.spice", "blocks/osc.spice", "blocks/divider.spice", "blocks/pll.spice",
@@ -181,10 +182,12 @@ Bq4 fb4 0 v = v(en)/2*(1 + tanh(50*sin((2*pi*{FREF}*time + v(phi))/4)))"""
 
 def settling_deck(band, coef, vdd, so_path, t_swap, t_stop):
     import cosim
+    import pllmodel
 
     # While hold is high the block's excess phase stands still, so the first edge the PFD compares
     # after pll_ctrl releases it finds fb about STEP_PS behind ref (before the drivers' delays).
     phi0 = -2 * np.pi * FREF * (STEP_PS + 20.0) * 1e-12
+    load = "pre_osdi " + pllmodel.compile_osdi(modules=("stepcap",))[0] + "\n"
     return f"""
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -197,8 +200,11 @@ Xrefdiv vdd 0 ref clk refdiv2
 {loop_blocks("psel0 psel1")}
 {phase_block(band, coef, vdd, f"1 - v(hold)/{vdd}")}
 .ic v(phi)={phi0} v(vctrl)={V_PRESET}
+Nstep phi stepcap
+.model stepcap stepcap t_swap={t_swap:.6e} step={STEP_PS * 1e-12:.3e} fine={FINE_STEP} coarse={MAX_STEP}
 {control_block(OPTIONS, MAX_STEP, t_stop, "settle.txt",
-               "eprint " + " ".join("d_" + n for n in cosim.CONTROLS) + " > events.txt")}
+               "eprint " + " ".join("d_" + n for n in cosim.CONTROLS) + " > events.txt",
+               pre=load)}
 """
 
 
@@ -209,11 +215,11 @@ Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
 Xlf vctrl 0 preset presetb vpre {cell('lf')}"""
 
 
-def control_block(options, max_step, t_stop, out, extra=""):
+def control_block(options, max_step, t_stop, out, extra="", pre=""):
     return f"""{options}
 .tran 5p {t_stop} 0 {max_step}
 .control
-* XSPICE devices would cut trtol to 1, which shortens every step and buys no accuracy here
+{pre}* XSPICE devices would cut trtol to 1, which shortens every step and buys no accuracy here
 set xtrtol=7
 save v(ref) v(fb) v(vctrl)
 run

@@ -117,13 +117,13 @@ def holding_bands(params):
 
 
 # ---- OpenVAF modules ----------------------------------------------------------------------------
-def compile_osdi(folder=None):
-    """The model's modules compiled into folder (default build/osdi of the project), each rebuilt when
-    older than its source; returns the .osdi paths."""
+def compile_osdi(folder=None, modules=MODULES):
+    """The model's modules (or those named) compiled into folder (default build/osdi of the project),
+    each rebuilt when older than its source; returns the .osdi paths."""
     folder = folder or os.path.join(os.path.dirname(HERE), "build", "osdi")
     os.makedirs(folder, exist_ok=True)
     paths = []
-    for name in MODULES:
+    for name in modules:
         src = os.path.join(HERE, f"{name}.va")
         out = os.path.abspath(os.path.join(folder, f"{name}.osdi"))
         paths.append(out)

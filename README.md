@@ -94,7 +94,8 @@ microsecond (design review, finding DR-7). In the settling run the PFD, pump, fi
 buffer and refdiv2 are transistors, the oscillator and dividers one phase-domain block fitted to this
 corner's oscillator, and pll_ctrl runs in d_cosim on refdiv2's clock: the bus writes the band in manual
 mode, and the sequencer enables the bias, presets vctrl, closes the loop and releases the PFD (about
-2.57 µs), with no source on hold, preset or presetb (DR-11). Once settled, at 4.8 µs, every reference
+2.57 µs), with no source on hold, preset or presetb (DR-11). Its step is bounded at 50 ps from just before each pair of PFD edges to
+2 ns after them, and at 1 ns between (model/stepcap.va). Once settled, at 4.8 µs, every reference
 edge comes 100 ps later, and the model makes the same step on this corner's pump, filter, PFD and band
 (row model_agreement). The ten-cycle run has every block on transistors, started in lock, and places
 ref 100 ps ahead of fb by stopping once the dividers run and resuming with ref moved.

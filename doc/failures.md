@@ -579,6 +579,15 @@ Scratch-run figures that the netlists carried in their headers until the review 
   0.3 us copy at tt: 32.4 against 37.3 s), so the deck does without it.** The matrix load is three
   quarters of that run's time (25 k points a microsecond, 3.4 iterations a point, 1.25 ms an iteration
   for about 200 transistors on a loaded machine).
+- **The settling run held its 50 ps step bound through the whole reference period, where the pump
+  switches for about a third of it (bench loop at tt: 161 k points for 8.85 us with the bound below,
+  about 25 k a microsecond before).** Fix: the bound comes from a small OpenVAF device
+  (model/stepcap.va) that knows ref's edges from its source and fb's from the phase block's excess
+  phase, and holds 50 ps from 0.3 ns before the earlier edge to 2 ns after the later, up to 1 ns
+  between. Where the pump switches the run keeps the numerics the R-8 note describes. Same tt run
+  (signoff sim of bench loop at tt, idle machine): settled offset -17.23 ps against -18.34, model error
+  20.97 % against 21.81 %, the step's end +17.65 ps, settling run 407 s of wall time; the ten-cycle run
+  took 133 s and the whole bench 574 s of CPU.
 
 ## The logic bench's and the cold start's CPU time
 
