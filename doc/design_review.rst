@@ -89,7 +89,8 @@ Review of the plan
        short transients, each from its own operating point: one transient with vctrl stepped read Kvco
        16 % low, because the varactor's gates settle with about 120 ns after a step.
      - The command benches print their own wall time (model_wall_s, logic_wall_s) and .ci/run prints the
-       check's wall and CPU time; the README records them.
+       check's wall and CPU time; the README records them. Clean-clone CI run of 0e59822: 1658 s of wall
+       time on 8 cores and 10685 s of CPU (178 core-minutes), bench model 178 to 219 s a corner.
    * - DR-11
      - Nothing drove presetb, and no run drove the analog blocks from the logic.
      - serious

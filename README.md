@@ -35,58 +35,63 @@ measurements and then `signoff run signoff/pll.toml`. The figures below name the
 "Schematic" means the blocks' hand-written netlists with junction areas and wire loads (nothing is drawn
 yet); "model" means the behavioural loop on parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 4e285b8
-on 2026-12-22 (8 cores), whose signoff report is build/signoff/pll/spec/table.md. "Worst" is the worst value over
-the corners (tt, ss, ff, sf, fs) and the mismatch samples the row runs at; "from" says whether the figure
-comes from the schematics or from the model on parameters measured from them. The verdict is SIGNOFF OPEN:
-every row that failed stands on signoff/pending. The static phase error's ten samples gave no figure at
-sample 8 (ngspice: timestep too small), a row already open.
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 0e59822
+on 2026-12-22 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
+benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
+fs) and the mismatch samples the row runs at; "from" says what the row's bench simulates: the blocks'
+schematics, the behavioural model on parameters measured from them, or the logic. The verdict is SIGNOFF
+OPEN: every row that failed stands on signoff/pending. The static phase error's ten samples gave no
+figure at samples 3 and 7 (ngspice: timestep too small), a row already open.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
 | Lowest frequency reached, any band, control 0.4 to 1.3 V | at most 4.9 GHz | 4.6654 GHz | ff | schematic | met on the schematic |
-| Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4036 GHz | ss | schematic | met on the schematic |
-| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.185 % | ss | schematic | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2479 V | ff | schematic | missed on the schematic (stretch) |
+| Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4038 GHz | ss | schematic | met on the schematic |
+| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.174 % | ss | schematic | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2484 V | ff | schematic | missed on the schematic (stretch) |
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 1.0374 % | ss | schematic | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.581 % | tt sample 7 | schematic | met on the schematic |
-| Static phase error at the worst control voltage, leakage included | at most 25 ps | 45.714 ps | fs | schematic | missed on the schematic |
-| Static phase error, every mismatch sample | at most 25 ps | ps |  | schematic | not measured |
-| Static phase error, stretch limit | at most 10 ps | 45.714 ps | fs | schematic | missed on the schematic (stretch) |
-| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -49.4 dBc | ff | schematic | met on the schematic |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps | 45.662 ps | fs | schematic | missed on the schematic |
+| Static phase error, every mismatch sample | at most 25 ps |  |  | schematic | not measured |
+| Static phase error, stretch limit | at most 10 ps | 45.662 ps | fs | schematic | missed on the schematic (stretch) |
+| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -49.5 dBc | ff | schematic | met on the schematic |
 | Output duty cycle at the differential crossing | at least 48, at most 52 % | 49.996 % | ff | schematic | met on the schematic |
 | Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.772 % | tt sample 12 | schematic | met on the schematic |
 | Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.54 deg | ss | model | met on the schematic |
 | Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 2.2306 MHz | fs | model | met on the schematic |
-| Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
+| Lock from a preset band and the preset control voltage | at most 4 us | 1.365 us | ss | model | met on the schematic |
 | Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
-| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2591 ps | tt | model | met on the schematic |
-| Integrated jitter, stretch limit | at most 0.3 ps | 0.2591 ps | tt | model | met on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2589 ps | tt | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.2589 ps | tt | model | met on the schematic (stretch) |
 | Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
 | Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
 | Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
 | The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | % |  | schematic | not measured |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 20.97 % | tt | schematic | missed on the schematic |
 | Power of the whole loop on transistors | at most 36 mW | 26.71 mW | tt | schematic | met on the schematic |
 | Power of the whole loop, stretch limit | at most 20 mW | 26.71 mW | tt | schematic | missed on the schematic (stretch) |
-| Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | schematic | met |
-| Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | schematic | met |
-| Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | schematic | met |
-| Routing and DRC violations of the logic's layout | at most 0 |  |  | schematic | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | ns |  | schematic | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | ns |  | schematic | not measured |
-| Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | schematic | not measured |
+| Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
+| Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | logic around the model | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | logic (Icarus) | met |
+| Routing and DRC violations of the logic's layout | at most 0 |  |  | logic's layout | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
+| Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
+| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 21.94 ps | ss | schematic | met on the schematic |
 | Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.016042 mV | fs | schematic | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
 Bench loop at the five corners, same run: the settling run locked at every corner with settled offsets
-of -34.3 ps (tt), +3.3 ps (ss), -17.1 ps (ff), -10.8 ps (sf) and -5.4 ps (fs); the ten transistor cycles
-counted 32 in every feedback period and corrected in the right sense at every corner, and the loop drew
-26.71 mW at tt (21.17 ss, 33.90 ff, 25.08 sf, 24.63 fs). Bench model printed its bandwidth for the three
-bands that hold 5 GHz at each corner, 1.80 to 2.23 MHz, with phase margins of 57.5 to 59.7 degrees, and
-jitter of 0.231 to 0.259 ps. The logic bench passed all nine cases (837 s of wall time, 1238 s of CPU).
-Bench model took 426 to 482 s of wall time a corner.
+of -17.23 ps (tt), +21.94 ps (ss), -5.92 ps (ff), +1.34 ps (sf) and +12.02 ps (fs), and locked 0.41 to
+0.77 µs after pll_ctrl released it; after the 100 ps reference step the transistor loop's response
+differed from the model's by 20.97 % of the step at tt and 9.33 to 12.83 % at the other corners (row
+model_agreement, open at tt). The ten transistor cycles counted 32 in every feedback period and corrected
+in the right sense at every corner, and the loop drew 26.71 mW at tt (21.17 ss, 33.89 ff, 25.10 sf,
+24.64 fs). Bench model printed its bandwidth for the three bands that hold 5 GHz at each corner, 1.80
+to 2.23 MHz, with phase margins of 57.5 to 59.7 degrees, and jitter of 0.231 to 0.259 ps. The logic
+bench passed all nine cases (316 s of wall time, 326 s of CPU). Bench model took 178 to 219 s of wall
+time a corner, bench loop 577 to 831 s.
 
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
 8 µs of settling and step would take about 2.7 hours a corner at 1194 s of wall time per simulated
@@ -99,10 +104,9 @@ mode, and the sequencer enables the bias, presets vctrl, closes the loop and rel
 edge comes 100 ps later, and the model makes the same step on this corner's pump, filter, PFD and band
 (row model_agreement). The ten-cycle run has every block on transistors, started in lock, and places
 ref 100 ps ahead of fb by stopping once the dividers run and resuming with ref moved.
-doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from signoff sim of bench loop
-at tt on 2026-12-22). The step response misses the 20 % row by the settling run's numerics (21.8 % at tt,
-18.0 % at sf, same runs): the default charge tolerance lets the loop settle 18.7 ps from its earlier
-offset after a pure phase step (doc/attempts/model_agreement.md).
+doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from the CI run above). The step response misses the 20 % row at tt by the settling run's numerics (20.97 % at tt,
+9.33 to 12.83 % at the other corners, in the CI run above): the default charge tolerance lets the loop at tt
+settle 17.65 ps from its offset of -17.23 ps after a pure phase step (doc/attempts/model_agreement.md).
 
 Open budget items of the plan (no row of the specification):
 
@@ -244,17 +248,18 @@ output phase noise by source at tt.
     make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
     make build        # lint and synthesise the logic, compile the model's Verilog-A
     make tests        # the tests of the project's own measurements (pytest)
-    make bench-logic  # the logic bench (about 14 CPU-minutes, two ngspice runs at once)
+    make bench-logic  # the logic bench (about 6 CPU-minutes, two ngspice runs at once)
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 4043 s (67 minutes) of wall time on 8 cores and 28799 s of CPU (480
-core-minutes): the rows 3250 s, the three faults 723 s. That is over the aim of 30 minutes and far over
-the 200 core-minutes that a 2-core machine could finish within CI's 120 minutes. The largest parts are
-bench loop at five corners (its ten transistor cycles), bench model at five corners and again under the
-filter fault (426 to 482 s of wall time a corner with four ngspice runs at once), and the logic bench
-(1238 s of CPU).
+The run named above took 1658 s (28 minutes) of wall time on 8 cores and 10685 s of CPU (178
+core-minutes), as .ci/run printed them: the rows 1449 s of wall time, the three faults 196 s. That is
+within the aim of 30 minutes, and within the 200 core-minutes that a 2-core machine could finish inside
+CI's 120 minutes. The largest parts are bench loop at five corners (3461 s of its runs' wall time
+summed, the settling run and the ten transistor cycles side by side), bench spe at five corners and
+ten samples (1837 s), bench div (1043 s) and bench model (977 s); every bench run's wall time is
+printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.

@@ -586,7 +586,7 @@ Scratch-run figures that the netlists carried in their headers until the review 
   phase, and holds 50 ps from 0.3 ns before the earlier edge to 2 ns after the later, up to 1 ns
   between. Where the pump switches the run keeps the numerics the R-8 note describes. Same tt run
   (signoff sim of bench loop at tt, idle machine): settled offset -17.23 ps against -18.34, model error
-  20.97 % against 21.81 %, the step's end +17.65 ps, settling run 407 s of wall time; the ten-cycle run
+  20.97 % against 21.81 %, the error 4 us after the step 17.65 ps from the offset, settling run 407 s of wall time; the ten-cycle run
   took 133 s and the whole bench 574 s of CPU.
 
 ## The logic bench's and the cold start's CPU time

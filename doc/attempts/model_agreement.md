@@ -48,3 +48,9 @@ The difference comes from the transistor run's numerics, not from the loop. Nume
 the offset unique (2 ps steps or chgtol 1e-17 at 100 ps or less) cost three times the settling run or
 more, at five corners, against a check that must stay near 200 core-minutes. The row stays on the
 pending list with attempt 2 in CI.
+
+Clean-clone CI run of 0e59822, attempt 2's bench with the settling run's 50 ps bound held only around
+the PFD's edges (model/stepcap.va): 20.97 % at tt, 9.33 % at ss, 12.82 % at ff, 10.19 % at sf and
+12.83 % at fs. At tt the loop's offset was -17.23 ps before the step, and 4 us after it the error
+sat 17.65 ps from that offset; at the other corners it ended within 2.2 ps of its offset (step_end_ps
+of bench loop). The row is met at four corners and missed at tt.
