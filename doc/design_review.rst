@@ -181,6 +181,8 @@ Review of the first loop
        switching charge (a 7 fC jump between −12 and −10 ps of error at sf; smooth at 0.17 fC/ps with
        2 ps steps). The same ragged charge let a 100 ps reference step move the settled offset by
        18.7 ps at tt. Finer numerics cost three times the settling run or more at five corners, so the
-       settling run keeps the defaults, whose wander stays inside the 20 ps lock window.
+       settling run keeps the default charge tolerance and the 50 ps step bound around the PFD's
+       edges (1 ns between them, model/stepcap.va), whose wander stays inside the 20 ps lock window.
      - Scratch charge sweeps and the sf rerun, recorded in doc/failures.md (bench loop); row
-       model_agreement, open (doc/attempts/model_agreement.md).
+       model_agreement, open at tt only in the clean-clone CI run of 0e59822 (20.97 %; the step moved
+       the offset 17.65 ps there, 1.75 to 5.65 ps at the other corners; doc/attempts/model_agreement.md).

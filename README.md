@@ -99,13 +99,14 @@ microsecond (design review, finding DR-7). In the settling run the PFD, pump, fi
 buffer and refdiv2 are transistors, the oscillator and dividers one phase-domain block fitted to this
 corner's oscillator, and pll_ctrl runs in d_cosim on refdiv2's clock: the bus writes the band in manual
 mode, and the sequencer enables the bias, presets vctrl, closes the loop and releases the PFD (about
-2.57 µs), with no source on hold, preset or presetb (DR-11). Its step is bounded at 50 ps from just before each pair of PFD edges to
-2 ns after them, and at 1 ns between (model/stepcap.va). Once settled, at 4.8 µs, every reference
+2.57 µs), with no source on hold, preset or presetb (DR-11). Its step is bounded at 50 ps from just
+before each pair of PFD edges to 2 ns after them, and at 1 ns between (model/stepcap.va). Once settled, at 4.8 µs, every reference
 edge comes 100 ps later, and the model makes the same step on this corner's pump, filter, PFD and band
 (row model_agreement). The ten-cycle run has every block on transistors, started in lock, and places
 ref 100 ps ahead of fb by stopping once the dividers run and resuming with ref moved.
-doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from the CI run above). The step response misses the 20 % row at tt by the settling run's numerics (20.97 % at tt,
-9.33 to 12.83 % at the other corners, in the CI run above): the default charge tolerance lets the loop at tt
+doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from the CI run above). The
+step response misses the 20 % row at tt by the settling run's numerics (20.97 % at tt, 9.33 to 12.83 %
+at the other corners, in the CI run above): the default charge tolerance lets the loop at tt
 settle 17.65 ps from its offset of -17.23 ps after a pure phase step (doc/attempts/model_agreement.md).
 
 Open budget items of the plan (no row of the specification):
@@ -255,8 +256,8 @@ output phase noise by source at tt.
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
 The run named above took 1658 s (28 minutes) of wall time on 8 cores and 10685 s of CPU (178
 core-minutes), as .ci/run printed them: the rows 1449 s of wall time, the three faults 196 s. That is
-within the aim of 30 minutes, and within the 200 core-minutes that a 2-core machine could finish inside
-CI's 120 minutes. The largest parts are bench loop at five corners (3461 s of its runs' wall time
+within the aim of 30 minutes and under the 200 core-minutes set so that a 2-core machine finishes inside
+CI's 120 minutes (the check has not been run on 2 cores; CPU time on a fuller or emptier machine differs). The largest parts are bench loop at five corners (3461 s of its runs' wall time
 summed, the settling run and the ten transistor cycles side by side), bench spe at five corners and
 ten samples (1837 s), bench div (1043 s) and bench model (977 s); every bench run's wall time is
 printed after the signoff run.
@@ -272,7 +273,7 @@ tests/cases/model_tt.json with the tt parameters the logic bench starts from, te
 planted bugs), doc/. flow/, sw/ and layout/ are to come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
-settling run at tt with pll_ctrl and the step, model/plot_lock.py, from signoff sim of bench loop at tt),
+settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0e59822),
 doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
 signoff sim, 2026-12-22).
 

@@ -52,5 +52,5 @@ pending list with attempt 2 in CI.
 Clean-clone CI run of 0e59822, attempt 2's bench with the settling run's 50 ps bound held only around
 the PFD's edges (model/stepcap.va): 20.97 % at tt, 9.33 % at ss, 12.82 % at ff, 10.19 % at sf and
 12.83 % at fs. At tt the loop's offset was -17.23 ps before the step, and 4 us after it the error
-sat 17.65 ps from that offset; at the other corners it ended within 2.2 ps of its offset (step_end_ps
-of bench loop). The row is met at four corners and missed at tt.
+sat 17.65 ps from that offset; at the other corners it ended 1.75 to 5.65 ps from its offset
+(step_end_ps of bench loop: ss 2.16, ff -5.65, sf 2.20, fs 1.75 ps). The row is met at four corners and missed at tt.
