@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop  # noqa: E402
+import runner  # noqa: E402
 import measure  # noqa: E402
 import phase  # noqa: E402
 import pllmodel  # noqa: E402
@@ -119,7 +119,7 @@ def worst_band(results):
 
 
 def open_loop(params, band, kvco, osdi):
-    folder = os.path.join(loop.env("SIGNOFF_DIR"), f"ol_b{band}")
+    folder = os.path.join(runner.env("SIGNOFF_DIR"), f"ol_b{band}")
     pllmodel.run(folder, open_loop_deck(params, kvco, osdi), ["openloop.txt"])
     data = np.loadtxt(os.path.join(folder, "openloop.txt"), ndmin=2)
     return loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
@@ -235,10 +235,10 @@ def main():
     # Every ngspice below inherits this: with the OpenVAF modules loaded, OpenMP has been seen to take
     # about half of a model run although the decks set num_threads=1.
     os.environ["OMP_NUM_THREADS"] = "1"
-    vdd = float(loop.env("SIGNOFF_VDD"))
+    vdd = float(runner.env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     temp = os.environ.get("SIGNOFF_TEMP")
-    out_dir = loop.env("SIGNOFF_DIR")
+    out_dir = runner.env("SIGNOFF_DIR")
     failed = []
 
     # block runs at this corner
@@ -271,7 +271,7 @@ def main():
             print(f"band{band}_kvco_mhzv = {holding[band][1] / 1e6:.2f}")
     print(f"bands_holding = {len(holding)}")
     if not holding:
-        raise loop.SimFailed("no band holds 5.0 GHz over 0.4-1.3 V at this corner")
+        raise runner.SimFailed("no band holds 5.0 GHz over 0.4-1.3 V at this corner")
 
     # open loop of every band that holds 5 GHz, checked against the closed form
     import budget
@@ -311,8 +311,8 @@ def main():
     sys.path.insert(0, os.path.join(ROOT, "tb"))
     import cosim
     with ThreadPoolExecutor(max(1, measure.PARALLEL - 1)) as pool:
-        cal = pool.submit(cosim.cold_start, params, out_dir, loop.run_deck)
-        jit = pool.submit(budget.jitter, params, out_dir, loop.run_deck) if hasattr(budget, "jitter") else None
+        cal = pool.submit(cosim.cold_start, params, out_dir, runner.run_deck)
+        jit = pool.submit(budget.jitter, params, out_dir, runner.run_deck) if hasattr(budget, "jitter") else None
         lock = pool.submit(lock_run, params, band, os.path.join(out_dir, "lock"))
         off = pool.submit(off_run, params, band, os.path.join(out_dir, "off250"))
         lock, off, cal = lock.result(), off.result(), cal.result()

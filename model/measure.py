@@ -1,7 +1,7 @@
 """Block runs at one corner that give the behavioural model its parameters.
 
 Each run is a transistor deck at the corner that signoff sets up (SIGNOFF_HEADER, SIGNOFF_NETLIST),
-written and run by model/loop.py's run_deck, up to four at a time. measure_all() returns the
+written and run by model/runner.py's run_deck, up to four at a time. measure_all() returns the
 parameter set of model/pllmodel.py; the reduction of each run's output is a function of its own so
 that tests can feed it a known answer.
 """
@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop  # noqa: E402
+import runner  # noqa: E402
 import pllmodel  # noqa: E402
 
 FREF = 156.25e6
@@ -150,7 +150,7 @@ def read_sweep(folder, source, spans):
 
 def measure_pump(vdd):
     outputs = [f"{source}_{name}.txt" for source, spans in PUMP_SWEEPS.items() for name in spans]
-    folder, log, _ = loop.run_deck("m_pump", pump_deck(vdd), outputs)
+    folder, log, _ = runner.run_deck("m_pump", pump_deck(vdd), outputs)
     out = pump_figures(*(read_sweep(folder, source, spans) for source, spans in PUMP_SWEEPS.items()))
     for k in ("vpre00", "vpre01", "vpre10"):
         out[k] = echoed(log, k)
@@ -229,7 +229,7 @@ def switch_ron(g_on, r):
 
 
 def measure_filter(vdd, vpre):
-    folder, log, _ = loop.run_deck("m_lf", lf_deck(vdd, vpre), ["lf_ac.txt"])
+    folder, log, _ = runner.run_deck("m_lf", lf_deck(vdd, vpre), ["lf_ac.txt"])
     data = np.loadtxt(os.path.join(folder, "lf_ac.txt"), ndmin=2)
     if data.shape[1] < 3:
         raise ValueError("lf_ac.txt: expected a complex current")
@@ -295,7 +295,7 @@ def reset_figure(t, up, dn, vdd, after):
 
 
 def measure_pfd(vdd):
-    folder, _, _ = loop.run_deck("m_pfd", pfd_deck(vdd), ["pfd.txt"])
+    folder, _, _ = runner.run_deck("m_pfd", pfd_deck(vdd), ["pfd.txt"])
     t, (up, dn) = read_columns(os.path.join(folder, "pfd.txt"), 2)
     wu, wd = reset_figure(t, up, dn, vdd, after=6e-9 + 1 / FREF)
     return {"reset_up": wu, "reset_dn": wd, "reset": (wu + wd) / 2}
@@ -405,14 +405,14 @@ def check_points(band, points, levels):
 
 def measure_band(vdd, band, levels, name=None):
     """The band's frequencies at levels, from one transistor run."""
-    _, log, _ = loop.run_deck(name or f"m_osc_b{band}", osc_deck(vdd, band, levels))
+    _, log, _ = runner.run_deck(name or f"m_osc_b{band}", osc_deck(vdd, band, levels))
     return check_points(band, osc_points(log), levels)
 
 
 def measure_bands(vdd, bands, levels, name, f_floor=None):
     """{band: frequencies at levels} for several bands in one transistor run (f_floor as in
     osc_bands_deck)."""
-    _, log, _ = loop.run_deck(name, osc_bands_deck(vdd, bands, levels, f_floor=f_floor))
+    _, log, _ = runner.run_deck(name, osc_bands_deck(vdd, bands, levels, f_floor=f_floor))
     points = band_points(log)
     if sorted(points) != sorted(bands):
         raise ValueError(f"oscillator: the run {name} measured bands {sorted(points)}, not {sorted(bands)}")
@@ -497,10 +497,10 @@ def measure_all(vdd, corner="", temp=None):
 
 
 def main():
-    vdd = float(loop.env("SIGNOFF_VDD"))
+    vdd = float(runner.env("SIGNOFF_VDD"))
     temp = os.environ.get("SIGNOFF_TEMP")
     params = measure_all(vdd, os.environ.get("SIGNOFF_CORNER", ""), float(temp) if temp else None)
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(loop.env("SIGNOFF_DIR"), "params.json")
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(runner.env("SIGNOFF_DIR"), "params.json")
     pllmodel.save_params(params, out, generated_by=f"model/measure.py at corner {params['corner']}")
     print(f"wrote {out}")
     return 0
