@@ -1,7 +1,7 @@
 hold: the design review's test of DR-1, vctrl held at vpre while the search holds the PFD
 * pfd, cp, lf and bias with hold and preset high, ref at 156.25 MHz and fb 3 % fast. The held PFD keeps
 * the pump idle while the filter's switch presets vctrl, so vctrl must stay at vpre. drift_mv is the
-* largest |vctrl - vpre| from 0.1 to 0.53 us: two periods of fb's 4.7 MHz beat against ref, so fb's
+* largest |vctrl - vpre| from 30 to 457 ns: two periods of fb's 4.7 MHz beat against ref, so fb's
 * edges pass every phase of ref twice.
 * A second PFD with its own supply runs free with ref on both inputs, as in lock, for its power over 64
 * reference cycles. Its reset pulse is not measured here.
@@ -46,18 +46,19 @@ Cdb2 db2 vss 15f
 
 * The run starts from its DC point with the switch closed, so vctrl starts at vpre (the switch and
 * the filter's 32 pF: 45 ns). The clock edges set the steps: a 1 ns cap in place of 100 ps left the
-* drift as it was and moved the power by 0.04 %.
-.tran 20p 0.53u 0 1n
+* drift as it was and moved the power by 0.04 %. After the first 25 ns, |vctrl - vpre| shows the same
+* edge glitches in every 25 ns slice, so the window starts at 30 ns.
+.tran 20p 0.46u 0 1n
 
 .control
 run
 let dd = abs(v(vctrl) - v(vpre))
 let dmax = -1
-meas tran dmax max dd from=0.1u to=0.53u
+meas tran dmax max dd from=30n to=457n
 let ipd = 1
-meas tran ipd avg i(Vdd2) from=0.1u to=0.5096u
+meas tran ipd avg i(Vdd2) from=40n to=449.6n
 let vpav = -1
-meas tran vpav avg v(vpre) from=0.1u to=0.53u
+meas tran vpav avg v(vpre) from=30n to=457n
 if dmax < 0
   echo "ERROR: drift measure failed"
   quit 1

@@ -262,10 +262,11 @@ def main():
     for key in ("vpre00", "vpre01", "vpre10"):
         print(f"{key}_v = {params[key]:.4f}")
     holding = pllmodel.holding_bands(params)
+    # every band's measured points; the others follow a holding band's curve (measure.fill_curve)
     for band in range(16):
-        f = params["f_bands"][band]
-        print(f"band{band}_f400mv_ghz = {f[0] / 1e9:.5f}")
-        print(f"band{band}_f1300mv_ghz = {f[-1] / 1e9:.5f}")
+        for v, f, measured in zip(params["vctrl_levels"], params["f_bands"][band], params["f_measured"][band]):
+            if measured:
+                print(f"band{band}_f{int(round(v * 1000))}mv_ghz = {f / 1e9:.5f}")
         if band in holding:
             print(f"band{band}_v5g_v = {holding[band][0]:.4f}")
             print(f"band{band}_kvco_mhzv = {holding[band][1] / 1e6:.2f}")

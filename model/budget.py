@@ -189,14 +189,18 @@ def isf_eval(coef, x):
 
 
 # ---- decks ---------------------------------------------------------------------------------------
-KICKS = 24
-KICK_SPACING = 5           # periods between kicks: one disturbed, the rest clean
+# 16 kicks four periods apart read the jitter at tt 0.002 ps under 24 kicks five apart, and 16 five
+# apart 0.012 ps over it: the flicker's part through the ISF's small DC term moves with the set of kicks
+KICKS = 16
+KICK_SPACING = 4           # periods between kicks: two disturbed, the rest clean
 KICK_CHARGE = 20e-15       # about 1.5 % of the tank's charge swing: 10, 20 and 40 fC agree within 2 % (tt)
 KICK_WIDTH = 6e-12
 KICK_EDGE = 2e-12
 KICK_START = 4e-9          # past the start-up, while the period still settles slowly
 TRAN_STEP = 2e-12
-TANK_POINTS = 16
+# bias points of the cycle for the tank's .noise: 12 read the jitter at tt within 0.0001 ps of 16, and 8
+# 0.006 ps under it
+TANK_POINTS = 12
 
 
 def _supplies(p):
@@ -542,8 +546,8 @@ def jitter(params, folder, run_deck, band=None, points_per_decade=40):
     - filter: .noise of lf alone, preset off: R and the switch's leakage
     - oscillator: the ISF of tankp from charge kicks in one transient of the osc level with the bias
       cell and the divider's and buffer's inputs as load (tankn's is the same half a cycle later), and
-      the noise currents of every device and the coil into the tank nodes, held at 16 points of the
-      cycle (quasi-static): white at the oscillation frequency, flicker device by device
+      the noise currents of every device and the coil into the tank nodes, held at TANK_POINTS points
+      of the cycle (quasi-static): white at the oscillation frequency, flicker device by device
     - dividers and PFD: not simulated, kT/C of their edges (edge_phase_noise)
     Left out: the reference's own noise, supply noise, the bias cell's noise into the divider's and
     buffer's tails, and the tail node's dynamics within the cycle.

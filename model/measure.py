@@ -18,8 +18,6 @@ import pllmodel  # noqa: E402
 FREF = 156.25e6
 N = 32
 LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
-COARSE_LEVELS = [0.4, 0.85, 1.3]
-FINE_LEVELS = [0.625, 1.075]
 # ngspice runs at once; LEITCLOCK_JOBS lowers it on a shared machine
 PARALLEL = int(os.environ.get("LEITCLOCK_JOBS", "4"))
 
@@ -44,22 +42,50 @@ def echoed(log, name):
 # ---- pump and bias ------------------------------------------------------------------------------
 # The figures are read at 0.85 V and where each source falls to half near the rails. Under HSPICE
 # compatibility (ngbehavior=hsa) every DC sweep point is a whole operating point with gmin stepping,
-# some 0.14 s each, so each source is swept only over the spans it needs, on the 20 mV grid.
+# some 0.14 s each, so each source is swept only over the spans it needs: near the rails first every
+# 0.1 V, then on the 20 mV grid between the two points where the source falls through half.
 SWEEP_STEP = 0.02
+COARSE_STEP = 0.1
 SWEEP_SPANS = {"low": (0.0, 0.5), "mid": (0.82, 0.88), "high": (1.2, None)}
 PUMP_SWEEPS = {"up": ["mid", "high"], "dn": ["low", "mid"], "idle": ["mid"]}
+# the span of each source where it falls to half, and the way from 0.85 V to it
+RANGE_ENDS = {"up": ("high", 1), "dn": ("low", -1)}
 
 
-def _sweeps(source, vdd):
+def sweep_plan(vdd):
+    """{source: [(span, start, stop, step)]}: the mid span on the fine grid, the rails' spans coarse."""
+    plan = {}
+    for source, spans in PUMP_SWEEPS.items():
+        plan[source] = []
+        for name in spans:
+            start, stop = SWEEP_SPANS[name]
+            step = SWEEP_STEP if name == "mid" else COARSE_STEP
+            plan[source].append((name, start, vdd if stop is None else stop, step))
+    return plan
+
+
+def _sweeps(plan, source):
     lines = []
-    for name in PUMP_SWEEPS[source]:
-        start, stop = SWEEP_SPANS[name]
-        lines += [f"dc Vctl {start:g} {vdd if stop is None else stop:g} {SWEEP_STEP:g}",
-                  f"wrdata {source}_{name}.txt i(Vctl)"]
+    for name, start, stop, step in plan.get(source, []):
+        lines += [f"dc Vctl {start:.4f} {stop:.4f} {step:g}", f"wrdata {source}_{name}.txt i(Vctl)"]
     return "\n".join(lines)
 
 
-def pump_deck(vdd):
+def pump_deck(vdd, plan=None, presets=True):
+    plan = plan or sweep_plan(vdd)
+    ops = f"""op
+let x = v(vpre)
+echo "vpre00 = $&x"
+alter Vp0 dc = {vdd}
+op
+let x = v(vpre)
+echo "vpre01 = $&x"
+alter Vp0 dc = 0
+alter Vp1 dc = {vdd}
+op
+let x = v(vpre)
+echo "vpre10 = $&x"
+alter Vp1 dc = 0""" if presets else ""
     return f"""
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -76,30 +102,32 @@ Xcp vdd 0 en iref up upb dn dnb vctrl cp
 XMt tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=65 mult=65 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtail tail 0 0.4
 .control
-op
-let x = v(vpre)
-echo "vpre00 = $&x"
-alter Vp0 dc = {vdd}
-op
-let x = v(vpre)
-echo "vpre01 = $&x"
-alter Vp0 dc = 0
-alter Vp1 dc = {vdd}
-op
-let x = v(vpre)
-echo "vpre10 = $&x"
-alter Vp1 dc = 0
-{_sweeps("up", vdd)}
+{ops}
+{_sweeps(plan, "up")}
 alter Vup dc = 0
 alter Vupb dc = {vdd}
 alter Vdn dc = {vdd}
 alter Vdnb dc = 0
-{_sweeps("dn", vdd)}
+{_sweeps(plan, "dn")}
 alter Vdn dc = 0
 alter Vdnb dc = {vdd}
-{_sweeps("idle", vdd)}
+{_sweeps(plan, "idle")}
 .endc
 """
+
+
+def half_bracket(v, i, v_mid=0.85, direction=1):
+    """The two neighbouring sweep points between which a source's current, i at the points v (rising),
+    first falls below half its value at v_mid on the way from v_mid in direction (+1 up, -1 down);
+    None when it does not within the sweep."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    i = i * np.sign(np.interp(v_mid, v, i))
+    half = float(np.interp(v_mid, v, i)) / 2
+    order = np.nonzero(v >= v_mid)[0] if direction > 0 else np.nonzero(v <= v_mid)[0][::-1]
+    for a, b in zip(order[:-1], order[1:]):
+        if i[a] >= half > i[b]:
+            return tuple(sorted((float(v[a]), float(v[b]))))
+    return None
 
 
 def pump_figures(up, dn, idle, v_mid=0.85):
@@ -144,14 +172,50 @@ def pump_figures(up, dn, idle, v_mid=0.85):
 
 
 def read_sweep(folder, source, spans):
+    """(v, i) of a source from its spans' files in folder, in rising v."""
     parts = [read_columns(os.path.join(folder, f"{source}_{name}.txt"), 1) for name in spans]
-    return np.concatenate([v for v, _ in parts]), np.concatenate([i for _, (i,) in parts])
+    return merge_sweeps([(v, i) for v, (i,) in parts])
+
+
+def merge_sweeps(parts):
+    """Sweeps (v, i) joined in rising v; none may repeat a point of another (within 0.1 mV)."""
+    v = np.concatenate([np.asarray(p[0], dtype=float) for p in parts])
+    i = np.concatenate([np.asarray(p[1], dtype=float) for p in parts])
+    order = np.argsort(v, kind="stable")
+    v, i = v[order], i[order]
+    if np.any(np.diff(v) < 1e-4):
+        raise ValueError("pump sweep: two spans share a point")
+    return v, i
+
+
+def refine(coarse, fine):
+    """A coarse sweep with its points from the fine sweep's first to its last replaced by the fine ones."""
+    v, i = (np.asarray(x, dtype=float) for x in coarse)
+    fv = np.asarray(fine[0], dtype=float)
+    if len(fv) < 2:
+        raise ValueError("pump sweep: the fine span has fewer than two points")
+    outside = (v < fv[0] - 1e-4) | (v > fv[-1] + 1e-4)
+    return merge_sweeps([(v[outside], i[outside]), fine])
 
 
 def measure_pump(vdd):
-    outputs = [f"{source}_{name}.txt" for source, spans in PUMP_SWEEPS.items() for name in spans]
-    folder, log, _ = runner.run_deck("m_pump", pump_deck(vdd), outputs)
-    out = pump_figures(*(read_sweep(folder, source, spans) for source, spans in PUMP_SWEEPS.items()))
+    plan = sweep_plan(vdd)
+    outputs = [f"{source}_{name}.txt" for source, spans in plan.items() for name, *_ in spans]
+    folder, log, _ = runner.run_deck("m_pump", pump_deck(vdd, plan), outputs)
+    sweeps = {source: read_sweep(folder, source, [name for name, *_ in spans]) for source, spans in plan.items()}
+
+    # the range ends again on the fine grid, between the coarse points that bracket them
+    fine = {}
+    for source, (span, direction) in RANGE_ENDS.items():
+        bracket = half_bracket(*sweeps[source], direction=direction)
+        if bracket is not None and bracket[1] - bracket[0] > 1.5 * SWEEP_STEP:
+            fine[source] = [(f"{span}_fine", bracket[0], bracket[1], SWEEP_STEP)]
+    if fine:
+        outputs = [f"{source}_{name}.txt" for source, spans in fine.items() for name, *_ in spans]
+        fine_folder, _, _ = runner.run_deck("m_pump_fine", pump_deck(vdd, fine, presets=False), outputs)
+        for source, spans in fine.items():
+            sweeps[source] = refine(sweeps[source], read_sweep(fine_folder, source, [spans[0][0]]))
+    out = pump_figures(sweeps["up"], sweeps["dn"], sweeps["idle"])
     for k in ("vpre00", "vpre01", "vpre10"):
         out[k] = echoed(log, k)
     return out
@@ -242,7 +306,10 @@ def measure_filter(vdd, vpre):
 # ---- PFD reset pulse ------------------------------------------------------------------------------
 def pfd_deck(vdd):
     period = 1 / FREF
+    load = "".join(f"pre_osdi {path}\n" for path in pllmodel.compile_osdi(modules=("edgestep",)))
     return f"""
+.control
+{load}.endc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vhold hold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
@@ -256,9 +323,13 @@ Xpfd vdd 0 hold ref fb up upb dn dnb pfd
 * the pump's switches as the load, vctrl held
 Xcp vdd 0 en iref up upb dn dnb vctrl cp
 Vctl vctrl 0 0.85
-* 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt). The PFD lets go on ref's fall
-* at 10.6 ns, and the run ends 1 ns after the third pulse from there begins.
-.tran 2p {2e-9 + 4 * period} 0 8p
+* 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt). They are needed from 0.2 ns
+* before each rising edge to 0.8 ns after it only: 200 ps between read them within 0.06 ps of 8 ps
+* throughout (tt). The PFD lets go on ref's fall at 10.6 ns, and the run ends 1 ns after the third
+* pulse from there begins.
+Nstep 0 pfdstep
+.model pfdstep edgestep period={period:.6e} first=1e-9 pre=0.2e-9 span=0.8e-9 fine=8e-12 coarse=200e-12
+.tran 2p {2e-9 + 4 * period} 0 200p
 .control
 run
 wrdata pfd.txt v(up) v(dn)
@@ -433,54 +504,139 @@ def groups(items, count):
 
 # A band is completed when 5.0 GHz lies within this of its end points, and so within the control range
 # or close to it. The model's least-squares cubic through five points moves a band's end by a few
-# tenths of a MHz at most, so a band further off keeps its side of 5.0 GHz with three points.
+# tenths of a MHz at most, so a band further off keeps its side of 5.0 GHz.
 COMPLETE_MARGIN = 2e6
+MID_LEVEL = 0.85
+LOW_LEVEL, HIGH_LEVEL = LEVELS[0], LEVELS[-1]
+# bands measured at once in the search for the ends of the holding bands
+EDGE_BATCH = 3
 
 
-def bands_to_complete(coarse, target=pllmodel.F_TARGET, margin=COMPLETE_MARGIN):
-    """Bands whose first and last coarse levels bracket target, widened by margin on both sides.
+def check_falling(mid):
+    """Every band slower than the one below it at 0.85 V: the search for the holding bands relies on it."""
+    for band in range(1, len(mid)):
+        if not mid[band] < mid[band - 1]:
+            raise ValueError(f"oscillator: band {band} runs at {mid[band] / 1e9:.4f} GHz at {MID_LEVEL} V, not "
+                             f"below band {band - 1} ({mid[band - 1] / 1e9:.4f} GHz)")
+    return mid
 
-    coarse holds each band's frequencies at COARSE_LEVELS. The curves rise with vctrl, so a band holds
-    target inside the control range exactly when its two end points bracket it."""
-    return [b for b, f in enumerate(coarse) if min(f[0], f[-1]) - margin <= target <= max(f[0], f[-1]) + margin]
+
+def edge_candidates(mid, target=pllmodel.F_TARGET):
+    """The bands to try at 1.3 V (those below target at 0.85 V, slowest code last) and at 0.4 V (those
+    at or above it, fastest code last), each in the order the search takes them."""
+    high = [b for b in range(len(mid)) if mid[b] < target]
+    low = [b for b in reversed(range(len(mid))) if mid[b] >= target]
+    return high, low
 
 
-def merge_curve(coarse, fine=None):
-    """A band's frequencies at LEVELS: measured at COARSE_LEVELS, and at the other levels either
-    measured (fine, at FINE_LEVELS) or read off the quadratic through the three coarse points."""
-    if len(coarse) != len(COARSE_LEVELS) or (fine is not None and len(fine) != len(FINE_LEVELS)):
-        raise ValueError("oscillator: a band's points do not match its levels")
-    measured = dict(zip(COARSE_LEVELS, coarse))
-    if fine is not None:
-        measured.update(zip(FINE_LEVELS, fine))
-        return [measured[v] for v in LEVELS]
-    quadratic = np.polyfit(COARSE_LEVELS, coarse, 2)
-    return [measured[v] if v in measured else float(np.polyval(quadratic, v)) for v in LEVELS]
+def holding_set(mid, f_low, f_high, target=pllmodel.F_TARGET, margin=COMPLETE_MARGIN):
+    """Bands that reach target within margin over the control range.
+
+    mid: every band at 0.85 V. f_high: {band: f at 1.3 V} for the bands below target at 0.85 V, taken
+    from the fastest down until one fell short; f_low: {band: f at 0.4 V} the same way for the others.
+    A band holds target when its measured end reaches it. Frequencies fall with the code at every
+    level, so the bands past the first that fell short cannot, and each side must end in such a band
+    or in the last code."""
+    high, low = edge_candidates(mid, target)
+    out = []
+    for side, ends, reaches in ((high, f_high, lambda f: f >= target - margin),
+                                (low, f_low, lambda f: f <= target + margin)):
+        for band in side:
+            if band not in ends:
+                raise ValueError(f"oscillator: band {band} was not measured at its end of the range, and the "
+                                 "bands before it all reached 5.0 GHz")
+            if not reaches(ends[band]):
+                break
+            out.append(band)
+    return sorted(out)
+
+
+def fill_curve(measured, shape, levels=LEVELS):
+    """A band's frequencies at levels from its measured points ({level: f}, 0.85 V among them) and the
+    whole curve of another band (shape, at levels).
+
+    The tank's capacitance is the band's own plus the varactor's, so 1/f^2 moves with vctrl by the
+    same amount in every band; a second measured point scales that movement to this band."""
+    if MID_LEVEL not in measured or len(shape) != len(levels):
+        raise ValueError("oscillator: a band's curve needs its 0.85 V point and a whole curve to follow")
+    inverse = {v: 1 / f ** 2 for v, f in zip(levels, shape)}
+    base = 1 / measured[MID_LEVEL] ** 2
+    scale = 1.0
+    others = [v for v in measured if v != MID_LEVEL]
+    if others:
+        v = max(others, key=lambda x: abs(x - MID_LEVEL))
+        step = inverse[v] - inverse[MID_LEVEL]
+        if step == 0:
+            raise ValueError("oscillator: the curve to follow is flat")
+        scale = (1 / measured[v] ** 2 - base) / step
+    return [measured[v] if v in measured else float((base + scale * (inverse[v] - inverse[MID_LEVEL])) ** -0.5)
+            for v in levels]
+
+
+def search_edge(pool, vdd, side, level, reaches, floors, name):
+    """{band: f at level} for the bands of side in order, EDGE_BATCH to a run, up to the first that
+    does not reach."""
+    found = {}
+    for start in range(0, len(side), EDGE_BATCH):
+        part = side[start:start + EDGE_BATCH]
+        found.update({b: f[0] for b, f in pool.submit(measure_bands, vdd, part, [level], f"{name}_{start}",
+                                                        {b: floors[b] for b in part}).result().items()})
+        if not all(reaches(found[b]) for b in part):
+            break
+    return found
 
 
 # ---- all of it --------------------------------------------------------------------------------------
-def measure_all(vdd, corner="", temp=None):
+def measure_all(vdd, corner="", temp=None, target=pllmodel.F_TARGET, margin=COMPLETE_MARGIN):
     """Every block's parameters at this corner.
 
-    Tuning curves: every band is measured at 0.4, 0.85 and 1.3 V, several bands to a run. The bands
-    that hold 5.0 GHz in the control range, or come within COMPLETE_MARGIN of it, are measured at 0.625
-    and 1.075 V as well. The other bands get those two points from the quadratic through their three,
-    which came within 5 MHz (0.12 %) of the measured points on every band of a five-level run at ss.
-    Those bands only serve the search's steps at the 0.85 V preset and the start in a band 250 MHz off.
+    Tuning curves: every band is measured at 0.85 V, which the search's steps at the preset read. The
+    bands below target there are measured at 1.3 V from the fastest down until one falls short by more
+    than margin, and the others at 0.4 V from the slowest up in the same way: the curves rise with
+    vctrl and fall with the code, so this finds every band that holds target in the control range
+    (or comes within margin of it). Those bands are measured at all five levels. A band outside them
+    follows the nearest holding band's fitted curve in 1/f^2 through its own points (fill_curve); it
+    only serves the search's steps at the preset and the start in a band 250 MHz off.
     params["f_measured"] marks each band's measured points.
     """
     with ThreadPoolExecutor(PARALLEL) as pool:
-        coarse_runs = [pool.submit(measure_bands, vdd, part, COARSE_LEVELS, f"m_osc_{k}")
-                       for k, part in enumerate(groups(list(range(16)), PARALLEL))]
+        mid_runs = [pool.submit(measure_bands, vdd, part, [MID_LEVEL], f"m_osc_{k}")
+                    for k, part in enumerate(groups(list(range(16)), PARALLEL))]
         pump = pool.submit(measure_pump, vdd)
         pfd = pool.submit(measure_pfd, vdd)
-        coarse = {}
-        for run in coarse_runs:
-            coarse.update(run.result())
-        coarse = [coarse[b] for b in range(16)]
-        fine_runs = [pool.submit(measure_bands, vdd, part, FINE_LEVELS, f"m_osc_fine_{k}",
-                                 {b: coarse[b][0] for b in part})
-                     for k, part in enumerate(groups(bands_to_complete(coarse), PARALLEL))]
+        mid = {}
+        for run in mid_runs:
+            mid.update({b: f[0] for b, f in run.result().items()})
+        mid = check_falling([mid[b] for b in range(16)])
+
+        # the ends, both sides at once; at 0.4 V a run may end as if the band were 10 % slower than at 0.85 V
+        high, low = edge_candidates(mid, target)
+        with ThreadPoolExecutor(2) as sides:
+            up = sides.submit(search_edge, pool, vdd, high, HIGH_LEVEL, lambda f: f >= target - margin,
+                              {b: mid[b] for b in high}, "m_osc_high")
+            down = sides.submit(search_edge, pool, vdd, low, LOW_LEVEL, lambda f: f <= target + margin,
+                                {b: 0.9 * mid[b] for b in low}, "m_osc_low")
+            f_high, f_low = up.result(), down.result()
+        holding = holding_set(mid, f_low, f_high, target, margin)
+        if not holding:
+            raise ValueError(f"oscillator: no band comes within {margin / 1e6:g} MHz of {target / 1e9:g} GHz over "
+                             f"{LOW_LEVEL}-{HIGH_LEVEL} V at this corner")
+
+        measured = {b: {MID_LEVEL: mid[b]} for b in range(16)}
+        for ends, level in ((f_high, HIGH_LEVEL), (f_low, LOW_LEVEL)):
+            for b, f in ends.items():
+                measured[b][level] = f
+        rest = {}
+        for b in holding:
+            key = tuple(v for v in LEVELS if v not in measured[b])
+            rest.setdefault(key, []).append(b)
+        fill_runs = []
+        for key, bands in sorted(rest.items()):
+            for part in groups(bands, max(1, PARALLEL // len(rest))):
+                floors = {b: measured[b].get(LOW_LEVEL, 0.9 * mid[b]) if key[0] < MID_LEVEL else mid[b] for b in part}
+                fill_runs.append((key, pool.submit(measure_bands, vdd, part, list(key),
+                                                   f"m_osc_fill_{len(fill_runs)}", floors)))
+
         pump = pump.result()
         lf = pool.submit(measure_filter, vdd, pump["vpre00"])
         params = {"corner": corner, "vdd": vdd, "temp": temp, "fref": FREF, "n": N}
@@ -488,11 +644,18 @@ def measure_all(vdd, corner="", temp=None):
         params.update(lf.result())
         params.update(pfd.result())
         params["vctrl_levels"] = LEVELS
-        fine = {}
-        for run in fine_runs:
-            fine.update(run.result())
-        params["f_bands"] = [merge_curve(coarse[b], fine.get(b)) for b in range(16)]
-        params["f_measured"] = [[b in fine or v in COARSE_LEVELS for v in LEVELS] for b in range(16)]
+        for key, run in fill_runs:
+            for b, f in run.result().items():
+                measured[b].update(zip(key, f))
+        curves = {b: [measured[b][v] for v in LEVELS] for b in holding}
+        # A band outside them follows the nearest one's fitted cubic, which is smooth: its raw points lie
+        # up to 2 MHz off the cubic, and a band that followed them would not keep its own 0.85 V point.
+        smooth = {b: [float(f) for f in pllmodel.curve(pllmodel.fit_band(LEVELS, curves[b]), LEVELS, LEVELS)]
+                  for b in holding}
+        params["f_bands"] = [curves[b] if b in curves else
+                             fill_curve(measured[b], smooth[min(holding, key=lambda h: abs(h - b))])
+                             for b in range(16)]
+        params["f_measured"] = [[v in measured[b] for v in LEVELS] for b in range(16)]
     return pllmodel.check_params(params)
 
 

@@ -5,7 +5,9 @@ build(folder, rtl_dir="rtl", defines=(), extra_sources=()) -> path of harness.so
     vlnggen script into folder (never with -march=native). A bring-up through DPI passes
     defines=["BUS_MASTER=its_module"] and its own sources in extra_sources: the module, with the
     ports of tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as
-    C++), which is linked into harness.so.
+    C++), which is linked into harness.so. The library is kept in build/harness/KEY/, KEY a hash of
+    every source's text, the defines, vlnggen and Verilator's version, and a later build with the same
+    key returns it: the corners and benches of one tree share one compiled harness.
 
 instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
          status_nodes=False, digital_clocks=False) -> SPICE text
@@ -27,8 +29,8 @@ reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50) -> SPICE t
     reference cycle.
 
 deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
-     options=OPTIONS, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US, digital_clocks=False)
-    -> deck body
+     options=OPTIONS, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US, digital_clocks=False,
+     smooth_until_us=None) -> deck body
     The model (model_text, from model/pllmodel.py's subckt(params, edge_ps=EDGE_PS), with
     digital_clocks=True when the deck is built with it), instanced as
     Xmodel on the nodes above, with the harness, the reference, edge detectors d_refedge and d_fbedge
@@ -37,7 +39,9 @@ deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, st
     finished) the run ends tail_us after that bit first rises, or at tstop_us if it never does; the
     log's line "run_end = T" gives the end (read it with run_end(log)). Run it with OMP_NUM_THREADS=1
     in the environment: with the model's OpenVAF modules, ngspice's own num_threads=1 still leaves
-    OpenMP costing about half the run.
+    OpenMP costing about half the run. With smooth_until_us, ref is a smooth wave until about then and
+    the pulse after it (smooth_reference), and the step stays under SEARCH_STEP_PS: for a program that
+    holds the PFD until later, which check_handover(events, handover(smooth_until_us * 1e-6)) confirms.
 
 run_end(log) -> s
     The model time at which a run of deck() ended; raises CosimError when the log has none.
@@ -57,17 +61,19 @@ judge(folder, t_end) -> dict
 
 cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0) -> dict
     Bench model's calibration row: the model at a corner's parameters, pll_ctrl in d_cosim, CTRL enable
-    and start (re-search off). run_deck is model/loop.py's: run_deck(name, body, outputs) returns
+    and start (re-search off). run_deck is model/runner.py's: run_deck(name, body, outputs) returns
     (run_folder, log, wall_s) and raises when ngspice fails. The run goes on until pll_ctrl closes the
     loop (hold falls), then closed_us more with a 500 ps step bound (to tstop_us if it never closes),
     and returns model/bench_model.py's calibration(): cal_ok, band, done_us, close_us, cal_fail,
-    violations, phase_locked, lock_us, offset_ps, tail_dev_ps, problems. The harness is built into
-    folder when it is not there (about 17 s of CPU).
+    violations, phase_locked, lock_us, offset_ps, tail_dev_ps, problems. The harness comes from
+    build() in folder/harness (about 17 s of CPU when it is not built yet).
 
 Programs (tb/busmaster.sv): cold, manual BAND (BAND.manual = BAND, CTRL manual + enable; pll_ctrl presets,
 closes and releases the loop itself), manual_research BAND, registers, slip BAND, ref_stop BAND, idle.
 """
+import fcntl
 import glob
+import hashlib
 import os
 import shutil
 import subprocess
@@ -106,6 +112,12 @@ EDGE_PS = 32.0
 # window cost 52 k points a microsecond; the ring's steps in a longer window cost less than that.
 BOUND_PS = 500.0
 BOUND_WINDOW_PS = 520.0
+# A smooth start's step bound, under a third of a reference period so that the smooth reference is
+# sampled in every half cycle, and its hand-over to the pulse: a cold start's search closes the loop
+# after seven count windows at the earliest (a search that ends at code 15 counts no second
+# candidate), 110.7 us after the reset's release, and after eight (125.8 us) in the typical case.
+SEARCH_STEP_PS = 2000
+SMOOTH_UNTIL_US = 105.0
 # Model time kept after the bit a run stops on rises: the lock test's 1 us tail and a few us of margin
 STOP_TAIL_US = 5.0
 
@@ -124,8 +136,29 @@ def vlnggen():
     return os.path.normpath(script)
 
 
+SHARED = os.path.join(ROOT, "build", "harness")
+
+
+def build_key(sources, defines=()):
+    """Hash of what goes into a harness: every source's name and text, the defines, vlnggen's text and
+    Verilator's version."""
+    digest = hashlib.sha256()
+    for path in sources:
+        digest.update(os.path.basename(path).encode() + b"\0")
+        with open(path, "rb") as f:
+            digest.update(f.read() + b"\0")
+    digest.update(" ".join(defines).encode() + b"\0")
+    with open(vlnggen(), "rb") as f:
+        digest.update(f.read())
+    proc = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise CosimError("verilator --version failed")
+    digest.update(proc.stdout.encode())
+    return digest.hexdigest()[:20]
+
+
 def build(folder, rtl_dir="rtl", defines=(), extra_sources=()):
-    """Compile the harness into folder/harness.so and return its path."""
+    """Compile the harness, or find it built from the same sources; returns the library's path."""
     rtl = sorted(glob.glob(os.path.join(ROOT, rtl_dir, "*.sv")))
     if not rtl:
         raise CosimError(f"no SystemVerilog sources in {os.path.join(ROOT, rtl_dir)}")
@@ -133,8 +166,26 @@ def build(folder, rtl_dir="rtl", defines=(), extra_sources=()):
     for path in sources:
         if not os.path.exists(path):
             raise CosimError(f"missing source {path}")
+    shared = os.path.join(SHARED, build_key(sources, defines))
+    target = os.path.join(shared, "harness.so")
+    os.makedirs(SHARED, exist_ok=True)
     os.makedirs(folder, exist_ok=True)
 
+    # Corners run side by side: the first takes the lock and builds, the others wait and reuse.
+    with open(shared + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.exists(target):
+            built = compile_harness(folder, sources, defines, extra_sources)
+            os.makedirs(shared, exist_ok=True)
+            shutil.copy(built, target + ".tmp")
+            os.replace(target + ".tmp", target)
+    with open(os.path.join(folder, "harness.txt"), "w") as f:
+        f.write(f"harness library: {target}\n")
+    return target
+
+
+def compile_harness(folder, sources, defines=(), extra_sources=()):
+    """Run vlnggen in folder and return the path of the library it made."""
     # vlnggen names its output after the first *.v argument; with only *.sv it writes ".so", renamed here
     target = os.path.join(folder, "harness.so")
     for stale in (target, os.path.join(folder, ".so")):
@@ -240,10 +291,17 @@ def reference(vdd=1.8, fref=FREF, step_ppm=0.0, step_us=None, edge_ps=50.0):
 
 def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0, step_us=None,
          options=OPTIONS, tran_step_ps=10, max_step_ps=MAX_STEP_PS, stop_on=None, tail_us=STOP_TAIL_US,
-         digital_clocks=False):
+         digital_clocks=False, smooth_until_us=None):
     """Deck body: model, harness, reference, edge detectors, transient and event files."""
     if stop_on is not None and stop_on not in STATUS + FLAGS:
         raise CosimError(f"cannot stop on {stop_on!r}; a STATUS bit or flag is needed")
+    ref = reference(vdd, FREF, step_ppm, step_us)
+    if smooth_until_us is not None:
+        if step_us is not None:
+            raise CosimError("a smooth start and a reference step do not go together")
+        main = [line for line in ref.split("\n") if line.startswith("Vref_main ")]
+        ref = ref.replace(main[0], "\n".join(smooth_reference(vdd, smooth_until_us * 1e-6)))
+        max_step_ps = min(max_step_ps, SEARCH_STEP_PS)
     clocks = {"fb4": "d_fb4", "clk": "d_clk"} if digital_clocks else {}
     ports = " ".join(clocks.get(port, port) for port in MODEL_PORTS)
     half = vdd / 2
@@ -271,7 +329,7 @@ def deck(model_text, so_path, program, argument, tstop_us, vdd=1.8, step_ppm=0.0
         options,
         f"Vdd vdd 0 {vdd}",
         f"Xmodel {ports} pllmodel",
-        reference(vdd, FREF, step_ppm, step_us),
+        ref,
         instance(so_path, program, argument, vdd, status_nodes=stop_on is not None, digital_clocks=digital_clocks),
         "* edges at the PFD's inputs, for the phase error",
         "a_edges [ref fb] [d_refedge d_fbedge] cs_edge",
@@ -458,6 +516,32 @@ def judge(folder, t_end, reset_release=200e-9):
     return figures
 
 
+def handover(t_switch):
+    """Where the smooth reference hands over to the pulse: a quarter cycle before the pulse's first
+    edge, which is the first whole cycle's start at least that far after t_switch (s)."""
+    period = 1 / FREF
+    return np.ceil((t_switch + 0.25 * period) / period) * period - 0.25 * period
+
+
+def smooth_reference(vdd, t_switch, edge=50e-12):
+    """Lines of a reference that is a smooth wave with ref's mid-rise crossings until handover(t_switch),
+    then the pulse of reference().
+
+    The pulse's four corners a cycle each restart the step near a picosecond, some 28 time points a
+    cycle, while a search holds the PFD and only counts edges; the smooth wave takes three or four. Both
+    are low where the wave hands over. The run must keep hold high until then (check_handover)."""
+    period = 1 / FREF
+    at = handover(t_switch)
+    start = at + 0.25 * period
+    return [
+        "* reference: a smooth wave with ref's crossings, then the pulse",
+        f"Vref_pulse ref_pulse 0 pulse(0 {vdd} {start:.12g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.9g})",
+        f"Bref_smooth ref_smooth 0 v = {vdd / 2}*(1 + tanh(8*sin(2*pi*{FREF}*(time - {edge / 2:.4g}))))",
+        f"Vref_sel ref_sel 0 pwl(0 0 {at:.12g} 0 {at + 10e-12:.12g} 1)",
+        "Bref_main ref_main 0 v = v(ref_smooth)*(1 - v(ref_sel)) + v(ref_pulse)*v(ref_sel)",
+    ]
+
+
 def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
     """Cold start of the model at params with pll_ctrl, judged at the search's end.
 
@@ -470,9 +554,7 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
     import bench_model  # model/bench_model.py
     import pllmodel  # model/pllmodel.py
 
-    so_path = os.path.join(folder, "harness.so")
-    if not os.path.exists(so_path):
-        so_path = build(folder)
+    so_path = build(os.path.join(folder, "harness"))
     vdd = float(params.get("vdd", 1.8))
 
     # While the PFD runs, no step may jump the model's window ahead of each fb edge. A gate ring, enabled
@@ -496,7 +578,8 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
     ])
     model = pllmodel.subckt(params, edge_ps=EDGE_PS, digital_clocks=True, window_ps=BOUND_WINDOW_PS)
     model += "\n" + bound + "\n"
-    lines = deck(model, so_path, "cold", 0, tstop_us, vdd=vdd, digital_clocks=True).split("\n")
+    lines = deck(model, so_path, "cold", 0, tstop_us, vdd=vdd, digital_clocks=True,
+                 smooth_until_us=SMOOTH_UNTIL_US).split("\n")
     tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
     if len(tran) != 1:
         raise CosimError(f"cold start: the deck has {len(tran)} tran lines, expected one")
@@ -525,4 +608,19 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
     ends = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("cold_end = ")]
     if len(ends) != 1:
         raise CosimError("cold start: the run printed no end time")
-    return bench_model.calibration(judge(run_folder, ends[0]), ends[0])
+    fig = judge(run_folder, ends[0])
+    try:
+        check_handover(fig["events"], handover(SMOOTH_UNTIL_US * 1e-6))
+    except CosimError as exc:
+        raise CosimError(f"cold start: {exc}") from None
+    return bench_model.calibration(fig, ends[0])
+
+
+def check_handover(events, at, reset_release=200e-9):
+    """The PFD must compare only the pulse's edges: hold high from the reset's release to the hand-over
+    at `at` (s)."""
+    times, values = events["d_hold"]
+    after_reset = [v for t, v in zip(times, values) if reset_release < t <= at]
+    if value_at(events, "d_hold", reset_release) != 1 or any(v != 1 for v in after_reset):
+        raise CosimError(f"hold fell before the reference's hand-over at {at * 1e6:.1f} us, so the PFD "
+                         "compared the smooth wave's edges")

@@ -104,11 +104,11 @@ def closest_band(params, target=F_TARGET):
 # ---- cases ---------------------------------------------------------------------------------------
 class Case:
     def __init__(self, name, program, argument, tstop_us, params, check, step_ppm=0.0, step_us=None, about="",
-                 stop_on=None):
+                 stop_on=None, smooth_until_us=None):
         self.name, self.program, self.argument = name, program, argument
         self.tstop_us, self.params, self.check = tstop_us, params, check
         self.step_ppm, self.step_us, self.about = step_ppm, step_us, about
-        self.stop_on = stop_on
+        self.stop_on, self.smooth_until_us = stop_on, smooth_until_us
 
 
 def common(fig):
@@ -212,19 +212,23 @@ def make_cases(params):
     cases = []
 
     # A case that ends in a lock or at the end of its bus program stops shortly after (stop_on). The
-    # cases that must stay out of lock run their whole time, to give a false lock its chance.
+    # cases that must stay out of lock run their whole time, to give a false lock its chance. A cold
+    # start holds the PFD through its search, so its reference is smooth until then (cosim.deck).
+    smooth = cosim.SMOOTH_UNTIL_US
 
     # Cold start with the typical curves
     expected = search_outcomes(params)
     cases.append(Case("cold", "cold", 0, 245, params, partial(check_cold, outcomes=expected),
-                      about=f"cold start, typical curves: one of {sorted(expected)}", stop_on="locked"))
+                      about=f"cold start, typical curves: one of {sorted(expected)}", stop_on="locked",
+                      smooth_until_us=smooth))
 
     # No band reaches 5.0 GHz: the slowest band at the pump's low clamp is still above it
     lowest = frequency(params, 15, params["vmin"] - CLAMP_REACH_V)
     too_fast = shifted(params, F_TARGET + NO_BAND_MARGIN_HZ - lowest)
     no_band = search_outcomes(too_fast)
     cases.append(Case("no_band", "cold", 0, 230, too_fast, partial(check_no_band, outcomes=no_band),
-                      about=f"every band above 5 GHz by {NO_BAND_MARGIN_HZ / 1e6:.0f} MHz or more: cal_fail"))
+                      about=f"every band above 5 GHz by {NO_BAND_MARGIN_HZ / 1e6:.0f} MHz or more: cal_fail",
+                      smooth_until_us=smooth))
 
     # The closest band at 0.85 V cannot reach 5 GHz over 0.45-1.25 V, nor at the clamp (DR-8)
     flat = [F_TARGET - 12e6 + 5e6 * (v - params["vpre00"]) for v in params["vctrl_levels"]]
@@ -234,7 +238,7 @@ def make_cases(params):
         raise BenchError(f"the neighbour case does not set up as meant: {sorted(neighbour)}")
     cases.append(Case("neighbour", "cold", 0, 290, short_band, partial(check_neighbour, outcomes=neighbour),
                       about=f"band {band} flat 12 MHz short of 5 GHz: neighbour {sorted(neighbour)}",
-                      stop_on="locked"))
+                      stop_on="locked", smooth_until_us=smooth))
 
     # After a manual lock the reference steps so the band falls 20 MHz short at the clamp; re-search (DR-3)
     top = frequency(params, band, vmax + CLAMP_REACH_V)
@@ -281,7 +285,8 @@ def run_case(case, so_path, folder):
     vdd = float(case.params["vdd"])
     model = pllmodel.subckt(case.params, edge_ps=cosim.EDGE_PS, digital_clocks=True)
     body = cosim.deck(model, so_path, case.program, case.argument, case.tstop_us, vdd=vdd, step_ppm=case.step_ppm,
-                      step_us=case.step_us, stop_on=case.stop_on, digital_clocks=True)
+                      step_us=case.step_us, stop_on=case.stop_on, digital_clocks=True,
+                      smooth_until_us=case.smooth_until_us)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
@@ -296,7 +301,10 @@ def run_case(case, so_path, folder):
     problems = cosim.log_problems(log)
     if proc.returncode != 0 or problems:
         raise BenchError(f"ngspice failed ({proc.returncode}): {' | '.join(problems[:3])}")
-    return cosim.judge(folder, cosim.run_end(log)), wall
+    fig = cosim.judge(folder, cosim.run_end(log))
+    if case.smooth_until_us is not None:
+        cosim.check_handover(fig["events"], cosim.handover(case.smooth_until_us * 1e-6))
+    return fig, wall
 
 
 def main(argv=None):

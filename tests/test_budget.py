@@ -114,8 +114,9 @@ def cosine_isf(x):
 
 
 @pytest.mark.parametrize("drift", [0.0, -1e-15])
-def test_isf_recovered_from_kicks(drift):
-    t, t_kick, x_true = synthetic_crossings(cosine_isf, drift=drift)
+@pytest.mark.parametrize("kicks, spacing", [(24, 5), (budget.KICKS, budget.KICK_SPACING)])
+def test_isf_recovered_from_kicks(drift, kicks, spacing):
+    t, t_kick, x_true = synthetic_crossings(cosine_isf, kicks=kicks, spacing=spacing, drift=drift)
     x, gamma = budget.isf_from_kicks(t, t_kick, 20e-15)
     order = np.argsort(x_true)
     assert x == pytest.approx(x_true[order], abs=2e-3)

@@ -184,3 +184,52 @@ def test_deck_with_digital_clocks():
     analog = cosim.deck("* model", "/tmp/harness.so", "cold", 0, 245).splitlines()
     assert "a_inbridge [clk fb4 cs_rst_n] [d_clk d_fb4 d_rst_n] cs_adc" in analog
     assert next(line for line in analog if line.startswith("Xmodel")).split()[1:-1] == cosim.MODEL_PORTS
+
+
+def test_build_key_follows_every_source_and_define(tmp_path):
+    a, b = tmp_path / "a.sv", tmp_path / "b.sv"
+    a.write_text("module a; endmodule\n")
+    b.write_text("module b; endmodule\n")
+    key = cosim.build_key([str(a), str(b)])
+    assert key == cosim.build_key([str(a), str(b)])
+    assert key != cosim.build_key([str(a), str(b)], defines=["BUS_MASTER=other"])
+    b.write_text("module b; wire x; endmodule\n")
+    assert cosim.build_key([str(a), str(b)]) != key
+    with pytest.raises(OSError):
+        cosim.build_key([str(a), str(tmp_path / "missing.sv")])
+
+
+def test_handover_lies_a_quarter_cycle_before_a_cycle_start():
+    period = 1 / cosim.FREF
+    for t in (120e-6, 120e-6 + 0.3 * period, 5e-9):
+        at = cosim.handover(t)
+        assert at >= t
+        assert at - t < period + 1e-15
+        assert ((at + 0.25 * period) / period) == pytest.approx(round((at + 0.25 * period) / period), abs=1e-9)
+
+
+def test_smooth_reference_hands_over_to_the_pulse():
+    at = cosim.handover(105e-6)
+    lines = "\n".join(cosim.smooth_reference(1.8, 105e-6))
+    assert f"pulse(0 1.8 {at + 0.25 / cosim.FREF:.12g} 5e-11 5e-11" in lines
+    assert f"pwl(0 0 {at:.12g} 0 {at + 10e-12:.12g} 1)" in lines
+    body = cosim.deck("* model", "harness.so", "cold", 0, 200, smooth_until_us=105.0)
+    assert "Vref_main ref_main 0 pulse" not in body and "Bref_smooth" in body
+    assert "tran 10p 200u 0 2000p" in body
+    assert "tran 10p 200u 0 3200p" in cosim.deck("* model", "harness.so", "cold", 0, 200)
+    with pytest.raises(cosim.CosimError):
+        cosim.deck("* model", "harness.so", "manual_research", 6, 400, step_ppm=2000, step_us=115,
+                   smooth_until_us=105.0)
+
+
+def test_check_handover_needs_hold_high_until_then():
+    def events(times, values):
+        return {"d_hold": (np.array(times), np.array(values))}
+
+    cosim.check_handover(events([0, 40e-12, 125.6e-6], [0, 1, 0]), 120e-6)
+    with pytest.raises(cosim.CosimError):
+        cosim.check_handover(events([0, 40e-12, 100e-6], [0, 1, 0]), 120e-6)
+    with pytest.raises(cosim.CosimError):
+        cosim.check_handover(events([0, 40e-12, 1e-6, 1.1e-6], [0, 1, 0, 1]), 120e-6)
+    with pytest.raises(cosim.CosimError):
+        cosim.check_handover(events([0], [0]), 120e-6)

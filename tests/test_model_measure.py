@@ -144,45 +144,116 @@ def test_echoed_missing_fails():
         measure.echoed("vpre00 = 0.85\n", "vpre01")
 
 
-def coarse_bands(step=60e6, kvco=200e6, centre=8):
-    """Band b at 5.0 GHz + (centre - b)*step at 0.85 V, straight with slope kvco, at the coarse levels."""
-    return [[5.0e9 + (centre - b) * step + kvco * (v - 0.85) for v in measure.COARSE_LEVELS] for b in range(16)]
+def straight_bands(step=60e6, kvco=200e6, centre=8):
+    """Band b at 5.0 GHz + (centre - b)*step at 0.85 V, straight with slope kvco: {band: {level: f}}."""
+    return {b: {v: 5.0e9 + (centre - b) * step + kvco * (v - 0.85) for v in measure.LEVELS} for b in range(16)}
 
 
-def test_bands_to_complete_are_the_holding_bands():
+def ends_as_searched(bands, target=5.0e9, margin=measure.COMPLETE_MARGIN):
+    """The end points the search measures: each side in order up to the first band that falls short."""
+    mid = [bands[b][0.85] for b in range(16)]
+    high, low = measure.edge_candidates(mid, target)
+    f_high, f_low = {}, {}
+    for side, ends, level, reaches in ((high, f_high, 1.3, lambda f: f >= target - margin),
+                                       (low, f_low, 0.4, lambda f: f <= target + margin)):
+        for b in side:
+            ends[b] = bands[b][level]
+            if not reaches(ends[b]):
+                break
+    return mid, f_low, f_high
+
+
+def test_edge_candidates_in_search_order():
+    mid = [bands[0.85] for _, bands in sorted(straight_bands().items())]
+    high, low = measure.edge_candidates(mid)
+    # band 8 sits on 5.0 GHz at 0.85 V, so it is tried at 0.4 V, first of the fast side
+    assert high == list(range(9, 16))
+    assert low == list(range(8, -1, -1))
+
+
+def test_holding_set_is_the_bands_that_reach_5_ghz():
     # 180 MHz across the range at 60 MHz a band: bands 7, 8 and 9 hold 5 GHz
-    assert measure.bands_to_complete(coarse_bands()) == [7, 8, 9]
-    assert measure.bands_to_complete(coarse_bands(centre=0)) == [0, 1]
-    assert measure.bands_to_complete(coarse_bands(centre=15)) == [14, 15]
-    # no band reaches 5 GHz
-    assert measure.bands_to_complete(coarse_bands(centre=-5)) == []
+    assert measure.holding_set(*ends_as_searched(straight_bands())) == [7, 8, 9]
+    assert measure.holding_set(*ends_as_searched(straight_bands(centre=0))) == [0, 1]
+    assert measure.holding_set(*ends_as_searched(straight_bands(centre=15))) == [14, 15]
+    assert measure.holding_set(*ends_as_searched(straight_bands(centre=-5))) == []
 
 
-def test_bands_to_complete_take_a_band_just_short_of_5_ghz():
+def test_holding_set_takes_a_band_just_short_of_5_ghz():
     # band 9's top end 1 MHz below 5 GHz, band 7's bottom end 1 MHz above: both inside the margin
-    coarse = coarse_bands(step=82e6, kvco=180e6)
-    assert measure.bands_to_complete(coarse) == [7, 8, 9]
-    assert measure.bands_to_complete(coarse, margin=0) == [8]
+    bands = straight_bands(step=82e6, kvco=180e6)
+    assert measure.holding_set(*ends_as_searched(bands)) == [7, 8, 9]
+    assert measure.holding_set(*ends_as_searched(bands, margin=0), margin=0) == [8]
 
 
-def test_merge_curve_keeps_measured_points_and_fills_with_the_quadratic():
-    def f(v):
-        return 4.9e9 + 200e6 * (v - 0.4) - 80e6 * (v - 0.4) ** 2
-
-    coarse = [f(v) for v in measure.COARSE_LEVELS]
-    filled = measure.merge_curve(coarse)
-    assert filled == pytest.approx([f(v) for v in measure.LEVELS], rel=1e-12)
-    assert filled[0] == coarse[0] and filled[2] == coarse[1] and filled[4] == coarse[2]
-    # measured fine points are taken as they are, in their own places
-    merged = measure.merge_curve(coarse, [1.0e9, 2.0e9])
-    assert merged == [coarse[0], 1.0e9, coarse[1], 2.0e9, coarse[2]]
-
-
-def test_merge_curve_with_wrong_point_counts_fails():
+def test_holding_set_needs_each_side_to_end_in_a_band_that_falls_short():
+    mid, f_low, f_high = ends_as_searched(straight_bands())
+    del f_high[max(f_high)]                     # the search stopped before the band that falls short
     with pytest.raises(ValueError):
-        measure.merge_curve([4.9e9, 5.0e9])
+        measure.holding_set(mid, f_low, f_high)
+
+
+def test_check_falling_catches_a_band_out_of_order():
+    mid = [5.5e9 - 60e6 * b for b in range(16)]
+    assert measure.check_falling(mid) == mid
+    for swapped in (mid[:5] + [mid[6], mid[5]] + mid[7:], mid[:9] + [mid[8]] + mid[10:]):
+        with pytest.raises(ValueError):
+            measure.check_falling(swapped)
+
+
+def test_fill_curve_follows_the_capacitance_of_another_band():
+    # L = 1 nH: f = 1/(2 pi sqrt(L (C_band + C_var(v)))), C_var falling with v
+    def f(c_band, v):
+        return 1 / (2 * np.pi * np.sqrt(1e-9 * (c_band + 0.3e-12 - 0.2e-12 * v)))
+
+    shape = [f(0.70e-12, v) for v in measure.LEVELS]
+    exact = [f(0.85e-12, v) for v in measure.LEVELS]
+    filled = measure.fill_curve({0.85: exact[2]}, shape)
+    assert filled == pytest.approx(exact, rel=1e-12)
+    assert filled[2] == exact[2]
+    # a second measured point scales the varactor's part: twice the varactor here
+    double = [1 / (2 * np.pi * np.sqrt(1e-9 * (0.85e-12 + 0.6e-12 - 0.4e-12 * v))) for v in measure.LEVELS]
+    filled = measure.fill_curve({0.85: double[2], 1.3: double[4]}, shape)
+    assert filled == pytest.approx(double, rel=1e-12)
+    assert filled[4] == double[4]
+
+
+def test_fill_curve_without_its_mid_point_fails():
     with pytest.raises(ValueError):
-        measure.merge_curve([4.9e9, 5.0e9, 5.1e9], [4.95e9])
+        measure.fill_curve({0.4: 4.9e9}, [4.9e9, 4.95e9, 5.0e9, 5.05e9, 5.1e9])
+    with pytest.raises(ValueError):
+        measure.fill_curve({0.85: 5.0e9}, [4.9e9, 5.0e9])
+
+
+class FakePool:
+    """Runs measure_bands' stand-in at once and records every call."""
+
+    def __init__(self, bands):
+        self.bands, self.calls = bands, []
+
+    def submit(self, fn, vdd, part, levels, name, floors):
+        self.calls.append((list(part), list(levels), dict(floors)))
+        result = {b: [self.bands[b][v] for v in levels] for b in part}
+
+        class Done:
+            def result(self):
+                return result
+        return Done()
+
+
+def test_search_edge_stops_after_the_first_band_that_falls_short():
+    bands = straight_bands()
+    pool = FakePool(bands)
+    high, _ = measure.edge_candidates([bands[b][0.85] for b in range(16)])
+    found = measure.search_edge(pool, 1.8, high, 1.3, lambda f: f >= 5.0e9 - 2e6, {b: 4e9 for b in high}, "x")
+    # bands 9 and 10 at 1.3 V: 5.03 and 4.97 GHz; the run of three takes band 11 along
+    assert sorted(found) == [9, 10, 11]
+    assert found[10] == pytest.approx(4.97e9)
+    assert [call[0] for call in pool.calls] == [[9, 10, 11]]
+    # every band reaching: the whole side, three at a time
+    pool = FakePool(bands)
+    found = measure.search_edge(pool, 1.8, high, 1.3, lambda f: True, {b: 4e9 for b in high}, "x")
+    assert sorted(found) == high and len(pool.calls) == 3
 
 
 def test_oscillator_deck_runs_the_given_levels():
@@ -204,3 +275,56 @@ def test_bands_deck_with_falling_levels_fails():
         measure.osc_bands_deck(1.8, [5], [1.3, 0.4])
     # the single-band deck keeps its fixed window and takes the levels in any order
     assert "foreach vv 1.3 0.4\n" in measure.osc_deck(1.8, 5, [1.3, 0.4])
+
+
+def test_coarse_then_fine_sweep_gives_the_whole_sweep_figures():
+    up, dn, idle = pump_sweep(v_top=1.63, v_bottom=0.17)
+    whole = measure.pump_figures(up, dn, idle)
+
+    def grid(pair, start, stop, step):
+        v = np.round(np.arange(start, stop + 1e-9, step), 6)
+        return v, np.interp(v, *pair)
+
+    coarse_up = measure.merge_sweeps([grid(up, 0.82, 0.88, 0.02), grid(up, 1.2, 1.8, 0.1)])
+    coarse_dn = measure.merge_sweeps([grid(dn, 0.0, 0.5, 0.1), grid(dn, 0.82, 0.88, 0.02)])
+    # the up source falls through half between 1.6 and 1.7 V, the down source between 0.2 and 0.1 V
+    assert measure.half_bracket(*coarse_up, direction=1) == (pytest.approx(1.6), pytest.approx(1.7))
+    assert measure.half_bracket(*coarse_dn, direction=-1) == (pytest.approx(0.1), pytest.approx(0.2))
+    fine_up = measure.refine(coarse_up, grid(up, 1.6, 1.7, 0.02))
+    fine_dn = measure.refine(coarse_dn, grid(dn, 0.1, 0.2, 0.02))
+    assert measure.pump_figures(fine_up, fine_dn, idle) == pytest.approx(whole, rel=1e-9)
+    # without the fine points the range end falls between coarse points and fails
+    with pytest.raises(ValueError):
+        measure.pump_figures(coarse_up, fine_dn, idle)
+
+
+def test_half_bracket_none_when_the_source_holds():
+    v = np.array([0.82, 0.84, 0.86, 1.2, 1.3])
+    assert measure.half_bracket(v, np.full(5, 2e-4), direction=1) is None
+    assert measure.half_bracket(v, np.full(5, -2e-4), direction=-1) is None
+
+
+def test_sweeps_that_share_a_point_fail():
+    with pytest.raises(ValueError):
+        measure.merge_sweeps([(np.array([0.8, 0.9]), np.array([1.0, 2.0])), (np.array([0.9, 1.0]), np.array([2.0, 3.0]))])
+    with pytest.raises(ValueError):
+        measure.refine((np.array([1.2, 1.3]), np.array([1.0, 0.5])), (np.array([1.2]), np.array([1.0])))
+
+
+def test_pump_decks_sweep_as_planned():
+    deck = measure.pump_deck(1.8)
+    assert "dc Vctl 1.2000 1.8000 0.1" in deck and "dc Vctl 0.0000 0.5000 0.1" in deck
+    assert deck.count("dc Vctl 0.8200 0.8800 0.02") == 3 and deck.count("op\n") == 3
+    fine = measure.pump_deck(1.8, {"up": [("high_fine", 1.6, 1.7, 0.02)]}, presets=False)
+    assert "dc Vctl 1.6000 1.7000 0.02" in fine and "wrdata up_high_fine.txt" in fine
+    assert "op\n" not in fine and fine.count("dc Vctl") == 1
+
+
+def test_pfd_deck_bounds_the_step_at_every_rising_edge():
+    deck = measure.pfd_deck(1.8)
+    assert "pre_osdi " in deck and deck.index("pre_osdi ") < deck.index("Vdd vdd 0")
+    assert "Nstep 0 pfdstep" in deck
+    assert "edgestep period=6.400000e-09 first=1e-9 pre=0.2e-9 span=0.8e-9 fine=8e-12" in deck
+    # ref and fb rise at 1 ns and every period after it, the window's first edge
+    assert "pulse(0 1.8 1n 40p 40p" in deck
+    assert ".tran 2p 2.7600000000000002e-08 0 200p" in deck
