@@ -624,3 +624,52 @@ Scratch-run figures that the netlists carried in their headers until the review 
   keeps (a nodeset there did not hold in the transient's operating point). Scratch rerun of sample 9:
   hold retimed low in every run, 7.022 ps at 0.85 V. The ten samples and the corners above ran
   before the .ic went in.
+
+## The check's CPU (design review, finding R-11)
+
+Runs of `signoff sim signoff/pll.toml BENCH -j 1` under /usr/bin/time at the corner named, old and new
+decks on the same cells, on a machine loaded with other runs (load average 9 to 17), so the CPU
+figures run high.
+
+- **Bench buffer took 8.7 s of CPU a run (183 s at tt with its 20 samples).** Cause: a 0.05 pC kick
+  left the tank building up for about 12 ns, so each run was 17.8 ns at 4 ps steps, read from 15 ns.
+  Fix: bench osc's 0.75 pC kick and a window from 6 ns in an 8.8 ns run, 95 s for the same 21 runs.
+  The duty cycle moved by 0.007 % at most over five corners and 20 samples, swing_v and ibuf_ma by
+  under 0.7 %. A window from 4 ns moved swing_v by 1.05 % and was not kept.
+- **Bench hold ran 0.53 µs for a window from 0.1 µs.** Fix: the same two beat periods from 30 ns, so
+  the run ends at 0.46 µs with 13 % fewer time points at tt, ss and fs. drift_mv and vpre_v are
+  unchanged, pfd_mw moved 0.11 to 0.19 %, about what meas avg itself varies with its window's ends.
+  The free-running PFD that pfd_mw needs is about half of the bench's CPU.
+- **Bench div ran every failing sweep point for 130 input cycles, and the point at fosc_max every
+  time.** Fix: a point pauses after 68 cycles and is judged failed with fewer than two fb edges by
+  then, because a pass needs two before cycle 67; fosc_max runs only when 1.4 × fosc_max fails (the
+  chain is already counted there on the oscillator). Same points and figures at tt, ss, ff and the
+  slow-cold crossing; 218.6 to 168.6 s at tt, 209.4 to 119.1 s at ss. A resumed run places fb's
+  edges within 0.4 ps of an uninterrupted one. ngspice logs each pause as an interrupted transient.
+- **Bench osc with eight oscillators on one bias cell (tried, not kept).** Each copy saw vbn through
+  the bias cell's 1.72 kΩ output resistance; the figures agreed within 0.05 MHz, but the run took
+  165.5 s of CPU against 93.7 s, because the cost a device rises with the circuit's size. Reading
+  from 1.2 ns instead of 2.0 ns would save 23 % but moves the band frequencies by 2.3 to 3.8 MHz, so
+  the window stays.
+- **Bench model took 228 s of CPU at tt.** Fix: every band at 0.85 V, then 1.3 V and 0.4 V only out
+  from the bands around 5 GHz until a band falls 2 MHz short; the bands that can hold 5 GHz get all
+  five levels, and the bands not measured at a level follow the nearest holding band's fitted curve
+  through their own points (31 oscillator points at tt instead of 57, every measured frequency the
+  same to the bit). The pump is swept every 0.1 V and again on a 20 mV grid only where the current
+  falls through half. The PFD deck's step is bounded at 8 ps around each edge and 200 ps between
+  (model/edgestep.va): reset width 235.27/234.36 ps against 235.07/234.09 ps at 4 ps everywhere, and
+  243 ps at a 100 ps bound everywhere. Kicks 16 four periods apart instead of 24 five apart, and 12
+  tank bias points instead of 16: jitter 0.2589 to 0.2568 ps at tt (another set of 16 kicks read
+  0.2711 ps, so the kick set alone moves it this much). 112.5 s at tt and 104.6 s at ss afterwards,
+  every row's figure unchanged but the jitter.
+- **A sawtooth reference for the logic bench's searches (tried, not kept).** ngspice's repeated PWL
+  left some corner breakpoints unset, so ref was read up to 300 ps late, and from about 60 µs on one
+  time point read ref high at a period's start; pll_ctrl then never locked in cases slip and ref_stop.
+  A pulse source altered while paused got no breakpoints afterwards either. Fix: a smooth reference
+  until 105 µs (the PFD is held during the search, so only edges count), handed to the pulse at a set
+  time by the pulse's own delay; a hand-over at 120 µs voided case no_band, whose close comes at
+  110.7 µs, so every run now fails if hold fell before the hand-over. Cases cold, no_band and
+  neighbour went from 42, 34 and 47 s to 32, 29 and 37 s.
+- **Every corner and bench compiled its own pll_ctrl harness (about 9 s each).** Fix: one build under
+  build/harness, keyed by the text of its sources, defines and tool versions, so a patched copy builds
+  its own.
