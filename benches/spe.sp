@@ -1,30 +1,40 @@
-bench spe: static phase error and reference spur from pfd, cp, lf and the oscillator's control port
+bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf and bias on transistors
 * benches/spe_post.py reads the files written here and prints the figures.
 *
-* The pump runs hold vctrl with Vc at 0.4, 0.85 and 1.3 V and read the charge into it over the 7th
-* reference cycle, with fb placed 20 ps either side of ref at the PFD's pins; the zero of that charge is
-* the static phase error. ref comes from a 50 ohm source through the reference input buffer, fb from an
-* ideal divided clock through div8's own output stage, so a first short run measures the two paths and
-* the fb source is moved to cancel their difference. The post script interpolates over the skew it
-* finds at the pins, not over the source delay.
+* The loop is closed through a phase-domain oscillator and divider (model/spe_osc.va) whose gain is the
+* Kvco measured here at each lock point and whose free frequency puts fb at fref exactly with vctrl at
+* 0.4, 0.85 or 1.3 V. ref comes from a 50 ohm source with tedge edges through the reference input
+* buffer, fb through div8's own output stage. Vmeter is a 0 V ammeter in the wire from pump to filter.
 *
-* chgtol 1e-17 keeps the step control on the charges of the small PFD and switch devices. At the
-* default 1e-14 it steps 50 ps straight through the pump's edges and the charge slope reads half of Icp.
-* Between edges the step may grow to 200 ps. At 50 ps the trapezoidal rule rang on the clock drivers'
-* outputs through the quiet half cycles, and one mismatch sample stopped on "timestep too small" at
-* the next fb edge.
+* The loop is too slow to settle from a cold start within a run this short (the filter's zero alone
+* is 0.3 us), so each lock point is started near lock and its last cycles judged, all in one
+* transient that the control stops and resumes:
+* - start: three cycles from the operating point at a 20 ps bound, with fb held at the guess (the
+*   offset of the lock point before, or dlyg). The pump's nodes settle from their DC levels, and the
+*   last cycle's charge over icp moves fb when that move is under 15 ps.
+* - open: nwarm cycles at the fine bound with fb held. The last cycle's charge over icp moves fb to
+*   the offset; a move over 2 ps gets two more open cycles (three times at most), so the pump's
+*   slow tails have settled at about the closing skew. A last move over 10 ps fails the run.
+* - closed: fb's free frequency goes to the last open cycle's mean vctrl, a few mV from the lock
+*   point where the open cycles' charge left the filter, and the loop runs closed for nlock cycles.
+*   The post script takes skew - charge/icp over the last two of them as the offset, since the
+*   loop moves by a fraction of a ps in that time, and prints how far the skew moved, how far the
+*   offset moved from one cycle to the next, and the mean vctrl.
+* With the pump's output cascodes slow to settle after their first pulses (design review R-2), the
+* start pulled 65-110 fC out of vctrl at tt and left the filter's two nodes 10-20 mV apart when the
+* loop closed, so those runs show a few ps of drift in spe_hold_ps and spe_settle_ps.
+*
+* Numerics: spe_osc bounds the step to tfine from 0.1 ns before the earlier of ref's and fb's source
+* edges to tpost after the later, where the buffers, the PFD and the pump's switches move, and to
+* 200 ps between; chgtol is chg. At the default 1e-14 the step control walks over the switching
+* charges. The convergence run (--at tight=1) halves tfine and divides chg by ten.
 *
 * The pump's error amplifier gets a nodeset at vctrl: without it every operating point went through
-* gmin stepping, about 2000 iterations. The master of the PFD's hold retiming flop starts at hold's
-* level (.ic, so the operating point keeps it): at DC it holds either state, and with the nodeset one
-* mismatch sample started held at vctrl 0.85 V and missed the first compared edge.
+* gmin stepping. The master of the PFD's hold retiming flop starts at hold's level (.ic).
 *
-* The Kvco runs drive one more varactor for each held vctrl with the tank's 5 GHz swing about vdd at
-* vctrl +-25 mV, in two 2.4 ns transients of their own with the clocks held off, so the 5 GHz sine never
-* holds the pump runs' steps down (ak is 0 there). The post script reads the last ten cycles, which gave
-* the same Kvco within 0.1 MHz/V as those of a 4 ns run.
-* The AC run gives the filter's impedance at 156.25 MHz; the pump's own output capacitance is left
-* out, so the spur reads high.
+* Kvco: one more varactor for each lock point, driven with the tank's 5 GHz swing about vdd at the
+* lock point +-25 mV, in two 2.4 ns runs with the clocks held off; the last ten 5 GHz cycles give the
+* large-signal capacitance.
 .include blocks/bias.spice
 .include blocks/pfd.spice
 .include blocks/cp.spice
@@ -32,8 +42,10 @@ bench spe: static phase error and reference spur from pfd, cp, lf and the oscill
 .include blocks/varactor.spice
 .include blocks/div8.spice
 .include benches/drivers.spice
-.param vc=0.85 dly=0 dvk=0 ak=0 tclk=1n
-.options chgtol=1e-17
+.param vc=0.85 kv=200e6 dlyg=0.866n tstart=0 dvk=0 ak=0 tref=1n tedge=100p tfine=2p chg=1e-17
+.param tpost=0.5n tight=0 numerics={tight}
+.csparam chgx={chg/(1 + 9*numerics)}
+.csparam dlygx={dlyg}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vps0 ps0 0 0
@@ -43,24 +55,29 @@ Vpr pre 0 0
 Vprb preb 0 {vdd}
 Xbias vdd 0 en ps0 ps1 iref vbn vpre bias
 
-* ref: 100 ps edges through 50 ohm into the input buffer
-Vrefs refs 0 pulse(0 {vdd} {tclk} 100p 100p 3.1n 6.4n)
+* ref: tedge edges through 50 ohm into the input buffer, mid-rise at 1 ns
+Vrefs refs 0 pulse(0 {vdd} {tref + tstart - tedge/2} {tedge} {tedge} {3.2n - tedge} 6.4n)
 Rrefs refs refin 50
 Xrefdrv vdd 0 refin ref refdrv
 
-* fb: the divided clock, delayed by dly, through div8's output stage
-Vfbs fbs 0 pulse(0 {vdd} {tclk + dly} 40p 40p 3.16n 6.4n)
-Xfbdrv vdd 0 fbs fb fbdrv
+* oscillator and dividers, then fb through div8's output stage, set by the control: vcl, vjump, vlk, vlax
+Vcl cl 0 0
+Vjump jump 0 0
+Vlk lk 0 {vc}
+Vlax lax 0 0
+Nosc vctrl fbq dly cl jump lk lax spe_osc
+.model spe_osc spe_osc kvco={kv} vdd={vdd} dly0={dlyg + tstart} ref_at={tref} fine={tfine/(1 + numerics)} post={tpost}
+Xfbdrv vdd 0 fbq fb fbdrv
 
 Xpfd vdd 0 hold ref fb up upb dn dnb pfd
-Xcp vdd 0 en iref up upb dn dnb vctrl cp
+Xcp vdd 0 en iref up upb dn dnb vcp cp
+Vmeter vcp vctrl 0
 Xlf vctrl 0 pre preb vpre lf
 Xvar vdd 0 vdd vdd vctrl varactor
-Vc vctrl 0 {vc}
 .nodeset v(xcp.vc)={vc} v(xcp.ccz)={vc} v(xcp.oa)={vdd - 1.14} v(xcp.ob)={vdd - 1.18}
-.ic v(xpfd.xrt.m)=0
+.ic v(xpfd.xrt.m)=0 v(vctrl)={vc} v(xlf.n1)={vc}
 
-* varactors in the tank's large signal, one for each held vctrl
+* varactors in the tank's large signal, one for each lock point
 Vtp1 tp1 0 sin({vdd} {ak} 5e9)
 Vtn1 tn1 0 sin({vdd} {-ak} 5e9)
 Vk1 vk1 0 {0.4 + dvk}
@@ -74,71 +91,172 @@ Vtn3 tn3 0 sin({vdd} {-ak} 5e9)
 Vk3 vk3 0 {1.3 + dvk}
 Xvk3 vdd 0 tp3 tn3 vk3 varactor
 
-* filter and control port, 1 A of AC; 1 Gohm gives the node its DC level
-Iac 0 va dc 0 ac 1
-Xlf2 va 0 pre preb vpre2 lf
-Vpre2 vpre2 0 0.85
-Rdc va vpre2 1G
-Xvar2 vdd 0 vdd vdd va varactor
-
 .control
-let runs = 0
+pre_osdi $ROOT/build/osdi/spe_osc.osdi
+option chgtol=$&chgx
+* Scalars that outlive a run are kept as variables: each run starts a new plot.
+set runs = 0
+set period = 6.4e-9
+set nstart = 10
+set nwarm = 4
+set nlock = 4
+set icp = 200e-6
 
-* path difference: ref and fb pins at half supply, second rising edges
-alterparam dly = 0
-tran 1p 10n 0 50p
-let vh = v(vdd)[0]/2
-let tref = -1
-let tfb = -1
-meas tran tref when v(ref)=$&vh rise=2
-meas tran tfb when v(fb)=$&vh rise=2
-if tref < 0 | tfb < 0
-  echo "ERROR: ref or fb did not reach the PFD"
+* Kvco at the three lock points, clocks held off past the end
+alterparam tstart = 10n
+alterparam ak = 0.45
+foreach side 0 1
+  if $side = 0
+    alterparam dvk = -0.025
+  else
+    alterparam dvk = 0.025
+  end
+  reset
+  tran 1p 2.4n 0 4p
+  let runs = $runs + 1
+  set runs = "$&runs"
+  let vh = v(vdd)[0]/2
+  set vh = "$&vh"
+  foreach src 1 2 3
+    let iq = i(vtp{$src})*cos(2*pi*5e9*time)
+    let a = 0
+    meas tran a integ iq from=0.4n to=2.4n
+    let c = abs(a)/2n*2/(2*0.45*2*pi*5e9)
+    set c{$side}{$src} = "$&c"
+    wrdata spe_k{$side}_{$src}.txt i(vtp{$src})
+  end
+end
+let ctank = 1/((2*pi*5e9)^2*1e-9)
+let kv1 = -2.5e9*($c11 - $c01)/0.05/ctank
+let kv2 = -2.5e9*($c12 - $c02)/0.05/ctank
+let kv3 = -2.5e9*($c13 - $c03)/0.05/ctank
+set kv1 = "$&kv1"
+set kv2 = "$&kv2"
+set kv3 = "$&kv3"
+let kvm = kv1/1e6
+echo "kvco_0p4_mhz_per_v = $&kvm"
+let kvm = kv2/1e6
+echo "kvco_0p85_mhz_per_v = $&kvm"
+let kvm = kv3/1e6
+echo "kvco_1p3_mhz_per_v = $&kvm"
+if kv1 <= 0 | kv2 <= 0 | kv3 <= 0
+  echo "ERROR: Kvco not positive at a lock point"
   quit 1
 end
-let path_ps = (tfb - tref)*1e12
-echo "path_ps = $&path_ps"
-let dm = tref - tfb - 20e-12
-let dp = tref - tfb + 20e-12
-set dlym = "$&dm"
-set dlyp = "$&dp"
+alterparam tstart = 0
+alterparam ak = 0
+alterparam dvk = 0
 
-* pump runs, 1n + 7.5 reference cycles: the 7th cycle's window ends at 49.0 ns
-foreach v 0.4 0.85 1.3
+* Lock points, the middle one first: its offset is the others' first guess. Window k of a run is
+* the reference cycle that ends at 5.65 ns + (k-1)*period, when fbq is flat, so the run stops there to
+* read it and alter the oscillator's sources. move is the estimated offset less the skew, in ps.
+let dly = dlygx
+set dly = "$&dly"
+foreach v 0.85 0.4 1.3
   alterparam vc = $v
-  alterparam dly = $dlym
+  if $v = 0.4
+    alterparam kv = $kv1
+  end
+  if $v = 0.85
+    alterparam kv = $kv2
+  end
+  if $v = 1.3
+    alterparam kv = $kv3
+  end
+  * start: nstart cycles at the coarse bound
+  alterparam dlyg = $dly
   reset
-  tran 1p 49.2n 0 200p
-  wrdata spe_{$v}_m.txt i(vc) v(ref) v(fb)
-  alterparam dly = $dlyp
-  reset
-  tran 1p 49.2n 0 200p
-  wrdata spe_{$v}_p.txt i(vc) v(ref) v(fb)
-  let runs = runs + 2
+  alter vlax dc=1
+  let tp = 5.65n + ($nstart - 1)*$period
+  set tp = "$&tp"
+  let tw = tp + $nwarm*$period
+  set tw = "$&tw"
+  let tend = tw + (6 + $nlock)*$period + 0.5n
+  set tend = "$&tend"
+  stop when time > $tp
+  tran 1p $tend 0 200p
+  delete all
+  let tpm = $tp - $period
+  let q1 = 1
+  let vc0 = -1
+  meas tran q1 integ i(vmeter) from=$&tpm to=$tp
+  meas tran vc0 avg v(vctrl) from=$&tpm to=$tp
+  * A failed operating point falls back to one that ignores .ic, and vctrl starts anywhere.
+  if abs(vc0 - $v) > 0.05
+    echo "ERROR: vctrl is at $&vc0 V after the start at $v V: the operating point did not hold it"
+    quit 1
+  end
+  let mps = -q1/$icp*1e12
+  echo "start at $v V: charge $&q1 C, fb moves by $&mps ps"
+  if abs(mps) > 15
+    let mps = 0
+  end
+  set jumpps = "$&mps"
+  alter vjump dc=$jumpps
+  alter vlax dc=0
+  stop when time > $tw
+  resume
+  let runs = $runs + 1
+  set runs = "$&runs"
+
+  * open: nwarm cycles, two more while the move is over 2 ps
+  set tries = 0
+  set again = 1
+  while $again = 1
+    delete all
+    let tries = $tries + 1
+    set tries = "$&tries"
+    let twm = $tw - $period
+    let tr1 = -1
+    let tf1 = -1
+    let q1 = 1
+    let vc1 = -1
+    meas tran tr1 when v(ref)=$vh rise=1 td=$&twm
+    meas tran tf1 when v(fb)=$vh rise=1 td=$&twm
+    meas tran q1 integ i(vmeter) from=$&twm to=$tw
+    meas tran vc1 avg v(vctrl) from=$&twm to=$tw
+    if tr1 < 0 | tf1 < 0 | vc1 < 0
+      echo "ERROR: no edge or level in the open loop at vctrl $v"
+      quit 1
+    end
+    let skew = tf1 - tr1
+    let move = -q1/$icp*1e12
+    set move = "$&move"
+    echo "open loop at $v V: skew $&skew s, charge $&q1 C, estimate moves fb by $move ps"
+    let jumpps = $jumpps + move
+    set jumpps = "$&jumpps"
+    alter vjump dc=$jumpps
+    set again = 0
+    if abs(move) > 2
+      if $tries < 4
+        set again = 1
+      else
+        if abs(move) > 10
+          echo "ERROR: the estimate at vctrl $v did not come within 10 ps of its start"
+          quit 1
+        end
+      end
+    end
+    if $again = 1
+      let tw = $tw + 2*$period
+      set tw = "$&tw"
+      stop when time > $tw
+      resume
+    end
+  end
+
+  * closed for nlock cycles, fb's free frequency at the last open cycle's mean vctrl
+  alter vlk dc=$&vc1
+  alter vcl dc=1
+  let tstop = $tw + $nlock*$period + 0.25n
+  set tstop = "$&tstop"
+  stop when time > $tstop
+  resume
+  delete all
+  wrdata spe_lock_{$v}.txt i(vmeter) v(vctrl) v(ref) v(fb) v(dly) v(cl) v(jump) v(lk)
+  let dly = $dly + $jumpps*1e-12
+  set dly = "$&dly"
 end
-
-* Kvco runs: clocks held off past the end
-alterparam tclk = 10n
-alterparam ak = 0.45
-alterparam dvk = -0.025
-reset
-tran 1p 2.4n 0 4p
-wrdata spe_0.4_km.txt i(vtp1)
-wrdata spe_0.85_km.txt i(vtp2)
-wrdata spe_1.3_km.txt i(vtp3)
-alterparam dvk = 0.025
-reset
-tran 1p 2.4n 0 4p
-wrdata spe_0.4_kp.txt i(vtp1)
-wrdata spe_0.85_kp.txt i(vtp2)
-wrdata spe_1.3_kp.txt i(vtp3)
-let runs = runs + 2
-
-ac lin 1 156.25e6 156.25e6
-let zr = real(v(va))
-let zi = imag(v(va))
-echo "zlf_re_ohm = $&zr"
-echo "zlf_im_ohm = $&zi"
-echo "spe_runs = $&runs"
+echo "spe_runs = $runs"
 .endc
 .end

@@ -61,13 +61,27 @@ XNg2 s q g2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XNg1 g2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pfd_dffn
 
+* ---- input squaring stage: out follows in, outb one stage earlier --------------------------------
+* Only the first inverter sees the driver's edge. Its strong pull-down puts the threshold well under
+* mid-rail and it drives one small gate, so a slow rising edge trips it early by about as much as the
+* edge's slower drive delays it: 20 and 60 ps edges at the pin reach out within 2.6-7.6 ps of each
+* other over the corners, against 9.4-12 ps through a pair of minimum inverters.
+.subckt pfd_sq vdd vss in out outb
+XP1 a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 a in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; n 7x p: threshold 0.62-0.74 V over the corners
+XP2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; light load on a
+XN2 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 outb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.84 ps=3.84
+XN3 outb b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP4 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.84 ps=3.84   ; both flops' clocks and the retiming flop's
+XN4 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends pfd_sq
+
 * ---- the detector ---------------------------------------------------------------------------------
 .subckt pfd vdd vss hold ref fb up upb dn dnb
-* input buffers, identical on both sides
-XBr1 vdd vss ref rfb pfd_inv
-XBr2 vdd vss rfb rc pfd_inv
-XBf1 vdd vss fb fbb pfd_inv
-XBf2 vdd vss fbb fc pfd_inv
+* input squaring stages, identical on both sides
+XSr vdd vss ref rc rfb pfd_sq
+XSf vdd vss fb fc fbb pfd_sq
 * hold retimed on ref's falling edge, so the first compared edge is a whole rising edge
 * The fb side carries an identical dummy, so the clock loads match.
 XRt vdd vss hold rc rfb hq pfd_dffn
