@@ -22,10 +22,64 @@ Each attempt: what was changed, what bench spe printed (signoff sim of bench spe
   PFD's edges against the pump's switches, more than the 50 ps window; the samples spread about 8 ps
   sigma, source not yet measured.
 
+## Split before attempt 3
+
+Scratch decks at vctrl 0.85 V held by a source (build/h4/split/run.py), the charge into vctrl over
+the 10th cycle interpolated to zero between skews of -20 and +20 ps. "Pump alone" drives the pump's
+four inputs from exactly complementary 30 ps edges with 250 ps pulses; "with the PFD" drives the PFD
+from ideal 30 ps clocks.
+
+| pump | drive | tt | sf | fs |
+|---|---|---|---|---|
+| attempt 2 (switches under the output cascodes) | pump alone | -50.6 ps | -26.8 ps | -6.2 ps |
+| attempt 2 | with the PFD | -10.2 ps | -14.0 ps | +12.6 ps |
+| attempt 3 (this netlist) | pump alone | +0.6 ps | -2.2 ps | +1.3 ps |
+| attempt 3 | with the PFD | -5.5 ps | -8.4 ps | -8.2 ps |
+
+The old pump alone was 50 ps off at tt, and the PFD's edges pulled it back by 40 ps at tt and by 19 ps
+at fs, so the figure rested on edge shapes, and the sf-to-fs spread (27 ps) came from the pump, not
+from the PFD. The PFD's own output timing is balanced: at the zero-charge skew the up and down pulses,
+measured at their crossings, differ by less than 1 ps at all three corners.
+
+Over ten mismatch samples at tt (seeds 1-10 of these decks) the old pump alone spread -47.8 to -52.8 ps
+(sigma about 1.5 ps) and the new one -3.9 to +7.5 ps (sigma about 3.2 ps, the small switch drivers).
+With the PFD the sum spreads -14.8 to +5.9 ps for the new pump (sigma about 6.6 ps), of which the
+PFD's crossing skew is -8.0 to +3.8 ps (sigma about 3.7 ps). With the old pump and the PFD of
+attempt 2 the ten samples gave -18.3 to +4.3 ps, the PFD's share -9.3 to +9.2 ps.
+
+## Attempt 3: steering at the cascode drains, switch drivers in the pump
+
+- Changed: each source and its cascode now carry their current all the time, and a switch pair at
+  the cascode's drain (pa, na) steers it into vctrl or into vc. The idle cascodes and the
+  always-on switch copies in the reference branches are gone, since the switch no longer sits in the
+  mirror's drop. The cascodes are w=5 l=0.5 (a quarter of the old gate area, same W/L as the
+  mirror). Each switch pair is driven by its own skewed inverters (turn-on edge strong, turn-off edge
+  weak), so the PFD sees one small gate load a pin, and the half-size charge-removal dummies now sit on
+  vctrl and vc. The wire load Ccw_vctrl was removed.
+- Tried on the way (scratch, same decks): the topology without drivers, with the PFD on the switches
+  (-5.0, -4.1, -7.6 ps at tt, sf, fs with the PFD, but pa rose by 80-120 mV in the dead time at every
+  crossing and settled in 230 ps); lvt PMOS switches (-2.3, -9.0, -2.0 ps); cascodes of w=2 l=0.2 or
+  twice the current density (pump mismatch 3.2 % and 1.6 %); PMOS switches w=3 and NMOS w=1.5 x10
+  with 25 % stronger drivers (bench spe at tt 9.2 ps at 0.4 V, against 4.7 ps).
+- Bench pump (`signoff sim signoff/pll.toml pump --out build/h4/pump_final -j 2`, corners and 20
+  samples): mismatch 0.28 % tt, 0.49 % ss, 0.21 % ff, 0.19 % sf, 0.62 % fs; 20 samples 0.28-1.44 %;
+  icp_r_v 2.1225 V at tt (2.020 sf, 2.198 fs); idle leakage at most 0.16 nA.
+- Bench spe, closed loop (`signoff sim signoff/pll.toml spe --out build/h4/spe_final -j 2`, deck of
+  23:40 UTC): tt 7.6 ps (+7.6, +1.2, -4.6 ps at 0.4, 0.85, 1.3 V), ff 5.8 ps, sf 9.9 ps, spur at most
+  -79 dBc. With tighter numerics (`--corner tt --at tight=1`) tt reads 7.5, 1.3 and -5.0 ps, within
+  0.4 ps. Ss and fs gave no value, because the deck's operating point (vctrl set by .ic alone) lands
+  with vc at a rail. Ten samples at tt: 3.5 to 17.4 ps, every sample with a value.
+- Reading: the n/p corner no longer sets the error (sf and fs within 3 ps of each other with the
+  PFD in the scratch decks), and the samples' spread is now shared by the PFD and the switch drivers.
+  The switched nodes still settle slower than a third of the reset pulse: after a 60 ps edge pa
+  comes within 10 mV of its final level in about 230 ps and na in about 185 ps, because the turn-off
+  edge of each pair is slow by design and pa sees about 0.2 pF through a switch of about 1 mS.
+
 ## Next
 
-Switch drivers inside the pump that track the PFD's edges (or a PFD with matched n/p output timing), an
-lvt PMOS output cascode for headroom, then the source of the sample spread. Not yet the third attempt.
+A deck that holds vctrl by a source through its operating point (copies of the deck that do so start
+right at ss and fs), then the five corners again. Stronger switch drivers of larger devices for the
+sample spread, and smaller switch-node capacitance for R-2's 70 ps.
 
 ## Sweeps behind attempts 1 and 2
 
