@@ -20,7 +20,7 @@ loop:
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
 # Everything built from source: the logic is linted and synthesised, the model's Verilog-A compiled.
-build: rtl osdi
+build: rtl osdi layout
 
 rtl: lint synth
 
@@ -39,6 +39,16 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	$(OPENVAF) $< -o $@
+
+# The pump's layout: Magic's generators draw it, netgen compares it with blocks/cp.spice (a mismatch
+# fails), and KLayout plots it. Nothing under build/layout is committed.
+.PHONY: layout
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl </dev/null
+	test -f build/layout/cp.mag -a -f build/layout/cp.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lvs.tcl </dev/null
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cp.gds doc/cp_layout.png
 
 # Tests of the project's own measurements (post scripts, lock test, budget).
 tests:
