@@ -5,53 +5,53 @@
 # schematic device (w times m) is drawn as a few wide fingers of the same total width and length.
 # A mirror's fingers are those that its row pattern gives it (checked below).
 set devices {
-  XMen1  nfet_01v8      0.5  0.15   1  enb   en    vss
-  XMen2  pfet_01v8      1    0.15   1  enb   en    vdd
-  XMoffp pfet_01v8      2    0.15   1  pg    en    vdd
-  XMoffn nfet_01v8      1    0.15   1  ng    enb   vss
-  XMoffc nfet_01v8      1    0.15   1  ncg   enb   vss
-  XMPr1  pfet_01v8      40   2      2  pr1   pg    vdd
-  XMPr3  pfet_01v8      20   0.5    1  pg    iref  pr1
-  XMPn1  pfet_01v8      40   2     20  pn1   pg    vdd
-  XMPn3  pfet_01v8      66.67 0.5   3  ncg   iref  pn1
-  XMNr3  nfet_01v8      50   0.5    2  ng    ncg   nr1
-  XMNr1  nfet_01v8      50   2      8  nr1   ng    vss
-  XMGun  nfet_01v8      1.5  0.15   1  gsu   up    vss
-  XMGup  pfet_01v8      2    0.15   1  gsu   up    vdd
-  XMGin  nfet_01v8      1.5  0.15   1  gsi   upb   vss
-  XMGip  pfet_01v8      2    0.15   1  gsi   upb   vdd
-  XMGdp  pfet_01v8      3    0.15   1  gsd   dnb   vdd
-  XMGdn  nfet_01v8      0.75 0.15   1  gsd   dnb   vss
-  XMGjp  pfet_01v8      3    0.15   1  gsn   dn    vdd
-  XMGjn  nfet_01v8      0.75 0.15   1  gsn   dn    vss
-  XMPu1  pfet_01v8      40   2     20  ps    pg    vdd
-  XMPcu  pfet_01v8      66.67 0.5   3  pa    iref  ps
-  XMPsu  pfet_01v8      20   0.15   1  vctrl gsu   pa
-  XMPsi  pfet_01v8      20   0.15   1  vc    gsi   pa
-  XMPdu  pfet_01v8      10   0.15   1  vctrl gsi   vctrl
-  XMPdi  pfet_01v8      10   0.15   1  vc    gsu   vc
-  XMNd1  nfet_01v8      50   2      8  ns    ng    vss
-  XMNcd  nfet_01v8      50   0.5    2  na    ncg   ns
-  XMNsd  nfet_01v8      10   0.15   1  vctrl gsd   na
-  XMNsi  nfet_01v8      10   0.15   1  vc    gsn   na
-  XMNdd  nfet_01v8      5    0.15   1  vctrl gsn   vctrl
-  XMNdi  nfet_01v8      5    0.15   1  vc    gsd   vc
-  XMat   nfet_01v8      40   2      1  ntl   ng    vss
-  XMna   nfet_01v8      10   0.5    1  fta   vc    ntl
-  XMnb   nfet_01v8      10   0.5    1  ftb   vctrl ntl
-  XMpt   pfet_01v8      40   2      2  ptl   pg    vdd
-  XMpa   pfet_01v8_lvt  10   0.5    1  fba   vc    ptl
-  XMpb   pfet_01v8_lvt  10   0.5    1  fbb   vctrl ptl
-  XMta   pfet_01v8      40   2      2  fta   pg    vdd
-  XMtb   pfet_01v8      40   2      2  ftb   pg    vdd
-  XMtca  pfet_01v8      40   1      1  oa    iref  fta
-  XMtcb  pfet_01v8      40   1      1  ob    iref  ftb
-  XMbca  nfet_01v8      20   1      1  oa    ncg   fba
-  XMbcb  nfet_01v8      20   1      1  ob    ncg   fbb
-  XMba   nfet_01v8      20   1      1  fba   oa    vss
-  XMbb   nfet_01v8      20   1      1  fbb   oa    vss
-  XMo    pfet_01v8      40   0.5    2  vc    ob    vdd
-  XMos   nfet_01v8      80   2      6  vc    ng    vss
+  XMen1  nfet_01v8     0.5   0.15   1  enb   en    vss
+  XMen2  pfet_01v8     1     0.15   1  enb   en    vdd
+  XMoffp pfet_01v8     2     0.15   1  pg    en    vdd
+  XMoffn nfet_01v8     1     0.15   1  ng    enb   vss
+  XMoffc nfet_01v8     1     0.15   1  ncg   enb   vss
+  XMPr1  pfet_01v8     40    2      2  pr1   pg    vdd
+  XMPr3  pfet_01v8     20    0.5    1  pg    iref  pr1
+  XMPn1  pfet_01v8     80    2     10  pn1   pg    vdd
+  XMPn3  pfet_01v8     66.67 0.5    3  ncg   iref  pn1
+  XMNr3  nfet_01v8     50    0.5    2  ng    ncg   nr1
+  XMNr1  nfet_01v8     50    2      8  nr1   ng    vss
+  XMGun  nfet_01v8     1.5   0.15   1  gsu   up    vss
+  XMGup  pfet_01v8     2     0.15   1  gsu   up    vdd
+  XMGin  nfet_01v8     1.5   0.15   1  gsi   upb   vss
+  XMGip  pfet_01v8     2     0.15   1  gsi   upb   vdd
+  XMGdp  pfet_01v8     3     0.15   1  gsd   dnb   vdd
+  XMGdn  nfet_01v8     0.75  0.15   1  gsd   dnb   vss
+  XMGjp  pfet_01v8     3     0.15   1  gsn   dn    vdd
+  XMGjn  nfet_01v8     0.75  0.15   1  gsn   dn    vss
+  XMPu1  pfet_01v8     80    2     10  ps    pg    vdd
+  XMPcu  pfet_01v8     66.67 0.5    3  pa    iref  ps
+  XMPsu  pfet_01v8     20    0.15   1  vctrl gsu   pa
+  XMPsi  pfet_01v8     20    0.15   1  vc    gsi   pa
+  XMPdu  pfet_01v8     10    0.15   1  vctrl gsi   vctrl
+  XMPdi  pfet_01v8     10    0.15   1  vc    gsu   vc
+  XMNd1  nfet_01v8     50    2      8  ns    ng    vss
+  XMNcd  nfet_01v8     50    0.5    2  na    ncg   ns
+  XMNsd  nfet_01v8     10    0.15   1  vctrl gsd   na
+  XMNsi  nfet_01v8     10    0.15   1  vc    gsn   na
+  XMNdd  nfet_01v8     5     0.15   1  vctrl gsn   vctrl
+  XMNdi  nfet_01v8     5     0.15   1  vc    gsd   vc
+  XMat   nfet_01v8     40    2      1  ntl   ng    vss
+  XMna   nfet_01v8     10    0.5    1  fta   vc    ntl
+  XMnb   nfet_01v8     10    0.5    1  ftb   vctrl ntl
+  XMpt   pfet_01v8     40    2      2  ptl   pg    vdd
+  XMpa   pfet_01v8_lvt 10    0.5    1  fba   vc    ptl
+  XMpb   pfet_01v8_lvt 10    0.5    1  fbb   vctrl ptl
+  XMta   pfet_01v8     40    2      2  fta   pg    vdd
+  XMtb   pfet_01v8     40    2      2  ftb   pg    vdd
+  XMtca  pfet_01v8     40    1      1  oa    iref  fta
+  XMtcb  pfet_01v8     40    1      1  ob    iref  ftb
+  XMbca  nfet_01v8     20    1      1  oa    ncg   fba
+  XMbcb  nfet_01v8     20    1      1  ob    ncg   fbb
+  XMba   nfet_01v8     20    1      1  fba   oa    vss
+  XMbb   nfet_01v8     20    1      1  fbb   oa    vss
+  XMo    pfet_01v8     40    0.5    2  vc    ob    vdd
+  XMos   nfet_01v8     80    2      6  vc    ng    vss
 }
 
 # resistors (top terminal, bottom terminal, body) and MIM units (top plate, bottom plate)
@@ -64,14 +64,16 @@ set passives {
 }
 
 # ---- mirror rows: one character a finger, '-' a dummy -------------------------------------------
-# Pairs of fingers share a drain. The up source and its copy sit symmetric about the reference in
-# the middle of the PMOS row, the down source and its twin likewise in the NMOS row, and one
-# dummy closes each end of a row.
+# Pairs of fingers share a drain. A row is kept to twelve fingers, so that every source and drain
+# lies within 15 um of its guard ring (latch-up rules LU.2 and LU.3), and one dummy closes each
+# end. The up source and its copy alternate in the two outer PMOS rows, around the reference and
+# the amplifier's tails in the middle. The down source and its twin are interleaved symmetrically.
 set mirrors {
-  MP {pg vdd {a XMPn1 b XMPu1 r XMPr1 p XMpt x XMta y XMtb}
-      {- xx pp aa bb bb aa aa bb bb aa aa bb rr bb aa aa bb bb aa aa bb bb aa yy -}}
-  MN {ng vss {r XMNr1 d XMNd1}
-      {- rr dd dd rr rr dd dd rr -}}
+  MPa {pg vdd {a XMPn1 b XMPu1} {- aa bb aa bb aa -}}
+  MPr {pg vdd {r XMPr1 p XMpt x XMta y XMtb} {- xx rr pp yy -}}
+  MPb {pg vdd {a XMPn1 b XMPu1} {- bb aa bb aa bb -}}
+  MNa {ng vss {r XMNr1 d XMNd1} {- rr dd dd rr -}}
+  MNb {ng vss {r XMNr1 d XMNd1} {- rr dd dd rr -}}
 }
 
 # ---- floorplan: rows from the top, each with its left and right elements as seen -----------------
@@ -79,22 +81,22 @@ set mirrors {
 # and down switch pairs sit mirrored about the middle, between their charge-removal dummies, each
 # pair beside the cascode whose drain it steers.
 set floorplan {
-  {MP                          | XCc}
-  {XMat XMo XMtca XMtcb        | XCvc}
-  {XMos XMPcu XMPn3 XMPr3      | XMNcd XMNr3}
-  {XMPdu                       | XMNdd}
-  {XMPsu                       | XMNsd}
-  {XMPsi                       | XMNsi}
-  {XMPdi                       | XMNdi}
-  {XMGup                       | XMGun}
-  {XMGip                       | XMGin}
-  {XMGdp                       | XMGdn:tie}
-  {XMGjp                       | XMGjn:tie}
-  {XMoffp                      | XMen2}
-  {XMen1:tie                   | XMoffn}
-  {XMoffc                      | XRz}
-  {XMbca XMbcb XMba XMbb       | XMna XMnb XMpa XMpb:bottom}
-  {MN                          | XRn XRp}
+  {MPa MPr MPb                              | XCc}
+  {                                         | XCvc}
+  {XMo:bottom XMtca XMtcb XMos XMPcu XMPn3 XMPr3 | XMNcd XMNr3 XMpa XMpb:bottom}
+  {XMPdu                                    | XMNdd}
+  {XMPsu                                    | XMNsd}
+  {XMPsi                                    | XMNsi}
+  {XMPdi                                    | XMNdi}
+  {XMGup                                    | XMGun}
+  {XMGip                                    | XMGin}
+  {XMGdp                                    | XMGdn:tie}
+  {XMGjp                                    | XMGjn:tie}
+  {XMoffp                                   | XMen2}
+  {XMen1:tie                                | XMoffn}
+  {XMoffc                                   | XRz}
+  {XMbca XMbcb                              | XMna XMnb:bottom}
+  {XMat XMba XMbb MNa MNb                   | XRn XRp}
 }
 
 set ports {vdd vss en iref up upb dn dnb vctrl}
