@@ -13,6 +13,7 @@ The model makes the same step on this corner's pump, filter, PFD and band. The t
 block on transistors, started in lock.
 """
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,17 +35,49 @@ V_PRESET = 0.85            # psel 00: the band search's preset
 LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
 VMID = 0.85
 STEP_PS = 100.0            # the phase error the runs start from, and the reference step
-STEP_AT_US = 4.8           # the reference step; pll_ctrl releases the loop at about 2.57 us
+STEP_AT_US = 4.6           # the reference step; pll_ctrl releases the loop at about 2.57 us
 LOCK_ROOM_US = 2.0         # at least this between the release and the step: lock, then the settled tail
 RESPONSE_US = 4.0          # the step response compared with the model
+# Each response is taken from the mean error over the last OFFSET_US before its step. The lock test's
+# full microsecond still holds the end of the lock transient at tt (a mean of -8.7 ps from 0.8 to 1.2 us
+# after the release, -1.9 ps to 1.6 us), which read as a 2 ps offset error in the response.
+OFFSET_US = 0.5
 MODEL_STEP_US = 1.5
 TEN_CYCLES = 10
-TEN_WARM = 8e-9            # fb runs at 32 oscillator periods from its first edge (about 3 ns, tt)
-TEN_PAUSE = 1e-9 + 2.75 * PERIOD   # ref's source low, two fb edges after TEN_WARM: the run stops here
+TEN_WARM = 2.5e-9          # fb's first edge comes later than this (2.9 ns, tt), so one after it is a real one
+TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods after TEN_PAUSE - 7.5 ns: the run stops here
 
-# Settling run numerics (design review, finding R-8; the design failures, bench loop): 50 ps from just
-# before each pair of PFD edges to 2 ns after (model/stepcap.va), up to 1 ns between
-OPTIONS, MAX_STEP, FINE_STEP = "", "1n", "50p"
+# Settling run numerics (design review, findings R-8 and R-9): model/stepcap.va bounds the step to
+# FINEST through each edge's driver chain to the PFD (REF_DRIVE, FB_DRIVE after the source edge), to FINE
+# from just before the earlier source edge to SPAN after the later one, where the PFD and the pump
+# switch, to MEDIUM on to POST (the pump's tail), and to 1 ns elsewhere and while the PFD is held.
+# LEITCLOCK_NUMERICS=tight halves the three bounds and takes chgtol ten times below ngspice's 1e-14 C,
+# the convergence run of every phase figure; the model's edge ring and step bound are halved with them.
+NUMERICS = {
+    "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": None, "edge_ps": 2.0,
+         "model_step_ps": 100.0},
+    "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 1e-15, "edge_ps": 1.0,
+              "model_step_ps": 50.0},
+}
+PRE, REF_DRIVE, FB_DRIVE, SPAN, POST, MAX_STEP = 30e-12, 150e-12, 350e-12, 0.6e-9, 1.8e-9, "1n"
+
+
+def numerics(name=None):
+    name = os.environ.get("LEITCLOCK_NUMERICS", "") if name is None else name
+    if name not in NUMERICS:
+        raise SimFailed(f"LEITCLOCK_NUMERICS={name!r}: known are '' and {', '.join(repr(k) for k in NUMERICS if k)}")
+    return NUMERICS[name]
+
+
+def stepcap_card(t_swap, vdd, num):
+    return (f".model stepcap stepcap t_swap={t_swap:.6e} step={STEP_PS * 1e-12:.3e} pre={PRE:.3e} "
+            f"ref_drive={REF_DRIVE:.3e} fb_drive={FB_DRIVE:.3e} span={SPAN:.3e} post={POST:.3e} "
+            f"finest={num['finest']:.3e} fine={num['fine']:.3e} medium={num['medium']:.3e} coarse={MAX_STEP} "
+            f"held={vdd / 2:g}")
+
+
+def options_line(num):
+    return f".options chgtol={num['chgtol']:g}" if num["chgtol"] else ""
 
 
 # ---- the band the search picks, and its curve ---------------------------------------------------------
@@ -100,21 +133,23 @@ def reference(vdd, t_swap=None, step=0.0):
 
 def phase_block(band, coef, vdd, gate):
     """Oscillator and dividers as one phase-domain block on the band's cubic; its excess phase runs while
-    `gate` is true, and fb leaves through div8's own output stage. The block puts out a plain sine, which
-    the stage squares up: a sharp edge from a behavioural source has no breakpoint, and a step across it
-    moved fb's edge by up to 60 ps a cycle."""
+    `gate` is true, and fb leaves through div8's own output stage. While the gate is shut fb stays low
+    (the PFD is held then, and its edges would cost time points); fb4 runs throughout for the logic.
+    The block's edge (about 45 ps, like a flop's) has no breakpoint, so model/stepcap.va holds the finest
+    step across it: with a plain sine and no fine step there, the stage's switching came out up to 60 ps
+    off a cycle."""
     f0, k1, k2, k3 = coef
     x = f"(v(vctrl) - {VMID})"
     f = f"({f0:.6e} + ({k1:.6e})*{x} + ({k2:.6e})*{x}*{x} + ({k3:.6e})*{x}*{x}*{x})"
     return f"""* oscillator and dividers: one phase-domain block fitted at this corner (band {band})
 Bphi 0 phi i = ({gate})*(2*pi*{f}/{N} - 2*pi*{FREF})
 Cphi phi 0 1
-Bq fbq 0 v = v(en)/2*(1 + sin(2*pi*{FREF}*time + v(phi)))
+Bq fbq 0 v = v(en)*({gate})/2*(1 + tanh(50*sin(2*pi*{FREF}*time + v(phi))))
 Xfbout vdd 0 fbq fb fbdrv
 Bq4 fb4 0 v = v(en)/2*(1 + tanh(50*sin((2*pi*{FREF}*time + v(phi))/4)))"""
 
 
-def settling_deck(band, coef, vdd, so_path, t_swap, t_stop):
+def settling_deck(band, coef, vdd, so_path, t_swap, t_stop, num):
     import cosim
     import pllmodel
 
@@ -134,9 +169,9 @@ Xrefdiv vdd 0 ref clk refdiv2
 {loop_blocks("psel0 psel1")}
 {phase_block(band, coef, vdd, f"1 - v(hold)/{vdd}")}
 .ic v(phi)={phi0} v(vctrl)={V_PRESET}
-Nstep phi stepcap
-.model stepcap stepcap t_swap={t_swap:.6e} step={STEP_PS * 1e-12:.3e} fine={FINE_STEP} coarse={MAX_STEP}
-{control_block(OPTIONS, MAX_STEP, t_stop, "settle.txt",
+Nstep phi hold stepcap
+{stepcap_card(t_swap, vdd, num)}
+{control_block(options_line(num), MAX_STEP, t_stop, "settle.txt",
                "eprint " + " ".join("d_" + n for n in cosim.CONTROLS) + " > events.txt",
                pre=load)}
 """
@@ -178,7 +213,7 @@ def run_settling(band, coef, vdd, so_path):
 
     t_swap = step_time()
     t_stop = t_swap + (RESPONSE_US + 0.05) * 1e-6
-    folder, log, wall = run_deck("settle", settling_deck(band, coef, vdd, so_path, t_swap, t_stop),
+    folder, log, wall = run_deck("settle", settling_deck(band, coef, vdd, so_path, t_swap, t_stop, numerics()),
                                  ["settle.txt", "events.txt"])
     problems = cosim.log_problems(log)
     if problems:
@@ -197,7 +232,7 @@ def run_settling(band, coef, vdd, so_path):
     tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
     before = (tr > t_release) & (tr <= t_swap)
     fig = phase.lock_figures(tr[before], err[before], t_swap, t_start=t_release)
-    fig.update(wall=wall, t_release=t_release, t_close=t_close, band_used=cosim.band_at(events, t_stop),
+    fig.update(wall=wall, points=len(t), t_release=t_release, t_close=t_close, band_used=cosim.band_at(events, t_stop),
                late=late, start_err_ps=float(err[before][0] * 1e12), tr=tr, err=err, t_swap=t_swap)
     return fig
 
@@ -218,10 +253,12 @@ def model_step(band, freqs, vdd):
     # Only the picked band is measured here; the run holds its code, so the other rows are never read.
     params["f_bands"] = [list(freqs)] * 16
     pllmodel.check_params(params)
+    num = numerics()
     tr, err = pllmodel.step_response(params, band, os.path.join(env("SIGNOFF_DIR"), "model_step"), run_deck,
-                                     t_step=MODEL_STEP_US * 1e-6, step=STEP_PS * 1e-12, after=RESPONSE_US * 1e-6)
+                                     t_step=MODEL_STEP_US * 1e-6, step=STEP_PS * 1e-12, after=RESPONSE_US * 1e-6,
+                                     edge_ps=num["edge_ps"], max_step_ps=num["model_step_ps"])
     t_swap = (np.floor(MODEL_STEP_US * 1e-6 / PERIOD) + 0.75) * PERIOD + PERIOD / 2
-    t_resp, resp, _ = phase.step_response(tr, err, t_swap, RESPONSE_US * 1e-6)
+    t_resp, resp, _ = phase.step_response(tr, err, t_swap, RESPONSE_US * 1e-6, tail_us=OFFSET_US)
     return t_resp, resp, time.monotonic() - started
 
 
@@ -229,9 +266,9 @@ def model_step(band, freqs, vdd):
 def ten_deck(band, v_lock, vdd):
     """The whole loop on transistors. Until TEN_PAUSE the PFD is held and vctrl and the filter's C1 node
     sit at the fitted 5.0 GHz point behind ideal switches while the oscillator and dividers run up; the
-    run then stops, finds fb's period and the input buffer's delay, moves ref so that its next edge at
-    the PFD comes 100 ps ahead of fb's, releases the switches 3 ns and the PFD 1 ns before it, and goes
-    on for ten cycles."""
+    run then stops, takes fb's period as 32 periods of the tank, its phase from its last edge, and the
+    input buffer's delay, moves ref so that its next edge at the PFD comes 100 ps ahead of fb's, releases
+    the switches 3 ns and the PFD 1 ns before it, and goes on for ten cycles."""
     half = vdd / 2
     t_end = TEN_PAUSE + 5e-9 + (TEN_CYCLES + 1.5) * PERIOD
     pulse = f"0 {vdd} {{}} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD}"
@@ -260,18 +297,20 @@ Sn xpll.xlf.n1 vset init 0 swinit
 * 100 Gohm from every node to ground: the operating point of the whole loop converges at every corner
 * (without it, source stepping hits a singular matrix at the varactor's gate nodes at ff); 10 pA a volt.
 .options rshunt=1e11
+* gmin ten times the default: at ff with the new pump every stepping method of the operating point
+* failed under HSPICE compatibility, and the transient fallback ran past an hour (10 pA a volt a junction)
+.options gmin=1e-11
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 .tran 2p {t_end} 0 4p
 .control
 stop when time > {TEN_PAUSE}
 run
 delete all
-meas tran fb_first when v(fb)={half} rise=1 td={TEN_WARM}
+let vw = v(tankp) - v(tankn)
+meas tran fb_period trig vw val=0 rise=1 td={TEN_PAUSE - 7.5e-9:.4e} targ vw val=0 rise={N + 1} td={TEN_PAUSE - 7.5e-9:.4e}
 meas tran fb_last when v(fb)={half} rise=last
 meas tran src_last when v(refsrc)={half} rise=last
 meas tran ref_last when v(ref)={half} rise=last
-let periods = floor((fb_last - fb_first)/{PERIOD} + 0.5)
-let fb_period = (fb_last - fb_first)/periods
 let ahead = ceil(({TEN_PAUSE + 5e-9} - fb_last)/fb_period)
 let t_fb = fb_last + ahead*fb_period
 let t_ref = t_fb - {(STEP_PS + 20) * 1e-12} - (ref_last - src_last)
@@ -279,7 +318,7 @@ let t_hold = t_ref - 1e-9
 let t_hold2 = t_hold + 0.1e-9
 let t_init = t_ref - 3e-9
 let t_init2 = t_init + 0.1e-9
-echo "ten_plan $&periods $&fb_period $&t_fb $&t_ref $&ref_last $&src_last"
+echo "ten_plan $&fb_period $&fb_last $&t_fb $&t_ref $&ref_last $&src_last"
 alter @Vref[pulse] = [ {pulse.format("$&t_ref")} ]
 alter @Vhold[pwl] = [ 0 {vdd} $&t_hold {vdd} $&t_hold2 0 ]
 alter @Vinit[pwl] = [ 0 1 $&t_init 1 $&t_init2 0 ]
@@ -291,8 +330,8 @@ wrdata ten.txt v(ref) v(fb) v(vctrl) vd i(vdd) v(refsrc) v(hold)
 
 
 def ten_plan(log):
-    """The numbers the ten-cycle run printed when it placed ref: periods counted, fb period, predicted
-    fb edge, ref's new delay, and the last ref and source edges before the pause."""
+    """The numbers the ten-cycle run printed when it placed ref: fb period, fb's last edge before the
+    pause, the predicted fb edge, ref's new delay, and the last ref and source edges before the pause."""
     for line in log.splitlines():
         if line.startswith("ten_plan "):
             values = [float(x) for x in line.split()[1:]]
@@ -304,9 +343,12 @@ def ten_plan(log):
 def ten_cycles(band, v_lock, kvco, vdd):
     half = vdd / 2
     folder, log, wall = run_deck("ten", ten_deck(band, v_lock, vdd), ["ten.txt"])
-    periods, fb_period, t_fb, t_ref, ref_last, src_last = ten_plan(log)
-    if periods < 1 or abs(fb_period - PERIOD) > 0.01 * PERIOD:
-        raise SimFailed(f"ten cycles: fb ran at {fb_period * 1e9:.3f} ns over {periods:.0f} periods in the warm-up")
+    fb_period, fb_last, t_fb, t_ref, ref_last, src_last = ten_plan(log)
+    if abs(fb_period - PERIOD) > 0.01 * PERIOD:
+        raise SimFailed(f"ten cycles: 32 tank periods took {fb_period * 1e9:.3f} ns in the warm-up")
+    if not TEN_WARM < fb_last < TEN_PAUSE:
+        raise SimFailed(f"ten cycles: fb's last edge before the pause at {fb_last * 1e9:.2f} ns, not after "
+                        f"{TEN_WARM * 1e9:.1f} ns (the dividers did not run)")
     buffer_delay = ref_last - src_last
     if not 0 < buffer_delay < 1e-9:
         raise SimFailed(f"ten cycles: reference buffer delay {buffer_delay * 1e12:.0f} ps out of range")
@@ -370,6 +412,7 @@ def main():
 
     started = time.monotonic()
     vdd = float(env("SIGNOFF_VDD"))
+    numerics()
 
     # pll_ctrl for d_cosim, compiled while the oscillator is fitted
     with ThreadPoolExecutor(1) as pool:
@@ -401,6 +444,11 @@ def main():
     print(f"settled_dev_ps = {fig['tail_dev_ps']:.2f}")
     print(f"settle_start_err_ps = {fig['start_err_ps']:.1f}")
     print(f"settle_wall_s = {fig['wall']:.1f}")
+    print(f"settle_points = {fig['points']}")
+    num = numerics()
+    print(f"settle_finest_ps = {num['finest'] * 1e12:g}")
+    print(f"settle_fine_ps = {num['fine'] * 1e12:g}")
+    print(f"settle_chgtol_fc = {(num['chgtol'] or 1e-14) * 1e15:g}")
     if fig["band_used"] != band:
         raise SimFailed(f"settling run: pll_ctrl drove band {fig['band_used']}, not the {band} it was given")
     bad = {n: v for n, v in fig["late"].items() if v != {"hold": 0, "preset": 0, "presetb": 1, "en": 1}[n]}
@@ -411,7 +459,8 @@ def main():
         return 1
 
     # the step, transistors against the model
-    t_resp, resp, offset = phase.step_response(fig["tr"], fig["err"], fig["t_swap"], RESPONSE_US * 1e-6)
+    t_resp, resp, offset = phase.step_response(fig["tr"], fig["err"], fig["t_swap"], RESPONSE_US * 1e-6,
+                                               tail_us=OFFSET_US)
     t_model, resp_model, model_wall = model
     print(f"step_offset_ps = {offset * 1e12:.2f}")
     print(f"step_first_ps = {resp[0] * 1e12:.1f}")
@@ -437,6 +486,8 @@ def main():
     print(f"tran_s_per_us = {ten['s_per_us']:.0f}")
     print(f"ten_wall_s = {ten['wall']:.1f}")
     print(f"loop_wall_s = {time.monotonic() - started:.0f}")
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop_cpu_s = {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.0f}")
     return 0
 
 

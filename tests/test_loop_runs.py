@@ -7,18 +7,18 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import loop  # noqa: E402
 
-LINE = "ten_plan 2 6.4012e-09 4.5123e-08 4.4703e-08 3.4230e-08 3.3910e-08"
+LINE = "ten_plan 6.4012e-09 8.7210e-09 2.1523e-08 2.1103e-08 7.4780e-09 7.3910e-09"
 
 
 def test_plan_is_read_in_order():
-    periods, fb_period, t_fb, t_ref, ref_last, src_last = loop.ten_plan("noise\n" + LINE + "\nmore\n")
-    assert periods == 2 and fb_period == pytest.approx(6.4012e-9)
-    assert t_fb == pytest.approx(45.123e-9) and t_ref == pytest.approx(44.703e-9)
-    assert ref_last - src_last == pytest.approx(320e-12)
+    fb_period, fb_last, t_fb, t_ref, ref_last, src_last = loop.ten_plan("noise\n" + LINE + "\nmore\n")
+    assert fb_period == pytest.approx(6.4012e-9) and fb_last == pytest.approx(8.721e-9)
+    assert t_fb == pytest.approx(21.523e-9) and t_ref == pytest.approx(21.103e-9)
+    assert ref_last - src_last == pytest.approx(87e-12)
 
 
-@pytest.mark.parametrize("log", ["", "ten_plan 2 6.4e-09 4.5e-08", "ten_plan 2 nan 1 2 3 4",
-                                 "ten_plan two 6.4e-09 4.5e-08 4.4e-08 3.4e-08 3.3e-08"])
+@pytest.mark.parametrize("log", ["", "ten_plan 6.4e-09 8.7e-09 2.1e-08", "ten_plan nan 1 2 3 4 5",
+                                 "ten_plan six 8.7e-09 2.1e-08 2.1e-08 7.4e-09 7.3e-09"])
 def test_missing_or_garbled_plan_fails(log):
     with pytest.raises((loop.SimFailed, ValueError)):
         loop.ten_plan(log)
@@ -29,3 +29,35 @@ def test_step_falls_while_both_reference_trains_are_low():
     phase_in_cycle = (t / loop.PERIOD) % 1
     assert phase_in_cycle == pytest.approx(0.75, abs=1e-6)
     assert loop.STEP_AT_US * 1e-6 < t < loop.STEP_AT_US * 1e-6 + loop.PERIOD
+
+
+def test_tight_numerics_halve_the_bounds_and_the_charge_tolerance():
+    normal, tight = loop.numerics(""), loop.numerics("tight")
+    assert tight["finest"] == pytest.approx(normal["finest"] / 2)
+    assert tight["fine"] == pytest.approx(normal["fine"] / 2)
+    assert tight["medium"] == pytest.approx(normal["medium"] / 2)
+    assert tight["edge_ps"] == pytest.approx(normal["edge_ps"] / 2)
+    assert normal["chgtol"] is None and tight["chgtol"] == pytest.approx(1e-15)
+    assert loop.options_line(normal) == "" and "chgtol=1e-15" in loop.options_line(tight)
+
+
+def test_numerics_come_from_the_environment(monkeypatch):
+    monkeypatch.setenv("LEITCLOCK_NUMERICS", "tight")
+    assert loop.numerics() is loop.NUMERICS["tight"]
+    monkeypatch.delenv("LEITCLOCK_NUMERICS")
+    assert loop.numerics() is loop.NUMERICS[""]
+
+
+@pytest.mark.parametrize("name", ["Tight", "fine", "nokit"])
+def test_unknown_numerics_fail(name):
+    with pytest.raises(loop.SimFailed):
+        loop.numerics(name)
+
+
+def test_stepcap_card_carries_the_bounds_and_the_hold_threshold():
+    card = loop.stepcap_card(4.5e-6, 1.8, loop.numerics("tight"))
+    fields = dict(item.split("=") for item in card.split()[3:])
+    assert float(fields["finest"]) == pytest.approx(2.5e-12) and float(fields["fine"]) == pytest.approx(5e-12)
+    assert float(fields["medium"]) == pytest.approx(50e-12) and float(fields["fb_drive"]) > float(fields["ref_drive"])
+    assert float(fields["held"]) == pytest.approx(0.9) and float(fields["t_swap"]) == pytest.approx(4.5e-6)
+    assert float(fields["step"]) == pytest.approx(loop.STEP_PS * 1e-12)

@@ -42,15 +42,111 @@ output stage from the phase block's sine, the error at the PFD carried +-15 ps o
 and after the step it settled 4 to 9 ps from its earlier offset: 27.4 % at tt (scratch run with bench
 loop's decks, 1734 s of wall time on a loaded machine, 37.8 k points a microsecond).
 
-## Where this stands
-
-The difference comes from the transistor run's numerics, not from the loop. Numerics fine enough to make
-the offset unique (2 ps steps or chgtol 1e-17 at 100 ps or less) cost three times the settling run or
-more, at five corners, against a check that must stay near 200 core-minutes. The row stays on the
-pending list with attempt 2 in CI.
+## Attempt 2 in CI
 
 Clean-clone CI run of 0e59822, attempt 2's bench with the settling run's 50 ps bound held only around
 the PFD's edges (model/stepcap.va): 20.97 % at tt, 9.33 % at ss, 12.82 % at ff, 10.19 % at sf and
 12.83 % at fs. At tt the loop's offset was -17.23 ps before the step, and 4 us after it the error
 sat 17.65 ps from that offset; at the other corners it ended 1.75 to 5.65 ps from its offset
-(step_end_ps of bench loop: ss 2.16, ff -5.65, sf 2.20, fs 1.75 ps). The row is met at four corners and missed at tt.
+(step_end_ps of bench loop: ss 2.16, ff -5.65, sf 2.20, fs 1.75 ps). The row was met at four corners
+and missed at tt.
+
+## Attempt 4: the step bound placed where the drivers, the PFD and the pump switch
+
+We measured the charge the pump puts into vctrl in one reference cycle against the phase error at the
+PFD, with vctrl held at 0.83 V: the settling run's PFD, pump, bias, reference buffer and refdiv2 at tt,
+fb from the phase block through div8's output stage, the PFD released after two cycles and the ninth
+cycle read. A run with a 2 ps step everywhere, chgtol 1e-18 and reltol 1e-4 is the reference. The loop
+settles where the charge crosses zero, so each bound is judged by the phase error of that zero and by
+the slope of the charge curve there (about 0.2 fC/ps, so 0.2 fC is 1 ps).
+
+What the sweeps showed:
+
+- The pump's current has a tail of about 1.5 ns after its pulses (with the pump as it was, -25 uA
+  0.5 ns after them, then +4 uA while its cascode nodes recover). A 3 ps bound that stopped 0.5 ns after
+  the later edge left the charge 0.2 to 1.2 fC off; held to 2 ns after it, the same 3 ps bound was within
+  0.02 fC. A 100 ps bound on the tail from 0.6 to 1.8 ns after the edge is enough, and 1.5 ns is not
+  (0.9 ps off).
+- A tighter chgtol alone (1e-15 or 1e-16 under a 1 ns bound) put fb's edge hundreds of ps off, because
+  nothing in the drivers' switching sets a breakpoint.
+- fb left the phase block as a sine, whose slow crossing kept the first inverter of div8's stage
+  switching for about 300 ps before each edge, all of it under the fine bound. The block now puts out a
+  45 ps edge (the tanh of 50 times the sine) that the bound covers from 30 ps before it.
+- With the pump and PFD as they were, a 15 ps fine bound moved the zero by 1.2 ps and a 20 ps bound by
+  3.8 ps. A 10 ps bound was within 0.1 ps.
+- With the PFD's input squaring stages and the pump's new output stage, 10 ps through the drivers put fb
+  at the PFD 1.0 ps late (edge times by cubic interpolation of the run's points: 99.29 against 98.26 ps
+  into the cycle), so each source edge gets its own finest bound through its driver chain.
+
+With the PFD and pump of the current tree (scratch sweeps at tt):
+
+| bound | zero of the charge curve | slope | points (reference = 100) |
+|---|---|---|---|
+| reference: 2 ps everywhere, chgtol 1e-18, reltol 1e-4 | -0.79 ps | 0.207 fC/ps | 100 |
+| 5 ps through each driver chain, 10 ps to 0.6 ns after the later source edge, 100 ps to 1.8 ns (bench loop) | -0.81 ps | 0.197 fC/ps | 4.2 |
+| the same halved, chgtol 1e-15 (bench loop's tight run) | -0.80 ps | 0.207 fC/ps | 7.6 |
+| 10 ps through the drivers too | -0.18 ps | 0.201 fC/ps | 3.3 |
+| 10 ps through the drivers, halved, chgtol 1e-15 | -1.07 ps | 0.203 fC/ps | 5.9 |
+| 5 ps throughout the fine span | -1.48 ps | 0.209 fC/ps | 5.1 |
+
+The chosen bound is model/stepcap.va's: the finest step (5 ps) from 30 ps before each source edge to
+150 ps (ref) and 350 ps (fb) after it, 10 ps from 30 ps before the earlier edge to 0.6 ns after the
+later, 100 ps on to 1.8 ns, and 1 ns elsewhere and while pll_ctrl holds the PFD. Its slope is 5 % below
+the reference's, which shows in the step response's overshoot (attempt 5).
+
+## Attempt 5: bench loop on those numerics, and its tight run
+
+`LEITCLOCK_NUMERICS=tight` halves the three bounds of the settling run, takes chgtol from 1e-14 to
+1e-15 C and halves the model's edge ring (1 ps) and step bound (50 ps). The commands:
+
+    signoff sim signoff/pll.toml loop --corner tt --out build/h1/loop_n3 -j 1
+    LEITCLOCK_NUMERICS=tight signoff sim signoff/pll.toml loop --corner tt --out build/h1/loop_t3 -j 1
+
+Each response is now taken from the mean error over the last 0.5 us before its step. The lock test's
+microsecond still held the end of the lock transient at tt (a mean of -8.7 ps from 0.8 to 1.2 us after
+the release, -1.9 ps to 1.6 us and -0.1 ps to 2.0 us), so the transistor response started from an offset 2 ps off and ended
+2.4 ps from it (first run of these numerics, before the finest bound: 3.25 % with the microsecond,
+2.33 % with 0.5 us, same run). The settled_offset row keeps the lock test's microsecond.
+
+| figure at tt | bound as above | tight | moved by |
+|---|---|---|---|
+| settled_offset_ps | -1.85 | -2.06 | 0.21 ps |
+| step_offset_ps (0.5 us before the step) | -0.29 | -0.97 | 0.68 ps |
+| step_peak_ps | -99.7 | -99.8 | 0.1 ps |
+| step_end_ps | 0.21 | 0.27 | 0.06 ps |
+| model_error_pct | 1.89 | 1.30 | 0.59 ps of the 100 ps step |
+| largest difference of the transistor responses | | | 1.41 ps, 0.42 us after the step |
+| largest difference of the model's responses | | | 0.71 ps |
+| settle_points | 220825 | 383773 | |
+
+Every printed phase figure moves by less than 1 ps. The transistor response curve moves by up to 1.4 ps
+in its overshoot (0.24 to 0.72 us after the step, where the error reads +17 ps), which is the 5 % lower
+charge slope of the chosen bound. Halving the fine bound alone (5 ps throughout) brings the slope
+within 1 % but moves the zero by 0.7 ps and costs a fifth more time points; it has not been run in
+bench loop.
+
+The same bound with the PFD and pump as they were before the input squaring stages and the new output
+stage, 10 ps through the drivers and a 4.8 us step: model_error_pct 11.98 % against 12.05 % tight,
+settled offset 3.23 against 3.62 ps, step end 0.15 against -0.06 ps (tt, scratch runs loop_n1 and
+loop_t1). The numerics alone took tt from 20.97 % to 12 %.
+
+## Where this stands
+
+Bench loop at every corner, on the tree as it stood (signoff sim of bench loop, one corner a run):
+
+| corner | settled_offset_ps | step_offset_ps | step_end_ps | model_error_pct | settle_lock_us | settle_points |
+|---|---|---|---|---|---|---|
+| tt | -1.85 | -0.29 | 0.21 | 1.89 | 0.806 | 220825 |
+| ss | -3.43 | -2.39 | 0.45 | 3.55 | 0.512 | 225079 |
+| fs | -3.34 | -3.31 | -0.03 | 2.27 | 0.185 | 222156 |
+| sf | -8.17 | -7.17 | 2.33 | 8.76 | 0.620 | 232913 |
+
+tt, ss and fs are the last runs on the tree as it stood (`signoff sim signoff/pll.toml loop --corner C
+--out build/h1/fin_C -j 1`); sf is the run before it (build/h1/loop_sf3), whose tt, ss and fs figures
+the last runs repeated to the digit. The row is met at all four. At sf the loop settles 2.3 ps away from
+where it sat before the step (-9.2 ps in the 0.4 us before it, -6.85 ps from 1 us after it), which is
+most of its 8.76 %. The ff run did not finish within the bench's 60 minutes: the ten-cycle run's operating point fails
+there (gmin and source stepping), and ngspice's transient operating point had not ended after 38 CPU
+minutes, so the model's step never ran. Its settling run had finished: read from its settle.txt,
+locked 0.50 us after the release, settled offset 1.65 ps, step end -0.13 ps; model_error_pct at ff
+is not measured.
