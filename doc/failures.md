@@ -673,3 +673,80 @@ figures run high.
 - **Every corner and bench compiled its own pll_ctrl harness (about 9 s each).** Fix: one build under
   build/harness, keyed by the text of its sources, defines and tool versions, so a patched copy builds
   its own.
+
+## Bench loop: the settling run's numerics (design review, finding R-9)
+
+Runs of `signoff sim signoff/pll.toml loop --corner C -j 1` unless named; the convergence pair is in
+doc/attempts/model_agreement.md.
+
+- **A pure 100 ps phase step moved the settled offset by 17.65 ps at tt (model_agreement 20.97 %).**
+  Cause: the default charge tolerance with a 50 ps step bound mis-counted the pump's switching charge.
+  Fix: model/stepcap.va bounds the step at 5 ps from 30 ps before each source edge through its driver
+  chain, 10 ps from there to 0.6 ns after the later edge, 100 ps on to 1.8 ns through the pump's
+  current tail, and 1 ns elsewhere and while the PFD is held. The numerics alone took tt from 20.97 %
+  to 11.98 % on the old pump and PFD.
+- **A fine bound that ended 0.5 ns after the edges left the charge 0.2 to 1.2 fC off.** Cause: the
+  pump's current tail lasts about 1.5 ns. Fix: the 100 ps level to 1.8 ns.
+- **The phase block's sine fb kept div8's output stage switching for about 300 ps a cycle under the
+  fine bound.** Fix: a 45 ps edge, tanh(50 sin), held low while the PFD is held.
+- **fb reached the PFD 1.0 ps late with 10 ps steps through the drivers.** Fix: the 5 ps level through
+  each driver chain.
+- **The response's offset, taken over the microsecond before the step, still held the end of the lock
+  transient at tt (about 2 ps off).** Fix: each response, transistor and model, is taken from its mean
+  over the last 0.5 µs before its step; the lock test and row settled_offset keep the microsecond.
+- **A tighter chgtol alone, with no bound, put fb's edges hundreds of ps off; bypass changed the pump's
+  charge by 1.4 fC.** Neither is used.
+- **The ten-cycle run at ff never left its operating point (the bench timed out at 60 minutes).** Cause:
+  with the new pump and PFD every stepping method failed under ngspice's HSPICE compatibility, and the
+  transient fallback ran on for an hour; without that mode source stepping converged. Fix: gmin
+  1e-11 in that deck, with which the operating point converged in 4 s (scratch op of the ff deck);
+  rshunt 1e8 also worked, 1e9 did not.
+
+## Bench spe as a closed loop (design review, findings R-1 and R-10)
+
+- **The closed loop started from DC drifted up to 2 ps a cycle (scratch runs at tt).** Cause: the pump's
+  switched nodes settling from DC pulled 65 to 110 fC out of vctrl and left the filter's two nodes 10 to
+  20 mV apart at the close. Fix: ten coarse start cycles, repeated open-loop estimates, and the
+  oscillator's free frequency set at the last open cycle's mean vctrl; the held offset then moves at
+  most 1.1 ps.
+- **Step bounds of 3 and 4 ps moved the static phase error by 2 to 4 ps.** Fix: 2 ps where the PFD and
+  pump switch, 200 ps between; half that and a tenth of chgtol moved it by less than 1 ps at tt.
+- **The deck measured edges at 0.9 V at every corner, and its Kvco sanity limit of 50 MHz/V stopped
+  ff (20 MHz/V at 0.85 V there).** Fix: half the corner's supply, and Kvco only required positive.
+- **An operating point that failed silently dropped the deck's .ic.** Fix: the deck stops with a
+  message.
+- **The PFD's input inverters turned the difference of edge rates into delay.** Fix: identical
+  four-inverter squaring stages on ref and fb inside the PFD (pfd_sq). In a scratch bench with an ideal
+  source at the pin, a change of the pin's edge from 20 to 152 ps moved the delay to the internal clock
+  by 33.9 ps at tt and 40.2 ps at fs with the old pair, and by 7.5 ps at tt, 13.9 at ss, 1.2 at ff,
+  9.5 at sf and 14.9 ps at fs with the stages. The stage adds about 13 µW and, by kT/C over each
+  node's slope, about 36 fs rms a path (an estimate, not a simulation).
+
+## The pump's output stage (design review, finding R-2)
+
+- **The pump's error followed the n/p corner.** Cause: the output cascodes' gates loaded the switched
+  nodes, which settled over 0.3 to 0.4 ns, as long as the reset pulse. The split, in scratch decks at
+  vctrl 0.85 V: the old pump alone, driven from sharp matched edges, erred by -50.6, -26.8 and -6.2 ps
+  at tt, sf and fs, and the PFD's up and down pulses differed by under 1 ps, so the spread was the
+  pump's. Fix: each source and its cascode stay on and a switch pair at the cascode drain steers the
+  current into vctrl or into vc, with local driver inverters: the pump alone reads +0.6, -2.2 and
+  +1.3 ps. Not met yet: the switched nodes come within 10 mV in about 230 ps (pa) and 185 ps (na),
+  not the 70 ps aimed at; smaller cascodes raised the mismatch to 1.6 to 3.2 %.
+
+## The pump's layout
+
+- **The resistors' guard rings were wired to their terminals, which shorted pg, iref and others to the
+  substrate.** Cause: the terminals were read from the ring's contacts. Fix: the tall end contacts.
+- **signoff's LVS kept the end dummies, whose gates sat on the mirror gate.** Fix: each dummy's gate on
+  its own strip.
+- **The first routing channel, outside the widest row, put 135 to 180 fF on up, upb, dn and dnb (5.1 pF
+  of wiring in all).** Fix: channels beside the small devices, 9 to 12 fF and 3.1 pF.
+- **Magic exits 0 after a Tcl error, so a broken script looked like a pass.** Fix: the script exits 1 on
+  an error and `make layout` removes build/layout first.
+- **netgen said "Circuits match uniquely" for the layout fault, with only a property error.** Fix:
+  layout/lvs.tcl also refuses property errors.
+- **The extraction had 442 transistors, one a finger, and bench pump took 171 s of CPU on it against
+  32 s on the schematic.** Cause: ngspice's cost follows the instance count. Fix: the same total width
+  in a few wide fingers (105 transistors), 57 s. A single wide row of such fingers broke Magic's
+  latch-up rules (LU.2, LU.3: a source or drain more than 15 µm from a tap), so each row holds at most
+  twelve fingers in its own guard ring.
