@@ -78,10 +78,14 @@ Review of the plan
    * - DR-9
      - The planted pump fault stops failing once the pump is drawn.
      - moderate
-     - The slip moves into the layout script when the pump gets its layout key; the second circuit
-       fault aims at a block that stays a schematic.
-     - Open: comes with the pump's layout (signoff/pending, cp_layout and fault_layout). The circuit
-       fault of the model (the filter's R at half length) already aims at a schematic block.
+     - The slip is in the layout script now: tests/faults/cp_layout_down_source.patch draws one of the
+       down source's fingers 20 µm short (380 µm against its twin's 400 µm). The pump has its layout key
+       in pll.toml. The second circuit fault leaves one of the output buffer's twin load resistors out
+       (tests/faults/cmlbuf_load_twin.patch); the model's fault (the filter's R at half length) also
+       stays on a schematic block.
+     - cp.toml's fault table (LVS refuses it, W 380 against 400) and pll.toml's (pump_mismatch on the
+       extraction, 5.17 % at tt in a scratch run of the patched copy; duty_cycle 34.7 to 39.2 % under
+       the buffer fault at the five corners), CI.
    * - DR-10
      - CI ran past 30 minutes if every bench measured 16 tuning curves point by point.
      - moderate
@@ -117,7 +121,8 @@ Review of the plan
      - The drawn pump could be signed off on its schematic.
      - moderate
      - Every bench of the loop configuration runs the pump's extraction once it is drawn.
-     - Open: comes with the pump's layout (signoff/pending, cp_layout).
+     - pll.toml gives cp its layout key, so benches pump, spe, hold, loop and model simulate
+       build/extracted/cp.spice; signoff/cp.toml signs the drawn pump off alone, CI.
    * - Case 2 (second round)
      - After a loss of lock without re-search the lock flag could never return.
      - serious
@@ -139,14 +144,21 @@ Review of the first loop
    * - R-1
      - Bench spe held vctrl, so its static phase error was not the loop's (up to 13 ps apart).
      - serious
-     - Open: bench spe becomes the closed pump bench with oscillator gain, together with the pump's
-       output dynamics.
-     - Open (signoff/pending, static_phase_error rows).
+     - Bench spe is the closed pump bench with oscillator gain: pfd, cp, lf and bias on transistors
+       with a phase-domain oscillator (model/spe_osc.va) of the Kvco measured at the corner, locked at
+       0.4, 0.85 and 1.3 V in turn; the offset at the PFD's pins is the static phase error and vctrl's
+       ripple at fref through Kvco the spur.
+     - Bench spe at every corner and its ten samples (rows static_phase_error, static_phase_error_mc,
+       reference_spur), CI; the figures and what is still open are in the README.
    * - R-2
      - The pump's output charge is a tail of nanoseconds, not a pulse.
      - serious
-     - Open: every switched node of the pump must settle within a third of the reset pulse.
-     - Open (signoff/pending, static_phase_error rows; doc/attempts).
+     - The switches moved to the cascode drains and steer each source into vctrl or into vc, with
+       local drivers, so the sources and cascodes never switch. The pump alone erred by −50.6, −26.8 and
+       −6.2 ps at tt, sf and fs before and +0.6, −2.2 and +1.3 ps after (scratch split runs). Not yet
+       met: the switched nodes settle in about 230 and 185 ps, not 70 ps.
+     - doc/attempts/static_phase_error.md (attempt 3) and bench spe, CI. The settling target stays
+       open.
    * - R-3
      - ref and fb reached the PFD from ideal sources; a source stood in for the pump on the bias cell.
      - moderate
@@ -180,9 +192,59 @@ Review of the first loop
      - Neither a dead zone nor a limit cycle: the settling run's step control mis-counted the pump's
        switching charge (a 7 fC jump between −12 and −10 ps of error at sf; smooth at 0.17 fC/ps with
        2 ps steps). The same ragged charge let a 100 ps reference step move the settled offset by
-       18.7 ps at tt. Finer numerics cost three times the settling run or more at five corners, so the
-       settling run keeps the default charge tolerance and the 50 ps step bound around the PFD's
-       edges (1 ns between them, model/stepcap.va), whose wander stays inside the 20 ps lock window.
+       18.7 ps at tt. Mended under R-9.
      - Scratch charge sweeps and the sf rerun, recorded in doc/failures.md (bench loop); row
        model_agreement, open at tt only in the clean-clone CI run of 0e59822 (20.97 %; the step moved
        the offset 17.65 ps there, 1.75 to 5.65 ps at the other corners; doc/attempts/model_agreement.md).
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-9
+     - The loop benches' phase figures rested on numerics with a floor near the limits: a pure 100 ps
+       step moved the settled offset 17.65 ps at tt.
+     - serious
+     - The settling run's step is bounded at 5 and 10 ps where the PFD and pump switch, 100 ps through
+       the pump's tail and 1 ns elsewhere (model/stepcap.va); bench spe at 2 ps around its edges with
+       chgtol 1e-17 (model/spe_osc.va). Each has a run with half the bounds and a tenth of the charge
+       tolerance.
+     - ``make loop-tight`` against bench loop at tt: every printed phase figure moved by less than
+       1 ps, model_error_pct 1.89 against 1.30 % (doc/attempts/model_agreement.md). ``make spe-tight``
+       against bench spe at tt: 7.5/1.3/−5.0 against 7.6/1.2/−4.6 ps at 0.4/0.85/1.3 V
+       (doc/attempts/static_phase_error.md). Row model_agreement at every corner, CI.
+   * - R-10
+     - The static phase error followed the edge rate of whatever drove ref.
+     - serious
+     - Identical four-inverter squaring stages on ref and fb inside the PFD.
+     - Scratch bench of the stage with an ideal source at the pin: a 20 to 152 ps pin edge moves the
+       delay by 7.5 ps at tt (33.9 ps with the old input pair) and by up to 14.9 ps at fs
+       (doc/failures.md, bench spe as a closed loop). Partly answered: bench spe's ref passes through
+       the reference buffer, which regenerates the edge, so its 30 and 150 ps source edges do not reach
+       the pin.
+   * - R-11
+     - CI cost 400 core-minutes on one machine of this kind and 178 on another.
+     - serious
+     - Benches buffer, hold, div and model cut without dropping a row, corner or sample
+       (doc/failures.md, the check's CPU); the pump's layout drawn in wide fingers so its extraction
+       has 105 transistors, not 442.
+     - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: the finer
+       numerics of R-9 and the extraction in every loop bench cost more than the cuts saved.
+   * - R-12
+     - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).
+     - moderate
+     - None yet: the stretch row stays printed as missed.
+     - Bench osc, row osc_stress (stretch), CI.
+   * - R-13
+     - model/loop.py, bench_model.py and measure.py imported each other.
+     - minor
+     - The deck runner and environment helpers moved to model/runner.py.
+     - ``make tests`` imports each module, CI.
