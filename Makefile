@@ -11,7 +11,7 @@ VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all loop check build rtl lint synth osdi tests signoff pending plots \
-        bench-logic bench-reset bench-flow bench-bringup crossings logic-case
+        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight spe-tight
 
 all: loop
 
@@ -19,7 +19,8 @@ all: loop
 loop:
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
-# Everything built from source: the logic is linted and synthesised, the model's Verilog-A compiled.
+# Everything built from source: the logic is linted and synthesised, the model's Verilog-A compiled,
+# the pump drawn and compared with its schematic.
 build: rtl osdi layout
 
 rtl: lint synth
@@ -75,6 +76,14 @@ plots:
 	$(PYTHON) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle/settle.txt doc/lock_transient.png
 	$(PYTHON) model/plot_noise.py build/signoff/pll.sim.model/spec/model/tt/jitter/spectra.txt doc/phase_noise.png \
 	  "bench model at tt (signoff sim signoff/pll.toml model --corner tt)"
+
+# Convergence runs, outside CI: half the step bounds and a tenth of the charge tolerance where the
+# PFD and pump switch. Each phase figure must move by less than 1 ps against bench loop and bench spe.
+loop-tight: build
+	LEITCLOCK_NUMERICS=tight $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/loop_tight -j 1
+
+spe-tight: build
+	$(SIGNOFF) sim signoff/pll.toml spe --corner tt --samples 0 --at tight=1 --out build/spe_tight -j 1
 
 # Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
 crossings:
