@@ -5,14 +5,17 @@ Usage: results_table.py RUN_DIR CONFIG... (RUN_DIR is build/signoff/pll/spec; CO
 whose [[spec]] rows the run judged). Prints a Markdown table with the row, its limit, the worst value
 with its unit, where it was found, what it was measured on and signoff's state. "from" follows the
 row's bench: bench model is the behavioural loop on parameters measured from the blocks, the logic's
-benches run pll_ctrl (around the model, or alone in Icarus), every other bench the blocks' netlists.
+benches run pll_ctrl (around the model, or alone in Icarus), every other bench the blocks' netlists,
+with the pump's extraction in the benches that hold the pump.
 """
 import os
 import sys
 import tomllib
 
 FROM = {"model": "model", "logic": "logic around the model", "reset": "logic (Icarus)",
-        "bringup": "C code around the model", "flow": "logic's layout"}
+        "bringup": "C code around the model", "flow": "logic's layout",
+        "pump": "pump extracted", "spe": "schematic, pump extracted", "hold": "schematic, pump extracted",
+        "loop": "schematic, pump extracted"}
 
 
 def spec_rows(configs):

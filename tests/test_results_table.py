@@ -20,6 +20,13 @@ figure = "spe.spe_ps"
 max = 25
 unit = "ps"
 about = "Static phase error"
+
+[[spec]]
+name = "range_low"
+figure = "osc.fmin_ghz"
+max = 4.9
+unit = "GHz"
+about = "Lowest frequency"
 '''
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
@@ -32,10 +39,12 @@ def setup(tmp_path, body, config=CONFIG):
 
 def test_rows_take_their_source_and_units(tmp_path):
     run, cfg = setup(tmp_path, HEAD + "| Static phase error | at most 25 | 45.7 | ps | fs | 2 | 45.7 | missed |\n"
-                     "| Phase margin | at least 55 | 57.5 | deg | ss | 57.5 | 60 | met |\n")
+                     "| Phase margin | at least 55 | 57.5 | deg | ss | 57.5 | 60 | met |\n"
+                     "| Lowest frequency | at most 4.9 | 4.67 | GHz | ff | 4.67 | 4.8 | met |\n")
     lines = results_table.table(run, cfg).splitlines()
-    assert lines[2] == "| Static phase error | at most 25 ps | 45.7 ps | fs | schematic | missed |"
+    assert lines[2] == "| Static phase error | at most 25 ps | 45.7 ps | fs | schematic, pump extracted | missed |"
     assert lines[3] == "| Phase margin | at least 55 deg | 57.5 deg | ss | model | met |"
+    assert lines[4] == "| Lowest frequency | at most 4.9 GHz | 4.67 GHz | ff | schematic | met |"
 
 
 def test_unmeasured_row_has_no_worst(tmp_path):
