@@ -150,3 +150,24 @@ there (gmin and source stepping), and ngspice's transient operating point had no
 minutes, so the model's step never ran. Its settling run had finished: read from its settle.txt,
 locked 0.50 us after the release, settled offset 1.65 ps, step end -0.13 ps; model_error_pct at ff
 is not measured.
+
+## On the drawn pump
+
+Once the pump got its layout key, bench loop simulated its extraction (signoff sim of bench loop at tt,
+ss, sf and fs on 052d7ff, in one run with -j 4; the ten-cycle run at ff with gmin 1e-11 then left its
+operating point):
+
+| corner | model_error_pct | settled_offset_ps | locked | power |
+|---|---|---|---|---|
+| tt | 47.98 | -5.97 | 1 | 26.89 mW |
+| ss | 47.21 | 15.2 | 1 | |
+| sf | 45.76 | -84.92 | 1 | |
+| fs | 41.55 | 19.74 | 1 | |
+
+At tt the transistor loop read +20.5 ps 0.1 us after the step where the model read -24.7 ps (the
+schematic's transistor loop read -24.6 ps there), so the drawn pump corrects about three times as fast.
+Its DC currents agree with the schematic's (bench pump on the extraction, 0.28 % mismatch at tt as
+on the schematic). The difference is in the pump's switching charge: each switch of the drawn pump is
+one wide finger, in another model bin than the schematic's narrow units, and the extraction adds the
+wiring. This is not a numerics floor (the same numerics agree within 2 % on the schematic); it is
+the next thing to find, so the row stays open.

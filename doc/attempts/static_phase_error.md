@@ -75,6 +75,22 @@ attempt 2 the ten samples gave -18.3 to +4.3 ps, the PFD's share -9.3 to +9.2 ps
   comes within 10 mV of its final level in about 230 ps and na in about 185 ps, because the turn-off
   edge of each pair is slow by design and pa sees about 0.2 pF through a switch of about 1 mS.
 
+## On the drawn pump
+
+Bench spe on the pump's extraction (signoff sim of bench spe at every corner and its ten samples, on
+052d7ff) gave no value at any corner: at tt, ff and six samples the open-loop estimate at 0.85 V did
+not come within 10 ps of its start, and at sf and four samples the operating point did not hold
+vctrl (0.91 V, -0.78 V or 2.49 V after a start at 0.85 V). The same deck on the schematic read the
+figures of attempt 3. The drawn pump's switching charge differs from its schematic's (bench loop on
+the extraction, doc/attempts/model_agreement.md), which the open-loop estimate of the deck's start
+does not allow for. A start-up hold of vctrl through switches (scratch decks) mended tt, ff and sf on
+the schematic, within 0.23 ps of the figures above, but broke the operating point at ss and fs.
+
+A dump of one closed cycle at tt also showed that the deck's fine window (from 230 ps before to 500 ps
+after ref's source edge) ends before the pump's switches turn off (634 to 676 ps) and settle (about
+875 ps). The tight run only tightens the same window, so it can't show this. The window is to start
+just before the PFD's pins and end about 100 ps after the switches turn off.
+
 ## Next
 
 A deck that holds vctrl by a source through its operating point (copies of the deck that do so start
