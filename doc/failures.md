@@ -750,3 +750,12 @@ doc/attempts/model_agreement.md.
   in a few wide fingers (105 transistors), 57 s. A single wide row of such fingers broke Magic's
   latch-up rules (LU.2, LU.3: a source or drain more than 15 µm from a tap), so each row holds at most
   twelve fingers in its own guard ring.
+- **Bench spe gave no value at ss and fs with the new pump.** Cause: vctrl is set by .ic alone, and the
+  operating point there put the error amplifier's vc at a rail. A start-up hold through switches,
+  open before any offset is estimated, mended tt, ff and sf (within 0.23 ps of the figures without it,
+  drift ten times smaller) but made the operating point fail at ss and fs, where ngspice fell into its
+  transient fallback for over five minutes, so it was not kept (scratch decks). Still open.
+- **Bench spe on the pump's extraction gave no value at any corner.** The open-loop estimate of the
+  start did not converge within 10 ps at tt, ff and six samples, and the operating point lost vctrl at
+  sf and four samples. Still open, with bench loop's finding that the drawn pump's switching charge
+  differs from its schematic's (doc/attempts/model_agreement.md).
