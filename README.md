@@ -4,7 +4,8 @@ leitclock is a 5.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130
 clock of a half-rate 10 Gb/s serializer, which uses both clock edges. It multiplies a 156.25 MHz reference
 by 32. Every analog block is designed at transistor level as a hand-written SPICE subcircuit on the
 SKY130 kit; the control logic is SystemVerilog, and a behavioural model in ngspice runs the loop for its
-dynamics, calibration and noise. The pump's layout, the logic's flow, the C bring-up and the datasheet
+dynamics, calibration and noise. The charge pump is drawn in Magic from a Tcl script and signed off
+on its extraction, which every loop bench simulates. The logic's flow, the C bring-up and the datasheet
 are to come.
 
 ## Block diagram
@@ -30,18 +31,18 @@ cml2cmos, div2tspc, div8, refdiv2, cmlbuf; the coil's pi model in blocks/coil.sp
 
 ## Results
 
-The check is `bash .ci/run`, which builds the logic and the model, runs the tests of the project's own
-measurements and then `signoff run signoff/pll.toml`. The figures below name the run that made them.
-"Schematic" means the blocks' hand-written netlists with junction areas and wire loads (nothing is drawn
-yet); "model" means the behavioural loop on parameters measured from those netlists at the same corner.
+The check is `bash .ci/run`, which builds the logic, the model and the pump's layout, runs the tests of
+the project's own measurements and then `signoff run` on signoff/cp.toml (the drawn pump alone) and on
+signoff/pll.toml. The figures below name the run that made them. "Schematic" means the blocks'
+hand-written netlists with junction areas and wire loads; "pump extracted" means that the bench
+simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
+parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 0e59822
-on 2026-12-22 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 45489f7 on
+2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
-fs) and the mismatch samples the row runs at; "from" says what the row's bench simulates: the blocks'
-schematics, the behavioural model on parameters measured from them, or the logic. The verdict is SIGNOFF
-OPEN: every row that failed stands on signoff/pending. The static phase error's ten samples gave no
-figure at samples 3 and 7 (ngspice: timestep too small), a row already open.
+fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
+SIGNOFF OPEN for signoff/pll.toml, where every row that failed stands on signoff/pending.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
@@ -50,27 +51,27 @@ figure at samples 3 and 7 (ngspice: timestep too small), a row already open.
 | Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.174 % | ss | schematic | met on the schematic |
 | Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2484 V | ff | schematic | missed on the schematic (stretch) |
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
-| Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 1.0374 % | ss | schematic | met on the schematic |
-| Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.581 % | tt sample 7 | schematic | met on the schematic |
-| Static phase error at the worst control voltage, leakage included | at most 25 ps | 45.662 ps | fs | schematic | missed on the schematic |
-| Static phase error, every mismatch sample | at most 25 ps |  |  | schematic | not measured |
-| Static phase error, stretch limit | at most 10 ps | 45.662 ps | fs | schematic | missed on the schematic (stretch) |
-| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -49.5 dBc | ff | schematic | met on the schematic |
-| Output duty cycle at the differential crossing | at least 48, at most 52 % | 49.996 % | ff | schematic | met on the schematic |
-| Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.772 % | tt sample 12 | schematic | met on the schematic |
-| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.54 deg | ss | model | met on the schematic |
-| Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 2.2306 MHz | fs | model | met on the schematic |
-| Lock from a preset band and the preset control voltage | at most 4 us | 1.365 us | ss | model | met on the schematic |
+| Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62306 % | fs | pump extracted | met on the schematic |
+| Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 0.97736 % | tt sample 5 | pump extracted | met on the schematic |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps |  |  | schematic, pump extracted | not measured |
+| Static phase error, every mismatch sample | at most 25 ps |  |  | schematic, pump extracted | not measured |
+| Static phase error, stretch limit | at most 10 ps |  |  | schematic, pump extracted | not measured (stretch) |
+| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc |  |  | schematic, pump extracted | not measured |
+| Output duty cycle at the differential crossing | at least 48, at most 52 % | 50.001 % | fs | schematic | met on the schematic |
+| Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 50.3 % | tt sample 5 | schematic | met on the schematic |
+| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.604 deg | ss | model | met on the schematic |
+| Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 1.7793 MHz | ff | model | met on the schematic |
+| Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
 | Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
-| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2589 ps | tt | model | met on the schematic |
-| Integrated jitter, stretch limit | at most 0.3 ps | 0.2589 ps | tt | model | met on the schematic (stretch) |
-| Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
-| Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
-| Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
-| The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 20.97 % | tt | schematic | missed on the schematic |
-| Power of the whole loop on transistors | at most 36 mW | 26.71 mW | tt | schematic | met on the schematic |
-| Power of the whole loop, stretch limit | at most 20 mW | 26.71 mW | tt | schematic | missed on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.272 ps | ss | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.272 ps | ss | model | met on the schematic (stretch) |
+| Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
+| Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
+| Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
+| The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 47.98 % | tt | schematic, pump extracted | missed on the schematic |
+| Power of the whole loop on transistors | at most 36 mW | 26.89 mW | tt | schematic, pump extracted | met on the schematic |
+| Power of the whole loop, stretch limit | at most 20 mW | 26.89 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
 | Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | logic around the model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | logic (Icarus) | met |
@@ -78,36 +79,44 @@ figure at samples 3 and 7 (ngspice: timestep too small), a row already open.
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
-| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 21.94 ps | ss | schematic | met on the schematic |
-| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.016042 mV | fs | schematic | met on the schematic |
+| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 84.92 ps | sf | schematic, pump extracted | met on the schematic |
+| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00046341 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
-Bench loop at the five corners, same run: the settling run locked at every corner with settled offsets
-of -17.23 ps (tt), +21.94 ps (ss), -5.92 ps (ff), +1.34 ps (sf) and +12.02 ps (fs), and locked 0.41 to
-0.77 µs after pll_ctrl released it; after the 100 ps reference step the transistor loop's response
-differed from the model's by 20.97 % of the step at tt and 9.33 to 12.83 % at the other corners (row
-model_agreement, open at tt). The ten transistor cycles counted 32 in every feedback period and corrected
-in the right sense at every corner, and the loop drew 26.71 mW at tt (21.17 ss, 33.89 ff, 25.10 sf,
-24.64 fs). Bench model printed its bandwidth for the three bands that hold 5 GHz at each corner, 1.80
-to 2.23 MHz, with phase margins of 57.5 to 59.7 degrees, and jitter of 0.231 to 0.259 ps. The logic
-bench passed all nine cases (316 s of wall time, 326 s of CPU). Bench model took 178 to 219 s of wall
-time a corner, bench loop 577 to 831 s.
+The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
+rules, LVS matched, pump mismatch on the extraction 0.20 to 0.62 % over the corners (signoff sim of signoff/cp.toml by the layout script, same layout), area 50516 µm² (cp.area_um2), and the layout
+fault (one down-source finger 20 µm short) refused by LVS.
+
+Bench loop on the drawn pump locked at every corner and counted and corrected right, but its step response differs from the model's by 41 to 48 % (row model_agreement, open; doc/attempts/model_agreement.md).
 
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
-8 µs of settling and step would take about 2.7 hours a corner at 1194 s of wall time per simulated
-microsecond (design review, finding DR-7). In the settling run the PFD, pump, filter, bias, reference
-buffer and refdiv2 are transistors, the oscillator and dividers one phase-domain block fitted to this
-corner's oscillator, and pll_ctrl runs in d_cosim on refdiv2's clock: the bus writes the band in manual
-mode, and the sequencer enables the bias, presets vctrl, closes the loop and releases the PFD (about
-2.57 µs), with no source on hold, preset or presetb (DR-11). Its step is bounded at 50 ps from just
-before each pair of PFD edges to 2 ns after them, and at 1 ns between (model/stepcap.va). Once settled, at 4.8 µs, every reference
-edge comes 100 ps later, and the model makes the same step on this corner's pump, filter, PFD and band
-(row model_agreement). The ten-cycle run has every block on transistors, started in lock, and places
-ref 100 ps ahead of fb by stopping once the dividers run and resuming with ref moved.
-doc/lock_transient.png shows the settling run at tt (model/plot_lock.py, from the CI run above). The
-step response misses the 20 % row at tt by the settling run's numerics (20.97 % at tt, 9.33 to 12.83 %
-at the other corners, in the CI run above): the default charge tolerance lets the loop at tt
-settle 17.65 ps from its offset of -17.23 ps after a pure phase step (doc/attempts/model_agreement.md).
+8 µs of settling and step would take hours a corner (design review, finding DR-7). In the settling run
+the PFD, pump, filter, bias, reference buffer and refdiv2 are transistors, the oscillator and dividers
+one phase-domain block fitted to this corner's oscillator, and pll_ctrl runs in d_cosim on refdiv2's
+clock: the bus writes the band in manual mode, and the sequencer enables the bias, presets vctrl,
+closes the loop and releases the PFD (about 2.57 µs), with no source on hold, preset or presetb
+(DR-11). Its step is bounded at 5 ps through each clock driver, 10 ps where the PFD and pump switch,
+100 ps through the pump's current tail to 1.8 ns after the edges, and 1 ns between them and while the
+PFD is held (model/stepcap.va). `make loop-tight` halves those bounds and takes chgtol from 1e-14 to
+1e-15 C: on the pump's schematic at tt it moved the settled offset by 0.21 ps, the step's end by
+0.06 ps and model_error_pct from 1.89 to 1.30 % (doc/attempts/model_agreement.md). Once settled, at
+4.6 µs, every reference edge comes 100 ps later, and the model makes the same step on this corner's
+pump, filter, PFD and band; each response is taken from its own mean over the 0.5 µs before its step.
+The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb
+by stopping once the dividers run and resuming with ref moved. doc/lock_transient.png shows the
+settling run at tt (model/plot_lock.py, from the CI run above).
+
+Bench spe is the closed pump bench with oscillator gain. pfd, cp, lf and bias are transistors, with a
+phase-domain oscillator and divider (model/spe_osc.va) whose gain is the Kvco measured at that corner
+from the varactor in the tank's swing, locked in turn at vctrl 0.4, 0.85 and 1.3 V. ref comes from a
+50 Ω source through the reference buffer and fb through div8's own output stage. After an open-loop
+estimate of the offset the loop runs closed, and the offset at the PFD's pins over its last cycles is
+the static phase error; vctrl's ripple at fref through Kvco is the spur. Its step is bounded at 2 ps
+around the edges with chgtol 1e-17 (`make spe-tight` halves it and cuts chgtol tenfold: 7.35 against
+7.50 ps at tt on the pump's schematic). On the pump's schematic it read 7.6 ps at tt, 5.8 at ff and
+9.9 at sf with spurs of −79 to −92 dBc, and all ten samples 3.5 to 17.4 ps (signoff sim, attempt 3 in
+doc/attempts/static_phase_error.md); at ss and fs its operating point puts the pump's vc at a rail and
+the run stops. On the extraction it gives no value (rows static_phase_error, static_phase_error_mc and reference_spur, open).
 
 Open budget items of the plan (no row of the specification):
 
@@ -128,6 +137,36 @@ Open budget items of the plan (no row of the specification):
 - Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
 - The corner crossings (doc/crossings.md, `make crossings`) miss the static phase error at the hot,
   low-supply crossings (35.8 and 55.2 ps) and the stretch stress row at the two passive crossings.
+
+## Charge pump and its layout
+
+The pump (blocks/cp.spice) follows Design of High Performance Low Current Mismatch Charge Pump,
+section 4: low-voltage cascode mirrors copied from one 20 µA reference, an error amplifier that holds
+the idle node vc at vctrl, and half-size charge-removal devices. Each 200 µA source and its cascode stay
+on all the time. A switch pair at the cascode drain (pa for up, na for down) steers the current either
+into vctrl or into vc, and four small inverters inside the pump drive the pairs, so each PFD output sees
+one small gate. Nothing with a large capacitance switches, so the pump's charge no longer depends on
+which device of a pair turns on first. With sharp matched edges the pump alone errs by +0.6, −2.2 and
++1.3 ps at tt, sf and fs (scratch split runs, doc/attempts/static_phase_error.md, attempt 3), where the
+previous pump erred by −50.6, −26.8 and −6.2 ps. The switched nodes still take about 230 ps (pa) and
+185 ps (na) to settle within 10 mV, against the 70 ps aimed at.
+
+Both PFD inputs pass through identical four-inverter squaring stages inside the PFD, so the edges the
+flip-flops compare are alike whatever drives ref. A change of the pin's edge from 20 to 152 ps moves
+the stage's delay by 7.5 ps at tt and up to 14.9 ps at fs, against 33.9 and 40.2 ps with the previous
+input pair (scratch bench of the stage alone).
+
+The pump is the one drawn block. layout/cp.tcl places Magic's sky130 device generators from a table of
+the schematic's devices and wires them, and layout/lvs.tcl extracts the layout and compares it with
+blocks/cp.spice in netgen. The up source, its copy and the reference are interdigitated in two rows of
+80 µm fingers with a middle row for the reference and the amplifier's tails; the down source and its
+twin sit in common centroid. Every row ends in a dummy and has its own guard ring, because a single
+wide row broke the latch-up rules. The up and down switch pairs are mirrored about the middle, between
+their charge-removal devices. Each schematic device is drawn as a few wide fingers of the same total
+width, so the extraction has 105 transistors instead of the 442 of one finger a unit, which kept bench
+pump at 57 s of CPU on the extraction against 33 s on the schematic (tt). `make layout` draws it into
+build/layout and fails on an LVS mismatch. doc/cp_layout.png is drawn from that layout by
+layout/plot_layout.py.
 
 ## Control logic
 
@@ -247,20 +286,20 @@ output phase noise by source at tt.
 
     make              # bench loop at the typical corner through signoff sim
     make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
-    make build        # lint and synthesise the logic, compile the model's Verilog-A
+    make build        # lint and synthesise the logic, compile the model's Verilog-A, draw the pump
+    make layout       # draw the pump, compare it with its schematic (netgen), plot it
     make tests        # the tests of the project's own measurements (pytest)
-    make bench-logic  # the logic bench (about 6 CPU-minutes, two ngspice runs at once)
+    make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
+    make loop-tight   # bench loop at tt with half the step bounds and a tenth of chgtol, outside CI
+    make spe-tight    # bench spe at tt likewise, outside CI
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1658 s (28 minutes) of wall time on 8 cores and 10685 s of CPU (178
-core-minutes), as .ci/run printed them: the rows 1449 s of wall time, the three faults 196 s. That is
-within the aim of 30 minutes and under the 200 core-minutes set so that a 2-core machine finishes inside
-CI's 120 minutes (the check has not been run on 2 cores; CPU time on a fuller or emptier machine differs). The largest parts are bench loop at five corners (3461 s of its runs' wall time
-summed, the settling run and the ten transistor cycles side by side), bench spe at five corners and
-ten samples (1837 s), bench div (1043 s) and bench model (977 s); every bench run's wall time is
-printed after the signoff run.
+The run named above took 3472 s (58 minutes) of wall time on 8 cores and 19449 s of CPU (324
+core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met
+(signoff/pending, ci_budget). The largest part is bench loop at five corners on the pump's extraction;
+every bench run's wall time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
@@ -270,12 +309,14 @@ decks, their post scripts, drivers.spice with the reference buffer and fb driver
 (pll_ctrl), tb/ (reset test, d_cosim harness, logic bench), model/ (the behavioural model, bench model,
 bench loop, the noise budget), signoff/ (pll.toml, the locked limits, pending), tests/ (pytest tests,
 tests/cases/model_tt.json with the tt parameters the logic bench starts from, tests/faults/ with the
-planted bugs), doc/. flow/, sw/ and layout/ are to come.
+planted bugs), layout/ (the pump's layout script, its LVS script and plot), doc/. flow/ and sw/ are to
+come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
 settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0e59822),
 doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
-signoff sim, 2026-12-22).
+signoff sim, 2026-12-22), and doc/cp_layout.png (the pump's layout, layout/plot_layout.py
+from build/layout/cp.gds, remade by `make layout`).
 
 ## Sign-off
 
