@@ -84,7 +84,7 @@ SIGNOFF OPEN for signoff/pll.toml, where every row that failed stands on signoff
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
 The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
-rules, LVS matched, pump mismatch on the extraction 0.20 to 0.62 % over the corners (signoff sim of signoff/cp.toml by the layout script, same layout), area 50516 µm² (cp.area_um2), and the layout
+rules, LVS matched, pump mismatch on the extraction 0.199 to 0.623 % over the five corners (worst at fs, build/signoff/cp/spec/table.md of the same run), area 50516 µm² (cp.area_um2), and the layout
 fault (one down-source finger 20 µm short) refused by LVS.
 
 Bench loop on the drawn pump locked at every corner and counted and corrected right, but its step response differs from the model's by 41 to 48 % (row model_agreement, open; doc/attempts/model_agreement.md).
