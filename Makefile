@@ -11,7 +11,7 @@ VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all loop check build rtl lint synth osdi tests signoff pending plots \
-        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight spe-tight
+        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight spe-tight spe-edges
 
 all: loop
 
@@ -84,6 +84,10 @@ loop-tight: build
 
 spe-tight: build
 	$(SIGNOFF) sim signoff/pll.toml spe --corner tt --samples 0 --at tight=1 --out build/spe_tight -j 1
+
+# Bench spe at tt with 30 and 150 ps edges on ref's source in place of 100 ps (design review, R-10).
+spe-edges: build
+	$(SIGNOFF) sim signoff/pll.toml spe --corner tt --samples 0 --at tedge=30p,150p --out build/spe_edges -j 2
 
 # Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
 crossings:

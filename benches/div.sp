@@ -4,10 +4,10 @@ div: the feedback divider chain (div2cml, cml2cmos, div2tspc, div8) and its head
 * the chain (osc_div32_ok) and the slower of fb's rise and fall (10-90 %) into a PFD-like load
 * (fb_slew_ps).
 * Part 2: the oscillator off, a source of the tank's own common mode (vdd) and swing (the smaller
-* amplitude of part 1, differential sine) drives the same chain, swept up from fosc_max in 40 % steps
-* until the chain no longer divides by exactly 32, then bisected four times: fdiv_max_ghz, the
-* highest input divided by exactly 32 (within 2.5 % of fosc_max), and
-* headroom_pct = (fdiv_max/fosc_max - 1)*100.
+* amplitude of part 1, differential sine) drives the same chain, on a grid of 40 % steps of fosc_max
+* from 1.8 fosc_max, up until the chain no longer divides by exactly 32 or down until it does, then
+* bisected four times: fdiv_max_ghz, the highest input divided by exactly 32 (within 2.5 % of
+* fosc_max), and headroom_pct = (fdiv_max/fosc_max - 1)*100.
 * Exactly 32: the last two fb periods of a 130-cycle run are each 32 input periods within half an input
 * period; in part 1, two consecutive fb periods after 4 ns.
 * Edges are counted before they are measured, so a chain that stops dividing fails no measure.
@@ -70,8 +70,14 @@ Ehi vhi 0 vdd 0 0.9
 * kick the tank apart so the oscillator starts at once
 .ic v(tankp)={vdd+0.1} v(tankn)={vdd-0.1}
 
+* KLU factors this matrix in less time than the default solver
+.option klu
+
 .control
 let bad = 0
+
+* only the nodes measured are kept
+save v(tankp) v(tankn) v(fb) v(vh) v(vlo) v(vhi)
 
 * ---------------- part 1: the oscillator through the chain ----------------
 let fosc = vector(2)
@@ -89,10 +95,11 @@ while k < 2
   alterparam rsrc = 1G
   alterparam amp = 0
   reset
-  * 50 steps a cycle at up to 6 GHz. The frequency is taken from 10 ns (within 0.05 % of the one
-  * from 24 ns at tt), the count from 4 ns, when the tank is already near its full swing: three fb
-  * periods end by 23 ns at 5.2 GHz.
-  tran 3.3p 25n
+  * 33 steps a cycle at up to 6 GHz. The trapezoidal rule reads the tank's frequency low by about
+  * (2 pi f h)^2/12, 0.26 % at 5.6 GHz and a 5 ps step (0.11 % at 3.3 ps). The frequency is taken
+  * from 10 ns (within 0.05 % of the one from 24 ns at tt), the count from 4 ns, when the tank is
+  * already near its full swing: three fb periods end by 23 ns at 5.2 GHz.
+  tran 5p 25n
   let vd = v(tankp) - v(tankn)
   * the oscillator's zero crossings after 10 ns, counted before they are measured
   let hv = vd gt 0
@@ -197,7 +204,7 @@ let fosc_max = $fmx
 let bad = $bads
 let fpass = 0
 let ffail = 0
-let step = 1
+let step = 2
 let nrun = 0
 let f = fosc_max
 let ts = 0
@@ -208,26 +215,32 @@ let m1 = 0
 let m2 = 0
 let ng = 0
 while nrun < 12
-  * coarse: up from fosc_max in steps of 40 %; after the first failure, halve the interval
-  * fosc_max itself is run only when the first step fails, since part 1 has already counted the chain
-  * there on the oscillator; its grid and the figures are those of a sweep that starts at fosc_max.
-  if ffail = 0
+  * coarse: from 1.8 fosc_max in steps of 40 %, up while the chain divides and down while it fails;
+  * once a pass and a failure bracket the limit, halve the interval
+  * The grid is that of a sweep up from fosc_max, so the figures are the same. The start saves one
+  * passing run where the headroom is 80 % or more and costs one failing run where it is under 40 %.
+  * fosc_max itself is run only when 1.4 fosc_max fails, since part 1 has already counted the chain
+  * there on the oscillator.
+  if ffail = 0 or fpass = 0
     let f = fosc_max*(1 + 0.4*step)
   else
-    if fpass = 0
-      let f = fosc_max
-    else
-      let f = (fpass + ffail)/2
-    end
+    let f = (fpass + ffail)/2
   end
   alterparam fin = $&f
   reset
-  let ts = 1/(50*f)
+  * 20 steps a cycle: at tt the limit fell between the same two points 0.3 % apart (10.84 and 10.87
+  * GHz) as with 50, while 15 moved a period next to the limit by 0.7 input period. Device bypass
+  * skips the idle bias cell, pump and oscillator.
+  option bypass=1
+  * delete also clears the saved list, so each run names its own
+  delete all
+  save v(fb) v(vh)
+  let ts = 1/(20*f)
   let tstop = 130/f
   * A passing point needs two fb edges in its first 67 input cycles, since the last two periods end by
   * 130. The run pauses after 68 cycles, and a chain with fewer edges by then is judged without the rest.
   * ngspice logs each pause as "Too many iterations without convergence" and "tran simulation
-  * interrupted"; a resumed run puts fb's edges within 0.4 ps of an uninterrupted one (tt, ss).
+  * interrupted"; a resumed run puts fb's edges within 2.5 ps of an uninterrupted one (tt, 10.8 GHz).
   let tcheck = 68/f
   stop when time > $&tcheck
   tran $&ts $&tstop
@@ -281,13 +294,18 @@ while nrun < 12
       end
     end
   end
-  let step = step + 1
   let nrun = nrun + 1
   if fpass = 0 and f = fosc_max
     break
   end
-  if ffail = 0 and step > 5
+  if ffail = 0 and step > 4.5
     break
+  end
+  if ffail = 0
+    let step = step + 1
+  end
+  if fpass = 0
+    let step = step - 1
   end
   * four halvings of the 40 % step: fdiv_max within 2.5 % of fosc_max under the chain's limit
   if ffail > 0 and fpass > 0 and ffail - fpass < 0.026*fosc_max

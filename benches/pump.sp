@@ -1,6 +1,8 @@
 pump: charge pump and bias cell, up/down current mismatch over vctrl 0.4-1.3 V (DC)
 * The bias cell sinks iref from the pump's PMOS reference, as in the loop. vctrl is held by a source
-* and swept; up only (up=1, upb=0, dn=0, dnb=1), then down only, then idle for the output leakage.
+* and swept in 50 mV steps (19 points; signoff's HSPICE mode runs a full operating point at each point
+* of a .dc, about 0.15 s here, and the currents are smooth: the 10 mV sweep gave the same figures to
+* six digits at tt); up only (up=1, upb=0, dn=0, dnb=1), then down only, then idle for the output leakage.
 * Figures: mismatch_pct = largest |Iup - Idn| over the sweep as a share of their mean at that point;
 * iup_ua, idn_ua at 0.85 V; vpre_v for psel 00; leak_na = largest |I(vctrl)| idle over the sweep;
 * also vpre at psel 01 and 10, the pump's supply current and the bias cell's.
@@ -59,7 +61,7 @@ set vpre10 = $&x
 alter Vp1 dc = 0
 
 * ---- up only ----
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.05
 let iup = i(Vctl)
 let vsw = v(vctrl)
 set pup = $curplot
@@ -68,13 +70,13 @@ alter Vup dc = 0
 alter Vupb dc = $vsup
 alter Vdn dc = $vsup
 alter Vdnb dc = 0
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.05
 let idn = -i(Vctl)
 set pdn = $curplot
 * ---- idle: both off ----
 alter Vdn dc = 0
 alter Vdnb dc = $vsup
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.05
 let ileak = abs(i(Vctl))
 set pidle = $curplot
 
@@ -82,7 +84,7 @@ setplot const
 * ---- figures ----
 let n1 = length({$pup}.iup)
 let n2 = length({$pdn}.idn)
-if n1 <> 91 or n2 <> 91
+if n1 <> 19 or n2 <> 19
   echo "ERROR: a sweep did not complete"
   let errs = errs + 1
 end
@@ -95,16 +97,16 @@ if minimum(imean) < 100e-6
 end
 let mm = abs(iu - id)/imean*100
 let mismatch_pct = maximum(mm)
-let iup_ua = iu[45]*1e6
-let idn_ua = id[45]*1e6
-let icp_r_v = (iu[45] + id[45])/2*$rprobe
+let iup_ua = iu[9]*1e6
+let idn_ua = id[9]*1e6
+let icp_r_v = (iu[9] + id[9])/2*$rprobe
 let leak_na = maximum({$pidle}.ileak)*1e9
 let iup_min = minimum(iu)*1e6
 let iup_max = maximum(iu)*1e6
 let idn_min = minimum(id)*1e6
 let idn_max = maximum(id)*1e6
-let vchk = {$pup}.vsw[45]
-echo "check: vctrl at index 45 = $&vchk V"
+let vchk = {$pup}.vsw[9]
+echo "check: vctrl at index 9 = $&vchk V"
 echo "mismatch_pct = $&mismatch_pct"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"

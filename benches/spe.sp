@@ -9,10 +9,11 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 * The loop is too slow to settle from a cold start within a run this short (the filter's zero alone
 * is 0.3 us), so each lock point is started near lock and its last cycles judged, all in one
 * transient that the control stops and resumes:
-* - start: three cycles from the operating point at a 20 ps bound, with fb held at the guess (the
+* - start: nstart cycles from the operating point at a 20 ps bound, with fb held at the guess (the
 *   offset of the lock point before, or dlyg). The pump's nodes settle from their DC levels, and the
 *   last cycle's charge over icp moves fb when that move is under 15 ps.
-* - open: nwarm cycles at the fine bound with fb held. The last cycle's charge over icp moves fb to
+* - open: nwarm cycles at the fine bound with fb held. The last cycle's charge over its slope against
+*   skew (icp at first, then the slope between the last two cycles: 2.3 icp at 0.4 V, ss) moves fb to
 *   the offset; a move over 2 ps gets two more open cycles (three times at most), so the pump's
 *   slow tails have settled at about the closing skew. A last move over 10 ps fails the run.
 * - closed: fb's free frequency goes to the last open cycle's mean vctrl, a few mV from the lock
@@ -30,7 +31,8 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 * charges. The convergence run (--at tight=1) halves tfine and divides chg by ten.
 *
 * The pump's error amplifier gets a nodeset at vctrl: without it every operating point went through
-* gmin stepping. The master of the PFD's hold retiming flop starts at hold's level (.ic).
+* gmin stepping. The master of the PFD's hold retiming flop starts at hold's level (.ic); vctrl and
+* the filter's C1 node are held at the lock point through the start (below).
 *
 * Kvco: one more varactor for each lock point, driven with the tank's 5 GHz swing about vdd at the
 * lock point +-25 mV, in two 2.4 ns runs with the clocks held off; the last ten 5 GHz cycles give the
@@ -43,7 +45,7 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 .include blocks/div8.spice
 .include benches/drivers.spice
 .param vc=0.85 kv=200e6 dlyg=0.866n tstart=0 dvk=0 ak=0 tref=1n tedge=100p tfine=2p chg=1e-17
-.param tpost=0.5n tight=0 numerics={tight}
+.param tpost=0.8n tight=0 numerics={tight}
 .csparam chgx={chg/(1 + 9*numerics)}
 .csparam dlygx={dlyg}
 Vdd vdd 0 {vdd}
@@ -74,8 +76,27 @@ Xcp vdd 0 en iref up upb dn dnb vcp cp
 Vmeter vcp vctrl 0
 Xlf vctrl 0 pre preb vpre lf
 Xvar vdd 0 vdd vdd vctrl varactor
+* 1 Tohm from every node to ground: without it the first operating point at fs and ss failed gmin and
+* source stepping (singular at the varactors' gate nodes), and ngspice's transient fallback, which runs
+* the Kvco runs' 5 GHz sources, had not ended after 15 minutes. It adds under 2 pA at vctrl.
+.options rshunt=1e12
 .nodeset v(xcp.vc)={vc} v(xcp.ccz)={vc} v(xcp.oa)={vdd - 1.14} v(xcp.ob)={vdd - 1.18}
-.ic v(xpfd.xrt.m)=0 v(vctrl)={vc} v(xlf.n1)={vc}
+.ic v(xpfd.xrt.m)=0
+* vctrl and the filter's C1 node are held at the lock point through the start by 0.1 S to a source,
+* scaled by init (1 through the start, then down to 0 in 0.1 ns: no current at all after it), so every
+* operating point has vctrl where the run needs it. The pump's vc is held by 1 mS at the operating
+* point only (initc falls in the first 100 ps), which takes most of the error amplifier's loop gain
+* there. Held by 0.1 S, or through the start, an amplifier with a few mV of offset sat at a rail and
+* came back too slowly at 0.4 V (200 fC a cycle after the start). An .ic on vctrl was lost
+* where the operating point fell back (vctrl at -0.66 V at 0.4 V, tt, on the drawn pump), an .ic beside
+* the hold stopped the Kvco runs' operating point at tt, and without the hold on vc the operating point
+* failed at ss or fs (gmin and source stepping both).
+Vset vset 0 {vc}
+Vinit init 0 pwl(0 1 1 1)
+Bhv vctrl 0 i=v(init)*0.1*(v(vctrl)-v(vset))
+Bhn xlf.n1 0 i=v(init)*0.1*(v(xlf.n1)-v(vset))
+Vinitc initc 0 pwl(0 1 100p 0)
+Bhc xcp.vc 0 i=v(initc)*1e-3*(v(xcp.vc)-v(vset))
 
 * varactors in the tank's large signal, one for each lock point
 Vtp1 tp1 0 sin({vdd} {ak} 5e9)
@@ -169,6 +190,8 @@ foreach v 0.85 0.4 1.3
   alter vlax dc=1
   let tp = 5.65n + ($nstart - 1)*$period
   set tp = "$&tp"
+  let tp2 = $tp + 0.1n
+  alter @Vinit[pwl] = [ 0 1 $tp 1 $&tp2 0 ]
   let tw = tp + $nwarm*$period
   set tw = "$&tw"
   let tend = tw + (6 + $nlock)*$period + 0.5n
@@ -220,7 +243,20 @@ foreach v 0.85 0.4 1.3
       quit 1
     end
     let skew = tf1 - tr1
-    let move = -q1/$icp*1e12
+    * the charge's slope against skew from the last two cycles, icp until there are two
+    let gain = $icp
+    if $tries > 1
+      let ds = skew - $skewp
+      if abs(ds) > 1e-12
+        let kq = (q1 - $qp)/ds
+        if kq > 0.5*$icp and kq < 4*$icp
+          let gain = kq
+        end
+      end
+    end
+    set skewp = "$&skew"
+    set qp = "$&q1"
+    let move = -q1/gain*1e12
     set move = "$&move"
     echo "open loop at $v V: skew $&skew s, charge $&q1 C, estimate moves fb by $move ps"
     let jumpps = $jumpps + move

@@ -148,17 +148,21 @@ Review of the first loop
        with a phase-domain oscillator (model/spe_osc.va) of the Kvco measured at the corner, locked at
        0.4, 0.85 and 1.3 V in turn; the offset at the PFD's pins is the static phase error and vctrl's
        ripple at fref through Kvco the spur.
-     - Bench spe at every corner and its ten samples (rows static_phase_error, static_phase_error_mc,
-       reference_spur), CI; the figures and what is still open are in the README.
+     - Bench spe at every corner and its ten samples on the pump's extraction (rows
+       static_phase_error, static_phase_error_mc, reference_spur), CI; the figures are in the README.
+       Every sample gives a value since the start holds vctrl, the filter's C1 node and, at the
+       operating point, the pump's vc (doc/failures.md).
    * - R-2
      - The pump's output charge is a tail of nanoseconds, not a pulse.
      - serious
      - The switches moved to the cascode drains and steer each source into vctrl or into vc, with
        local drivers, so the sources and cascodes never switch. The pump alone erred by −50.6, −26.8 and
-       −6.2 ps at tt, sf and fs before and +0.6, −2.2 and +1.3 ps after (scratch split runs). Not yet
-       met: the switched nodes settle in about 230 and 185 ps, not 70 ps.
-     - doc/attempts/static_phase_error.md (attempt 3) and bench spe, CI. The settling target stays
-       open.
+       −6.2 ps at tt, sf and fs before and +0.6, −2.2 and +1.3 ps after (scratch split runs). On the
+       drawn pump the drivers are four times as wide for the gate nets' wire, the switch gate trunks
+       are kept apart, and the down switch's turn-off driver trims the offset (attempt 4). Not yet
+       met: the switched nodes settle in about 230 and 185 ps, not 70 ps (on the schematic).
+     - doc/attempts/static_phase_error.md (attempts 3 and 4) and bench spe, CI. The settling target
+       stays open (pending pump_settling).
    * - R-3
      - ref and fb reached the PFD from ideal sources; a source stood in for the pump on the bias cell.
      - moderate
@@ -214,30 +218,34 @@ Review of the logic, the model and the corners
        step moved the settled offset 17.65 ps at tt.
      - serious
      - The settling run's step is bounded at 5 and 10 ps where the PFD and pump switch, 100 ps through
-       the pump's tail and 1 ns elsewhere (model/stepcap.va); bench spe at 2 ps around its edges with
-       chgtol 1e-17 (model/spe_osc.va). Each has a run with half the bounds and a tenth of the charge
-       tolerance.
-     - ``make loop-tight`` against bench loop at tt: every printed phase figure moved by less than
-       1 ps, model_error_pct 1.89 against 1.30 % (doc/attempts/model_agreement.md). ``make spe-tight``
-       against bench spe at tt: 7.5/1.3/−5.0 against 7.6/1.2/−4.6 ps at 0.4/0.85/1.3 V
-       (doc/attempts/static_phase_error.md). Row model_agreement at every corner, CI.
+       the pump's tail and 1 ns elsewhere (model/stepcap.va), with chgtol 1e-15 (on the drawn pump
+       ngspice's 1e-14 moved the settled offset 1.5 ps); bench spe at 2 ps around its edges with
+       chgtol 1e-17 (model/spe_osc.va). Each has a run with half the bounds and a lower charge
+       tolerance (3e-16 and 1e-18).
+     - ``make loop-tight`` (chgtol 3e-16) against bench loop at tt on the drawn pump: settled offset
+       2.01 against 2.44 ps, step offset 3.12 against 3.48 ps, step end −0.03 against −0.14 ps,
+       model_error_pct 2.87 against 3.04 % (doc/attempts/model_agreement.md, attempt 6).
+       ``make spe-tight`` against bench spe at tt (doc/attempts/static_phase_error.md, attempt 4).
+       Row model_agreement at every corner, CI.
    * - R-10
      - The static phase error followed the edge rate of whatever drove ref.
      - serious
      - Identical four-inverter squaring stages on ref and fb inside the PFD.
      - Scratch bench of the stage with an ideal source at the pin: a 20 to 152 ps pin edge moves the
        delay by 7.5 ps at tt (33.9 ps with the old input pair) and by up to 14.9 ps at fs
-       (doc/failures.md, bench spe as a closed loop). Partly answered: bench spe's ref passes through
-       the reference buffer, which regenerates the edge, so its 30 and 150 ps source edges do not reach
+       (doc/failures.md, bench spe as a closed loop). ``make spe-edges``: bench spe at tt with 30 and
+       150 ps edges on ref's source against the usual 100 ps (doc/attempts/static_phase_error.md,
+       attempt 4). The reference buffer regenerates the edge, so the source's edge barely reaches
        the pin.
    * - R-11
      - CI cost 400 core-minutes on one machine of this kind and 178 on another.
      - serious
-     - Benches buffer, hold, div and model cut without dropping a row, corner or sample
+     - Benches buffer, hold, div, osc, pump and model cut without dropping a row, corner or sample
        (doc/failures.md, the check's CPU); the pump's layout drawn in wide fingers so its extraction
        has 105 transistors, not 442.
-     - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: the finer
-       numerics of R-9 and the extraction in every loop bench cost more than the cuts saved.
+     - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: bench loop
+       alone takes about 1300 s of CPU a corner with chgtol 1e-15 on the extraction (pending
+       ci_budget).
    * - R-12
      - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).
      - moderate

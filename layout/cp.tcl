@@ -16,14 +16,14 @@ set devices {
   XMPn3  pfet_01v8     66.67 0.5    3  ncg   iref  pn1
   XMNr3  nfet_01v8     50    0.5    2  ng    ncg   nr1
   XMNr1  nfet_01v8     50    2      8  nr1   ng    vss
-  XMGun  nfet_01v8     1.5   0.15   1  gsu   up    vss
-  XMGup  pfet_01v8     2     0.15   1  gsu   up    vdd
-  XMGin  nfet_01v8     1.5   0.15   1  gsi   upb   vss
-  XMGip  pfet_01v8     2     0.15   1  gsi   upb   vdd
-  XMGdp  pfet_01v8     3     0.15   1  gsd   dnb   vdd
-  XMGdn  nfet_01v8     0.75  0.15   1  gsd   dnb   vss
-  XMGjp  pfet_01v8     3     0.15   1  gsn   dn    vdd
-  XMGjn  nfet_01v8     0.75  0.15   1  gsn   dn    vss
+  XMGun  nfet_01v8     6     0.15   1  gsu   up    vss
+  XMGup  pfet_01v8     4     0.15   2  gsu   up    vdd
+  XMGin  nfet_01v8     6     0.15   1  gsi   upb   vss
+  XMGip  pfet_01v8     4     0.15   2  gsi   upb   vdd
+  XMGdp  pfet_01v8     6     0.15   2  gsd   dnb   vdd
+  XMGdn  nfet_01v8     4.5   0.15   1  gsd   dnb   vss
+  XMGjp  pfet_01v8     6     0.15   2  gsn   dn    vdd
+  XMGjn  nfet_01v8     3     0.15   1  gsn   dn    vss
   XMPu1  pfet_01v8     80    2     10  ps    pg    vdd
   XMPcu  pfet_01v8     66.67 0.5    3  pa    iref  ps
   XMPsu  pfet_01v8     20    0.15   1  vctrl gsu   pa
@@ -108,6 +108,8 @@ set pitch 0.8        ;# trunk pitch in a channel
 set inset 16.0       ;# from the middle to a channel's first trunk
 set trackh 0.36      ;# m2 track height, that of a via1's m2
 set slotmin 0.52     ;# track pitch over a device: 0.36 track and 0.16 space
+set gatenets {gsu gsi gsd gsn}   ;# the switches' gates: trunks kept apart (channels, below)
+set gatespace 2      ;# extra pitches each side of a gate trunk
 
 file mkdir build/layout
 cd build/layout
@@ -588,10 +590,16 @@ foreach side {L R} {
   foreach n $order($side) { if {$n in $ports && $n ni $outside} { lappend names $n } }
   foreach n $order($side) { if {$n ni $ports && $n ni $outside} { lappend names $n } }
   foreach n $order($side) { if {$n in $outside} { lappend names $n } }
+  set prev {}
   foreach net $names {
+    # a switch's gate trunk keeps three pitches from every other trunk: at one pitch the up pair's
+    # gates took 6.7 fF from each other, and the down pair's 9 fF from the amplifier and the cascode
+    # gate, which slowed their edges and moved the charge a cycle by 5 fC
+    if {$net in $gatenets || $prev in $gatenets} { incr i $gatespace }
     set off [expr {$middle/2.0 + $inset + $i*$pitch}]
     set trunk($side,$net) [r2 [expr {$side eq "L" ? -$off : $off}]]
     incr i
+    set prev $net
   }
 }
 

@@ -51,12 +51,14 @@ TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods aft
 # FINEST through each edge's driver chain to the PFD (REF_DRIVE, FB_DRIVE after the source edge), to FINE
 # from just before the earlier source edge to SPAN after the later one, where the PFD and the pump
 # switch, to MEDIUM on to POST (the pump's tail), and to 1 ns elsewhere and while the PFD is held.
-# LEITCLOCK_NUMERICS=tight halves the three bounds and takes chgtol ten times below ngspice's 1e-14 C,
-# the convergence run of every phase figure; the model's edge ring and step bound are halved with them.
+# chgtol is 1e-15 C: at ngspice's 1e-14 the drawn pump's settled offset sat 1.5 ps from the tight run's
+# and moved 3.5 ps across the step. LEITCLOCK_NUMERICS=tight halves the three bounds and takes chgtol
+# to 3e-16 C, the convergence run of every phase figure; the model's edge ring and step bound are
+# halved with them. At 1e-16 the steps got so short that d_cosim fell behind ngspice's time.
 NUMERICS = {
-    "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": None, "edge_ps": 2.0,
+    "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "edge_ps": 2.0,
          "model_step_ps": 100.0},
-    "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 1e-15, "edge_ps": 1.0,
+    "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 3e-16, "edge_ps": 1.0,
               "model_step_ps": 50.0},
 }
 PRE, REF_DRIVE, FB_DRIVE, SPAN, POST, MAX_STEP = 30e-12, 150e-12, 350e-12, 0.6e-9, 1.8e-9, "1n"

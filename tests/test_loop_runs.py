@@ -31,14 +31,14 @@ def test_step_falls_while_both_reference_trains_are_low():
     assert loop.STEP_AT_US * 1e-6 < t < loop.STEP_AT_US * 1e-6 + loop.PERIOD
 
 
-def test_tight_numerics_halve_the_bounds_and_the_charge_tolerance():
+def test_tight_numerics_halve_the_bounds_and_cut_the_charge_tolerance():
     normal, tight = loop.numerics(""), loop.numerics("tight")
     assert tight["finest"] == pytest.approx(normal["finest"] / 2)
     assert tight["fine"] == pytest.approx(normal["fine"] / 2)
     assert tight["medium"] == pytest.approx(normal["medium"] / 2)
     assert tight["edge_ps"] == pytest.approx(normal["edge_ps"] / 2)
-    assert normal["chgtol"] is None and tight["chgtol"] == pytest.approx(1e-15)
-    assert loop.options_line(normal) == "" and "chgtol=1e-15" in loop.options_line(tight)
+    assert normal["chgtol"] == pytest.approx(1e-15) and tight["chgtol"] == pytest.approx(3e-16)
+    assert "chgtol=1e-15" in loop.options_line(normal) and "chgtol=3e-16" in loop.options_line(tight)
 
 
 def test_numerics_come_from_the_environment(monkeypatch):

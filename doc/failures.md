@@ -673,6 +673,21 @@ figures run high.
 - **Every corner and bench compiled its own pll_ctrl harness (about 9 s each).** Fix: one build under
   build/harness, keyed by the text of its sources, defines and tool versions, so a patched copy builds
   its own.
+- **Bench pump took 42 s of CPU on the extraction at tt, 3 s of it in its operating points.** Cause:
+  signoff's .spiceinit sets ngbehavior=hsa, and in that mode ngspice runs a whole operating point,
+  with gmin stepping where direct Newton fails (here every time), at each point of a .dc sweep; with
+  the mode unset the same deck took 2.6 s. Fix: the three sweeps in 50 mV steps instead of 10 mV, 19
+  points each; 8.8 s at tt with the same figures to six digits. The whole bench, five corners and 20
+  samples, then took 272 s of CPU (`signoff sim signoff/pll.toml pump -j 2`).
+- **Bench div ran part 1 at 3.3 ps and part 2 at 50 steps a cycle from fosc_max up.** Fix: part 1 at
+  5 ps (the trapezoidal rule reads the tank 0.26 % low there, against 0.11 %), part 2 at 20 steps a
+  cycle with device bypass, the sweep started at 1.8 fosc_max on the same grid, KLU, and only the
+  measured nodes saved. CPU 239 to 102 s at tt, 176 to 80 s at ss, 305 to 144 s at ff; headroom_pct
+  the same at all three, fdiv_max on the same grid point.
+- **Bench osc: KLU and no direct Newton at the operating point** (it never converged there) took 9 %
+  off with the same figures to six digits at tt. Kicks sized from earlier runs and shorter runs saved
+  37 % but moved vctrl_5g by up to 11 mV and Kvco by 0.7 %, so they were not kept.
+- **KLU in bench loop's settling run (tried, not kept):** 749 s against 734 s at tt.
 
 ## Bench loop: the settling run's numerics (design review, finding R-9)
 
@@ -754,8 +769,40 @@ doc/attempts/model_agreement.md.
   operating point there put the error amplifier's vc at a rail. A start-up hold through switches,
   open before any offset is estimated, mended tt, ff and sf (within 0.23 ps of the figures without it,
   drift ten times smaller) but made the operating point fail at ss and fs, where ngspice fell into its
-  transient fallback for over five minutes, so it was not kept (scratch decks). Still open.
+  transient fallback for over five minutes, so it was not kept (scratch decks). Mended later by a hold
+  through conductances that also holds the pump's vc, and 1 TΩ shunts (below).
 - **Bench spe on the pump's extraction gave no value at any corner.** The open-loop estimate of the
   start did not converge within 10 ps at tt, ff and six samples, and the operating point lost vctrl at
-  sf and four samples. Still open, with bench loop's finding that the drawn pump's switching charge
-  differs from its schematic's (doc/attempts/model_agreement.md).
+  sf and four samples. Cause: the drawn pump moved 2.2 times its schematic's charge a cycle (next
+  note). Fixed with it, and with the start-up hold below.
+- **The drawn pump moved 2.2 times the charge a cycle that its schematic did, so the transistor loop
+  corrected a step three times as fast as the model (model_agreement 41.6 to 48.0 %).** Cause: the
+  switches' gate nets (gsu, gsi, gsd, gsn) carried 35 to 38 fF of drawn wire each, coupled to each
+  other (gsd to gsn 9.3 fF, gsi to gsu 6.7 fF) and to the bias nodes (gsi to ncg 8.2 fF, gsn to fbb
+  9 fF), and the local driver inverters (w 1.5 and 2 µm, 0.75 and 3 µm) gave them 250 to 500 ps edges.
+  A scratch deck of pfd, cp and bias with vctrl held, ideal 30 ps ref and fb edges and the charge
+  counted over one cycle at 2 ps steps and chgtol 1e-17 read 0.44 fC/ps of skew on the old
+  extraction against 0.205 on the schematic; removing the gate nets' capacitance from the extraction
+  gave the schematic's slope back. Fix: drivers four times as wide (blocks/cp.spice, layout/cp.tcl)
+  and every gate trunk three pitches from any other trunk in the routing channels. The new extraction
+  reads 0.222 fC/ps in the same deck, and bench loop at tt 4.7 % (table in
+  doc/attempts/model_agreement.md).
+- **The start-up hold of bench spe stopped the Kvco runs' operating point at tt.** vctrl and the
+  filter's C1 node were held through the start by switches to a source and also carried an .ic; at tt
+  on the new extraction ngspice fell into its transient operating point and had not left it after 20
+  minutes. Each hold alone, or both holds without the .ic, ran (scratch copies of the deck). Fix: the
+  hold is a conductance of 0.1 S scaled by a source that falls to zero at the end of the start (no
+  current at all after it), and the two nodes carry no .ic.
+- **Bench spe's first operating point failed at fs, and after the pump's trim at ss.** Gmin and source
+  stepping failed (singular at the Kvco varactors' gate nodes), and ngspice's transient fallback, which
+  runs the Kvco runs' 5 GHz sources, had not ended after 15 minutes. 1 TΩ from every node to ground
+  (rshunt) mended fs but not ss after the trim; 10 GΩ mended both but leaks 85 pA at vctrl, about
+  2.7 ps. Fix: 1 TΩ and the start-up hold also on the pump's vc, which opens the error amplifier's loop
+  at the operating point. With both, the operating point at ss converged without gmin stepping.
+- **Bench loop's settled offset on the drawn pump moved with its numerics.** At tt the run with halved
+  bounds and chgtol 1e-15 read 9.48 ps where the normal run (chgtol 1e-14) read 7.97 ps, and the
+  normal run settled 3.5 ps away from its own offset after the step (1.5 and 0.2 ps in the tight run).
+  Fix: chgtol 1e-15 in the normal run, 3e-16 in the tight one. With the normal bounds at 1e-15 the
+  figures came within 0.33 ps of the old tight run's, for 27 % more CPU (1193 s against 938 s at tt).
+  A tight run at 1e-16 failed: its steps got so short that d_cosim fell behind ngspice's time
+  ("d_cosim behind" at 0.47 µs), which the settling run refuses.

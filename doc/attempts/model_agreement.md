@@ -171,3 +171,32 @@ on the schematic). The difference is in the pump's switching charge: each switch
 one wide finger, in another model bin than the schematic's narrow units, and the extraction adds the
 wiring. This is not a numerics floor (the same numerics agree within 2 % on the schematic); it is
 the next thing to find, so the row stays open.
+
+## Attempt 6: the drawn pump's switch drivers and gate nets
+
+The drawn pump's charge a cycle was the cause. A scratch deck of pfd, cp and bias with vctrl held at
+0.85 V, ideal 30 ps ref and fb edges, and the charge counted over one cycle at 2 ps steps with chgtol
+1e-17, read 0.44 fC per ps of skew on the old extraction against 0.205 on the schematic. The switch
+gate nets carried 35 to 38 fF of drawn wire and coupled to each other and to the bias nodes, and the
+small local drivers gave them 250 to 500 ps edges; with the gate nets' capacitance taken out of the
+extraction the schematic's slope came back. The drivers are now four times as wide and each gate trunk
+keeps three pitches from every other trunk in the routing channels (doc/failures.md, the pump's
+layout). The new extraction reads 0.222 fC/ps in the same deck.
+
+Bench loop on the new extraction (`signoff sim signoff/pll.toml loop --corner C --out /tmp/probe/loop_C`,
+one corner a run, on the tree of this change):
+
+| corner | model_error_pct | settled_offset_ps | step_offset_ps | step_end_ps | lock after release |
+|---|---|---|---|---|---|
+| tt | 4.70 | 7.97 | 9.02 | 3.48 | 0.787 µs |
+| ss | 8.55 | 4.77 | 5.65 | 4.17 | 0.416 µs |
+| ff | 3.75 | 9.59 | 9.57 | 0.43 | 0.461 µs |
+| sf | 7.56 | 7.38 | 9.04 | 0.48 | 0.582 µs |
+| fs | 3.13 | 4.80 | 4.80 | −0.09 | 0.172 µs |
+
+The row is met at every corner. At ss and tt most of the figure is the 3.5 to 4.2 ps by which the
+loop settles away from where it sat before the step.
+
+Coarser numerics were tried for the run time: bounds of 10, 20 and 200 ps in place of 5, 10 and
+100 ps moved the settled offset at tt from 7.97 to 10.35 ps and the step offset from 9.02 to 11.19 ps
+for 13 % less wall time (the points fell by 28 %), so the bounds stay.

@@ -91,11 +91,39 @@ after ref's source edge) ends before the pump's switches turn off (634 to 676 ps
 875 ps). The tight run only tightens the same window, so it can't show this. The window is to start
 just before the PFD's pins and end about 100 ps after the switches turn off.
 
-## Next
+## Attempt 4: the drawn pump's drivers and gate nets, a trim, and a start that holds
 
-A deck that holds vctrl by a source through its operating point (copies of the deck that do so start
-right at ss and fs), then the five corners again. Stronger switch drivers of larger devices for the
-sample spread, and smaller switch-node capacitance for R-2's 70 ps.
+- Changed: the switch drivers four times as wide and the gate trunks kept three pitches from every
+  other trunk (the drawn pump moved 2.2 times its schematic's charge a cycle, doc/attempts/
+  model_agreement.md, attempt 6). That left the loop's offset about 9 ps above the schematic's at
+  every lock point (16.7, 9.5 and 1.5 ps at 0.4, 0.85 and 1.3 V, tt), and sample 8 at 29.2 ps. The
+  down switch's turn-off driver XMGdn then went from w=3 to w=4.5 µm, which shortens the down pulse's
+  tail: w=2, 3 and 4.5 gave 24.4, 16.7 and 6.8 ps at 0.4 V at tt (scratch runs of the extraction).
+- The bench's start now holds vctrl and the filter's C1 node at the lock point through conductances
+  that fall to zero at the end of the start, and the pump's vc by 1 mS at the operating point only;
+  every node has 1 TΩ to ground. The open-loop estimate divides the charge by its slope against skew
+  measured over the last two cycles, because at 0.4 V at ss the slope is 2.3 icp and moves of charge
+  over icp swung ±12 ps without end (doc/failures.md, bench spe).
+- Printed (`signoff sim signoff/pll.toml spe -j 6`, the deck and pump of this attempt): see the
+  table below, and the clean-clone CI run in the README.
+
+| run | 0.4 V | 0.85 V | 1.3 V | spur |
+|---|---|---|---|---|
+| tt | 6.8 ps | 2.5 ps | -6.3 ps | -82.8 dBc |
+| ss | -0.4 ps | -5.9 ps | -7.5 ps | -76.8 dBc |
+| ff | 4.3 ps | -1.1 ps | -7.9 ps | -88.1 dBc |
+| sf | 5.2 ps | 4.1 ps | 12.7 ps | -87.6 dBc |
+| fs | 2.4 ps | -9.0 ps | -6.3 ps | -85.5 dBc |
+| tt sample 1 | 3.6 ps | -3.5 ps | -9.2 ps | -84.9 dBc |
+| tt sample 2 | 11.6 ps | 4.2 ps | 0.6 ps | -84.2 dBc |
+| tt sample 3 | 10.8 ps | 0.7 ps | -12.9 ps | -80.5 dBc |
+| tt sample 4 | 0.9 ps | 2.4 ps | -2.7 ps | -94.8 dBc |
+| tt sample 5 | -4.3 ps | -3.5 ps | -11.2 ps | -88.5 dBc |
+| tt sample 6 | 0.6 ps | -0.8 ps | -14.0 ps | -83.2 dBc |
+| tt sample 7 | 3.1 ps | 2.5 ps | -10.3 ps | -82.2 dBc |
+| tt sample 8 | 8.6 ps | 4.2 ps | -1.7 ps | -83.9 dBc |
+| tt sample 9 | 9.8 ps | 5.5 ps | -5.9 ps | -81.4 dBc |
+| tt sample 10 | -0.5 ps | -0.5 ps | -7.4 ps | -90.2 dBc |
 
 ## Sweeps behind attempts 1 and 2
 
