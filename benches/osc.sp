@@ -44,9 +44,6 @@ Cserp op 0 140f
 Csern on 0 140f
 * start-up kick: 15 mA for 50 ps across the tank (0.75 pC)
 Ikick tankp tankn pwl(0 0 10p 15m 60p 15m 70p 0)
-* KLU, and no direct Newton at the operating point (it never converged here): 9 % less CPU, the
-* same figures to six digits at tt
-.option klu noopiter
 
 .control
 let nb = 16

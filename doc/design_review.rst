@@ -240,7 +240,7 @@ Review of the logic, the model and the corners
    * - R-11
      - CI cost 400 core-minutes on one machine of this kind and 178 on another.
      - serious
-     - Benches buffer, hold, div, osc, pump and model cut without dropping a row, corner or sample
+     - Benches buffer, hold, div, pump and model cut without dropping a row, corner or sample
        (doc/failures.md, the check's CPU); the pump's layout drawn in wide fingers so its extraction
        has 105 transistors, not 442.
      - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: bench loop

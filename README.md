@@ -87,8 +87,6 @@ The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout
 rules, LVS matched, pump mismatch on the extraction 0.199 to 0.623 % over the five corners (worst at fs, build/signoff/cp/spec/table.md of the same run), area 50516 µm² (cp.area_um2), and the layout
 fault (one down-source finger 20 µm short) refused by LVS.
 
-Bench loop on the drawn pump locked at every corner and counted and corrected right, but its step response differs from the model's by 41 to 48 % (row model_agreement, open; doc/attempts/model_agreement.md).
-
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
 8 µs of settling and step would take hours a corner (design review, finding DR-7). In the settling run
 the PFD, pump, filter, bias, reference buffer and refdiv2 are transistors, the oscillator and dividers
@@ -97,9 +95,10 @@ clock: the bus writes the band in manual mode, and the sequencer enables the bia
 closes the loop and releases the PFD (about 2.57 µs), with no source on hold, preset or presetb
 (DR-11). Its step is bounded at 5 ps through each clock driver, 10 ps where the PFD and pump switch,
 100 ps through the pump's current tail to 1.8 ns after the edges, and 1 ns between them and while the
-PFD is held (model/stepcap.va). `make loop-tight` halves those bounds and takes chgtol from 1e-14 to
-1e-15 C: on the pump's schematic at tt it moved the settled offset by 0.21 ps, the step's end by
-0.06 ps and model_error_pct from 1.89 to 1.30 % (doc/attempts/model_agreement.md). Once settled, at
+PFD is held (model/stepcap.va), with chgtol 1e-15 C. `make loop-tight` halves those bounds and takes
+chgtol to 3e-16 C: on the pump's extraction at tt it moved the settled offset from 2.44 to 2.01 ps, the
+step's end from -0.14 to -0.03 ps and model_error_pct from 3.04 to 2.87 % (signoff sim runs before the
+CI run, doc/attempts/model_agreement.md, attempt 6). Once settled, at
 4.6 µs, every reference edge comes 100 ps later, and the model makes the same step on this corner's
 pump, filter, PFD and band; each response is taken from its own mean over the 0.5 µs before its step.
 The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb
@@ -111,12 +110,12 @@ phase-domain oscillator and divider (model/spe_osc.va) whose gain is the Kvco me
 from the varactor in the tank's swing, locked in turn at vctrl 0.4, 0.85 and 1.3 V. ref comes from a
 50 Ω source through the reference buffer and fb through div8's own output stage. After an open-loop
 estimate of the offset the loop runs closed, and the offset at the PFD's pins over its last cycles is
-the static phase error; vctrl's ripple at fref through Kvco is the spur. Its step is bounded at 2 ps
-around the edges with chgtol 1e-17 (`make spe-tight` halves it and cuts chgtol tenfold: 7.35 against
-7.50 ps at tt on the pump's schematic). On the pump's schematic it read 7.6 ps at tt, 5.8 at ff and
-9.9 at sf with spurs of −79 to −92 dBc, and all ten samples 3.5 to 17.4 ps (signoff sim, attempt 3 in
-doc/attempts/static_phase_error.md); at ss and fs its operating point puts the pump's vc at a rail and
-the run stops. On the extraction it gives no value (rows static_phase_error, static_phase_error_mc and reference_spur, open).
+the static phase error; vctrl's ripple at fref through Kvco is the spur. Through the start vctrl and
+the filter's C1 node are held at the lock point by conductances that then fall to zero, and the pump's
+vc by 1 mS at the operating point only, so every corner and sample starts where it should. Its step is
+bounded at 2 ps around the edges with chgtol 1e-17; `make spe-tight` halves the bound and cuts chgtol
+tenfold, which moved the figures at tt by under 0.1 ps, and `make spe-edges` (30 and 150 ps edges on
+ref's source instead of 100 ps) by at most 0.33 ps (doc/attempts/static_phase_error.md, attempt 4).
 
 Open budget items of the plan (no row of the specification):
 
@@ -144,8 +143,8 @@ The pump (blocks/cp.spice) follows Design of High Performance Low Current Mismat
 section 4: low-voltage cascode mirrors copied from one 20 µA reference, an error amplifier that holds
 the idle node vc at vctrl, and half-size charge-removal devices. Each 200 µA source and its cascode stay
 on all the time. A switch pair at the cascode drain (pa for up, na for down) steers the current either
-into vctrl or into vc, and four small inverters inside the pump drive the pairs, so each PFD output sees
-one small gate. Nothing with a large capacitance switches, so the pump's charge no longer depends on
+into vctrl or into vc, and four inverters inside the pump drive the pairs, so each PFD output sees
+one driver's gates. Nothing with a large capacitance switches, so the pump's charge no longer depends on
 which device of a pair turns on first. With sharp matched edges the pump alone errs by +0.6, −2.2 and
 +1.3 ps at tt, sf and fs (scratch split runs, doc/attempts/static_phase_error.md, attempt 3), where the
 previous pump erred by −50.6, −26.8 and −6.2 ps. The switched nodes still take about 230 ps (pa) and
@@ -163,8 +162,12 @@ blocks/cp.spice in netgen. The up source, its copy and the reference are interdi
 twin sit in common centroid. Every row ends in a dummy and has its own guard ring, because a single
 wide row broke the latch-up rules. The up and down switch pairs are mirrored about the middle, between
 their charge-removal devices. Each schematic device is drawn as a few wide fingers of the same total
-width, so the extraction has 105 transistors instead of the 442 of one finger a unit, which kept bench
-pump at 57 s of CPU on the extraction against 33 s on the schematic (tt). `make layout` draws it into
+width, so the extraction has 109 transistors instead of the 442 of one finger a unit. The switches'
+gate nets carry about 35 fF of wire each, so their drivers are four times as wide as the schematic
+alone would need and each gate trunk keeps three pitches from every other trunk: with the first
+drivers and one pitch the gates took 250 to 500 ps edges and the drawn pump moved 2.2 times its
+schematic's charge a cycle (doc/failures.md, the pump's layout). The down switch's turn-off driver
+(XMGdn, 4.5 µm) then trims the static phase error of the drawn pump, about -6 ps per µm. `make layout` draws it into
 build/layout and fails on an LVS mismatch. doc/cp_layout.png is drawn from that layout by
 layout/plot_layout.py.
 
@@ -290,8 +293,9 @@ output phase noise by source at tt.
     make layout       # draw the pump, compare it with its schematic (netgen), plot it
     make tests        # the tests of the project's own measurements (pytest)
     make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
-    make loop-tight   # bench loop at tt with half the step bounds and a tenth of chgtol, outside CI
-    make spe-tight    # bench spe at tt likewise, outside CI
+    make loop-tight   # bench loop at tt with half the step bounds and chgtol 3e-16, outside CI
+    make spe-tight    # bench spe at tt with half the step bound and a tenth of chgtol, outside CI
+    make spe-edges    # bench spe at tt with 30 and 150 ps edges on ref's source, outside CI
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 

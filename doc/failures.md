@@ -684,9 +684,12 @@ figures run high.
   cycle with device bypass, the sweep started at 1.8 fosc_max on the same grid, KLU, and only the
   measured nodes saved. CPU 239 to 102 s at tt, 176 to 80 s at ss, 305 to 144 s at ff; headroom_pct
   the same at all three, fdiv_max on the same grid point.
-- **Bench osc: KLU and no direct Newton at the operating point** (it never converged there) took 9 %
-  off with the same figures to six digits at tt. Kicks sized from earlier runs and shorter runs saved
-  37 % but moved vctrl_5g by up to 11 mV and Kvco by 0.7 %, so they were not kept.
+- **Bench osc with KLU and no direct Newton at the operating point (tried, not kept).** It took 9 %
+  off with the same figures to six digits at tt and ss, but in the clean-clone CI run of 6c77006 one
+  band's run at sf went wrong: stress_v read 1204.62 V and overlap_pct 37.7 %, where the deck without
+  the two options reads 1.98 V and 67.7 % (signoff sim of bench osc at sf). Kicks sized from earlier
+  runs and shorter runs saved 37 % but moved vctrl_5g by up to 11 mV and Kvco by 0.7 %, so they were
+  not kept either.
 - **KLU in bench loop's settling run (tried, not kept):** 749 s against 734 s at tt.
 
 ## Bench loop: the settling run's numerics (design review, finding R-9)

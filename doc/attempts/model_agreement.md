@@ -200,3 +200,23 @@ loop settles away from where it sat before the step.
 Coarser numerics were tried for the run time: bounds of 10, 20 and 200 ps in place of 5, 10 and
 100 ps moved the settled offset at tt from 7.97 to 10.35 ps and the step offset from 9.02 to 11.19 ps
 for 13 % less wall time (the points fell by 28 %), so the bounds stay.
+
+### With the trim and chgtol 1e-15
+
+The down switch's turn-off driver was then trimmed for the static phase error (doc/attempts/
+static_phase_error.md, attempt 4), and the settling run went to chgtol 1e-15, because at ngspice's
+1e-14 the settled offset at tt sat 1.5 ps from a run with halved bounds and chgtol 1e-15 and moved
+3.5 ps across the step. Bench loop on that tree (`signoff sim signoff/pll.toml loop -j 5`, before the
+CI run in the README):
+
+| corner | model_error_pct | settled_offset_ps | step_offset_ps | step_end_ps | lock after release | CPU |
+|---|---|---|---|---|---|---|
+| tt | 3.04 | 2.44 | 3.48 | -0.14 | 0.787 µs | 1334 s |
+| ss | 4.69 | -3.98 | -3.11 | 0.55 | 0.480 µs | 1337 s |
+| ff | 3.52 | -0.79 | -0.82 | -0.25 | 0.473 µs | 1524 s |
+| sf | 4.03 | 3.43 | 4.27 | -0.23 | 0.646 µs | 1568 s |
+| fs | 4.20 | -7.93 | -7.92 | 0.19 | 0.173 µs | 1274 s |
+
+`make loop-tight` on the same tree (bounds halved, chgtol 3e-16) at tt: settled offset 2.01 ps, step
+offset 3.12 ps, step end -0.03 ps, model_error_pct 2.87 %, so every phase figure moved by under
+0.5 ps. A tight run at chgtol 1e-16 stopped: d_cosim fell behind ngspice's time.

@@ -125,6 +125,22 @@ just before the PFD's pins and end about 100 ps after the switches turn off.
 | tt sample 9 | 9.8 ps | 5.5 ps | -5.9 ps | -81.4 dBc |
 | tt sample 10 | -0.5 ps | -0.5 ps | -7.4 ps | -90.2 dBc |
 
+Worst 12.7 ps over the corners (sf, 1.3 V) and 14.0 ps over the samples (sample 6, 1.3 V), spur at
+most -76.8 dBc (ss); every sample gave a value. The stretch limit of 10 ps is missed at sf only.
+
+Numerics and edges at tt on the same deck and pump:
+
+| run | 0.4 V | 0.85 V | 1.3 V |
+|---|---|---|---|
+| `make spe-tight` (tfine 1 ps, chgtol 1e-18) | 6.73 ps | 2.46 ps | -6.27 ps |
+| as above, normal numerics (tfine 2 ps, chgtol 1e-17) | 6.80 ps | 2.47 ps | -6.28 ps |
+| `make spe-edges`, 30 ps edges on ref's source | 7.13 ps | 2.21 ps | -6.10 ps |
+| `make spe-edges`, 150 ps edges | 7.13 ps | 2.20 ps | -6.36 ps |
+| normal run, 100 ps edges | 6.80 ps | 2.47 ps | -6.28 ps |
+
+The tight run moves every figure by under 0.1 ps. The source's edge moves the error by at most
+0.33 ps, because the reference buffer regenerates it before the PFD's own squaring stage.
+
 ## Sweeps behind attempts 1 and 2
 
 Scratch runs of bench spe at vctrl 0.85 V with fb at +-20 ps, unless a corner is named.
