@@ -38,11 +38,15 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 45489f7 on
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit f71546b on
 2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
 fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
-SIGNOFF OPEN for signoff/pll.toml, where every row that failed stands on signoff/pending.
+SIGNOFF OPEN for signoff/pll.toml, where the four rows without a value are those of the logic's flow
+and the C bring-up, not built yet and on signoff/pending. At ff, two of bench spe's operating points
+(the Kvco runs' and the 1.3 V lock point's) came from ngspice's transient fallback, which signoff
+notes. The pump's nodes then settle through the ten start cycles, but no ff run whose operating points
+all converged directly was made to compare with.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
@@ -51,27 +55,27 @@ SIGNOFF OPEN for signoff/pll.toml, where every row that failed stands on signoff
 | Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.174 % | ss | schematic | met on the schematic |
 | Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2484 V | ff | schematic | missed on the schematic (stretch) |
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
-| Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62306 % | fs | pump extracted | met on the schematic |
-| Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 0.97736 % | tt sample 5 | pump extracted | met on the schematic |
-| Static phase error at the worst control voltage, leakage included | at most 25 ps |  |  | schematic, pump extracted | not measured |
-| Static phase error, every mismatch sample | at most 25 ps |  |  | schematic, pump extracted | not measured |
-| Static phase error, stretch limit | at most 10 ps |  |  | schematic, pump extracted | not measured (stretch) |
-| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc |  |  | schematic, pump extracted | not measured |
+| Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62307 % | fs | pump extracted | met on the schematic |
+| Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.2045 % | tt sample 10 | pump extracted | met on the schematic |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps | 12.702 ps | sf | schematic, pump extracted | met on the schematic |
+| Static phase error, every mismatch sample | at most 25 ps | 14.017 ps | tt sample 6 | schematic, pump extracted | met on the schematic |
+| Static phase error, stretch limit | at most 10 ps | 12.702 ps | sf | schematic, pump extracted | missed on the schematic (stretch) |
+| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -76.8 dBc | ss | schematic, pump extracted | met on the schematic |
 | Output duty cycle at the differential crossing | at least 48, at most 52 % | 50.001 % | fs | schematic | met on the schematic |
-| Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 50.3 % | tt sample 5 | schematic | met on the schematic |
+| Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.725 % | tt sample 13 | schematic | met on the schematic |
 | Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.604 deg | ss | model | met on the schematic |
 | Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 1.7793 MHz | ff | model | met on the schematic |
 | Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
 | Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
-| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.272 ps | ss | model | met on the schematic |
-| Integrated jitter, stretch limit | at most 0.3 ps | 0.272 ps | ss | model | met on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.269 ps | ss | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.269 ps | ss | model | met on the schematic (stretch) |
 | Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 47.98 % | tt | schematic, pump extracted | missed on the schematic |
-| Power of the whole loop on transistors | at most 36 mW | 26.89 mW | tt | schematic, pump extracted | met on the schematic |
-| Power of the whole loop, stretch limit | at most 20 mW | 26.89 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 4.69 % | ss | schematic, pump extracted | met on the schematic |
+| Power of the whole loop on transistors | at most 36 mW | 26.95 mW | tt | schematic, pump extracted | met on the schematic |
+| Power of the whole loop, stretch limit | at most 20 mW | 26.95 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
 | Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | logic around the model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | logic (Icarus) | met |
@@ -79,12 +83,12 @@ SIGNOFF OPEN for signoff/pll.toml, where every row that failed stands on signoff
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
-| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 84.92 ps | sf | schematic, pump extracted | met on the schematic |
-| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00046341 mV | ss | schematic, pump extracted | met on the schematic |
+| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.93 ps | fs | schematic, pump extracted | met on the schematic |
+| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049995 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
 The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
-rules, LVS matched, pump mismatch on the extraction 0.199 to 0.623 % over the five corners (worst at fs, build/signoff/cp/spec/table.md of the same run), area 50516 µm² (cp.area_um2), and the layout
+rules, LVS matched, pump mismatch on the extraction 0.199 to 0.623 % over the five corners (worst at fs, build/signoff/cp/spec/table.md of the same run), area 55558 µm² (cp.area_um2), and the layout
 fault (one down-source finger 20 µm short) refused by LVS.
 
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
@@ -134,8 +138,9 @@ Open budget items of the plan (no row of the specification):
 - PFD reset pulse 223-239 ps at tt (bench model's PFD run, in the CI run above); over the corners 174-302 ps against
   150-250 ps in earlier scratch runs (doc/failures.md).
 - Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
-- The corner crossings (doc/crossings.md, `make crossings`) miss the static phase error at the hot,
-  low-supply crossings (35.8 and 55.2 ps) and the stretch stress row at the two passive crossings.
+- The corner crossings (doc/crossings.md, `make crossings`, last run before the pump was drawn and
+  not rerun since) missed the static phase error at the hot, low-supply crossings (35.8 and 55.2 ps)
+  and the stretch stress row at the two passive crossings.
 
 ## Charge pump and its layout
 
@@ -300,10 +305,11 @@ output phase noise by source at tt.
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 3472 s (58 minutes) of wall time on 8 cores and 19449 s of CPU (324
+The run named above took 1934 s (32 minutes) of wall time on 8 cores and 11369 s of CPU (189
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met
-(signoff/pending, ci_budget). The largest part is bench loop at five corners on the pump's extraction;
-every bench run's wall time is printed after the signoff run.
+(signoff/pending, ci_budget). The largest part is bench loop at five corners on the pump's extraction
+(975 to 1256 s of wall time a corner, two ngspice runs at once); every bench run's wall time is
+printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
