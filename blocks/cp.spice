@@ -37,14 +37,14 @@ XMNr1 nr1 ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 * gsu/gsi drive the PMOS pair: strong fall turns a switch on early, slow rise turns the other off late.
 * gsd/gsn drive the NMOS pair the other way round. Each PFD output sees one driver's gates.
 * Sized for the drawn gate nets, about 35 fF of wire each beside 40-50 fF of switch gates: at a
-* quarter of these widths the edges took 250-500 ps on the extraction and the pump moved 2.2 times
-* its current's charge a cycle.
+* quarter of these widths (a sixth for XMGdn) the edges took 250-500 ps on the extraction and the
+* pump's charge a cycle moved 2.2 times as much per ps of skew as its schematic's.
 XMGun gsu up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMGup gsu up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGin gsi upb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMGip gsi upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMGdp gsd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMGdn gsd dnb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   ; the down switch's turn-off: sets the static phase error, about -6 ps a um
+XMGdn gsd dnb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   ; the down switch's turn-off, sized to centre the static phase error (about -7 ps a um at tt): about as strong as XMGdp, not the weak edge
 XMGjp gsn dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMGjn gsn dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

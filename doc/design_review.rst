@@ -159,7 +159,7 @@ Review of the first loop
        local drivers, so the sources and cascodes never switch. The pump alone erred by −50.6, −26.8 and
        −6.2 ps at tt, sf and fs before and +0.6, −2.2 and +1.3 ps after (scratch split runs). On the
        drawn pump the drivers are four times as wide for the gate nets' wire, the switch gate trunks
-       are kept apart, and the down switch's turn-off driver trims the offset (attempt 4). Not yet
+       are kept apart, and the down switch's turn-off driver is sized to centre the offset (attempt 4). Not yet
        met: the switched nodes settle in about 230 and 185 ps, not 70 ps (on the schematic).
      - doc/attempts/static_phase_error.md (attempts 3 and 4) and bench spe, CI. The settling target
        stays open (pending pump_settling).

@@ -593,8 +593,8 @@ foreach side {L R} {
   set prev {}
   foreach net $names {
     # a switch's gate trunk keeps three pitches from every other trunk: at one pitch the up pair's
-    # gates took 6.7 fF from each other, and the down pair's 9 fF from the amplifier and the cascode
-    # gate, which slowed their edges and moved the charge a cycle by 5 fC
+    # gates took 6.7 fF from each other and 8.2 fF from the cascode gate, the down pair's 9.3 fF from
+    # each other and 9 fF from the amplifier, which slowed their edges
     if {$net in $gatenets || $prev in $gatenets} { incr i $gatespace }
     set off [expr {$middle/2.0 + $inset + $i*$pitch}]
     set trunk($side,$net) [r2 [expr {$side eq "L" ? -$off : $off}]]

@@ -169,10 +169,11 @@ wide row broke the latch-up rules. The up and down switch pairs are mirrored abo
 their charge-removal devices. Each schematic device is drawn as a few wide fingers of the same total
 width, so the extraction has 109 transistors instead of the 442 of one finger a unit. The switches'
 gate nets carry about 35 fF of wire each, so their drivers are four times as wide as the schematic
-alone would need and each gate trunk keeps three pitches from every other trunk: with the first
-drivers and one pitch the gates took 250 to 500 ps edges and the drawn pump moved 2.2 times its
-schematic's charge a cycle (doc/failures.md, the pump's layout). The down switch's turn-off driver
-(XMGdn, 4.5 µm) then trims the static phase error of the drawn pump, about -6 ps per µm. `make layout` draws it into
+alone would need (six times for XMGdn) and each gate trunk keeps three pitches from every other
+trunk: with the first drivers and one pitch the gates took 250 to 500 ps edges and the drawn pump's
+charge a cycle moved 2.2 times as much per ps of skew as its schematic's (doc/failures.md, the pump's
+layout). The down switch's turn-off driver (XMGdn, 4.5 µm) is sized to centre the drawn pump's static
+phase error, about -7 ps per µm at tt (scratch runs of bench spe on the extraction). `make layout` draws it into
 build/layout and fails on an LVS mismatch. doc/cp_layout.png is drawn from that layout by
 layout/plot_layout.py.
 

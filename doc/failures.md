@@ -673,17 +673,22 @@ figures run high.
 - **Every corner and bench compiled its own pll_ctrl harness (about 9 s each).** Fix: one build under
   build/harness, keyed by the text of its sources, defines and tool versions, so a patched copy builds
   its own.
-- **Bench pump took 42 s of CPU on the extraction at tt, 3 s of it in its operating points.** Cause:
+- **Bench pump took 42 s of CPU on the extraction at tt, against 2.6 s for the same deck with
+  ngspice's compatibility mode unset.** Cause:
   signoff's .spiceinit sets ngbehavior=hsa, and in that mode ngspice runs a whole operating point,
-  with gmin stepping where direct Newton fails (here every time), at each point of a .dc sweep; with
-  the mode unset the same deck took 2.6 s. Fix: the three sweeps in 50 mV steps instead of 10 mV, 19
+  with gmin stepping where direct Newton fails (here every time), at each point of a .dc sweep. Fix: the three sweeps in 50 mV steps instead of 10 mV, 19
   points each; 8.8 s at tt with the same figures to six digits. The whole bench, five corners and 20
   samples, then took 272 s of CPU (`signoff sim signoff/pll.toml pump -j 2`).
 - **Bench div ran part 1 at 3.3 ps and part 2 at 50 steps a cycle from fosc_max up.** Fix: part 1 at
   5 ps (the trapezoidal rule reads the tank 0.26 % low there, against 0.11 %), part 2 at 20 steps a
   cycle with device bypass, the sweep started at 1.8 fosc_max on the same grid, KLU, and only the
-  measured nodes saved. CPU 239 to 102 s at tt, 176 to 80 s at ss, 305 to 144 s at ff; headroom_pct
-  the same at all three, fdiv_max on the same grid point.
+  measured nodes saved. CPU 239 to 102 s at tt, 176 to 80 s at ss, 305 to 144 s at ff (signoff sim
+  of bench div at each corner under /usr/bin/time, old and new decks side by side, on the pump before
+  XMGdn was resized); headroom_pct the same at all three, fdiv_max on the same grid point.
+  On the final tree the two decks differ at tt, though: the old one reads 92.5 % (fdiv_max
+  10.801 GHz), the new one 87.5 % (10.505 GHz), two grid steps lower and on the side of less headroom,
+  as in the clean-clone CI run of f71546b (signoff sim of bench div at tt with each deck). The worst
+  corner, ss, read 40 % with both decks side by side before the resize and with the new one in CI. Which of the three changes to part 2 moves tt was not run down.
 - **Bench osc with KLU and no direct Newton at the operating point (tried, not kept).** It took 9 %
   off with the same figures to six digits at tt and ss, but in the clean-clone CI run of 6c77006 one
   band's run at sf went wrong: stress_v read 1204.62 V and overlap_pct 37.7 %, where the deck without
@@ -776,10 +781,11 @@ doc/attempts/model_agreement.md.
   through conductances that also holds the pump's vc, and 1 TΩ shunts (below).
 - **Bench spe on the pump's extraction gave no value at any corner.** The open-loop estimate of the
   start did not converge within 10 ps at tt, ff and six samples, and the operating point lost vctrl at
-  sf and four samples. Cause: the drawn pump moved 2.2 times its schematic's charge a cycle (next
-  note). Fixed with it, and with the start-up hold below.
-- **The drawn pump moved 2.2 times the charge a cycle that its schematic did, so the transistor loop
-  corrected a step three times as fast as the model (model_agreement 41.6 to 48.0 %).** Cause: the
+  sf and four samples. Cause: the drawn pump's charge a cycle moved 2.2 times as much per ps of skew
+  as its schematic's (next note). Fixed with it, and with the start-up hold below.
+- **The drawn pump's charge a cycle moved 2.2 times as much per ps of skew as its schematic's, so the
+  transistor loop corrected a step about three times as fast as the model (model_agreement 41.6 to
+  48.0 %).** Cause: the
   switches' gate nets (gsu, gsi, gsd, gsn) carried 35 to 38 fF of drawn wire each, coupled to each
   other (gsd to gsn 9.3 fF, gsi to gsu 6.7 fF) and to the bias nodes (gsi to ncg 8.2 fF, gsn to fbb
   9 fF), and the local driver inverters (w 1.5 and 2 µm, 0.75 and 3 µm) gave them 250 to 500 ps edges.
@@ -796,12 +802,20 @@ doc/attempts/model_agreement.md.
   minutes. Each hold alone, or both holds without the .ic, ran (scratch copies of the deck). Fix: the
   hold is a conductance of 0.1 S scaled by a source that falls to zero at the end of the start (no
   current at all after it), and the two nodes carry no .ic.
-- **Bench spe's first operating point failed at fs, and after the pump's trim at ss.** Gmin and source
+- **Bench spe's first operating point failed at fs, and at ss once XMGdn was resized.** Gmin and source
   stepping failed (singular at the Kvco varactors' gate nodes), and ngspice's transient fallback, which
   runs the Kvco runs' 5 GHz sources, had not ended after 15 minutes. 1 TΩ from every node to ground
-  (rshunt) mended fs but not ss after the trim; 10 GΩ mended both but leaks 85 pA at vctrl, about
-  2.7 ps. Fix: 1 TΩ and the start-up hold also on the pump's vc, which opens the error amplifier's loop
-  at the operating point. With both, the operating point at ss converged without gmin stepping.
+  (rshunt) mended fs but not ss after the resize; 10 GΩ mended both but leaks 85 pA at vctrl, about
+  2.7 ps. With 1 TΩ and the pump's vc also held by 0.1 S, which opens the error amplifier's loop at
+  the operating point, ss converged without gmin stepping, but three of the ten samples then gave no
+  value: an amplifier with a few mV of offset sat at a rail and came back too slowly at 0.4 V (200 fC
+  a cycle after the start). Fix: 1 TΩ, and vc held by 1 mS at the operating point only. ss and every
+  sample then converged through gmin or source stepping; in the clean-clone CI run of f71546b two of
+  the operating points at ff still came from ngspice's transient fallback, which signoff notes.
+- **Bench spe's open-loop estimate at 0.4 V at ss swung by ±12 ps without end.** Cause: the estimate
+  moved fb by the cycle's charge over icp, but there the charge's slope against skew is about 2.3 icp,
+  so each move overshot. Fix: the slope measured over the last two cycles (icp for the first move),
+  kept within 0.5 to 4 icp. ss then read 7.5 ps at its worst lock point.
 - **Bench loop's settled offset on the drawn pump moved with its numerics.** At tt the run with halved
   bounds and chgtol 1e-15 read 9.48 ps where the normal run (chgtol 1e-14) read 7.97 ps, and the
   normal run settled 3.5 ps away from its own offset after the step (1.5 and 0.2 ps in the tight run).

@@ -174,7 +174,7 @@ the next thing to find, so the row stays open.
 
 ## Attempt 6: the drawn pump's switch drivers and gate nets
 
-The drawn pump's charge a cycle was the cause. A scratch deck of pfd, cp and bias with vctrl held at
+The drawn pump's charge a cycle against skew was the cause. A scratch deck of pfd, cp and bias with vctrl held at
 0.85 V, ideal 30 ps ref and fb edges, and the charge counted over one cycle at 2 ps steps with chgtol
 1e-17, read 0.44 fC per ps of skew on the old extraction against 0.205 on the schematic. The switch
 gate nets carried 35 to 38 fF of drawn wire and coupled to each other and to the bias nodes, and the
@@ -183,8 +183,8 @@ extraction the schematic's slope came back. The drivers are now four times as wi
 keeps three pitches from every other trunk in the routing channels (doc/failures.md, the pump's
 layout). The new extraction reads 0.222 fC/ps in the same deck.
 
-Bench loop on the new extraction (`signoff sim signoff/pll.toml loop --corner C --out /tmp/probe/loop_C`,
-one corner a run, on the tree of this change):
+Bench loop on the new extraction (`signoff sim signoff/pll.toml loop --corner C`, one corner a run,
+with the new drivers and trunk spacing, before XMGdn was resized and with ngspice's chgtol of 1e-14):
 
 | corner | model_error_pct | settled_offset_ps | step_offset_ps | step_end_ps | lock after release |
 |---|---|---|---|---|---|
@@ -201,9 +201,9 @@ Coarser numerics were tried for the run time: bounds of 10, 20 and 200 ps in pla
 100 ps moved the settled offset at tt from 7.97 to 10.35 ps and the step offset from 9.02 to 11.19 ps
 for 13 % less wall time (the points fell by 28 %), so the bounds stay.
 
-### With the trim and chgtol 1e-15
+### With XMGdn resized and chgtol 1e-15
 
-The down switch's turn-off driver was then trimmed for the static phase error (doc/attempts/
+The down switch's turn-off driver was then sized to centre the static phase error (doc/attempts/
 static_phase_error.md, attempt 4), and the settling run went to chgtol 1e-15, because at ngspice's
 1e-14 the settled offset at tt sat 1.5 ps from a run with halved bounds and chgtol 1e-15 and moved
 3.5 ps across the step. Bench loop on that tree (`signoff sim signoff/pll.toml loop -j 5`, before the
@@ -217,6 +217,6 @@ CI run in the README):
 | sf | 4.03 | 3.43 | 4.27 | -0.23 | 0.646 µs | 1568 s |
 | fs | 4.20 | -7.93 | -7.92 | 0.19 | 0.173 µs | 1274 s |
 
-`make loop-tight` on the same tree (bounds halved, chgtol 3e-16) at tt: settled offset 2.01 ps, step
+The command of `make loop-tight` on the same tree (bounds halved, chgtol 3e-16) at tt: settled offset 2.01 ps, step
 offset 3.12 ps, step end -0.03 ps, model_error_pct 2.87 %, so every phase figure moved by under
 0.5 ps. A tight run at chgtol 1e-16 stopped: d_cosim fell behind ngspice's time.

@@ -91,10 +91,11 @@ after ref's source edge) ends before the pump's switches turn off (634 to 676 ps
 875 ps). The tight run only tightens the same window, so it can't show this. The window is to start
 just before the PFD's pins and end about 100 ps after the switches turn off.
 
-## Attempt 4: the drawn pump's drivers and gate nets, a trim, and a start that holds
+## Attempt 4: the drawn pump's drivers and gate nets, a centring size, and a start that holds
 
 - Changed: the switch drivers four times as wide and the gate trunks kept three pitches from every
-  other trunk (the drawn pump moved 2.2 times its schematic's charge a cycle, doc/attempts/
+  other trunk (the drawn pump's charge a cycle moved 2.2 times as much per ps of skew as its
+  schematic's, doc/attempts/
   model_agreement.md, attempt 6). That left the loop's offset about 9 ps above the schematic's at
   every lock point (16.7, 9.5 and 1.5 ps at 0.4, 0.85 and 1.3 V, tt), and sample 8 at 29.2 ps. The
   down switch's turn-off driver XMGdn then went from w=3 to w=4.5 µm, which shortens the down pulse's
@@ -132,10 +133,10 @@ Numerics and edges at tt on the same deck and pump:
 
 | run | 0.4 V | 0.85 V | 1.3 V |
 |---|---|---|---|
-| `make spe-tight` (tfine 1 ps, chgtol 1e-18) | 6.73 ps | 2.46 ps | -6.27 ps |
+| the command of `make spe-tight` (tfine 1 ps, chgtol 1e-18) | 6.73 ps | 2.46 ps | -6.27 ps |
 | as above, normal numerics (tfine 2 ps, chgtol 1e-17) | 6.80 ps | 2.47 ps | -6.28 ps |
-| `make spe-edges`, 30 ps edges on ref's source | 7.13 ps | 2.21 ps | -6.10 ps |
-| `make spe-edges`, 150 ps edges | 7.13 ps | 2.20 ps | -6.36 ps |
+| the command of `make spe-edges`, 30 ps edges on ref's source | 7.13 ps | 2.21 ps | -6.10 ps |
+| the same, 150 ps edges | 7.13 ps | 2.20 ps | -6.36 ps |
 | normal run, 100 ps edges | 6.80 ps | 2.47 ps | -6.28 ps |
 
 The tight run moves every figure by under 0.1 ps. The source's edge moves the error by at most
