@@ -45,6 +45,7 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 .include blocks/div8.spice
 .include benches/drivers.spice
 .param vc=0.85 kv=200e6 dlyg=0.866n tstart=0 dvk=0 ak=0 tref=1n tedge=100p tfine=2p chg=1e-17
+* tpost: in lock the pump's switches turn off 634 to 676 ps after ref's source edge (tt)
 .param tpost=0.8n tight=0 numerics={tight}
 .csparam chgx={chg/(1 + 9*numerics)}
 .csparam dlygx={dlyg}

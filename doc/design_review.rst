@@ -158,7 +158,7 @@ Review of the first loop
      - The switches moved to the cascode drains and steer each source into vctrl or into vc, with
        local drivers, so the sources and cascodes never switch. The pump alone erred by −50.6, −26.8 and
        −6.2 ps at tt, sf and fs before and +0.6, −2.2 and +1.3 ps after (scratch split runs). On the
-       drawn pump the drivers are four times as wide for the gate nets' wire, the switch gate trunks
+       drawn pump the drivers are four to six times as wide for the gate nets' wire, the switch gate trunks
        are kept apart, and the down switch's turn-off driver is sized to centre the offset (attempt 4). Not yet
        met: the switched nodes settle in about 230 and 185 ps, not 70 ps (on the schematic).
      - doc/attempts/static_phase_error.md (attempts 3 and 4) and bench spe, CI. The settling target
@@ -222,10 +222,11 @@ Review of the logic, the model and the corners
        ngspice's 1e-14 moved the settled offset 1.5 ps); bench spe at 2 ps around its edges with
        chgtol 1e-17 (model/spe_osc.va). Each has a run with half the bounds and a lower charge
        tolerance (3e-16 and 1e-18).
-     - ``make loop-tight`` (chgtol 3e-16) against bench loop at tt on the drawn pump: settled offset
+     - ``make loop-tight``'s command (chgtol 3e-16) against bench loop at tt on the drawn pump: settled offset
        2.01 against 2.44 ps, step offset 3.12 against 3.48 ps, step end −0.03 against −0.14 ps,
        model_error_pct 2.87 against 3.04 % (doc/attempts/model_agreement.md, attempt 6).
-       ``make spe-tight`` against bench spe at tt (doc/attempts/static_phase_error.md, attempt 4).
+       ``make spe-tight``'s command against bench spe at tt: under 0.1 ps at every lock point
+       (doc/attempts/static_phase_error.md, attempt 4).
        Row model_agreement at every corner, CI.
    * - R-10
      - The static phase error followed the edge rate of whatever drove ref.
@@ -244,7 +245,7 @@ Review of the logic, the model and the corners
        (doc/failures.md, the check's CPU); the pump's layout drawn in wide fingers so its extraction
        has 105 transistors, not 442.
      - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: bench loop
-       alone takes about 1300 s of CPU a corner with chgtol 1e-15 on the extraction (pending
+       alone takes 1000 to 1600 s of CPU a corner with chgtol 1e-15 on the extraction (pending
        ci_budget).
    * - R-12
      - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).

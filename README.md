@@ -38,7 +38,7 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit f71546b on
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit e908989 on
 2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
 fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
@@ -306,10 +306,10 @@ output phase noise by source at tt.
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1934 s (32 minutes) of wall time on 8 cores and 11369 s of CPU (189
+The run named above took 2061 s (34 minutes) of wall time on 8 cores and 12192 s of CPU (203
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met
 (signoff/pending, ci_budget). The largest part is bench loop at five corners on the pump's extraction
-(975 to 1256 s of wall time a corner, two ngspice runs at once); every bench run's wall time is
+(1043 to 1319 s of wall time a corner, two ngspice runs at once); every bench run's wall time is
 printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
