@@ -76,8 +76,8 @@ Ehi vhi 0 vdd 0 0.9
 .control
 let bad = 0
 
-* only the nodes measured are kept
-save v(tankp) v(tankn) v(fb) v(vh) v(vlo) v(vhi)
+* only the nodes measured are kept, and vbn for the check of part 2's operating point
+save v(tankp) v(tankn) v(fb) v(vh) v(vlo) v(vhi) v(vbn)
 
 * ---------------- part 1: the oscillator through the chain ----------------
 let fosc = vector(2)
@@ -99,7 +99,29 @@ while k < 2
   * (2 pi f h)^2/12, 0.26 % at 5.6 GHz and a 5 ps step (0.11 % at 3.3 ps). The frequency is taken
   * from 10 ns (within 0.05 % of the one from 24 ns at tt), the count from 4 ns, when the tank is
   * already near its full swing: three fb periods end by 23 ns at 5.2 GHz.
+  * The run pauses at 22 ns and goes on to 25 ns only when fb's third edge after 4 ns has not come by
+  * 21.5 ns. The amplitude is the largest from 20 to 22 ns, since the swing still sinks slowly there:
+  * its peak from 20 to 25 ns fell before 21.8 ns at every corner.
+  stop when time > 22n
   tran 5p 25n
+  delete all
+  let hp = v(fb) gt v(vh)
+  let np = length(hp)
+  let npm1 = np - 1
+  let npm2 = np - 2
+  let hpa = hp[1,$&npm1]
+  let hpb = hp[0,$&npm2]
+  let tp = time[1,$&npm1]
+  let npart = mean(hpa*(1 - hpb)*(tp gt 4n))*length(hpa)
+  let fp3 = 1
+  if npart > 2.5
+    meas tran fp3 when v(fb)=v(vh) rise=3 from=4n
+  end
+  if fp3 > 21.5n
+    resume
+  end
+  let vbnx = v(vbn)[0]
+  set vbnr = $&vbnx
   let vd = v(tankp) - v(tankn)
   * the oscillator's zero crossings after 10 ns, counted before they are measured
   let hv = vd gt 0
@@ -116,7 +138,7 @@ while k < 2
   if nz > 42
     meas tran tz1 when vd=0 rise=1 from=10n
     meas tran tz2 when vd=0 rise=41 from=10n
-    meas tran ap max vd from=20n to=25n
+    meas tran ap max vd from=20n to=22n
   end
   if tz1 < 0 or tz2 < 0 or ap < 0
     echo "ERROR: the oscillator did not run at vctrl = $&vcv"
@@ -214,6 +236,12 @@ let fg = 0
 let m1 = 0
 let m2 = 0
 let ng = 0
+let vbnref = $vbnr
+let vbd = 0
+let vbz = 0
+let tries = 0
+let opok = 0
+let usebypass = 1
 while nrun < 12
   * coarse: from 1.8 fosc_max in steps of 40 %, up while the chain divides and down while it fails;
   * once a pass and a failure bracket the limit, halve the interval
@@ -227,23 +255,55 @@ while nrun < 12
     let f = (fpass + ffail)/2
   end
   alterparam fin = $&f
-  reset
-  * 20 steps a cycle: at tt the limit fell between the same two points 0.3 % apart (10.84 and 10.87
-  * GHz) as with 50, while 15 moved a period next to the limit by 0.7 input period. Device bypass
-  * skips the idle bias cell, pump and oscillator.
-  option bypass=1
-  * delete also clears the saved list, so each run names its own
-  delete all
-  save v(fb) v(vh)
   let ts = 1/(20*f)
   let tstop = 130/f
+  let tcheck = 68/f
+  * 20 steps a cycle: at tt the limit fell between the same two points 0.3 % apart (10.84 and 10.87
+  * GHz) as with 50, while 15 moved a period next to the limit by 0.7 input period. Device bypass
+  * skips the idle bias cell, pump and oscillator (17 % less time a run).
+  * With bypass, ngspice's gmin stepping can end the operating point on a false solution. At tt it
+  * put vbn at 1.57 V and drew 134 mA from vdd, vbn was still at 1.27 V after 130 cycles, and the
+  * sweep read 87.5 % where the right operating point reads 92.5 %. It hit tt under signoff and ff
+  * in plain ngspice runs of the same deck (155 % where 167.5 % is right), so which corner it hits is
+  * chance. Each run therefore pauses at its first step, and one whose vbn is more than 1 mV off part
+  * 1's (no bypass) is started again without bypass, as are the later runs, which share the same
+  * operating point.
+  let tries = 0
+  let opok = 0
+  while opok < 0.5
+    reset
+    if tries < 0.5 and usebypass > 0.5
+      option bypass=1
+    else
+      option bypass=0
+    end
+    * delete also clears the saved list, so each run names its own
+    delete all
+    save v(fb) v(vh) v(vbn)
+    stop when time > 1p
+    tran $&ts $&tstop
+    delete all
+    let vbd = abs(v(vbn)[0] - vbnref)
+    if vbd < 1m
+      let opok = 1
+    else
+      let tries = tries + 1
+      let usebypass = 0
+      let vbz = v(vbn)[0]
+      echo "note: operating point with vbn at $&vbz V, run again without bypass"
+      if tries > 1.5
+        echo "ERROR: the operating point without bypass is off part 1's as well"
+        let bad = 1
+        let opok = 1
+      end
+    end
+  end
   * A passing point needs two fb edges in its first 67 input cycles, since the last two periods end by
   * 130. The run pauses after 68 cycles, and a chain with fewer edges by then is judged without the rest.
   * ngspice logs each pause as "Too many iterations without convergence" and "tran simulation
   * interrupted"; a resumed run puts fb's edges within 2.5 ps of an uninterrupted one (tt, 10.8 GHz).
-  let tcheck = 68/f
   stop when time > $&tcheck
-  tran $&ts $&tstop
+  resume
   let he = v(fb) gt v(vh)
   let nhe = length(he)
   let nem1 = nhe - 1

@@ -1,9 +1,9 @@
 hold: the design review's test of DR-1, vctrl held at vpre while the search holds the PFD
 * pfd, cp, lf and bias with hold and preset high, ref at 156.25 MHz and fb 3 % fast. The held PFD keeps
 * the pump idle while the filter's switch presets vctrl, so vctrl must stay at vpre. drift_mv is the
-* largest |vctrl - vpre| from 30 to 457 ns: two periods of fb's 4.7 MHz beat against ref, so fb's
-* edges pass every phase of ref twice.
-* A second PFD with its own supply runs free with ref on both inputs, as in lock, for its power over 64
+* largest |vctrl - vpre| from 30 to 245 ns: one period of fb's 4.69 MHz beat against ref (213.3 ns),
+* so fb's edges pass every phase of ref.
+* A second PFD with its own supply runs free with ref on both inputs, as in lock, for its power over 32
 * reference cycles. Its reset pulse is not measured here.
 .include blocks/pfd.spice
 .include blocks/cp.spice
@@ -48,17 +48,23 @@ Cdb2 db2 vss 15f
 * the filter's 32 pF: 45 ns). The clock edges set the steps: a 1 ns cap in place of 100 ps left the
 * drift as it was and moved the power by 0.04 %. After the first 25 ns, |vctrl - vpre| shows the same
 * edge glitches in every 25 ns slice, so the window starts at 30 ns.
-.tran 20p 0.46u 0 1n
+* One beat period is enough: against two, the largest |vctrl - vpre| came out the same at four
+* corners and 5 nV lower at ss. The free PFD's current rides on the beat by about 0.4 %, so its
+* average over 32 cycles (0.96 of a beat) reads 0.07 to 0.22 % under the one over 64.
+.tran 20p 246n 0 1n
+
+* KLU: the same figures to six digits at tt in 22 % less time
+.option klu
 
 .control
 run
 let dd = abs(v(vctrl) - v(vpre))
 let dmax = -1
-meas tran dmax max dd from=30n to=457n
+meas tran dmax max dd from=30n to=245n
 let ipd = 1
-meas tran ipd avg i(Vdd2) from=40n to=449.6n
+meas tran ipd avg i(Vdd2) from=40n to=244.8n
 let vpav = -1
-meas tran vpav avg v(vpre) from=30n to=457n
+meas tran vpav avg v(vpre) from=30n to=245n
 if dmax < 0
   echo "ERROR: drift measure failed"
   quit 1

@@ -1,11 +1,15 @@
 osc bench: tuning range, band overlap, Kvco at 5 GHz, amplitude and device stress of the LC oscillator
 * The oscillator (vco, varactor, capbank, coil) with its real tank loads, one band and one control voltage a run.
 * Every band runs at vctrl 0.4 V and 1.3 V; each band that holds 5.0 GHz then gets a secant step to
-* its 5 GHz point and a 0.1 V step there for Kvco. A run lasts 3.5 ns: a 50 ps current kick of 0.75 pC
-* starts the tank near its amplitude, and the period is measured over five cycles after 2.0 ns (six
-* crossings fit down to 4.1 GHz; max step 3.3 ps: over 50 steps a cycle up to 6 GHz). Against the
-* former 0.5 pC kick read after 2.8 ns, no band at tt, ss or ff moved by more than 0.4 MHz (0.008 %)
-* in frequency or 0.12 % in amplitude.
+* its 5 GHz point and a 0.1 V step there for Kvco. A 50 ps current kick starts the tank near its
+* amplitude, and each run is read over a 1.5 ns stretch at its end. The period is measured over five
+* cycles from the start of that stretch, so six crossings fit down to 4.1 GHz. The step is held to
+* 3.3 ps, which gives a 6 GHz cycle 50 steps.
+* The band ends take a 0.85 pC kick and are read from 1.5 to 3.0 ns. The three runs of the 5 GHz search
+* keep a 0.75 pC kick read from 2.0 to 3.5 ns. Kvco is the difference of two runs 0.1 V apart, and it
+* moved by 0.55 % at tt when those runs were started like the band ends. Against every run at 0.75 pC
+* read from 2.0 to 3.5 ns, no band frequency at any corner moved by more than 0.023 %, no amplitude by
+* more than 0.21 %, and the stress, overlap and Kvco by no more than 0.5 mV, 0.1 points and 0.07 %.
 .include blocks/vco.spice
 .include blocks/varactor.spice
 .include blocks/capbank.spice
@@ -42,7 +46,7 @@ Xdiv vdd 0 vbn tankp tankn dp dn div2cml
 Xbuf vdd 0 vbn tankp tankn op on cmlbuf
 Cserp op 0 140f
 Csern on 0 140f
-* start-up kick: 15 mA for 50 ps across the tank (0.75 pC)
+* start-up kick across the tank for 50 ps, its current set for each run
 Ikick tankp tankn pwl(0 0 10p 15m 60p 15m 70p 0)
 
 .control
@@ -105,14 +109,25 @@ while b lt nb
       let vv = va + 0.1
     end
     alter vc dc = $&vv
-    tran 3.3p 3.5n 0 3.3p
+
+    * kick and read stretch
+    if s lt 2
+      alter @ikick[pwl] = [ 0 0 10p 17m 60p 17m 70p 0 ]
+      let t0 = 1.5n
+      let t1 = 3.0n
+    else
+      alter @ikick[pwl] = [ 0 0 10p 15m 60p 15m 70p 0 ]
+      let t0 = 2.0n
+      let t1 = 3.5n
+    end
+    tran 3.3p $&t1 0 3.3p
     let d = v(tankp) - v(tankn)
     let tper = 0
-    meas tran tper TRIG d VAL=0 TD=2.0n RISE=1 TARG d VAL=0 TD=2.0n RISE=6
+    meas tran tper TRIG d VAL=0 TD=$&t0 RISE=1 TARG d VAL=0 TD=$&t0 RISE=6
     let dmax = 0
     let dmin = 0
-    meas tran dmax MAX d FROM=2.0n TO=3.5n
-    meas tran dmin MIN d FROM=2.0n TO=3.5n
+    meas tran dmax MAX d FROM=$&t0 TO=$&t1
+    meas tran dmin MIN d FROM=$&t0 TO=$&t1
     if tper le 0
       echo "error: no oscillation measured in band $&b at vctrl $&vv"
       let nfail = nfail + 1
@@ -221,7 +236,7 @@ while b lt nb
     let y = abs(v(xo.xbank.un3) - v(b3))
     let st = (st + y + abs(st - y))/2
     let smax = 0
-    meas tran smax MAX st FROM=2.0n TO=3.5n
+    meas tran smax MAX st FROM=$&t0 TO=$&t1
     if smax gt stress
       let stress = smax
     end

@@ -30,6 +30,10 @@ Rt vddt tail 1
 Vrp rp 0 1
 XRp rp 0 0 sky130_fd_pr__res_high_po w=1 l=32
 
+* Direct Newton never converged at a sweep point here, and ngspice tried it first each time. Skipping
+* it took 26 % off the bench at tt with every figure the same to six digits.
+.options noopiter
+
 .control
 let errs = 0
 * ---- operating point: vpre at the three codes, supply currents ----

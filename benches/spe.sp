@@ -27,16 +27,21 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 *
 * Numerics: spe_osc bounds the step to tfine from 0.1 ns before the earlier of ref's and fb's source
 * edges to tpost after the later, where the buffers, the PFD and the pump's switches move, and to
-* 200 ps between; chgtol is chg. At the default 1e-14 the step control walks over the switching
-* charges. The convergence run (--at tight=1) halves tfine and divides chg by ten.
+* 200 ps between; chgtol is chg, ngspice's own default of 1e-14. A reset reloads the circuit with the
+* deck's options alone, so the control sets chgtol again after every reset. It used to be set once,
+* before the first reset, so every earlier run of this bench ran at 1e-14 whatever chg said. The
+* convergence run (--at tight=1) halves tfine and divides chg by ten: it moved every offset by
+* 0.16 ps at most at tt and sf.
 *
 * The pump's error amplifier gets a nodeset at vctrl: without it every operating point went through
 * gmin stepping. The master of the PFD's hold retiming flop starts at hold's level (.ic); vctrl and
 * the filter's C1 node are held at the lock point through the start (below).
 *
-* Kvco: one more varactor for each lock point, driven with the tank's 5 GHz swing about vdd at the
-* lock point +-25 mV, in two 2.4 ns runs with the clocks held off; the last ten 5 GHz cycles give the
-* large-signal capacitance.
+* Kvco: the loop's own varactor, its tank pins driven with the tank's 5 GHz swing about vdd while
+* vctrl is held at the lock point +-25 mV, in six 1.4 ns runs with the clocks held off; the last five
+* 5 GHz cycles give the large-signal capacitance. In the lock runs the tank pins sit at vdd. The
+* bench used to carry a varactor of its own for each lock point, which stayed in every lock run and
+* took a third of its CPU there (the kit's bias resistors in it are behavioural sources).
 .include blocks/bias.spice
 .include blocks/pfd.spice
 .include blocks/cp.spice
@@ -44,7 +49,7 @@ bench spe: static phase error and reference spur of the closed loop, pfd, cp, lf
 .include blocks/varactor.spice
 .include blocks/div8.spice
 .include benches/drivers.spice
-.param vc=0.85 kv=200e6 dlyg=0.866n tstart=0 dvk=0 ak=0 tref=1n tedge=100p tfine=2p chg=1e-17
+.param vc=0.85 kv=200e6 dlyg=0.866n tstart=0 ak=0 tref=1n tedge=100p tfine=2p chg=1e-14 ghold=0.1
 * tpost: in lock the pump's switches turn off 634 to 676 ps after ref's source edge (tt)
 .param tpost=0.8n tight=0 numerics={tight}
 .csparam chgx={chg/(1 + 9*numerics)}
@@ -76,13 +81,18 @@ Xpfd vdd 0 hold ref fb up upb dn dnb pfd
 Xcp vdd 0 en iref up upb dn dnb vcp cp
 Vmeter vcp vctrl 0
 Xlf vctrl 0 pre preb vpre lf
-Xvar vdd 0 vdd vdd vctrl varactor
+Vtp tp 0 sin({vdd} {ak} 5e9)
+Vtn tn 0 sin({vdd} {-ak} 5e9)
+Xvar vdd 0 tp tn vctrl varactor
 * 1 Tohm from every node to ground: without it the first operating point at fs and ss failed gmin and
 * source stepping (singular at the varactors' gate nodes), and ngspice's transient fallback, which runs
 * the Kvco runs' 5 GHz sources, had not ended after 15 minutes. It adds under 2 pA at vctrl.
-.options rshunt=1e12
+* KLU: 8 % less CPU than the default solver at tt, the figures within 0.1 ps.
+.options rshunt=1e12 klu
 .nodeset v(xcp.vc)={vc} v(xcp.ccz)={vc} v(xcp.oa)={vdd - 1.14} v(xcp.ob)={vdd - 1.18}
-.ic v(xpfd.xrt.m)=0
+* The PFD's two flops start cleared. With ref and fb low at the operating point their outputs float,
+* and at ff two operating points fell to ngspice's transient fallback, over 2 minutes each.
+.ic v(xpfd.xrt.m)=0 v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
 * vctrl and the filter's C1 node are held at the lock point through the start by 0.1 S to a source,
 * scaled by init (1 through the start, then down to 0 in 0.1 ns: no current at all after it), so every
 * operating point has vctrl where the run needs it. The pump's vc is held by 1 mS at the operating
@@ -94,28 +104,13 @@ Xvar vdd 0 vdd vdd vctrl varactor
 * failed at ss or fs (gmin and source stepping both).
 Vset vset 0 {vc}
 Vinit init 0 pwl(0 1 1 1)
-Bhv vctrl 0 i=v(init)*0.1*(v(vctrl)-v(vset))
+Bhv vctrl 0 i=v(init)*ghold*(v(vctrl)-v(vset))
 Bhn xlf.n1 0 i=v(init)*0.1*(v(xlf.n1)-v(vset))
 Vinitc initc 0 pwl(0 1 100p 0)
 Bhc xcp.vc 0 i=v(initc)*1e-3*(v(xcp.vc)-v(vset))
 
-* varactors in the tank's large signal, one for each lock point
-Vtp1 tp1 0 sin({vdd} {ak} 5e9)
-Vtn1 tn1 0 sin({vdd} {-ak} 5e9)
-Vk1 vk1 0 {0.4 + dvk}
-Xvk1 vdd 0 tp1 tn1 vk1 varactor
-Vtp2 tp2 0 sin({vdd} {ak} 5e9)
-Vtn2 tn2 0 sin({vdd} {-ak} 5e9)
-Vk2 vk2 0 {0.85 + dvk}
-Xvk2 vdd 0 tp2 tn2 vk2 varactor
-Vtp3 tp3 0 sin({vdd} {ak} 5e9)
-Vtn3 tn3 0 sin({vdd} {-ak} 5e9)
-Vk3 vk3 0 {1.3 + dvk}
-Xvk3 vdd 0 tp3 tn3 vk3 varactor
-
 .control
 pre_osdi $ROOT/build/osdi/spe_osc.osdi
-option chgtol=$&chgx
 * Scalars that outlive a run are kept as variables: each run starts a new plot.
 set runs = 0
 set period = 6.4e-9
@@ -123,29 +118,33 @@ set nstart = 10
 set nwarm = 4
 set nlock = 4
 set icp = 200e-6
+set levels = ( 0.4 0.85 1.3 )
 
 * Kvco at the three lock points, clocks held off past the end
+* vctrl is held by 1 kS here, so the varactor's 5 GHz current leaves it flat. Only the 4 ps limit
+* bounds the step (lax). These 1.4 ns runs read Kvco within 0.25 % of 2.4 ns runs that also took
+* spe_osc's 2 ps window, at every corner, for under half their CPU.
 alterparam tstart = 10n
 alterparam ak = 0.45
+alterparam ghold = 1e3
+reset
+option chgtol=$&chgx
+alter vlax dc=1
 foreach side 0 1
-  if $side = 0
-    alterparam dvk = -0.025
-  else
-    alterparam dvk = 0.025
-  end
-  reset
-  tran 1p 2.4n 0 4p
-  let runs = $runs + 1
-  set runs = "$&runs"
-  let vh = v(vdd)[0]/2
-  set vh = "$&vh"
   foreach src 1 2 3
-    let iq = i(vtp{$src})*cos(2*pi*5e9*time)
+    let level = $levels[$src] + 0.05*($side - 0.5)
+    alter vset dc=$&level
+    tran 1p 1.4n 0 4p
+    let runs = $runs + 1
+    set runs = "$&runs"
+    let vh = v(vdd)[0]/2
+    set vh = "$&vh"
+    let iq = i(vtp)*cos(2*pi*5e9*time)
     let a = 0
-    meas tran a integ iq from=0.4n to=2.4n
-    let c = abs(a)/2n*2/(2*0.45*2*pi*5e9)
+    meas tran a integ iq from=0.4n to=1.4n
+    let c = abs(a)/1n*2/(2*0.45*2*pi*5e9)
     set c{$side}{$src} = "$&c"
-    wrdata spe_k{$side}_{$src}.txt i(vtp{$src})
+    wrdata spe_k{$side}_{$src}.txt i(vtp)
   end
 end
 let ctank = 1/((2*pi*5e9)^2*1e-9)
@@ -167,7 +166,7 @@ if kv1 <= 0 | kv2 <= 0 | kv3 <= 0
 end
 alterparam tstart = 0
 alterparam ak = 0
-alterparam dvk = 0
+alterparam ghold = 0.1
 
 * Lock points, the middle one first: its offset is the others' first guess. Window k of a run is
 * the reference cycle that ends at 5.65 ns + (k-1)*period, when fbq is flat, so the run stops there to
@@ -188,6 +187,7 @@ foreach v 0.85 0.4 1.3
   * start: nstart cycles at the coarse bound
   alterparam dlyg = $dly
   reset
+  option chgtol=$&chgx
   alter vlax dc=1
   let tp = 5.65n + ($nstart - 1)*$period
   set tp = "$&tp"

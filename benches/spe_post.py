@@ -25,7 +25,8 @@ VCS = ("0.4", "0.85", "1.3")
 NLOCK = 4                        # closed cycles of a lock run, the last ones before its end
 STOP_STEP = 0.3e-9               # v(cl) rises at the first point after the stop, up to a step late
 ICP = 200e-6
-TK_END = 2.4e-9                  # Kvco transients' stop time
+TK_END = 1.4e-9                  # Kvco transients' stop time
+K_CYCLES = 5                     # 5 GHz cycles at the end of a Kvco run that are read
 INTEG = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
 
 
@@ -87,10 +88,11 @@ def c_eff(t, i_tp):
     if t[-1] < TK_END - 0.05e-9:
         raise PostError(f"a Kvco run stops at {t[-1] * 1e9:.3f} ns")
     w = 2 * np.pi * F0
-    t0 = t[-1] - 10 / F0
-    tt = np.linspace(t0, t0 + 10 / F0, 20001)
+    span = K_CYCLES / F0
+    t0 = t[-1] - span
+    tt = np.linspace(t0, t0 + span, 20001)
     ii = np.interp(tt, t, i_tp)
-    a = 2 / (10 / F0) * INTEG(ii * np.cos(w * tt), tt)   # in quadrature with the drive sin(wt)
+    a = 2 / span * INTEG(ii * np.cos(w * tt), tt)   # in quadrature with the drive sin(wt)
     return abs(a) / (2 * AMP * w)
 
 

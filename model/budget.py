@@ -280,7 +280,7 @@ Rdc fvctrl lock 1e12 noisy=0
 Vnin nin 0 0 ac 1
 Rnin nin 0 1k noisy=0
 .control
-set filetype=ascii
+set filetype=binary
 noise v(pump) Vnin dec 10 {NOISE_START:g} {NOISE_STOP:g} 1
 setplot noise1
 write pump.raw
@@ -310,12 +310,14 @@ def tank_noise_deck(p, tank_p, tank_n, first=0):
     """
     f0 = p["n"] * p["fref_hz"]
     sweep = f"dec {SWEEP_POINTS} {f0 / 10 ** SWEEP_DECADES:.6g} {f0:.6g}"
-    lines, plot = [], 1
+    # Every plot is destroyed once written, so each analysis's spectra are noise1 again. The 18 plots
+    # of every device's parts, kept and written as ASCII, took a third of the run. The binary files
+    # hold the same values to 6e-16, and bench model printed every figure the same at all five corners.
+    lines = []
     for j, (vp, vn) in enumerate(zip(tank_p, tank_n), start=first):
         lines += [f"alter Vtp dc = {vp:.6f}", f"alter Vtn dc = {vn:.6f}"]
         for k, out in enumerate(TANK_OUTPUTS):
-            lines += [f"noise {out} Vnin {sweep} 1", f"setplot noise{plot}", f"write tank_{j}_{k}.raw"]
-            plot += 2
+            lines += [f"noise {out} Vnin {sweep} 1", "setplot noise1", f"write tank_{j}_{k}.raw", "destroy all"]
     body = "\n".join(lines)
     return f"""
 {_supplies(p)}
@@ -348,26 +350,34 @@ Rnin nin 0 1k noisy=0
 * Straight to source stepping: at ff, gmin stepping failed at every bias point and took 2 s each.
 .options gminsteps=0
 .control
-set filetype=ascii
+set filetype=binary
 {body}
 .endc
 """
 
 
 # ---- reading the runs ------------------------------------------------------------------------------
-def read_raw_ascii(path):
-    """Vectors of an ngspice ASCII raw file (real data) as {name: array}."""
+def read_raw(path):
+    """Vectors of an ngspice raw file of real data, binary or ASCII, as {name: array}."""
     try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-        nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npoints = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(nvars)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-        table = np.array(values, dtype=float).reshape(npoints, nvars + 1)[:, 1:]
+        with open(path, "rb") as f:
+            data = f.read()
+        binary = data.find(b"Binary:\n")
+        head = (data[:binary] if binary >= 0 else data).decode("ascii", "replace").splitlines()
+        nvars = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        npoints = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        if not any(l.startswith("Flags:") and "real" in l for l in head):
+            raise ValueError("the data are not real")
+        start = head.index("Variables:") + 1
+        names = [head[start + k].split()[1] for k in range(nvars)]
+        if binary >= 0:
+            values = np.frombuffer(data, dtype="<f8", offset=binary + len(b"Binary:\n"))
+            table = values.reshape(npoints, nvars)
+        else:
+            values = " ".join(head[head.index("Values:") + 1:]).split()
+            table = np.array(values, dtype=float).reshape(npoints, nvars + 1)[:, 1:]
     except (OSError, StopIteration, ValueError, IndexError) as err:
-        raise BudgetError(f"{path}: not a readable ASCII raw file ({err})") from err
+        raise BudgetError(f"{path}: not a readable raw file ({err})") from err
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
@@ -591,7 +601,7 @@ def jitter(params, folder, run_deck, band=None, points_per_decade=40):
     for j in range(TANK_POINTS):
         for k in range(len(TANK_OUTPUTS)):
             path = os.path.join(tank_folders[j // half], f"tank_{j}_{k}.raw")
-            raw = read_raw_ascii(path)
+            raw = read_raw(path)
             freq = raw.get("frequency", np.zeros(0))
             if freq.shape != sweep.shape or not np.allclose(freq, sweep, rtol=1e-6):
                 raise BudgetError(f"{path}: not the tank's noise sweep")
@@ -607,7 +617,7 @@ def jitter(params, folder, run_deck, band=None, points_per_decade=40):
     # spectra by source, the bias cell's apart
     f = frequency_grid(points_per_decade)
     free = {bias: oscillator_phase_noise(f, coef, white[bias], flicker[bias], sweep[low]) for bias in (False, True)}
-    pump_raw = read_raw_ascii(os.path.join(noise_folder, "pump.raw"))
+    pump_raw = read_raw(os.path.join(noise_folder, "pump.raw"))
     pump_on = {bias: np.zeros(len(pump_raw["frequency"])) for bias in (False, True)}
     for name, density in device_noise(pump_raw).items():
         pump_on[in_bias(name)] += density ** 2

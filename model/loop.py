@@ -37,7 +37,9 @@ VMID = 0.85
 STEP_PS = 100.0            # the phase error the runs start from, and the reference step
 STEP_AT_US = 4.6           # the reference step; pll_ctrl releases the loop at about 2.57 us
 LOCK_ROOM_US = 2.0         # at least this between the release and the step: lock, then the settled tail
-RESPONSE_US = 4.0          # the step response compared with the model
+# The step response compared with the model. 1.5 us after the step the error sat within 0.3 ps of its
+# value at 3 us at every corner (a 4 us run, CI of e908989), so a longer response only costs points.
+RESPONSE_US = 1.5
 # Each response is taken from the mean error over the last OFFSET_US before its step. The lock test's
 # full microsecond still holds the end of the lock transient at tt (a mean of -8.7 ps from 0.8 to 1.2 us
 # after the release, -1.9 ps to 1.6 us), which read as a 2 ps offset error in the response.
@@ -52,13 +54,15 @@ TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods aft
 # from just before the earlier source edge to SPAN after the later one, where the PFD and the pump
 # switch, to MEDIUM on to POST (the pump's tail), and to 1 ns elsewhere and while the PFD is held.
 # chgtol is 1e-15 C: at ngspice's 1e-14 the drawn pump's settled offset sat 1.5 ps from the tight run's
-# and moved 3.5 ps across the step. LEITCLOCK_NUMERICS=tight halves the three bounds and takes chgtol
-# to 3e-16 C, the convergence run of every phase figure; the model's edge ring and step bound are
-# halved with them. At 1e-16 the steps got so short that d_cosim fell behind ngspice's time.
+# and moved 3.5 ps across the step, and 3e-15 moved the step's offset by 1.0 ps. Device bypass takes
+# about a fifth off each time point and moved the figures by at most 0.11 ps at tt. LEITCLOCK_NUMERICS=tight
+# halves the three bounds, takes chgtol to 3e-16 C and turns bypass off, the convergence run of every
+# phase figure; the model's edge ring and step bound are halved with them. At 1e-16 the steps got so
+# short that d_cosim fell behind ngspice's time.
 NUMERICS = {
-    "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "edge_ps": 2.0,
+    "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "bypass": 1, "edge_ps": 2.0,
          "model_step_ps": 100.0},
-    "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 3e-16, "edge_ps": 1.0,
+    "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 3e-16, "bypass": 0, "edge_ps": 1.0,
               "model_step_ps": 50.0},
 }
 PRE, REF_DRIVE, FB_DRIVE, SPAN, POST, MAX_STEP = 30e-12, 150e-12, 350e-12, 0.6e-9, 1.8e-9, "1n"
@@ -79,7 +83,7 @@ def stepcap_card(t_swap, vdd, num):
 
 
 def options_line(num):
-    return f".options chgtol={num['chgtol']:g}" if num["chgtol"] else ""
+    return f".options chgtol={num['chgtol']:g} bypass={num['bypass']}"
 
 
 # ---- the band the search picks, and its curve ---------------------------------------------------------
@@ -118,19 +122,22 @@ def fit_oscillator(vdd):
 
 
 # ---- the settling run, with pll_ctrl, and the step --------------------------------------------------------
-def reference(vdd, t_swap=None, step=0.0):
+def reference(vdd, t_swap=None, t_stop=None, step=0.0):
     """ref's source: 40 ps edges, mid-rise 20 ps into each period; from t_swap (in the low half of a
-    cycle) every edge comes `step` later. Two pulse trains, swapped while both are low. Their
-    breakpoints on every edge are needed: a smooth source left the pump's charge ragged."""
-    pulse = f"pulse(0 {vdd} {{}} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})"
+    cycle) every edge comes `step` later. The step is written out as one PWL with a corner on every
+    edge, since two pulse trains and a selector put eight breakpoints in each cycle."""
     if t_swap is None or not step:
-        return f"Vref refsrc 0 {pulse.format(0)}"
-    return "\n".join([
-        f"Vra refa 0 {pulse.format(0)}",
-        f"Vrb refb 0 {pulse.format(step)}",
-        f"Vsel refsel 0 pwl(0 0 {t_swap} 0 {t_swap + 10e-12} 1)",
-        "Bref refsrc 0 v = v(refa)*(1 - v(refsel)) + v(refb)*v(refsel)",
-    ])
+        return f"Vref refsrc 0 pulse(0 {vdd} 0 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})"
+    corners = ["0 0"]
+    for k in range(int(np.ceil(t_stop / PERIOD)) + 1):
+        start = k * PERIOD + (step if k * PERIOD >= t_swap else 0.0)
+        for t, v in ((start, 0), (start + 40e-12, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + 40e-12, 0)):
+            if t > 0:
+                corners.append(f"{t:.9e} {v:g}")
+    lines = [f"Vref refsrc 0 pwl("]
+    lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def phase_block(band, coef, vdd, gate):
@@ -163,7 +170,7 @@ def settling_deck(band, coef, vdd, so_path, t_swap, t_stop, num):
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
 * reference: 50 ohm source into the input buffer; every edge {STEP_PS:g} ps later from {t_swap * 1e6:.4f} us
-{reference(vdd, t_swap, STEP_PS * 1e-12)}
+{reference(vdd, t_swap, t_stop, STEP_PS * 1e-12)}
 Rsrc refsrc refin 50
 Xrefin vddr 0 refin ref refdrv
 Xrefdiv vdd 0 ref clk refdiv2
@@ -303,7 +310,9 @@ Sn xpll.xlf.n1 vset init 0 swinit
 * failed under HSPICE compatibility, and the transient fallback ran past an hour (10 pA a volt a junction)
 .options gmin=1e-11
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
-.tran 2p {t_end} 0 4p
+* An 8 ps bound (25 steps a tank period) against 4 ps and 2 ps at tt: the same counts and sign, power
+* within 0.05 %; the tank runs 0.4 % slow, and the run places ref on the period it measures.
+.tran 2p {t_end} 0 8p
 .control
 stop when time > {TEN_PAUSE}
 run

@@ -22,10 +22,10 @@ LEVELS = [0.4, 0.625, 0.85, 1.075, 1.3]
 PARALLEL = int(os.environ.get("LEITCLOCK_JOBS", "4"))
 
 
-def read_columns(path, count):
-    """wrdata output: (x, [count vectors]) from its column pairs."""
+def read_columns(path, count, rows=3):
+    """wrdata output: (x, [count vectors]) from its column pairs, at least rows of them."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2 * count or data.shape[0] < 3:
+    if data.shape[1] < 2 * count or data.shape[0] < rows:
         raise ValueError(f"{path}: expected {count} vectors, got shape {data.shape}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
@@ -42,11 +42,13 @@ def echoed(log, name):
 # ---- pump and bias ------------------------------------------------------------------------------
 # The figures are read at 0.85 V and where each source falls to half near the rails. Under HSPICE
 # compatibility (ngbehavior=hsa) every DC sweep point is a whole operating point with gmin stepping,
-# some 0.14 s each, so each source is swept only over the spans it needs: near the rails first every
-# 0.1 V, then on the 20 mV grid between the two points where the source falls through half.
+# some 0.14 s each, so each source is swept only over the spans it needs: at the two grid points about
+# 0.85 V, near the rails first every 0.1 V, then on the 20 mV grid inside the two points where the
+# source falls through half. Against 0.82-0.88 V and fine runs that repeated their end points, bench
+# model printed every figure the same at all five corners.
 SWEEP_STEP = 0.02
 COARSE_STEP = 0.1
-SWEEP_SPANS = {"low": (0.0, 0.5), "mid": (0.82, 0.88), "high": (1.2, None)}
+SWEEP_SPANS = {"low": (0.0, 0.5), "mid": (0.84, 0.86), "high": (1.2, None)}
 PUMP_SWEEPS = {"up": ["mid", "high"], "dn": ["low", "mid"], "idle": ["mid"]}
 # the span of each source where it falls to half, and the way from 0.85 V to it
 RANGE_ENDS = {"up": ("high", 1), "dn": ("low", -1)}
@@ -173,7 +175,7 @@ def pump_figures(up, dn, idle, v_mid=0.85):
 
 def read_sweep(folder, source, spans):
     """(v, i) of a source from its spans' files in folder, in rising v."""
-    parts = [read_columns(os.path.join(folder, f"{source}_{name}.txt"), 1) for name in spans]
+    parts = [read_columns(os.path.join(folder, f"{source}_{name}.txt"), 1, rows=2) for name in spans]
     return merge_sweeps([(v, i) for v, (i,) in parts])
 
 
@@ -204,12 +206,12 @@ def measure_pump(vdd):
     folder, log, _ = runner.run_deck("m_pump", pump_deck(vdd, plan), outputs)
     sweeps = {source: read_sweep(folder, source, [name for name, *_ in spans]) for source, spans in plan.items()}
 
-    # the range ends again on the fine grid, between the coarse points that bracket them
+    # the range ends again on the fine grid, inside the coarse points that bracket them
     fine = {}
     for source, (span, direction) in RANGE_ENDS.items():
         bracket = half_bracket(*sweeps[source], direction=direction)
         if bracket is not None and bracket[1] - bracket[0] > 1.5 * SWEEP_STEP:
-            fine[source] = [(f"{span}_fine", bracket[0], bracket[1], SWEEP_STEP)]
+            fine[source] = [(f"{span}_fine", bracket[0] + SWEEP_STEP, bracket[1] - SWEEP_STEP, SWEEP_STEP)]
     if fine:
         outputs = [f"{source}_{name}.txt" for source, spans in fine.items() for name, *_ in spans]
         fine_folder, _, _ = runner.run_deck("m_pump_fine", pump_deck(vdd, fine, presets=False), outputs)

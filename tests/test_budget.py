@@ -224,19 +224,37 @@ def test_raw_file_read_and_garbled(tmp_path):
     good.write_text("Title: t\nPlotname: Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
                     "\t0\tfrequency\tfrequency\n\t1\tonoise.r1.1overf\tvoltage-density\nValues:\n"
                     " 0\t1e4\n\t2e-9\n 1\t1e5\n\t1e-9\n")
-    raw = budget.read_raw_ascii(good)
+    raw = budget.read_raw(good)
     assert raw["frequency"] == pytest.approx([1e4, 1e5])
     assert raw["onoise.r1.1overf"] == pytest.approx([2e-9, 1e-9])
     bad = tmp_path / "bad.raw"
     bad.write_text(good.read_text().replace("1e-9", "x"))
     with pytest.raises(budget.BudgetError):
-        budget.read_raw_ascii(bad)
+        budget.read_raw(bad)
     short = tmp_path / "short.raw"
     short.write_text(good.read_text()[:-12])
     with pytest.raises(budget.BudgetError):
-        budget.read_raw_ascii(short)
+        budget.read_raw(short)
     with pytest.raises(budget.BudgetError):
-        budget.read_raw_ascii(tmp_path / "missing.raw")
+        budget.read_raw(tmp_path / "missing.raw")
+
+
+def test_binary_raw_file_read_and_cut_short(tmp_path):
+    head = ("Title: t\nPlotname: Noise\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+            "\t0\tfrequency\tfrequency\n\t1\tonoise.r1.1overf\tvoltage-density\nBinary:\n")
+    good = tmp_path / "good.raw"
+    good.write_bytes(head.encode() + np.array([1e4, 2e-9, 1e5, 1e-9], dtype="<f8").tobytes())
+    raw = budget.read_raw(good)
+    assert raw["frequency"] == pytest.approx([1e4, 1e5])
+    assert raw["onoise.r1.1overf"] == pytest.approx([2e-9, 1e-9])
+    short = tmp_path / "short.raw"
+    short.write_bytes(good.read_bytes()[:-8])
+    with pytest.raises(budget.BudgetError):
+        budget.read_raw(short)
+    complex_data = tmp_path / "complex.raw"
+    complex_data.write_bytes(good.read_bytes().replace(b"Flags: real", b"Flags: complex"))
+    with pytest.raises(budget.BudgetError):
+        budget.read_raw(complex_data)
 
 
 def test_table_missing_and_garbled(tmp_path):
@@ -302,6 +320,15 @@ def test_tank_sweep_ends_on_the_carrier():
     assert sweep[-1] == 5e9
     assert sweep[0] == pytest.approx(5e3)
     assert np.diff(np.log10(sweep)) == pytest.approx(0.25)
+
+
+def test_tank_deck_writes_each_analysis_from_a_fresh_plot():
+    p = budget.loop_values(model_params({6: 0.85}))
+    deck = budget.tank_noise_deck(p, [1.7, 1.9], [1.9, 1.7], first=6)
+    writes = [line for line in deck.splitlines() if line.startswith("write ")]
+    assert writes == [f"write tank_{j}_{k}.raw" for j in (6, 7) for k in range(3)]
+    assert deck.count("setplot noise1\nwrite ") == 6 and deck.count(".raw\ndestroy all") == 6
+    assert "set filetype=binary" in deck
 
 
 def test_spectra_table_and_plot(tmp_path):

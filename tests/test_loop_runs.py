@@ -2,6 +2,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
@@ -24,7 +25,7 @@ def test_missing_or_garbled_plan_fails(log):
         loop.ten_plan(log)
 
 
-def test_step_falls_while_both_reference_trains_are_low():
+def test_step_falls_while_ref_is_low():
     t = loop.step_time()
     phase_in_cycle = (t / loop.PERIOD) % 1
     assert phase_in_cycle == pytest.approx(0.75, abs=1e-6)
@@ -39,6 +40,29 @@ def test_tight_numerics_halve_the_bounds_and_cut_the_charge_tolerance():
     assert tight["edge_ps"] == pytest.approx(normal["edge_ps"] / 2)
     assert normal["chgtol"] == pytest.approx(1e-15) and tight["chgtol"] == pytest.approx(3e-16)
     assert "chgtol=1e-15" in loop.options_line(normal) and "chgtol=3e-16" in loop.options_line(tight)
+    assert "bypass=1" in loop.options_line(normal) and "bypass=0" in loop.options_line(tight)
+
+
+def pwl_corners(text):
+    values = [float(x) for x in text.replace("+", " ").replace(")", " ").split("pwl(")[1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_edges_move_by_the_step_after_the_swap():
+    t_swap = loop.step_time()
+    times, levels = pwl_corners(loop.reference(1.8, t_swap, t_swap + 20 * loop.PERIOD, 100e-12))
+    assert np.all(np.diff(times) > 0)
+    mid = times[:-1] + np.diff(times) / 2
+    rising = mid[(levels[:-1] == 0) & (levels[1:] == 1.8)]
+    phase = rising - np.round(rising / loop.PERIOD) * loop.PERIOD
+    assert np.allclose(phase[rising < t_swap], 20e-12, atol=1e-15)
+    assert np.allclose(phase[rising > t_swap], 120e-12, atol=1e-15)
+    assert np.sum(rising > t_swap) >= 20
+    assert np.allclose(np.diff(times)[(levels[:-1] == 0) & (levels[1:] == 1.8)], 40e-12, atol=1e-15)
+
+
+def test_reference_without_a_step_is_one_pulse():
+    assert "pulse(0 1.8 0 40p 40p" in loop.reference(1.8)
 
 
 def test_numerics_come_from_the_environment(monkeypatch):

@@ -44,8 +44,8 @@ def test_pump_range_ends_move_with_the_sources():
 def test_pump_spans_give_the_whole_sweep_figures():
     up, dn, idle = pump_sweep()
     whole = measure.pump_figures(up, dn, idle)
-    split = measure.pump_figures(spans(up, (0.82, 0.88), (1.2, 1.8)), spans(dn, (0, 0.5), (0.82, 0.88)),
-                                 spans(idle, (0.82, 0.88)))
+    split = measure.pump_figures(spans(up, (0.84, 0.86), (1.2, 1.8)), spans(dn, (0, 0.5), (0.84, 0.86)),
+                                 spans(idle, (0.84, 0.86)))
     assert split == pytest.approx(whole, rel=1e-12)
 
 
@@ -53,7 +53,7 @@ def test_pump_range_end_between_spans_fails():
     # the up source falls to half at 1.0 V, between the mid span and the high one
     up, dn, idle = pump_sweep(v_top=1.0)
     with pytest.raises(ValueError):
-        measure.pump_figures(spans(up, (0.82, 0.88), (1.2, 1.8)), dn, idle)
+        measure.pump_figures(spans(up, (0.84, 0.86), (1.2, 1.8)), dn, idle)
 
 
 def test_pump_swapped_signs_fail():
@@ -314,10 +314,37 @@ def test_sweeps_that_share_a_point_fail():
 def test_pump_decks_sweep_as_planned():
     deck = measure.pump_deck(1.8)
     assert "dc Vctl 1.2000 1.8000 0.1" in deck and "dc Vctl 0.0000 0.5000 0.1" in deck
-    assert deck.count("dc Vctl 0.8200 0.8800 0.02") == 3 and deck.count("op\n") == 3
+    assert deck.count("dc Vctl 0.8400 0.8600 0.02") == 3 and deck.count("op\n") == 3
     fine = measure.pump_deck(1.8, {"up": [("high_fine", 1.6, 1.7, 0.02)]}, presets=False)
     assert "dc Vctl 1.6000 1.7000 0.02" in fine and "wrdata up_high_fine.txt" in fine
     assert "op\n" not in fine and fine.count("dc Vctl") == 1
+
+
+def test_pump_fine_runs_sweep_inside_the_brackets(tmp_path, monkeypatch):
+    # a stand-in for ngspice that writes each sweep of the deck from pump_sweep's sources
+    up, dn, idle = pump_sweep(v_top=1.73, v_bottom=0.05)
+    sources = {"up": up, "dn": dn, "idle": idle}
+    decks = []
+
+    def run_deck(name, body, outputs=()):
+        folder = tmp_path / name
+        folder.mkdir()
+        decks.append(body)
+        lines = body.splitlines()
+        for k, line in enumerate(lines):
+            if line.startswith("dc Vctl"):
+                start, stop, step = (float(x) for x in line.split()[2:5])
+                v = np.arange(start, stop + step / 2, step)
+                out = lines[k + 1].split()[1]
+                np.savetxt(folder / out, np.column_stack([v, np.interp(v, *sources[out.split("_")[0]])]))
+        return str(folder), "vpre00 = 0.85\nvpre01 = 0.45\nvpre10 = 1.25\n", 0.0
+
+    monkeypatch.setattr(measure.runner, "run_deck", run_deck)
+    fig = measure.measure_pump(1.8)
+    assert "dc Vctl 1.7200 1.7800 0.02" in decks[1] and "dc Vctl 0.0200 0.0800 0.02" in decks[1]
+    assert decks[1].count("dc Vctl") == 2
+    whole = measure.pump_figures(up, dn, idle)
+    assert {k: fig[k] for k in whole} == pytest.approx(whole, rel=1e-9)
 
 
 def test_pfd_deck_bounds_the_step_at_every_rising_edge():

@@ -48,8 +48,8 @@ def lock_file(path, skew, charge, level=0.85, ripple=0.0, t_end=None, close=T_CL
                           np.zeros_like(t), closed, np.zeros_like(t), np.full_like(t, level)])
 
 
-def kvco_files(folder, index, kvco, tk_end=2.4e-9):
-    """The varactor's 5 GHz current in the two Kvco runs: C steps by -Kvco * 50 mV * 2 C / F0."""
+def kvco_files(folder, index, kvco, tk_end=1.4e-9):
+    """The varactor's 5 GHz current in a lock point's two Kvco runs: C steps by -Kvco * 50 mV * 2 C / F0."""
     tk = np.arange(0, tk_end + 0.25e-12, 0.5e-12)
     w0 = 2 * np.pi * F0
     dc = kvco * 0.05 * C_TANK / (F0 / 2)
@@ -176,7 +176,7 @@ def test_loop_that_never_closed_fails(tmp_path):
 
 def test_truncated_kvco_transient_fails(tmp_path):
     make_run(tmp_path)
-    kvco_files(tmp_path, 2, 200e6, tk_end=1.6e-9)
+    kvco_files(tmp_path, 2, 200e6, tk_end=1.0e-9)
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "stops at" in err
 

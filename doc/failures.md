@@ -697,6 +697,46 @@ figures run high.
   not kept either.
 - **KLU in bench loop's settling run (tried, not kept):** 749 s against 734 s at tt.
 
+## The check's CPU, second pass (design review, finding R-11)
+
+Runs of `signoff sim signoff/pll.toml BENCH --corner C` under /usr/bin/time, old and new decks at the
+same corner, on a machine loaded with other runs (load average 4 to 6).
+
+- **Bench loop's settling run ran 4 us past the reference step, and the response had settled within
+  0.3 ps of its end 1.5 us after it at every corner (CI of e908989).** Fix: a 1.5 us response. Device
+  bypass, which a 0.3 us scratch copy had put at 7 % of the load time, took 22 % off a 3 us copy of
+  the drawn pump's run (242 against 309 s) and moved the settled offset by 0.04 ps and the step's
+  offset by 0.11 ps at tt. ref's step is one PWL with a corner on each edge in place of two pulse
+  trains and a selector. At tt the settling run went from 256 k to 151 k points and the bench from
+  1169 to 491 s of CPU, with settled offset 2.42 ps, step offset 3.37 ps and model_error_pct 3.49 %
+  (2.44, 3.48 and 3.04 % before); the tight run (LEITCLOCK_NUMERICS=tight, bypass off) reads 1.91,
+  2.95 and 3.13 %. At ff the bench read -0.73, -0.93 and 3.40 % (-0.79, -0.82 and 3.52 % in CI).
+- **A looser charge tolerance in the settling run (tried, not kept).** chgtol 3e-15 saved 8 % of the
+  points but moved the step's offset 1.0 ps from the tight run's; 1e-14 with a 50 ps medium bound saved
+  10 % and moved the settled offset 1.6 ps.
+- **The ten-cycle run at 4 ps took 131 s at tt, every step at the bound.** The earlier note above kept
+  4 ps because an 8 ps bound runs the tank 0.4 % slow. The run now places ref from the fb period it
+  measures itself, so at 8 ps the counts, the sign and the power (26.961 against 26.953 mW at 4 ps and
+  26.949 mW at 2 ps) hold, and ref's first edge comes 119.5 ps ahead of fb's instead of 94.7 ps. Fix:
+  8 ps, 80 s. Device bypass moved the power by 1.1 % there and is not used.
+- **Bench hold ran two beat periods of fb against ref (0.46 us).** Fix: one beat (213.3 ns, run to
+  246 ns) and KLU. The largest |vctrl - vpre| came out the same at four corners and 5 nV lower at ss;
+  pfd_mw, now over 32 reference cycles, reads 0.07 to 0.22 % lower because the free PFD's current rides
+  on the beat by about 0.4 %. 234 to 120 s over five corners. Bypass moved drift_mv from 0.0002 to
+  0.40 mV and is not used.
+- **Bench div's tt headroom read 87.5 % where an older deck read 92.5 %.** Cause: with device bypass
+  and KLU, gmin stepping ended part 2's operating point on a false solution (vbn at 1.57 V, 134 mA from
+  vdd, vbn still at 1.27 V after 130 cycles). It hit tt under signoff and ff in plain ngspice runs of
+  the same deck (155 % where 167.5 % is right). Fix: each part 2 run pauses at its first step and starts
+  again without bypass when vbn is more than 1 mV off part 1's, which runs without bypass. tt now reads
+  92.5 % (fdiv_max 10.785 GHz); every other corner is unchanged. Part 1 also stops at 22 ns unless fb's
+  third edge is late. 425 to 412 s over five corners.
+- **Bench osc's band ends ran 3.5 ns each.** Fix: the 32 runs at 0.4 and 1.3 V take a 0.85 pC kick and
+  are read from 1.5 to 3.0 ns; the 5 GHz search keeps 0.75 pC from 2.0 to 3.5 ns, because Kvco, a
+  difference of two runs, moved 0.55 % at tt when they were started the same way. 746 to 687 s over
+  five corners. Shorter reads, larger kicks, bypass (Kvco 2.6 %), a 3.7 ps bound and nodesets at the
+  cold corners were tried and not kept.
+
 ## Bench loop: the settling run's numerics (design review, finding R-9)
 
 Runs of `signoff sim signoff/pll.toml loop --corner C -j 1` unless named; the convergence pair is in
