@@ -220,13 +220,15 @@ Review of the logic, the model and the corners
      - The settling run's step is bounded at 5 and 10 ps where the PFD and pump switch, 100 ps through
        the pump's tail and 1 ns elsewhere (model/stepcap.va), with chgtol 1e-15 (on the drawn pump
        ngspice's 1e-14 moved the settled offset 1.5 ps); bench spe at 2 ps around its edges with
-       chgtol 1e-17 (model/spe_osc.va). Each has a run with half the bounds and a lower charge
-       tolerance (3e-16 and 1e-18).
-     - ``make loop-tight``'s command (chgtol 3e-16) against bench loop at tt on the drawn pump: settled offset
-       2.01 against 2.44 ps, step offset 3.12 against 3.48 ps, step end −0.03 against −0.14 ps,
-       model_error_pct 2.87 against 3.04 % (doc/attempts/model_agreement.md, attempt 6).
-       ``make spe-tight``'s command against bench spe at tt: under 0.1 ps at every lock point
-       (doc/attempts/static_phase_error.md, attempt 4).
+       ngspice's chgtol of 1e-14 (model/spe_osc.va; the 1e-17 the deck named never reached a run,
+       since a reset dropped it). Each has a run with half the bounds and a lower charge tolerance
+       (3e-16 with device bypass off, and 1e-15).
+     - ``make loop-tight``'s command (chgtol 3e-16, no bypass) against bench loop at tt on the drawn
+       pump, 1.5 us response: settled offset 1.91 against 2.42 ps, step offset 2.95 against 3.37 ps,
+       step end 0.30 against 0.82 ps, model_error_pct 3.13 against 3.49 % (doc/failures.md, the
+       check's CPU, second pass).
+       ``make spe-tight``'s command against bench spe at tt and sf: under 0.2 ps at every lock point
+       (doc/attempts/static_phase_error.md, attempt 4 and its correction).
        Row model_agreement at every corner, CI.
    * - R-10
      - The static phase error followed the edge rate of whatever drove ref.
@@ -244,9 +246,11 @@ Review of the logic, the model and the corners
      - Benches buffer, hold, div, pump and model cut without dropping a row, corner or sample
        (doc/failures.md, the check's CPU); the pump's layout drawn in wide fingers so its extraction
        has 105 transistors, not 442.
-     - .ci/run prints the check's CPU in core-minutes; the README records it. Not met: bench loop
-       alone takes 1000 to 1600 s of CPU a corner with chgtol 1e-15 on the extraction (pending
-       ci_budget).
+     - .ci/run prints the check's CPU in core-minutes; the README records it. Second pass: bench
+       loop's response cut to 1.5 us with device bypass, bench spe's Kvco runs on the loop's varactor
+       and its flops cleared at the operating point, benches hold, osc, div and pump cut again
+       (doc/failures.md, the check's CPU, second pass). Clean-clone CI of 76e76d6: 129 core-minutes,
+       from 203. Not met (pending ci_budget, doc/attempts/ci_budget.md).
    * - R-12
      - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).
      - moderate

@@ -38,28 +38,27 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit e908989 on
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 76e76d6 on
 2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
 fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
 SIGNOFF OPEN for signoff/pll.toml, where the four rows without a value are those of the logic's flow
-and the C bring-up, not built yet and on signoff/pending. At ff, two of bench spe's operating points
-(the Kvco runs' and the 1.3 V lock point's) came from ngspice's transient fallback, which signoff
-notes. The pump's nodes then settle through the ten start cycles, but no ff run whose operating points
-all converged directly was made to compare with.
+and the C bring-up, not built yet and on signoff/pending. Every operating point of bench spe converged
+directly or by gmin stepping; at ff some of bench osc's came from ngspice's transient fallback, which
+signoff notes, and the figures there do not depend on the operating point's path to six digits.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| Lowest frequency reached, any band, control 0.4 to 1.3 V | at most 4.9 GHz | 4.6654 GHz | ff | schematic | met on the schematic |
-| Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4038 GHz | ss | schematic | met on the schematic |
-| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.174 % | ss | schematic | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2484 V | ff | schematic | missed on the schematic (stretch) |
+| Lowest frequency reached, any band, control 0.4 to 1.3 V | at most 4.9 GHz | 4.6659 GHz | ff | schematic | met on the schematic |
+| Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4044 GHz | ss | schematic | met on the schematic |
+| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.181 % | ss | schematic | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2486 V | ff | schematic | missed on the schematic (stretch) |
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62307 % | fs | pump extracted | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.2045 % | tt sample 10 | pump extracted | met on the schematic |
-| Static phase error at the worst control voltage, leakage included | at most 25 ps | 12.702 ps | sf | schematic, pump extracted | met on the schematic |
-| Static phase error, every mismatch sample | at most 25 ps | 14.017 ps | tt sample 6 | schematic, pump extracted | met on the schematic |
-| Static phase error, stretch limit | at most 10 ps | 12.702 ps | sf | schematic, pump extracted | missed on the schematic (stretch) |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps | 12.68 ps | sf | schematic, pump extracted | met on the schematic |
+| Static phase error, every mismatch sample | at most 25 ps | 14.018 ps | tt sample 6 | schematic, pump extracted | met on the schematic |
+| Static phase error, stretch limit | at most 10 ps | 12.68 ps | sf | schematic, pump extracted | missed on the schematic (stretch) |
 | Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -76.8 dBc | ss | schematic, pump extracted | met on the schematic |
 | Output duty cycle at the differential crossing | at least 48, at most 52 % | 50.001 % | fs | schematic | met on the schematic |
 | Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.725 % | tt sample 13 | schematic | met on the schematic |
@@ -73,9 +72,9 @@ all converged directly was made to compare with.
 | Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 4.69 % | ss | schematic, pump extracted | met on the schematic |
-| Power of the whole loop on transistors | at most 36 mW | 26.95 mW | tt | schematic, pump extracted | met on the schematic |
-| Power of the whole loop, stretch limit | at most 20 mW | 26.95 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 5.08 % | ss | schematic, pump extracted | met on the schematic |
+| Power of the whole loop on transistors | at most 36 mW | 26.96 mW | tt | schematic, pump extracted | met on the schematic |
+| Power of the whole loop, stretch limit | at most 20 mW | 26.96 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
 | Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | logic around the model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | logic (Icarus) | met |
@@ -84,7 +83,7 @@ all converged directly was made to compare with.
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
 | Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.93 ps | fs | schematic, pump extracted | met on the schematic |
-| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049995 mV | ss | schematic, pump extracted | met on the schematic |
+| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049495 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
 The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
@@ -99,27 +98,30 @@ clock: the bus writes the band in manual mode, and the sequencer enables the bia
 closes the loop and releases the PFD (about 2.57 µs), with no source on hold, preset or presetb
 (DR-11). Its step is bounded at 5 ps through each clock driver, 10 ps where the PFD and pump switch,
 100 ps through the pump's current tail to 1.8 ns after the edges, and 1 ns between them and while the
-PFD is held (model/stepcap.va), with chgtol 1e-15 C. `make loop-tight` halves those bounds and takes
-chgtol to 3e-16 C: on the pump's extraction at tt it moved the settled offset from 2.44 to 2.01 ps, the
-step's end from -0.14 to -0.03 ps and model_error_pct from 3.04 to 2.87 % (signoff sim runs before the
-CI run, doc/attempts/model_agreement.md, attempt 6). Once settled, at
-4.6 µs, every reference edge comes 100 ps later, and the model makes the same step on this corner's
-pump, filter, PFD and band; each response is taken from its own mean over the 0.5 µs before its step.
+PFD is held (model/stepcap.va), with chgtol 1e-15 C and device bypass. `make loop-tight` halves those
+bounds, takes chgtol to 3e-16 C and turns bypass off: on the pump's extraction at tt it moved the
+settled offset from 2.42 to 1.91 ps, the step's offset from 3.37 to 2.95 ps and model_error_pct from
+3.49 to 3.13 % (signoff sim runs before the CI run, doc/failures.md, the check's CPU, second pass).
+Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the model makes the same step on
+this corner's pump, filter, PFD and band; each response is taken from its own mean over the 0.5 µs
+before its step and compared over the 1.5 µs after it.
 The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb
 by stopping once the dividers run and resuming with ref moved. doc/lock_transient.png shows the
 settling run at tt (model/plot_lock.py, from the CI run above).
 
 Bench spe is the closed pump bench with oscillator gain. pfd, cp, lf and bias are transistors, with a
 phase-domain oscillator and divider (model/spe_osc.va) whose gain is the Kvco measured at that corner
-from the varactor in the tank's swing, locked in turn at vctrl 0.4, 0.85 and 1.3 V. ref comes from a
+from the loop's varactor in the tank's swing, locked in turn at vctrl 0.4, 0.85 and 1.3 V. ref comes from a
 50 Ω source through the reference buffer and fb through div8's own output stage. After an open-loop
 estimate of the offset the loop runs closed, and the offset at the PFD's pins over its last cycles is
 the static phase error; vctrl's ripple at fref through Kvco is the spur. Through the start vctrl and
 the filter's C1 node are held at the lock point by conductances that then fall to zero, and the pump's
 vc by 1 mS at the operating point only, so every corner and sample starts where it should. Its step is
-bounded at 2 ps around the edges with chgtol 1e-17; `make spe-tight` halves the bound and cuts chgtol
-tenfold, which moved the figures at tt by under 0.1 ps, and `make spe-edges` (30 and 150 ps edges on
-ref's source instead of 100 ps) by at most 0.33 ps (doc/attempts/static_phase_error.md, attempt 4).
+bounded at 2 ps around the edges with ngspice's chgtol of 1e-14 (the 1e-17 the deck used to name was
+dropped by each reset and never reached a run). `make spe-tight` halves the bound and takes chgtol to
+1e-15, which moved the figures at tt and sf by under 0.2 ps, and `make spe-edges` (30 and 150 ps edges
+on ref's source instead of 100 ps) by at most 0.33 ps (doc/attempts/static_phase_error.md, attempt 4
+and its correction).
 
 Open budget items of the plan (no row of the specification):
 
@@ -299,18 +301,18 @@ output phase noise by source at tt.
     make layout       # draw the pump, compare it with its schematic (netgen), plot it
     make tests        # the tests of the project's own measurements (pytest)
     make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
-    make loop-tight   # bench loop at tt with half the step bounds and chgtol 3e-16, outside CI
-    make spe-tight    # bench spe at tt with half the step bound and a tenth of chgtol, outside CI
+    make loop-tight   # bench loop at tt with half the step bounds, chgtol 3e-16 and no bypass, outside CI
+    make spe-tight    # bench spe at tt with half the step bound and chgtol 1e-15, outside CI
     make spe-edges    # bench spe at tt with 30 and 150 ps edges on ref's source, outside CI
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 2061 s (34 minutes) of wall time on 8 cores and 12192 s of CPU (203
+The run named above took 1295 s (22 minutes) of wall time on 8 cores and 7732 s of CPU (129
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met
-(signoff/pending, ci_budget). The largest part is bench loop at five corners on the pump's extraction
-(1043 to 1319 s of wall time a corner, two ngspice runs at once); every bench run's wall time is
-printed after the signoff run.
+(signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is bench loop at five
+corners on the pump's extraction (560 to 805 s of wall time a corner, two ngspice runs at once); every
+bench run's wall time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
@@ -324,7 +326,7 @@ planted bugs), layout/ (the pump's layout script, its LVS script and plot), doc/
 come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
-settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0e59822),
+settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 76e76d6),
 doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
 signoff sim, 2026-12-22), and doc/cp_layout.png (the pump's layout, layout/plot_layout.py
 from build/layout/cp.gds, remade by `make layout`).

@@ -737,6 +737,38 @@ same corner, on a machine loaded with other runs (load average 4 to 6).
   five corners. Shorter reads, larger kicks, bypass (Kvco 2.6 %), a 3.7 ps bound and nodesets at the
   cold corners were tried and not kept.
 
+- **Bench spe's chgtol never reached a run.** Cause: the control set it once before the first reset,
+  and a reset reloads the circuit with the deck's own options, so every run, `make spe-tight` included,
+  ran at ngspice's 1e-14 whatever chg said (chg 1e-15 and 1e-17 gave identical runs, while the same
+  1e-17 as a netlist option moved 0.85 V at tt from 2.472 to 2.343 ps). Fix: the control sets chgtol
+  after every reset, with chg at 1e-14 so that normal runs keep the numerics of every recorded figure,
+  and the tight run now really runs at 1e-15; it moved each offset by 0.16 ps at most at tt and sf.
+- **Bench spe at ff took 379 s: two operating points fell to ngspice's transient fallback.** Cause:
+  with ref and fb low at DC the PFD's flop outputs float. Fix: an .ic clears both flops; ff 62 s.
+- **Bench spe's three Kvco varactors stayed in every lock run and took about a third of its CPU there
+  (the kit's resistors in them are behavioural sources).** Fix: Kvco is measured on the loop's own
+  varactor, its tank pins driven at 5 GHz while vctrl is held by 1 kS, in six 1.4 ns runs, and the
+  tank pins sit at vdd in the lock runs. Kvco at the corners moved by 0.25 % at most; at the samples it
+  now follows that varactor's own mismatch (up to 7.5 % at 0.85 V). Keeping the extra varactors for the
+  Kvco runs alone through .if was tried: any .if, even .if (1), changed ngspice's mismatch draws
+  (sample 3 read -12.0 ps instead of 10.8 ps at 0.4 V). With KLU as well, the bench (five corners and
+  ten samples) took 881 s against 1838 s for the old deck on the same machine, every offset within
+  0.071 ps of CI's and the spur within 0.3 dB. Device bypass saved 12 % but moved 0.85 V at tt by
+  2.1 ps and is not used.
+- **Bench spe's spur mostly reads vctrl's drift over its last cycle.** CI's own closed cycles move it
+  by 1 to 1.5 dB from one cycle to the next, and detrended it sits near -91 dBc at tt, 1.3 V; changes
+  to the number of open cycles move it by more than 1 dB. Not changed: the row's limit is -40 dBc and
+  the worst reading -76.8 dBc.
+- **Bench pump's .dc tried direct Newton first at every point, where it never converged.** Fix:
+  noopiter, 8.4 to 6.2 s at tt, the same figures to six digits at tt, ff and ss.
+- **Bench model: the cold start's figures are chaotic in the band frequencies.** Scaling one band by
+  1e-5 (50 kHz) moved cal_lock_us from 0.973 to 0.909 us, so the oscillator runs' numerics can't be
+  cut without moving them by several percent. Kept: the pump's fine sweep only between the two points
+  that bracket 0.85 V, binary raw files and a destroy after each noise analysis in the budget's runs,
+  with every printed figure the same at all five corners (108 to 104 s at tt). The jitter kick run is
+  not step-converged to a few percent: jitter_ps reads 0.262 ps at its 2 ps step, 0.249 ps at 1 ps and
+  0.338 ps at 4 ps (tt), well under the 1.5 ps limit either way.
+
 ## Bench loop: the settling run's numerics (design review, finding R-9)
 
 Runs of `signoff sim signoff/pll.toml loop --corner C -j 1` unless named; the convergence pair is in

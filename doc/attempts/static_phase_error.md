@@ -133,14 +133,23 @@ Numerics and edges at tt on the same deck and pump:
 
 | run | 0.4 V | 0.85 V | 1.3 V |
 |---|---|---|---|
-| the command of `make spe-tight` (tfine 1 ps, chgtol 1e-18) | 6.73 ps | 2.46 ps | -6.27 ps |
-| as above, normal numerics (tfine 2 ps, chgtol 1e-17) | 6.80 ps | 2.47 ps | -6.28 ps |
+| the command of `make spe-tight` (tfine 1 ps) | 6.73 ps | 2.46 ps | -6.27 ps |
+| as above, normal numerics (tfine 2 ps) | 6.80 ps | 2.47 ps | -6.28 ps |
 | the command of `make spe-edges`, 30 ps edges on ref's source | 7.13 ps | 2.21 ps | -6.10 ps |
 | the same, 150 ps edges | 7.13 ps | 2.20 ps | -6.36 ps |
 | normal run, 100 ps edges | 6.80 ps | 2.47 ps | -6.28 ps |
 
 The tight run moves every figure by under 0.1 ps. The source's edge moves the error by at most
 0.33 ps, because the reference buffer regenerates it before the PFD's own squaring stage.
+
+Correction to the table above: the deck set chgtol (1e-17, and 1e-18 in the tight run) once before
+the first reset, and a reset reloads the circuit with the deck's own options, so both runs ran at
+ngspice's default of 1e-14 and differ only in their step bound. The deck now sets chgtol after every
+reset, at 1e-14 in normal runs (the same numerics as every figure above) and 1e-15 in the tight run.
+With that, `signoff sim signoff/pll.toml spe --corner tt --samples 0 --at tight=1` (1 ps bound, chgtol
+1e-15) read 6.89, 2.44 and -6.28 ps against 6.73, 2.48 and -6.28 ps for the normal run, and the same
+at sf read 5.10, 4.16 and 12.79 ps against 5.23, 4.06 and 12.68 ps: every offset moves by under
+0.2 ps.
 
 ## Sweeps behind attempts 1 and 2
 
