@@ -77,8 +77,8 @@ plots:
 	$(PYTHON) model/plot_noise.py build/signoff/pll.sim.model/spec/model/tt/jitter/spectra.txt doc/phase_noise.png \
 	  "bench model at tt (signoff sim signoff/pll.toml model --corner tt)"
 
-# Convergence runs, outside CI: half the step bounds and a tenth of the charge tolerance where the
-# PFD and pump switch. Each phase figure must move by less than 1 ps against bench loop and bench spe.
+# Convergence runs, outside CI: half the step bounds and a lower charge tolerance (bench loop's
+# without device bypass). Each phase figure must move by less than 1 ps against bench loop and bench spe.
 loop-tight: build
 	LEITCLOCK_NUMERICS=tight $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/loop_tight -j 1
 
