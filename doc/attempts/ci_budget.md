@@ -36,5 +36,9 @@ with a 50 ps medium bound (settled offset 1.6 ps), and bounds of 10, 20 and 200 
   its end there.
 - Smooth ref edges during the hold, where only their timing for the logic matters, would save the
   breakpoint steps (about a tenth of the hold's points).
-- Fewer ngspice runs at once in CI: eight copies of one deck at once took 7 to 14 % more CPU each than
-  one alone.
+- Fewer ngspice runs at once in CI does not help. Eight copies of one deck at once took 7 to 14 % more
+  CPU each than one alone, but the whole check on a clean clone of b1884a3 with `signoff run -j 4` in a
+  scratch copy of the Makefile took 7671 s of CPU (128 core-minutes) and 1837 s of wall time, against
+  7732 s and 1295 s with signoff's default.
+- The model's own pump deck (model/measure.py) also runs its .dc points through gmin stepping after a
+  failed direct Newton; noopiter took a quarter off bench pump.
