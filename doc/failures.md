@@ -705,10 +705,11 @@ same corner, on a machine loaded with other runs (load average 4 to 6).
 - **Bench loop's settling run ran 4 us past the reference step, and the response had settled within
   0.3 ps of its end 1.5 us after it at every corner (CI of e908989).** Fix: a 1.5 us response. Device
   bypass, which a 0.3 us scratch copy had put at 7 % of the load time, took 22 % off a 3 us copy of
-  the drawn pump's run (242 against 309 s) and moved the settled offset by 0.04 ps and the step's
-  offset by 0.11 ps at tt. ref's step is one PWL with a corner on each edge in place of two pulse
+  the drawn pump's run (242 against 309 s). A tt run with bypass read the settled offset 0.04 ps and
+  the step's offset 0.11 ps from CI of e908989 without it (that run also made ref's step by altering
+  one pulse at a stop, the same edges). ref's step is one PWL with a corner on each edge in place of two pulse
   trains and a selector. At tt the settling run went from 256 k to 151 k points and the bench from
-  1169 to 491 s of CPU, with settled offset 2.42 ps, step offset 3.37 ps and model_error_pct 3.49 %
+  1169 s of CPU in CI of e908989 to 491 s in a signoff sim run, with settled offset 2.42 ps, step offset 3.37 ps and model_error_pct 3.49 %
   (2.44, 3.48 and 3.04 % before); the tight run (LEITCLOCK_NUMERICS=tight, bypass off) reads 1.91,
   2.95 and 3.13 %. At ff the bench read -0.73, -0.93 and 3.40 % (-0.79, -0.82 and 3.52 % in CI).
 - **A looser charge tolerance in the settling run (tried, not kept).** chgtol 3e-15 saved 8 % of the
