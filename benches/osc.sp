@@ -49,6 +49,19 @@ Csern on 0 140f
 * start-up kick across the tank for 50 ps, its current set for each run
 Ikick tankp tankn pwl(0 0 10p 15m 60p 15m 70p 0)
 
+* operating point start
+* The divider's latches sit balanced at DC and, at the cold corners, the bank's on switches stop direct
+* Newton, so every run went through gmin or source stepping (500 iterations at tt, up to 3000 at ff).
+* These are tt values, the varactor taps and vpu scaled with vdd and every bank switch node at 0. The
+* operating point is still a converged solution; only its start changes.
+.include benches/osc_nodeset.spice
+.nodeset v(iref)=0.4403 v(xcp.ccz)=0.85 v(xcp.enb)=0 v(xcp.fba)=0.1819 v(xcp.fbb)=0.1817
+.nodeset v(xcp.fta)=1.564 v(xcp.ftb)=1.564 v(xcp.gsd)=0 v(xcp.gsi)=0 v(xcp.gsn)=1.8
+.nodeset v(xcp.gsu)=1.8 v(xcp.na)=0.7804 v(xcp.ncg)=0.8373 v(xcp.ng)=0.6319 v(xcp.nr1)=0.1276
+.nodeset v(xcp.ns)=0.1288 v(xcp.ntl)=0.1738 v(xcp.oa)=0.6553 v(xcp.ob)=0.6128 v(xcp.pa)=1.102
+.nodeset v(xcp.pg)=0.6653 v(xcp.pn1)=1.572 v(xcp.pr1)=1.57 v(xcp.ps)=1.574 v(xcp.ptl)=1.422
+.nodeset v(xcp.vc)=0.85 v(xcp.x4.rb)=0.85 v(xcp.x68.rb)=0.6594 v(xcp.x84.rb)=0.8211
+
 .control
 let nb = 16
 let fl = vector(16)*0

@@ -1,8 +1,10 @@
 pump: charge pump and bias cell, up/down current mismatch over vctrl 0.4-1.3 V (DC)
 * The bias cell sinks iref from the pump's PMOS reference, as in the loop. vctrl is held by a source
-* and swept in 50 mV steps (19 points; signoff's HSPICE mode runs a full operating point at each point
-* of a .dc, about 0.15 s here, and the currents are smooth: the 10 mV sweep gave the same figures to
-* six digits at tt); up only (up=1, upb=0, dn=0, dnb=1), then down only, then idle for the output leakage.
+* and swept in 150 mV steps (7 points, 0.85 V the fourth); up only (up=1, upb=0, dn=0, dnb=1), then
+* down only, then idle for the output leakage.
+* signoff's HSPICE mode runs a whole operating point through gmin stepping at each point of a .dc, so
+* the cost follows the point count. The currents are smooth and the mismatch is largest at an end of
+* the range: the 50 mV sweep gave the same figures at every corner and mismatch sample.
 * Figures: mismatch_pct = largest |Iup - Idn| over the sweep as a share of their mean at that point;
 * iup_ua, idn_ua at 0.85 V; vpre_v for psel 00; leak_na = largest |I(vctrl)| idle over the sweep;
 * also vpre at psel 01 and 10, the pump's supply current and the bias cell's.
@@ -65,7 +67,7 @@ set vpre10 = $&x
 alter Vp1 dc = 0
 
 * ---- up only ----
-dc Vctl 0.4 1.3 0.05
+dc Vctl 0.4 1.3 0.15
 let iup = i(Vctl)
 let vsw = v(vctrl)
 set pup = $curplot
@@ -74,13 +76,13 @@ alter Vup dc = 0
 alter Vupb dc = $vsup
 alter Vdn dc = $vsup
 alter Vdnb dc = 0
-dc Vctl 0.4 1.3 0.05
+dc Vctl 0.4 1.3 0.15
 let idn = -i(Vctl)
 set pdn = $curplot
 * ---- idle: both off ----
 alter Vdn dc = 0
 alter Vdnb dc = $vsup
-dc Vctl 0.4 1.3 0.05
+dc Vctl 0.4 1.3 0.15
 let ileak = abs(i(Vctl))
 set pidle = $curplot
 
@@ -88,7 +90,7 @@ setplot const
 * ---- figures ----
 let n1 = length({$pup}.iup)
 let n2 = length({$pdn}.idn)
-if n1 <> 19 or n2 <> 19
+if n1 <> 7 or n2 <> 7
   echo "ERROR: a sweep did not complete"
   let errs = errs + 1
 end
@@ -101,16 +103,16 @@ if minimum(imean) < 100e-6
 end
 let mm = abs(iu - id)/imean*100
 let mismatch_pct = maximum(mm)
-let iup_ua = iu[9]*1e6
-let idn_ua = id[9]*1e6
-let icp_r_v = (iu[9] + id[9])/2*$rprobe
+let iup_ua = iu[3]*1e6
+let idn_ua = id[3]*1e6
+let icp_r_v = (iu[3] + id[3])/2*$rprobe
 let leak_na = maximum({$pidle}.ileak)*1e9
 let iup_min = minimum(iu)*1e6
 let iup_max = maximum(iu)*1e6
 let idn_min = minimum(id)*1e6
 let idn_max = maximum(id)*1e6
-let vchk = {$pup}.vsw[9]
-echo "check: vctrl at index 9 = $&vchk V"
+let vchk = {$pup}.vsw[3]
+echo "check: vctrl at index 3 = $&vchk V"
 echo "mismatch_pct = $&mismatch_pct"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"

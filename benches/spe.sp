@@ -89,6 +89,8 @@ Xvar vdd 0 tp tn vctrl varactor
 * the Kvco runs' 5 GHz sources, had not ended after 15 minutes. It adds under 2 pA at vctrl.
 * KLU: 8 % less CPU than the default solver at tt, the figures within 0.1 ps.
 .options rshunt=1e12 klu
+* Only what the control and the post script read is kept.
+.save v(vdd) v(vctrl) v(ref) v(fb) v(dly) v(cl) v(jump) v(lk) i(vmeter) i(vtp)
 .nodeset v(xcp.vc)={vc} v(xcp.ccz)={vc} v(xcp.oa)={vdd - 1.14} v(xcp.ob)={vdd - 1.18}
 * The PFD's two flops start cleared. With ref and fb low at the operating point their outputs float,
 * and at ff two operating points fell to ngspice's transient fallback, over 2 minutes each.

@@ -133,8 +133,9 @@ def lock_run(params, band, folder):
     t_preset, t_hold = 150e-9, 200e-9
     sources = pllmodel.controls(vdd, band, t_preset=t_preset, t_hold=t_hold)
     t_stop = t_hold + LOCK_RUN_US * 1e-6
-    pllmodel.run(folder, pllmodel.transient_body(params, sources, pllmodel.reference(vdd), t_stop), ["run.txt"])
-    t, (ref, fb, vc) = phase.read_wrdata(os.path.join(folder, "run.txt"))
+    body = pllmodel.transient_body(params, sources, pllmodel.reference(vdd), t_stop, probes="v(ref) v(fb)")
+    pllmodel.run(folder, body, ["run.txt"])
+    t, (ref, fb) = phase.read_wrdata(os.path.join(folder, "run.txt"))
     tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
     after = tr > t_hold
     return phase.lock_figures(tr[after], err[after], t[-1], t_start=t_hold)
@@ -159,9 +160,9 @@ def off_run(params, band, folder):
     sources = pllmodel.controls(vdd, wrong, band, t_band=t_band, t_preset=t_preset, t_hold=t_hold)
     t_stop = t_hold + LOCK_RUN_US * 1e-6
     body = pllmodel.transient_body(params, sources, pllmodel.reference(vdd), t_stop,
-                                   probes="v(ref) v(fb) v(vctrl) v(xm.phi)")
+                                   probes="v(ref) v(fb) v(xm.phi)")
     pllmodel.run(folder, body, ["run.txt"])
-    t, (ref, fb, vc, phi) = phase.read_wrdata(os.path.join(folder, "run.txt"))
+    t, (ref, fb, phi) = phase.read_wrdata(os.path.join(folder, "run.txt"))
     tr, err = phase.phase_errors(t, ref, fb, vdd / 2)
     after = tr > t_hold
     fig = phase.lock_figures(tr[after], err[after], t[-1], t_start=t_hold)

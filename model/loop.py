@@ -37,9 +37,10 @@ VMID = 0.85
 STEP_PS = 100.0            # the phase error the runs start from, and the reference step
 STEP_AT_US = 4.6           # the reference step; pll_ctrl releases the loop at about 2.57 us
 LOCK_ROOM_US = 2.0         # at least this between the release and the step: lock, then the settled tail
-# The step response compared with the model. 1.5 us after the step the error sat within 0.3 ps of its
-# value at 3 us at every corner (a 4 us run, CI of e908989), so a longer response only costs points.
-RESPONSE_US = 1.5
+# The step response compared with the model. In 1.5 us runs at every corner the largest difference of
+# the two responses came 0.12 to 0.38 us after the step, and after 1.0 us they stayed within 1.6 ps of
+# each other and within 2.5 ps of their own offsets, so a longer response only costs points.
+RESPONSE_US = 1.0
 # Each response is taken from the mean error over the last OFFSET_US before its step. The lock test's
 # full microsecond still holds the end of the lock transient at tt (a mean of -8.7 ps from 0.8 to 1.2 us
 # after the release, -1.9 ps to 1.6 us), which read as a 2 ps offset error in the response.
@@ -59,12 +60,20 @@ TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods aft
 # halves the three bounds, takes chgtol to 3e-16 C and turns bypass off, the convergence run of every
 # phase figure; the model's edge ring and step bound are halved with them. At 1e-16 the steps got so
 # short that d_cosim fell behind ngspice's time.
+# Until LOOSE_US the run goes at chgtol 1e-14 and reltol 1e-2, and from the release on with step bounds
+# LOOSE times the normal ones: pll_ctrl holds the PFD and presets the filter, then the loop pulls in from
+# about 220 ps, and nothing the phase figures read happens before 3.6 us. The run then stops and resumes
+# at the normal numerics, whose own settled offset the loop reaches well before then. At tt the points
+# fell from 151 k to 125 k and the settled offset moved by 0.07 ps. The tight run keeps its own numerics
+# throughout.
 NUMERICS = {
     "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "bypass": 1, "edge_ps": 2.0,
-         "model_step_ps": 100.0},
+         "model_step_ps": 100.0, "loose": {"chgtol": 1e-14, "reltol": 1e-2, "bounds": 4}},
     "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 3e-16, "bypass": 0, "edge_ps": 1.0,
-              "model_step_ps": 50.0},
+              "model_step_ps": 50.0, "loose": None},
 }
+LOOSE_US = 3.0
+RELTOL = 1e-3              # ngspice's default, set again at LOOSE_US
 PRE, REF_DRIVE, FB_DRIVE, SPAN, POST, MAX_STEP = 30e-12, 150e-12, 350e-12, 0.6e-9, 1.8e-9, "1n"
 
 
@@ -76,14 +85,26 @@ def numerics(name=None):
 
 
 def stepcap_card(t_swap, vdd, num):
+    loose = num["loose"]
     return (f".model stepcap stepcap t_swap={t_swap:.6e} step={STEP_PS * 1e-12:.3e} pre={PRE:.3e} "
             f"ref_drive={REF_DRIVE:.3e} fb_drive={FB_DRIVE:.3e} span={SPAN:.3e} post={POST:.3e} "
             f"finest={num['finest']:.3e} fine={num['fine']:.3e} medium={num['medium']:.3e} coarse={MAX_STEP} "
-            f"held={vdd / 2:g}")
+            f"held={vdd / 2:g} t_fine={LOOSE_US * 1e-6 if loose else 0:.4e} loose={loose['bounds'] if loose else 1:g}")
 
 
 def options_line(num):
     return f".options chgtol={num['chgtol']:g} bypass={num['bypass']}"
+
+
+def loose_options(num):
+    """(.options line the run starts with, control lines that restore the normal numerics at LOOSE_US)."""
+    loose = num["loose"]
+    if not loose:
+        return options_line(num), "run"
+    start = f".options chgtol={loose['chgtol']:g} reltol={loose['reltol']:g} bypass={num['bypass']}"
+    switch = "\n".join([f"stop when time > {LOOSE_US * 1e-6:.4e}", "run", "delete all",
+                         f"option chgtol={num['chgtol']:g} reltol={RELTOL:g}", "resume"])
+    return start, switch
 
 
 # ---- the band the search picks, and its curve ---------------------------------------------------------
@@ -180,7 +201,7 @@ Xrefdiv vdd 0 ref clk refdiv2
 .ic v(phi)={phi0} v(vctrl)={V_PRESET}
 Nstep phi hold stepcap
 {stepcap_card(t_swap, vdd, num)}
-{control_block(options_line(num), MAX_STEP, t_stop, "settle.txt",
+{control_block(*loose_options(num), MAX_STEP, t_stop, "settle.txt",
                "eprint " + " ".join("d_" + n for n in cosim.CONTROLS) + " > events.txt",
                pre=load)}
 """
@@ -193,14 +214,14 @@ Xcp vdd 0 en iref up upb dn dnb vctrl {cell('cp')}
 Xlf vctrl 0 preset presetb vpre {cell('lf')}"""
 
 
-def control_block(options, max_step, t_stop, out, extra="", pre=""):
+def control_block(options, run, max_step, t_stop, out, extra="", pre=""):
     return f"""{options}
 .tran 5p {t_stop} 0 {max_step}
 .control
 {pre}* XSPICE devices would cut trtol to 1, which shortens every step and buys no accuracy here
 set xtrtol=7
 save v(ref) v(fb) v(vctrl)
-run
+{run}
 wrdata {out} v(ref) v(fb) v(vctrl)
 {extra}
 .endc"""
@@ -233,6 +254,9 @@ def run_settling(band, coef, vdd, so_path):
     if not t_release or not t_close:
         raise SimFailed("settling run: pll_ctrl never closed the loop (no fall of preset and hold after reset)")
     t_release, t_close = t_release[0], t_close[0]
+    if numerics()["loose"] and not t_release < LOOSE_US * 1e-6 < t_swap - (phase.SETTLED_TAIL_US + 0.5) * 1e-6:
+        raise SimFailed(f"settling run: the looser numerics end at {LOOSE_US} us, not between the release at "
+                        f"{t_release * 1e6:.3f} us and 0.5 us before the settled tail")
     if t_release > t_swap - LOCK_ROOM_US * 1e-6:
         raise SimFailed(f"settling run: the loop was released at {t_release * 1e6:.2f} us, too late to settle "
                         f"before the step at {t_swap * 1e6:.2f} us")
@@ -309,6 +333,8 @@ Sn xpll.xlf.n1 vset init 0 swinit
 * gmin ten times the default: at ff with the new pump every stepping method of the operating point
 * failed under HSPICE compatibility, and the transient fallback ran past an hour (10 pA a volt a junction)
 .options gmin=1e-11
+* KLU: 16 % less CPU at tt and 28 % at ff at the same time points, power within 0.01 %
+.options klu
 Ikick tankp tankn pwl(0 0 10p 10m 60p 10m 70p 0)
 * An 8 ps bound (25 steps a tank period) against 4 ps and 2 ps at tt: the same counts and sign, power
 * within 0.05 %; the tank runs 0.4 % slow, and the run places ref on the period it measures.
@@ -460,6 +486,7 @@ def main():
     print(f"settle_finest_ps = {num['finest'] * 1e12:g}")
     print(f"settle_fine_ps = {num['fine'] * 1e12:g}")
     print(f"settle_chgtol_fc = {(num['chgtol'] or 1e-14) * 1e15:g}")
+    print(f"settle_loose_until_us = {LOOSE_US if num['loose'] else 0:g}")
     if fig["band_used"] != band:
         raise SimFailed(f"settling run: pll_ctrl drove band {fig['band_used']}, not the {band} it was given")
     bad = {n: v for n, v in fig["late"].items() if v != {"hold": 0, "preset": 0, "presetb": 1, "en": 1}[n]}

@@ -100,6 +100,9 @@ Vdnb dnb 0 {vdd}
 Vctl vctrl 0 0.85
 Xbias vdd 0 en psel0 psel1 iref vbn vpre bias
 Xcp vdd 0 en iref up upb dn dnb vctrl cp
+* Every sweep point is a whole operating point (hsa), and direct Newton never converges there: straight
+* to gmin stepping. The sweeps came out the same to 2e-15 A at tt, 17 % faster.
+.options noopiter
 * the VCO's tail as vbn's load
 XMt tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=65 mult=65 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtail tail 0 0.4
@@ -314,7 +317,7 @@ def pfd_deck(vdd):
 {load}.endc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vhold hold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 * ref and fb aligned, through 50 ohm, with 40 ps edges
 Vr rs 0 pulse(0 {vdd} 1n 40p 40p {period / 2 - 40e-12} {period})
 Vf fs 0 pulse(0 {vdd} 1n 40p 40p {period / 2 - 40e-12} {period})
@@ -327,11 +330,11 @@ Xcp vdd 0 en iref up upb dn dnb vctrl cp
 Vctl vctrl 0 0.85
 * 8 ps steps read the pulse widths within 0.3 ps of 4 ps steps (tt). They are needed from 0.2 ns
 * before each rising edge to 0.8 ns after it only: 200 ps between read them within 0.06 ps of 8 ps
-* throughout (tt). The PFD lets go on ref's fall at 10.6 ns, and the run ends 1 ns after the third
-* pulse from there begins.
+* throughout (tt). The PFD lets go on ref's fall at 4.2 ns, and the run ends 1 ns after the third
+* pulse from there begins. Released at 10.6 ns instead, the widths agreed within 0.08 ps (tt, ss).
 Nstep 0 pfdstep
 .model pfdstep edgestep period={period:.6e} first=1e-9 pre=0.2e-9 span=0.8e-9 fine=8e-12 coarse=200e-12
-.tran 2p {2e-9 + 4 * period} 0 200p
+.tran 2p {2e-9 + 3 * period} 0 200p
 .control
 run
 wrdata pfd.txt v(up) v(dn)
@@ -370,7 +373,7 @@ def reset_figure(t, up, dn, vdd, after):
 def measure_pfd(vdd):
     folder, _, _ = runner.run_deck("m_pfd", pfd_deck(vdd), ["pfd.txt"])
     t, (up, dn) = read_columns(os.path.join(folder, "pfd.txt"), 2)
-    wu, wd = reset_figure(t, up, dn, vdd, after=6e-9 + 1 / FREF)
+    wu, wd = reset_figure(t, up, dn, vdd, after=6e-9)
     return {"reset_up": wu, "reset_dn": wd, "reset": (wu + wd) / 2}
 
 
@@ -443,6 +446,9 @@ Csern on 0 140f
 * within 0.5 MHz of five cycles from 2.2 ns on (tt, band 6, 0.4-1.3 V). An earlier window reads high
 * while the swing settles (three cycles from 1.0 ns: up to 2.3 MHz, tt, band 0).
 Ikick tankp tankn pwl(0 0 10p 20m 60p 20m 70p 0)
+* The divider's latches sit balanced at DC, so without a start every point's operating point went
+* through gmin or source stepping, at ff a third of the run (same frequencies to six digits with it).
+.include {os.path.join(runner.ROOT, "benches", "osc_nodeset.spice")}
 .control
 {body}
 .endc

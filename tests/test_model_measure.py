@@ -354,4 +354,6 @@ def test_pfd_deck_bounds_the_step_at_every_rising_edge():
     assert "edgestep period=6.400000e-09 first=1e-9 pre=0.2e-9 span=0.8e-9 fine=8e-12" in deck
     # ref and fb rise at 1 ns and every period after it, the window's first edge
     assert "pulse(0 1.8 1n 40p 40p" in deck
-    assert ".tran 2p 2.7600000000000002e-08 0 200p" in deck
+    assert ".tran 2p 2.12e-08 0 200p" in deck
+    # the PFD is released on ref's fall at 4.2 ns
+    assert "pwl(0 1.8 2n 1.8 2.1n 0)" in deck

@@ -896,3 +896,85 @@ doc/attempts/model_agreement.md.
   figures came within 0.33 ps of the old tight run's, for 27 % more CPU (1193 s against 938 s at tt).
   A tight run at 1e-16 failed: its steps got so short that d_cosim fell behind ngspice's time
   ("d_cosim behind" at 0.47 µs), which the settling run refuses.
+
+## The check's CPU, third pass (design review, finding R-11)
+
+Runs of `signoff sim signoff/pll.toml BENCH --corner C` under /usr/bin/time, and plain ngspice on the
+decks those runs wrote, old and new side by side where CPU is quoted, on a machine shared with other
+runs (load average 2 to 20), so CPU figures of runs not made side by side are not compared.
+
+- **Bench loop's settling run spent a fifth of its points in the hold, where nothing it measures
+  happens (tt: 29 k of 151 k points in the first 2.57 us).** The hold's points are set by the charge
+  tolerance and reltol through every driver's edge, not by the step bounds, which are coarse while the
+  PFD is held. Fix: the run starts at chgtol 1e-14 and reltol 1e-2, and from the release the step
+  bounds are four times the normal ones (model/stepcap.va, t_fine and loose); at 3.0 us it stops,
+  sets chgtol 1e-15 and reltol 1e-3 and resumes, 0.6 us before the settled tail starts. A step response
+  has fallen to 5 % of its size 0.6 us after a step, so whatever offset the loose numerics leave has
+  gone before anything is measured. ngspice takes an option changed at a stop into the resumed run (a
+  hold copy resumed at 1e-15 after 1.2 us at 1e-14 put 14.8 k points into the rest of the run, against
+  15.0 k for a run at 1e-15 throughout and 11.3 k at 1e-14), and the stop must be deleted before the
+  resume, or the run stops again at once. Side by side to 3.2 us at tt: 142 s of CPU with the hold
+  alone loosened against 100 s with the lock's pull-in loosened too. Full runs at tt (scratch decks):
+  settled offset 2.416 ps before, 2.369 with the hold alone loose to 2.45 us, 2.346 with everything
+  loose to 3.0 us; the step's offset 3.373, 3.358 and 3.369 ps; the responses within 0.53 ps of each
+  other. The lock time printed by the run (settle_lock_us) now comes from the loose numerics where the
+  loop locks before 3.0 us (0.47 us at ss became 0.17 us); the lock row itself is decided after 3.0 us,
+  since it needs the error inside the window for the whole settled microsecond and before it.
+- **Bench loop compared the step responses over 1.5 us.** In 1.5 us runs at every corner the largest
+  difference of the two responses came 0.12 to 0.38 us after the step, and after 1.0 us they stayed
+  within 1.6 ps of each other (tt) and within 2.5 ps of their own offsets. Fix: 1.0 us. With both
+  changes the settling run holds about 107 k points at tt where it held 151 k.
+- **Bench loop's ten-cycle run with KLU.** The same time points and 16 % less CPU at tt, 28 % at ff
+  (plain ngspice on the ten-cycle decks of tt and ff, each with and without KLU, side by side), power
+  within 0.01 %, the same counts and sign, and ref placed within 0.4 ps of the same point; the ss, sf
+  and fs runs with KLU gave the same counts and sign. An ff run first looked as if KLU had stopped it,
+  because its log says "Too many iterations without convergence": that line is the operating point's
+  direct Newton before source stepping, and the run without KLU prints it too.
+- **Bench osc's operating points all went through gmin stepping, and at ff most through source
+  stepping or ngspice's transient fallback (about 3000 Newton iterations each at ff, as many as the
+  transient).** Cause: div2cml's latches sit balanced at DC, and at the cold corners the bank's on
+  switches stall direct Newton too. Fix: a nodeset from tt's operating point on the named nodes of the
+  bias cell, pump, oscillator, divider and buffer (the varactor's taps as fractions of vdd, every bank
+  switch node at 0). Direct Newton then converges in about 12 iterations at tt, ss, ff and fs; at sf
+  dynamic gmin stepping succeeds where true gmin stepping was needed before. Side by side: tt 133.5 to
+  121.8 s, ff 240.4 to 122.7 s, fs 119.3 to 117.3 s. No band frequency moved by more than 0.0036 %,
+  Kvco by 0.021 %, overlap by 0.014 points or stress by 0.02 mV at any corner. Smaller nodesets fell
+  back to gmin stepping at tt and were not kept.
+- **Bench pump's .dc sweeps ran a whole operating point at each of 19 points (signoff's HSPICE mode),
+  60 operating points a run.** Fix: 150 mV steps, 7 points with 0.85 V the fourth. The mismatch is
+  largest at an end of the range and the currents are smooth: every printed figure is the same to six
+  digits at all five corners and all 20 mismatch samples. 280 to 128 s of CPU for the corners and the
+  samples. The layout fault still reads 5.17 % at tt.
+- **Bench spe kept every node of every run in memory.** Fix: a .save of the ten vectors its control
+  and post script read; every printed figure the same to its last digit at all five corners and ten
+  samples, the written files byte for byte the same, 3 to 9 % less CPU at tt (two side-by-side
+  pairs). The commands behind `make spe-tight` and `make spe-edges` on the new deck gave the figures
+  on record.
+- **Bench model: the pump deck tried direct Newton at every .dc point, the PFD deck held the PFD for
+  10.6 ns, and the lock and off250 runs wrote vctrl, which nothing reads.** Fix: noopiter, the PFD let
+  go at 4.2 ns (reset widths within 0.08 ps at tt and ss), only the read vectors written. About 4 % of
+  the bench. The pump's currents and vpre are the same to six digits.
+- **Bench model's and bench loop's oscillator decks (model/measure.py) had bench osc's operating-point
+  trouble, and there a run ends at about 2.4 ns, so the operating point weighs more.** Fix: both decks
+  start from the same nodeset, benches/osc_nodeset.spice (bench osc adds the pump's nodes). At ff one
+  four-point deck fell from 11.0 to 7.7 s with the same frequencies to six digits (plain ngspice, side
+  by side). Bench model at all five corners against the tree before these cuts: every band within
+  0.01 %, bandwidth within 0.2 %, margin within 0.1 deg, cal_ok and off250_locked 1.
+
+Tried and not kept:
+
+- **A resistor in place of the idle pump on the bias cell's iref in bench div and bench buffer.** vbn
+  came out the same to 11 digits at tt (iref is an output of its own), and bench div fell by 35 %, but
+  design review R-3 asks for the real pump on the bias cell in these benches, so it stays. In bench
+  buffer it also changed the mismatch samples (duty cycle by up to 0.44 points at sample 7), because the
+  kit draws mismatch device by device in netlist order.
+- **Bench hold at trtol 14.** 21 % less at tt, but pfd_mw moved by -1.2 % at ss and +2.3 % at sf.
+- **Bench spe with fewer start cycles, open cycles at the coarse bound or shorter Kvco runs.** Each
+  lock point starts from the offset the one before reached, and the start's one-cycle estimate at the
+  20 ps bound is ragged in the skew, so any change to the 0.85 V point's path moved the 0.4 V figure by
+  up to 0.9 ps and the spur by up to 8 dB (ss, sample 5) for 10 to 25 % of the bench.
+- **KLU in bench model's oscillator decks and kick run.** 5 % less, but bands moved by up to 140 kHz
+  and one bandwidth by 0.13 % at fs; not worth the margin.
+- **A coarse step before bench model's oscillator read window.** The window opens on the first
+  crossing after 1.2 ns, and a coarser start moved that crossing by up to a period, which moved bands by
+  up to 0.9 MHz.
