@@ -222,12 +222,11 @@ Review of the logic, the model and the corners
        ngspice's 1e-14 moved the settled offset 1.5 ps); bench spe at 2 ps around its edges with
        ngspice's chgtol of 1e-14 (model/spe_osc.va; the 1e-17 the deck named never reached a run,
        since a reset dropped it). Each has a run with half the bounds and a lower charge tolerance
-       (3e-16 with device bypass off, and 1e-15). Bench loop's run goes at looser numerics only until
-       3.0 us, through the hold and the pull-in, 0.6 us before the settled tail it measures.
-     - ``make loop-tight``'s command (chgtol 3e-16, no bypass, tight from the start, 1.2 us response)
-       against bench loop at tt on the drawn pump (1.0 us response): settled offset 1.91 against
-       2.35 ps, step offset 2.95 against 3.37 ps, model_error_pct 3.13 against 3.24 %
-       (doc/failures.md, the check's CPU, third pass).
+       (3e-16 with device bypass off, and 1e-15). Bench loop's run goes at looser numerics only while
+       the PFD is held, until 2.45 us.
+     - ``make loop-tight``'s command (chgtol 3e-16, no bypass, tight from the start) against bench
+       loop's settling run at tt on the drawn pump: settled offset 1.91 against 2.37 ps, step offset
+       2.95 against 3.36 ps (doc/failures.md, the check's CPU, third pass).
        ``make spe-tight``'s command against bench spe at tt and sf: under 0.2 ps at every lock point
        (doc/attempts/static_phase_error.md, attempt 4 and its correction).
        Row model_agreement at every corner, CI.
@@ -251,8 +250,8 @@ Review of the logic, the model and the corners
        loop's response cut to 1.5 us with device bypass, bench spe's Kvco runs on the loop's varactor
        and its flops cleared at the operating point, benches hold, osc, div and pump cut again
        (doc/failures.md, the check's CPU, second pass). Clean-clone CI of 76e76d6: 129 core-minutes,
-       from 203. Third pass: bench loop at looser numerics until 3.0 us and a 1.0 us response, KLU in
-       its ten-cycle run, operating-point starts for the oscillator decks, bench pump's sweeps in
+       from 203. Third pass: bench loop at looser numerics while the PFD is held and a 1.0 us
+       response, KLU in its ten-cycle run, operating-point starts for the oscillator decks, bench pump's sweeps in
        150 mV steps (doc/failures.md, the check's CPU, third pass; doc/attempts/ci_budget.md).
    * - R-12
      - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).

@@ -60,19 +60,19 @@ TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods aft
 # halves the three bounds, takes chgtol to 3e-16 C and turns bypass off, the convergence run of every
 # phase figure; the model's edge ring and step bound are halved with them. At 1e-16 the steps got so
 # short that d_cosim fell behind ngspice's time.
-# Until LOOSE_US the run goes at chgtol 1e-14 and reltol 1e-2, and from the release on with step bounds
-# LOOSE times the normal ones: pll_ctrl holds the PFD and presets the filter, then the loop pulls in from
-# about 220 ps, and nothing the phase figures read happens before 3.6 us. The run then stops and resumes
-# at the normal numerics, whose own settled offset the loop reaches well before then. At tt the points
-# fell from 151 k to 125 k and the settled offset moved by 0.07 ps. The tight run keeps its own numerics
-# throughout.
+# Until LOOSE_US, while pll_ctrl holds the PFD and presets the filter, the run goes at chgtol 1e-14 and
+# reltol 1e-2: nothing the phase figures read switches then, and the hold's points fell from about
+# 27.6 k to 12.8 k at tt. The run then stops and resumes at the normal numerics, before the close
+# (2.52 us) and the release (2.57 us). Step bounds four times as long through the pull-in as well, to
+# 3.0 us, left sf still settling in the settled tail (13 ps of deviation, offset 3.4 ps off), so the
+# pull-in keeps the normal numerics. The tight run keeps its own numerics throughout.
 NUMERICS = {
     "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "bypass": 1, "edge_ps": 2.0,
-         "model_step_ps": 100.0, "loose": {"chgtol": 1e-14, "reltol": 1e-2, "bounds": 4}},
+         "model_step_ps": 100.0, "loose": {"chgtol": 1e-14, "reltol": 1e-2}},
     "tight": {"finest": 2.5e-12, "fine": 5e-12, "medium": 50e-12, "chgtol": 3e-16, "bypass": 0, "edge_ps": 1.0,
               "model_step_ps": 50.0, "loose": None},
 }
-LOOSE_US = 3.0
+LOOSE_US = 2.45
 RELTOL = 1e-3              # ngspice's default, set again at LOOSE_US
 PRE, REF_DRIVE, FB_DRIVE, SPAN, POST, MAX_STEP = 30e-12, 150e-12, 350e-12, 0.6e-9, 1.8e-9, "1n"
 
@@ -85,11 +85,10 @@ def numerics(name=None):
 
 
 def stepcap_card(t_swap, vdd, num):
-    loose = num["loose"]
     return (f".model stepcap stepcap t_swap={t_swap:.6e} step={STEP_PS * 1e-12:.3e} pre={PRE:.3e} "
             f"ref_drive={REF_DRIVE:.3e} fb_drive={FB_DRIVE:.3e} span={SPAN:.3e} post={POST:.3e} "
             f"finest={num['finest']:.3e} fine={num['fine']:.3e} medium={num['medium']:.3e} coarse={MAX_STEP} "
-            f"held={vdd / 2:g} t_fine={LOOSE_US * 1e-6 if loose else 0:.4e} loose={loose['bounds'] if loose else 1:g}")
+            f"held={vdd / 2:g}")
 
 
 def options_line(num):
@@ -254,9 +253,9 @@ def run_settling(band, coef, vdd, so_path):
     if not t_release or not t_close:
         raise SimFailed("settling run: pll_ctrl never closed the loop (no fall of preset and hold after reset)")
     t_release, t_close = t_release[0], t_close[0]
-    if numerics()["loose"] and not t_release < LOOSE_US * 1e-6 < t_swap - (phase.SETTLED_TAIL_US + 0.5) * 1e-6:
-        raise SimFailed(f"settling run: the looser numerics end at {LOOSE_US} us, not between the release at "
-                        f"{t_release * 1e6:.3f} us and 0.5 us before the settled tail")
+    if numerics()["loose"] and t_close <= LOOSE_US * 1e-6:
+        raise SimFailed(f"settling run: the loop was closed at {t_close * 1e6:.3f} us, before the looser "
+                        f"numerics ended at {LOOSE_US} us")
     if t_release > t_swap - LOCK_ROOM_US * 1e-6:
         raise SimFailed(f"settling run: the loop was released at {t_release * 1e6:.2f} us, too late to settle "
                         f"before the step at {t_swap * 1e6:.2f} us")

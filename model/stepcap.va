@@ -27,10 +27,8 @@ module stepcap(phi, hold);
   parameter real medium = 100e-12;
   parameter real coarse = 1e-9;
   parameter real held = 0.9;           // hold above this: coarse
-  parameter real t_fine = 0;           // before this the three fine bounds are `loose` times longer
-  parameter real loose = 1;
 
-  real u, a, b, d, first, gap, s, len_fine, len_medium, sa, sb, k;
+  real u, a, b, d, first, gap, s, len_fine, len_medium, sa, sb;
 
   analog begin
     u = $abstime*fref - floor($abstime*fref);              // where in the period, in cycles
@@ -50,16 +48,15 @@ module stepcap(phi, hold);
     s = u - first - floor(u - first);
     sa = u - a + pre*fref - floor(u - a + pre*fref);
     sb = u - b + pre*fref - floor(u - b + pre*fref);
-    k = ($abstime < t_fine) ? loose : 1;
     if (V(hold) > held)
       $bound_step(coarse);
     else if (sa < (pre + ref_drive)*fref || sb < (pre + fb_drive)*fref)
-      $bound_step(k*finest);
+      $bound_step(finest);
     else if (s < len_fine || len_fine >= 1)
-      $bound_step(k*fine);
+      $bound_step(fine);
     else if (s < len_medium)
-      $bound_step(k*medium);
+      $bound_step(medium);
     else                                                   // land on the next fine span's start
-      $bound_step(max(k*fine, min(coarse, (1 - s)/fref)));
+      $bound_step(max(fine, min(coarse, (1 - s)/fref)));
   end
 endmodule

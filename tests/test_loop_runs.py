@@ -43,22 +43,15 @@ def test_tight_numerics_halve_the_bounds_and_cut_the_charge_tolerance():
     assert "bypass=1" in loop.options_line(normal) and "bypass=0" in loop.options_line(tight)
 
 
-def test_loose_numerics_end_before_the_settled_tail_and_restore_the_normal_ones():
+def test_loose_numerics_end_before_the_close_and_restore_the_normal_ones():
     start, run = loop.loose_options(loop.numerics(""))
     assert "chgtol=1e-14" in start and "reltol=0.01" in start
     lines = run.splitlines()
-    assert lines[0] == "stop when time > 3.0000e-06" and lines[1] == "run" and lines[-1] == "resume"
+    assert lines[0] == "stop when time > 2.4500e-06" and lines[1] == "run" and lines[-1] == "resume"
     # the stop must be deleted, or the resumed run stops again at once
     assert "delete all" in lines and lines.index("delete all") < lines.index("resume")
     assert "option chgtol=1e-15 reltol=0.001" in lines
-    assert loop.LOOSE_US < loop.STEP_AT_US - 1.5
-
-
-def test_step_bounds_are_loose_only_before_the_switch():
-    card = loop.stepcap_card(4.6e-6, 1.8, loop.numerics(""))
-    assert "t_fine=3.0000e-06" in card and "loose=4" in card
-    tight = loop.numerics("tight")
-    assert "t_fine=0.0000e+00" in loop.stepcap_card(4.6e-6, 1.8, tight) and "loose=1" in loop.stepcap_card(4.6e-6, 1.8, tight)
+    assert loop.LOOSE_US * 1e-6 < 2.516e-6
 
 
 def test_tight_run_keeps_its_numerics_throughout():

@@ -94,12 +94,3 @@ def test_hold_threshold(tmp_path, hold):
     pos, dt = steps(tmp_path, 0.9, hold=hold)
     fine = largest(pos, dt, 0.0, 0.95e-9) <= 5.1e-12
     assert fine == (hold == "0.85")
-
-
-def test_bounds_are_loose_before_t_fine_and_normal_after(tmp_path):
-    # loose=4 before t_fine = 3 periods: the fine span around the edges takes steps up to 20 ps, after
-    # it 5 ps again; a factor applied after t_fine, or not at all, fails one of the two
-    early = steps(tmp_path, -0.9, cycles=3, since=T, card=CARD + f" t_fine={3 * T:.6e} loose=4")
-    assert 5.1e-12 < largest(*early, 0.05e-9, 1.85e-9) <= 20.1e-12
-    late = steps(tmp_path, -0.9, cycles=6, since=4 * T, card=CARD + f" t_fine={3 * T:.6e} loose=4")
-    assert largest(*late, 0.0, 1.85e-9) <= 5.1e-12

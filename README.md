@@ -98,14 +98,13 @@ clock: the bus writes the band in manual mode, and the sequencer enables the bia
 closes the loop and releases the PFD (about 2.57 µs), with no source on hold, preset or presetb
 (DR-11). Its step is bounded at 5 ps through each clock driver, 10 ps where the PFD and pump switch,
 100 ps through the pump's current tail to 1.8 ns after the edges, and 1 ns between them and while the
-PFD is held (model/stepcap.va), with chgtol 1e-15 C and device bypass. Until 3.0 µs, through the hold
-and the loop's pull-in, the run goes at chgtol 1e-14 C and reltol 1e-2 with bounds four times as long;
-it then stops and resumes at the normal numerics, 0.6 µs before the settled tail it measures.
-`make loop-tight` halves the normal bounds, takes chgtol to 3e-16 C, turns bypass off and keeps its
-numerics from the start: on the pump's extraction at tt it read a settled offset of 1.91 ps, a step
-offset of 2.95 ps and model_error_pct 3.13 %, where bench loop reads 2.35 ps, 3.37 ps and 3.24 %
-(signoff sim runs at tt before the CI run, the tight one with a 1.2 µs response; doc/failures.md, the
-check's CPU, third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
+PFD is held (model/stepcap.va), with chgtol 1e-15 C and device bypass. Until 2.45 µs, while the PFD is
+held, the run goes at chgtol 1e-14 C and reltol 1e-2; it then stops and resumes at the normal numerics,
+before the close. `make loop-tight` halves the bounds, takes chgtol to 3e-16 C, turns bypass off and
+keeps its numerics from the start: on the pump's extraction at tt it read a settled offset of 1.91 ps,
+a step offset of 2.95 ps and model_error_pct 3.13 % (signoff sim at tt with a 1.2 µs response), where
+bench loop read 2.37 ps and 3.36 ps in a scratch copy of its settling run (doc/failures.md, the check's
+CPU, third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
 model makes the same step on this corner's pump, filter, PFD and band; each response is taken from its
 own mean over the 0.5 µs before its step and compared over the 1.0 µs after it.
 The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb

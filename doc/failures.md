@@ -906,24 +906,25 @@ runs (load average 2 to 20), so CPU figures of runs not made side by side are no
 - **Bench loop's settling run spent a fifth of its points in the hold, where nothing it measures
   happens (tt: 29 k of 151 k points in the first 2.57 us).** The hold's points are set by the charge
   tolerance and reltol through every driver's edge, not by the step bounds, which are coarse while the
-  PFD is held. Fix: the run starts at chgtol 1e-14 and reltol 1e-2, and from the release the step
-  bounds are four times the normal ones (model/stepcap.va, t_fine and loose); at 3.0 us it stops,
-  sets chgtol 1e-15 and reltol 1e-3 and resumes, 0.6 us before the settled tail starts. A step response
-  has fallen to 5 % of its size 0.6 us after a step, so whatever offset the loose numerics leave has
-  gone before anything is measured. ngspice takes an option changed at a stop into the resumed run (a
-  hold copy resumed at 1e-15 after 1.2 us at 1e-14 put 14.8 k points into the rest of the run, against
-  15.0 k for a run at 1e-15 throughout and 11.3 k at 1e-14), and the stop must be deleted before the
-  resume, or the run stops again at once. Side by side to 3.2 us at tt: 142 s of CPU with the hold
-  alone loosened against 100 s with the lock's pull-in loosened too. Full runs at tt (scratch decks):
-  settled offset 2.416 ps before, 2.369 with the hold alone loose to 2.45 us, 2.346 with everything
-  loose to 3.0 us; the step's offset 3.373, 3.358 and 3.369 ps; the responses within 0.53 ps of each
-  other. The lock time printed by the run (settle_lock_us) now comes from the loose numerics where the
-  loop locks before 3.0 us (0.47 us at ss became 0.17 us); the lock row itself is decided after 3.0 us,
-  since it needs the error inside the window for the whole settled microsecond and before it.
+  PFD is held. Fix: the run starts at chgtol 1e-14 and reltol 1e-2, stops at 2.45 us, before the close
+  (2.52 us), sets chgtol 1e-15 and reltol 1e-3 and resumes. ngspice takes an option changed at a stop
+  into the resumed run (a hold copy resumed at 1e-15 after 1.2 us at 1e-14 put 14.8 k points into the
+  rest of the run, against 15.0 k for a run at 1e-15 throughout and 11.3 k at 1e-14), and the stop must
+  be deleted before the resume, or the run stops again at once. The hold went from 27.6 k to 12.8 k
+  points at tt; the release came at the same time, the settled offset moved from 2.416 to 2.369 ps and
+  the step's offset from 3.373 to 3.358 ps (scratch decks, tt), and at ss, ff, sf and fs the settled
+  offsets came within 0.2 ps of those on record (signoff sim at each corner).
+- **The looser numerics through the pull-in as well, with step bounds four times as long to 3.0 us
+  (tried, not kept).** At tt it saved another 12 k points with the settled offset 0.07 ps from the
+  run above, and 42 s of 142 s of CPU to 3.2 us side by side. In the clean-clone CI run of 4986178,
+  though, sf locked 0.96 us after the release instead of 0.65 us and was still settling in the settled
+  tail: 13.3 ps of deviation there against 3.1 ps, the settled offset -1.06 ps against 2.29 ps and
+  model_error_pct 5.55 % against 3.53 %. What the loose pull-in leaves on the filter's C1 decays with
+  the loop's slow zero, longer than the 0.6 us left before the tail.
 - **Bench loop compared the step responses over 1.5 us.** In 1.5 us runs at every corner the largest
   difference of the two responses came 0.12 to 0.38 us after the step, and after 1.0 us they stayed
-  within 1.6 ps of each other (tt) and within 2.5 ps of their own offsets. Fix: 1.0 us. With both
-  changes the settling run holds about 107 k points at tt where it held 151 k.
+  within 1.6 ps of each other (tt) and within 2.5 ps of their own offsets. Fix: 1.0 us, 17 k points
+  fewer a corner.
 - **Bench loop's ten-cycle run with KLU.** The same time points and 16 % less CPU at tt, 28 % at ff
   (plain ngspice on the ten-cycle decks of tt and ff, each with and without KLU, side by side), power
   within 0.01 %, the same counts and sign, and ref placed within 0.4 ps of the same point; the ss, sf
