@@ -252,7 +252,8 @@ Review of the logic, the model and the corners
        (doc/failures.md, the check's CPU, second pass). Clean-clone CI of 76e76d6: 129 core-minutes,
        from 203. Third pass: bench loop at looser numerics while the PFD is held and a 1.0 us
        response, KLU in its ten-cycle run, operating-point starts for the oscillator decks, bench pump's sweeps in
-       150 mV steps (doc/failures.md, the check's CPU, third pass; doc/attempts/ci_budget.md).
+       150 mV steps (doc/failures.md, the check's CPU, third pass). Clean-clone CI of 0433093:
+       113 core-minutes. Not met after three attempts (pending ci_budget, doc/attempts/ci_budget.md).
    * - R-12
      - The oscillator's devices see 2.25 V at ff (stretch row osc_stress).
      - moderate

@@ -38,7 +38,7 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 76e76d6 on
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 0433093 on
 2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
 fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
@@ -51,7 +51,7 @@ signoff notes, and the figures there do not depend on the operating point's path
 |---|---|---|---|---|---|
 | Lowest frequency reached, any band, control 0.4 to 1.3 V | at most 4.9 GHz | 4.6659 GHz | ff | schematic | met on the schematic |
 | Highest frequency reached, any band, control 0.4 to 1.3 V | at least 5.1 GHz | 5.4044 GHz | ss | schematic | met on the schematic |
-| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.181 % | ss | schematic | met on the schematic |
+| Least overlap of bands adjacent in frequency, as a share of one band's span over 0.4 to 1.3 V | at least 10 % | 63.182 % | ss | schematic | met on the schematic |
 | Largest gate-source, gate-drain or drain-source voltage of a 1.8 V device in the oscillator, bank switches included | at most 1.98 V | 2.2486 V | ff | schematic | missed on the schematic (stretch) |
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62307 % | fs | pump extracted | met on the schematic |
@@ -62,17 +62,17 @@ signoff notes, and the figures there do not depend on the operating point's path
 | Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -76.8 dBc | ss | schematic, pump extracted | met on the schematic |
 | Output duty cycle at the differential crossing | at least 48, at most 52 % | 50.001 % | fs | schematic | met on the schematic |
 | Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.725 % | tt sample 13 | schematic | met on the schematic |
-| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.604 deg | ss | model | met on the schematic |
+| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.597 deg | ss | model | met on the schematic |
 | Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 1.7793 MHz | ff | model | met on the schematic |
 | Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
 | Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
-| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.269 ps | ss | model | met on the schematic |
-| Integrated jitter, stretch limit | at most 0.3 ps | 0.269 ps | ss | model | met on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2688 ps | ss | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.2688 ps | ss | model | met on the schematic (stretch) |
 | Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 5.08 % | ss | schematic, pump extracted | met on the schematic |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 4.96 % | ss | schematic, pump extracted | met on the schematic |
 | Power of the whole loop on transistors | at most 36 mW | 26.96 mW | tt | schematic, pump extracted | met on the schematic |
 | Power of the whole loop, stretch limit | at most 20 mW | 26.96 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
@@ -82,7 +82,7 @@ signoff notes, and the figures there do not depend on the operating point's path
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
-| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.93 ps | fs | schematic, pump extracted | met on the schematic |
+| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.92 ps | fs | schematic, pump extracted | met on the schematic |
 | Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049495 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
@@ -103,8 +103,7 @@ held, the run goes at chgtol 1e-14 C and reltol 1e-2; it then stops and resumes 
 before the close. `make loop-tight` halves the bounds, takes chgtol to 3e-16 C, turns bypass off and
 keeps its numerics from the start: on the pump's extraction at tt it read a settled offset of 1.91 ps,
 a step offset of 2.95 ps and model_error_pct 3.13 % (signoff sim at tt with a 1.2 µs response), where
-bench loop read 2.37 ps and 3.36 ps in a scratch copy of its settling run (doc/failures.md, the check's
-CPU, third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
+the CI run above read 2.42 ps, 3.43 ps and 3.35 % (doc/failures.md, the check's CPU, third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
 model makes the same step on this corner's pump, filter, PFD and band; each response is taken from its
 own mean over the 0.5 µs before its step and compared over the 1.0 µs after it.
 The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb
@@ -131,17 +130,17 @@ Open budget items of the plan (no row of the specification):
   (bench osc, kvco_min_mhzv and kvco_max_mhzv, in the CI run above); a fit of the varactor's levels over all five
   corners reaches only about +-21 % (doc/attempts/loop_bandwidth.md). The bandwidth row holds in the
   model.
-- Icp*R 2.121 V at tt, -4.99 % at sf and +3.59 % at fs against +-5 % (bench pump, icp_r_v, in the CI run
+- Icp*R 2.103 V at tt, -4.83 % at sf and +3.61 % at fs against +-5 % (bench pump, icp_r_v, in the CI run
   above). The pump's iref node sits at 0.21 V at sf, which costs about 1.7 %.
 - The varactor's gates settle with about 340 ns after a vctrl step, so the oscillator's gain at the
   loop's 2 MHz crossover is about 92 % of its static value with 1.1 degrees lost (scratch step runs, tt).
   Neither the model nor the settling run includes it; faster gates moved band 8 into the bandwidth row
   and were put back (doc/attempts/loop_bandwidth.md, attempt 3).
-- The bias cell's flicker on vbn, through the VCO's tail, is the largest jitter source (192 fs of 259 fs
+- The bias cell's flicker on vbn, through the VCO's tail, is the largest jitter source (190 fs of 262 fs
   at tt, bench model in the CI run above).
-- PFD reset pulse 223-239 ps at tt (bench model's PFD run, in the CI run above); over the corners 174-302 ps against
+- PFD reset pulse 214-219 ps at tt (bench model's PFD run, in the CI run above); over the corners 167-283 ps against
   150-250 ps in earlier scratch runs (doc/failures.md).
-- Oscillator amplitude 0.771 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
+- Oscillator amplitude 0.772 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
 - The corner crossings (doc/crossings.md, `make crossings`, last run before the pump was drawn and
   not rerun since) missed the static phase error at the hot, low-supply crossings (35.8 and 55.2 ps)
   and the stretch stress row at the two passive crossings.
@@ -310,11 +309,11 @@ output phase noise by source at tt.
     make plots        # the plots in doc/ from the last signoff runs
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1295 s (22 minutes) of wall time on 8 cores and 7732 s of CPU (129
-core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met
-(signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is bench loop at five
-corners on the pump's extraction (560 to 805 s of wall time a corner, two ngspice runs at once); every
-bench run's wall time is printed after the signoff run.
+The run named above took 1165 s (19 minutes) of wall time on 8 cores and 6785 s of CPU (113
+core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met after
+three recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
+bench loop at five corners on the pump's extraction (415 to 690 s of wall time a corner, two ngspice
+runs at once); every bench run's wall time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
@@ -328,7 +327,7 @@ planted bugs), layout/ (the pump's layout script, its LVS script and plot), doc/
 come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
-settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 76e76d6),
+settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0433093),
 doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
 signoff sim, 2026-12-22), and doc/cp_layout.png (the pump's layout, layout/plot_layout.py
 from build/layout/cp.gds, remade by `make layout`).

@@ -8,10 +8,36 @@ as .ci/run prints them, so that a 2-core machine of this kind finishes within CI
 |---|---|---|---|---|
 | 1 | benches buffer, hold, div, pump and model cut, one pll_ctrl harness build shared by every run, the pump drawn in wide fingers (109 transistors in its extraction) | clean clone of e908989 | 2061 s | 12192 s (203 core-minutes) |
 | 2 | bench loop's response 1.5 us with device bypass and ref's step as one PWL, its ten-cycle run at 8 ps; bench spe's flops cleared at the operating point, Kvco on the loop's varactor and KLU; benches hold, osc, div, pump and model cut again | clean clone of 76e76d6 | 1295 s | 7732 s (129 core-minutes) |
+| 2 | the same code, with records only changed | clean clone of 17caebe | 1165 s | 6938 s (116 core-minutes) |
+| 3 | bench loop at chgtol 1e-14 and reltol 1e-2 while the PFD is held, its response 1.0 us, KLU in its ten-cycle run; a nodeset from tt's operating point in every oscillator deck (bench osc, and model/measure.py for bench model and bench loop); bench pump's sweeps in 150 mV steps; bench spe saves only what it reads; bench model's pump and PFD decks cut | clean clone of 0433093 | 1165 s | 6785 s (113 core-minutes) |
 
-Attempt 2 in detail is in doc/failures.md, the check's CPU, second pass.
+Attempts 2 and 3 in detail are in doc/failures.md, the check's CPU, second and third pass. The two runs
+of attempt 2's code differ by 11 % in CPU, so a run's figure moves by about that much with the machine
+and with what runs beside what. Attempt 3 on this machine: a clean clone of 4986178, which also ran the
+pull-in at looser numerics (not kept, doc/failures.md), took 7227 s (120 core-minutes) one run before
+0433093 took 6785 s; the per-bench wall times summed to 6319 s and 5813 s. After three attempts the
+item stays on signoff/pending with its best figure, 113 core-minutes.
 
-## Where the CPU goes
+## Where the CPU goes after attempt 3
+
+Bench run wall times in the run of 0433093, summed over corners and samples (5813 s in all): bench loop
+2599 s (415 to 690 s a corner; its own CPU 452 to 707 s a corner, 2684 s in all), bench spe 934 s,
+bench osc 629 s, bench model 489 s (model_cpu_s about 100 s a corner, and the planted filter fault runs
+it again at every corner), bench div 428 s, bench logic 237 s, bench buffer 221 s, bench hold 202 s,
+bench pump 69 s. Bench loop's settling run holds 118 k to 131 k points a corner, all but about 13 k of
+them from the release on at the numerics its phase figures need, and the ten-cycle run 11.5 k.
+
+## Limits found in attempt 3
+
+- Looser numerics through the pull-in saved another tenth of the settling run at tt but left sf still
+  settling in the measured tail (doc/failures.md), so only the hold runs loose.
+- Bench spe's figures at 0.4 and 1.3 V depend on the path of the lock point before them, so a cut of its
+  start or open-loop cycles moves them by up to 0.9 ps (doc/failures.md).
+- The idle pump on the bias cell is about a third of bench div's and half of bench osc's CPU, and a
+  resistor in its place leaves vbn the same to 11 digits, but design review R-3 asks for the real pump
+  in these benches.
+
+## Where the CPU went after attempt 2
 
 Bench run wall times in the run of 76e76d6, summed over corners and samples (6686 s in all): bench loop
 3291 s, bench spe 878 s, bench osc 699 s, bench model 501 s (and about 540 s more of CPU in the planted
@@ -19,7 +45,7 @@ filter fault, which runs bench model at every corner again), bench div 398 s, be
 logic 267 s, bench buffer 213 s, bench pump 165 s. Bench loop's settling run is about three quarters
 of bench loop.
 
-## Why bench loop stays where it is
+## Why bench loop stayed where it was after attempt 2
 
 The settling run holds 151 k time points at tt: about 28 k while pll_ctrl holds the PFD for its bias
 wait and preset (2.57 us, set by the logic's own counters), about 70 k from the release to the step
@@ -30,7 +56,7 @@ evaluation: the kit's transistors carry body-resistor nodes). Every looser setti
 a phase figure by 1 ps or more against the tight run: chgtol 3e-15 (step offset 1.0 ps), chgtol 1e-14
 with a 50 ps medium bound (settled offset 1.6 ps), and bounds of 10, 20 and 200 ps (2.4 ps).
 
-## What is left to try
+## What was left to try after attempt 2
 
 - A 1.0 us response would take about 17 k points a corner, but at ss the response is still 1.9 ps from
   its end there.
