@@ -912,8 +912,9 @@ runs (load average 2 to 20), so CPU figures of runs not made side by side are no
   rest of the run, against 15.0 k for a run at 1e-15 throughout and 11.3 k at 1e-14), and the stop must
   be deleted before the resume, or the run stops again at once. The hold went from 27.6 k to 12.8 k
   points at tt; the release came at the same time, the settled offset moved from 2.416 to 2.369 ps and
-  the step's offset from 3.373 to 3.358 ps (scratch decks, tt), and at ss, ff, sf and fs the settled
-  offsets came within 0.2 ps of those on record (signoff sim at each corner).
+  the step's offset from 3.373 to 3.358 ps (scratch decks, tt). At ff and fs the settled offsets came
+  within 0.01 ps of the earlier clean-clone run's (-0.79 and 7.93 ps in absolute value); ss and sf read
+  -4.15 and 2.29 ps, which were not compared with an earlier run (signoff sim at each corner).
 - **The looser numerics through the pull-in as well, with step bounds four times as long to 3.0 us
   (tried, not kept).** At tt it saved another 12 k points with the settled offset 0.07 ps from the
   run above, and 42 s of 142 s of CPU to 3.2 us side by side. In the clean-clone CI run of 4986178,
