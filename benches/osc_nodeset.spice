@@ -1,5 +1,4 @@
-* Operating point start of the oscillator, its bias cell, the divider's first stage and the buffer
-* tt values; the varactor's taps scale with vdd and every bank switch node starts at 0
+* Oscillator operating-point start: bench osc's tt operating point to four digits, taps scaled with vdd
 .nodeset v(dn)=1.584 v(dp)=1.584 v(on)=1.561 v(op)=1.561 v(tankn)=1.795
 .nodeset v(tankp)=1.795 v(vbn)=0.9383 v(vpre)=0.8558 v(xbias.a)=1.28 v(xbias.c)=0.5673
 .nodeset v(xbias.cz)=0.8558 v(xbias.d0)=0.004879 v(xbias.e)=0.07222 v(xbias.enb)=0 v(xbias.fb)=0.4279

@@ -63,9 +63,8 @@ TEN_PAUSE = 1e-9 + 1.75 * PERIOD   # ref's source low, 32 oscillator periods aft
 # Until LOOSE_US, while pll_ctrl holds the PFD and presets the filter, the run goes at chgtol 1e-14 and
 # reltol 1e-2: nothing the phase figures read switches then, and the hold's points fell from about
 # 27.6 k to 12.8 k at tt. The run then stops and resumes at the normal numerics, before the close
-# (2.52 us) and the release (2.57 us). Step bounds four times as long through the pull-in as well, to
-# 3.0 us, left sf still settling in the settled tail (13 ps of deviation, offset 3.4 ps off), so the
-# pull-in keeps the normal numerics. The tight run keeps its own numerics throughout.
+# (2.52 us) and the release (2.57 us), so the pull-in and everything measured run at the normal
+# numerics. The tight run keeps its own numerics throughout.
 NUMERICS = {
     "": {"finest": 5e-12, "fine": 10e-12, "medium": 100e-12, "chgtol": 1e-15, "bypass": 1, "edge_ps": 2.0,
          "model_step_ps": 100.0, "loose": {"chgtol": 1e-14, "reltol": 1e-2}},

@@ -963,6 +963,11 @@ runs (load average 2 to 20), so CPU figures of runs not made side by side are no
   by side). Bench model at all five corners against the tree before these cuts: every band within
   0.01 %, bandwidth within 0.2 %, margin within 0.1 deg, cal_ok and off250_locked 1.
 
+- **Bench loop stopped with "No module named 'scipy'" on a fresh machine (signoff sim of bench loop at
+  tt, before anything else was installed).** Cause: `make` and `signoff sim` lean on Python packages
+  that only .ci/run installs (design review R-14). Not mended yet; the runs of this pass were made after
+  `pip install numpy scipy matplotlib pytest`.
+
 Tried and not kept:
 
 - **A resistor in place of the idle pump on the bias cell's iref in bench div and bench buffer.** vbn
