@@ -10,18 +10,31 @@ RTL := $(sort $(wildcard rtl/*.sv))
 VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all loop check build rtl lint synth osdi tests signoff pending plots \
+.PHONY: all loop deps check build rtl lint synth osdi harness draw layout tests signoff pending plots \
         bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight spe-tight spe-edges
 
 all: loop
 
-# Bench loop at the typical corner through signoff.
-loop:
+# Bench loop at the typical corner through signoff, after building what it runs on: the model's
+# Verilog-A, the pll_ctrl harness and the pump's extraction (drawn again only when its sources change).
+loop: deps osdi harness build/layout/lvs.ok
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+
+# Python packages the benches, plots and tests import
+PACKAGES := numpy scipy matplotlib pytest
+
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet $(PACKAGES)
 
 # Everything built from source: the logic is linted and synthesised, the model's Verilog-A compiled,
 # the pump drawn and compared with its schematic.
-build: rtl osdi layout
+build: rtl osdi harness layout
+
+# pll_ctrl's d_cosim harness for benches loop, model and logic. It is compiled again whenever the key
+# of its sources and tools differs from the one it recorded; the benches check that key and never compile.
+harness:
+	$(PYTHON) tb/cosim.py build
 
 rtl: lint synth
 
@@ -42,21 +55,30 @@ build/osdi/%.osdi: model/%.va
 	$(OPENVAF) $< -o $@
 
 # The pump's layout: Magic's generators draw it, netgen compares it with blocks/cp.spice (a mismatch
-# fails), and KLayout plots it. Nothing under build/layout is committed.
-.PHONY: layout
-layout:
-	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl </dev/null
-	test -f build/layout/cp.mag -a -f build/layout/cp.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lvs.tcl </dev/null
+# fails, and lvs.ok is written only after a match), and KLayout plots it. Nothing under build/layout is
+# committed. `make layout` always draws afresh; the fault on the layout relies on that.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl) blocks/cp.spice
+
+layout: draw
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cp.gds doc/cp_layout.png
+
+draw:
+	rm -rf build/layout
+	$(MAGIC) layout/cp.tcl </dev/null
+	test -f build/layout/cp.mag -a -f build/layout/cp.gds
+	$(MAGIC) layout/lvs.tcl </dev/null
+	touch build/layout/lvs.ok
+
+build/layout/lvs.ok: $(LAYOUT_SOURCES)
+	$(MAKE) --no-print-directory draw
 
 # Tests of the project's own measurements (post scripts, lock test, budget).
 tests:
 	$(PYTHON) -m pytest -q tests
 
 # CI: build, test, sign off every configuration, print the open list.
-check: build tests signoff pending
+check: deps build tests signoff pending
 
 signoff:
 	@set -e; for cfg in signoff/*.toml; do \
@@ -107,7 +129,11 @@ bench-reset:
 	$(IVERILOG) -g2012 -o build/reset/reset.vvp tb/reset_tb.sv $(RTL)
 	vvp -n build/reset/reset.vvp
 
-# Parts not built yet: they fail, and their rows stand on signoff/pending.
-bench-flow bench-bringup:
-	@echo "$@: not built yet (the OpenROAD flow and the C bring-up come later)" >&2
+# pll_ctrl through the stock flow (build/flow): violations, slack at slow and fast, area and CPU.
+bench-flow:
+	tclsh flow/flow.tcl
+
+# Not built yet: it fails, and its row stands on signoff/pending.
+bench-bringup:
+	@echo "$@: not built yet (the C bring-up comes later)" >&2
 	@exit 1

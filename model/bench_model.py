@@ -242,6 +242,11 @@ def main():
     out_dir = runner.env("SIGNOFF_DIR")
     failed = []
 
+    # pll_ctrl's harness for the cold start, checked before the block runs
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import cosim
+    cosim.harness()
+
     # block runs at this corner
     params = measure.measure_all(vdd, corner, float(temp) if temp else None)
     pllmodel.save_params(params, os.path.join(out_dir, "params.json"),
@@ -310,10 +315,8 @@ def main():
 
     # The long runs side by side, longest first: the cold start with pll_ctrl, the budget (which runs
     # two decks at a time, hence one worker fewer), the lock and the start 250 MHz off.
-    sys.path.insert(0, os.path.join(ROOT, "tb"))
-    import cosim
     with ThreadPoolExecutor(max(1, measure.PARALLEL - 1)) as pool:
-        cal = pool.submit(cosim.cold_start, params, out_dir, runner.run_deck)
+        cal = pool.submit(cosim.cold_start, params, runner.run_deck)
         jit = pool.submit(budget.jitter, params, out_dir, runner.run_deck) if hasattr(budget, "jitter") else None
         lock = pool.submit(lock_run, params, band, os.path.join(out_dir, "lock"))
         off = pool.submit(off_run, params, band, os.path.join(out_dir, "off250"))

@@ -449,11 +449,9 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     numerics()
 
-    # pll_ctrl for d_cosim, compiled while the oscillator is fitted
-    with ThreadPoolExecutor(1) as pool:
-        harness = pool.submit(cosim.build, os.path.join(env("SIGNOFF_DIR"), "harness"))
-        band, levels, freqs, coef, v_lock, kvco = fit_oscillator(vdd)
-        so_path = harness.result()
+    # pll_ctrl for d_cosim, as make harness built it
+    so_path = cosim.harness()
+    band, levels, freqs, coef, v_lock, kvco = fit_oscillator(vdd)
     print(f"fit_band = {band}")
     for v, f in zip(levels, freqs):
         print(f"fit_f{int(round(v * 1000))}mv_ghz = {f / 1e9:.5f}")

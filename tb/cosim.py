@@ -1,13 +1,18 @@
 """pll_ctrl in ngspice through d_cosim (Verilator), with a scripted bus master.
 
-build(folder, rtl_dir="rtl", defines=(), extra_sources=()) -> path of harness.so
-    Compiles rtl/*.sv with tb/harness.sv, busmaster.sv, refevents.sv and monitor.sv through ngspice's
-    vlnggen script into folder (never with -march=native). A bring-up through DPI passes
-    defines=["BUS_MASTER=its_module"] and its own sources in extra_sources: the module, with the
-    ports of tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as
-    C++), which is linked into harness.so. The library is kept in build/harness/KEY/, KEY a hash of
-    every source's text, the defines, vlnggen and Verilator's version, and a later build with the same
-    key returns it: the corners and benches of one tree share one compiled harness.
+build(name="pll_ctrl") -> path of harness.so
+    Compiles harness name of HARNESSES (rtl/*.sv with tb/harness.sv, busmaster.sv, refevents.sv and
+    monitor.sv, its defines and its own sources) through ngspice's vlnggen script into
+    build/harness/NAME/ (never with -march=native), and records there the key of what it was built from
+    (build_key: every source's text, the defines, vlnggen and Verilator's version). `make harness` runs
+    it as `python3 tb/cosim.py build`. A bring-up through DPI gets its own entry in HARNESSES, with
+    defines=["BUS_MASTER=its_module"] and its sources in extra_sources: the module, with the ports of
+    tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as C++), which
+    is linked into harness.so.
+
+harness(name="pll_ctrl", folder=None) -> path of harness.so
+    What a bench loads. A bench never compiles: when the built harness is missing, or its recorded key
+    is not the key of today's sources, this raises CosimError and the bench fails.
 
 instance(so_path, program, argument=0, vdd=1.8, clk="clk", fb4="fb4", reset_ns=(5, 200), nodes=None,
          status_nodes=False, digital_clocks=False) -> SPICE text
@@ -59,19 +64,18 @@ judge(folder, t_end) -> dict
     the last 50 us. The phase is only good in lock (see MAX_STEP_PS); off lock offset_hz tells a slip.
     With fb never running those are None. Raises CosimError when a file is missing or garbled.
 
-cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0) -> dict
+cold_start(params, run_deck, tstop_us=200.0, closed_us=6.0) -> dict
     Bench model's calibration row: the model at a corner's parameters, pll_ctrl in d_cosim, CTRL enable
     and start (re-search off). run_deck is model/runner.py's: run_deck(name, body, outputs) returns
     (run_folder, log, wall_s) and raises when ngspice fails. The run goes on until pll_ctrl closes the
     loop (hold falls), then closed_us more with a 500 ps step bound (to tstop_us if it never closes),
     and returns model/bench_model.py's calibration(): cal_ok, band, done_us, close_us, cal_fail,
     violations, phase_locked, lock_us, offset_ps, tail_dev_ps, problems. The harness comes from
-    build() in folder/harness (about 17 s of CPU when it is not built yet).
+    harness().
 
 Programs (tb/busmaster.sv): cold, manual BAND (BAND.manual = BAND, CTRL manual + enable; pll_ctrl presets,
 closes and releases the loop itself), manual_research BAND, registers, slip BAND, ref_stop BAND, idle.
 """
-import fcntl
 import glob
 import hashlib
 import os
@@ -136,7 +140,9 @@ def vlnggen():
     return os.path.normpath(script)
 
 
-SHARED = os.path.join(ROOT, "build", "harness")
+HARNESS_DIR = os.path.join(ROOT, "build", "harness")
+# Every harness the benches load, each built by `make harness` into HARNESS_DIR/NAME
+HARNESSES = {"pll_ctrl": {"defines": (), "extra_sources": ()}}
 
 
 def build_key(sources, defines=()):
@@ -157,31 +163,66 @@ def build_key(sources, defines=()):
     return digest.hexdigest()[:20]
 
 
-def build(folder, rtl_dir="rtl", defines=(), extra_sources=()):
-    """Compile the harness, or find it built from the same sources; returns the library's path."""
-    rtl = sorted(glob.glob(os.path.join(ROOT, rtl_dir, "*.sv")))
+def harness_sources(name):
+    """(sources, defines, extra_sources) of harness name, with today's rtl/*.sv."""
+    if name not in HARNESSES:
+        raise CosimError(f"no harness named {name!r}; known: {', '.join(HARNESSES)}")
+    spec = HARNESSES[name]
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     if not rtl:
-        raise CosimError(f"no SystemVerilog sources in {os.path.join(ROOT, rtl_dir)}")
-    sources = rtl + [os.path.join(ROOT, p) for p in TB_SOURCES] + [os.path.abspath(p) for p in extra_sources]
+        raise CosimError(f"no SystemVerilog sources in {os.path.join(ROOT, 'rtl')}")
+    extra = [os.path.join(ROOT, p) for p in spec["extra_sources"]]
+    sources = rtl + [os.path.join(ROOT, p) for p in TB_SOURCES] + extra
     for path in sources:
         if not os.path.exists(path):
             raise CosimError(f"missing source {path}")
-    shared = os.path.join(SHARED, build_key(sources, defines))
-    target = os.path.join(shared, "harness.so")
-    os.makedirs(SHARED, exist_ok=True)
-    os.makedirs(folder, exist_ok=True)
+    return sources, list(spec["defines"]), extra
 
-    # Corners run side by side: the first takes the lock and builds, the others wait and reuse.
-    with open(shared + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not os.path.exists(target):
-            built = compile_harness(folder, sources, defines, extra_sources)
-            os.makedirs(shared, exist_ok=True)
-            shutil.copy(built, target + ".tmp")
-            os.replace(target + ".tmp", target)
-    with open(os.path.join(folder, "harness.txt"), "w") as f:
-        f.write(f"harness library: {target}\n")
+
+def build(name="pll_ctrl"):
+    """Compile harness name into HARNESS_DIR/NAME and record its key there, unless the key there is
+    already today's; returns the library's path."""
+    sources, defines, extra = harness_sources(name)
+    key = build_key(sources, defines)
+    folder = os.path.join(HARNESS_DIR, name)
+    target = os.path.join(folder, "harness.so")
+    key_file = os.path.join(folder, "key")
+    os.makedirs(folder, exist_ok=True)
+    if os.path.exists(target) and os.path.exists(key_file):
+        with open(key_file) as f:
+            if f.read().strip() == key:
+                return target
+
+    # The key goes first and comes back last, so a failed build leaves a harness no bench accepts
+    if os.path.exists(key_file):
+        os.remove(key_file)
+    work = os.path.join(folder, "work")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    built = compile_harness(work, sources, defines, extra)
+
+    # A bench already running keeps the library it loaded: the new one replaces it, never overwrites it
+    shutil.copy(built, target + ".tmp")
+    os.replace(target + ".tmp", target)
+    with open(key_file + ".tmp", "w") as f:
+        f.write(key + "\n")
+    os.replace(key_file + ".tmp", key_file)
     return target
+
+
+def harness(name="pll_ctrl", folder=None):
+    """The library of harness name as `make harness` built it, checked against today's sources."""
+    folder = folder or os.path.join(HARNESS_DIR, name)
+    library = os.path.join(folder, "harness.so")
+    key_file = os.path.join(folder, "key")
+    if not os.path.exists(library) or not os.path.exists(key_file):
+        raise CosimError(f"the {name} harness in {folder} is missing; run make harness")
+    with open(key_file) as f:
+        recorded = f.read().strip()
+    sources, defines, _ = harness_sources(name)
+    if recorded != build_key(sources, defines):
+        raise CosimError(f"the {name} harness in {folder} is older than its sources; run make harness")
+    return library
 
 
 def compile_harness(folder, sources, defines=(), extra_sources=()):
@@ -542,7 +583,7 @@ def smooth_reference(vdd, t_switch, edge=50e-12):
     ]
 
 
-def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
+def cold_start(params, run_deck, tstop_us=200.0, closed_us=6.0):
     """Cold start of the model at params with pll_ctrl, judged at the search's end.
 
     The run stops closed_us after the loop is closed (hold low), or at tstop_us if it never is. The
@@ -554,7 +595,7 @@ def cold_start(params, folder, run_deck, tstop_us=200.0, closed_us=6.0):
     import bench_model  # model/bench_model.py
     import pllmodel  # model/pllmodel.py
 
-    so_path = build(os.path.join(folder, "harness"))
+    so_path = harness()
     vdd = float(params.get("vdd", 1.8))
 
     # While the PFD runs, no step may jump the model's window ahead of each fb edge. A gate ring, enabled
@@ -624,3 +665,20 @@ def check_handover(events, at, reset_release=200e-9):
     if value_at(events, "d_hold", reset_release) != 1 or any(v != 1 for v in after_reset):
         raise CosimError(f"hold fell before the reference's hand-over at {at * 1e6:.1f} us, so the PFD "
                          "compared the smooth wave's edges")
+
+
+def main(argv):
+    if len(argv) < 1 or argv[0] != "build":
+        print("usage: cosim.py build [NAME ...]", file=sys.stderr)
+        return 2
+    try:
+        for name in argv[1:] or list(HARNESSES):
+            print(f"harness {name}: {build(name)}")
+    except (CosimError, OSError) as exc:
+        print(f"harness build failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

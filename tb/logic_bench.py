@@ -311,7 +311,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--params", default=PARAMS)
     parser.add_argument("--only", nargs="*", help="run these cases alone")
-    parser.add_argument("--rtl", default="rtl", help="folder of pll_ctrl's sources")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--strict", action="store_true", help="exit 3 when a case fails")
     args = parser.parse_args(argv)
@@ -321,7 +320,7 @@ def main(argv=None):
     try:
         params = pllmodel.load_params(args.params)
         cases = make_cases(params)
-        so_path = cosim.build(os.path.join(base, "harness"), rtl_dir=args.rtl)
+        so_path = cosim.harness()
     except (OSError, ValueError, BenchError, cosim.CosimError, RuntimeError) as exc:
         print(f"logic bench could not start: {exc}")
         return 2

@@ -233,3 +233,32 @@ def test_check_handover_needs_hold_high_until_then():
         cosim.check_handover(events([0, 40e-12, 1e-6, 1.1e-6], [0, 1, 0, 1]), 120e-6)
     with pytest.raises(cosim.CosimError):
         cosim.check_handover(events([0], [0]), 120e-6)
+
+
+def fake_harness(folder, key):
+    folder.mkdir()
+    (folder / "harness.so").write_bytes(b"")
+    if key is not None:
+        (folder / "key").write_text(key + "\n")
+    return folder
+
+
+def test_harness_lookup_needs_the_built_library(tmp_path):
+    with pytest.raises(cosim.CosimError, match="missing; run make harness"):
+        cosim.harness(folder=str(tmp_path / "none"))
+    with pytest.raises(cosim.CosimError, match="missing; run make harness"):
+        cosim.harness(folder=str(fake_harness(tmp_path / "unkeyed", None)))
+
+
+def test_harness_lookup_refuses_another_key(tmp_path):
+    folder = fake_harness(tmp_path / "old", "0" * 20)
+    with pytest.raises(cosim.CosimError, match="older than its sources; run make harness"):
+        cosim.harness(folder=str(folder))
+
+
+def test_harness_lookup_returns_a_current_library(tmp_path):
+    sources, defines, _ = cosim.harness_sources("pll_ctrl")
+    folder = fake_harness(tmp_path / "current", cosim.build_key(sources, defines))
+    assert cosim.harness(folder=str(folder)) == str(folder / "harness.so")
+    with pytest.raises(cosim.CosimError, match="no harness named"):
+        cosim.harness("nosuch", folder=str(folder))

@@ -985,3 +985,15 @@ Tried and not kept:
 - **A coarse step before bench model's oscillator read window.** The window opens on the first
   crossing after 1.2 ns, and a coarser start moved that crossing by up to a period, which moved bands by
   up to 0.9 MHz.
+
+## The pll_ctrl harness (design review, finding R-18)
+
+- **The compiled pll_ctrl harness was a cache that benches loop, model and logic shared.** Cause:
+  tb/cosim.py built it on first use into build/harness/KEY/, and whichever bench ran first compiled
+  it while the others waited on a file lock, so a single `signoff sim` depended on what had run
+  before it. Fix: `make harness`, part of `make build`, compiles it into build/harness/pll_ctrl/ and
+  records the key of its sources there. A bench only looks it up and fails with "run make harness"
+  when it is missing or its key is not that of today's sources. The logic fault remakes it in its
+  patched copy with `make -s harness`. The logic bench read failures = 0 as before, and a copy with
+  the fault's patch gave case_neighbour = 0 after `make -s harness` and stopped on the old harness
+  without it.
