@@ -264,3 +264,43 @@ Review of the logic, the model and the corners
      - minor
      - The deck runner and environment helpers moved to model/runner.py.
      - ``make tests`` imports each module, CI.
+
+Review of the drawn pump
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-14
+     - ``make`` on a fresh clone stopped at "there is no file build/layout/cp.mag": target loop ran
+       ``signoff sim`` without drawing the pump or compiling the model, and the Python packages came
+       only from .ci/run.
+     - serious
+     - Target loop builds what it runs on: make deps (pip installs numpy, scipy, matplotlib and
+       pytest where one is missing), the model's Verilog-A, the pll_ctrl harness and the pump's
+       drawing with its LVS, redrawn only when its sources change. make check runs make deps first.
+     - ``make`` on a fresh clone of 7948aa2 with python3 a new virtual environment and an empty HOME:
+       381 s, bench loop's rows at tt printed (README, Commands). CI.
+   * - R-16
+     - The check cost 140 core-minutes on another machine of this kind and 129 here against 100, and
+       the flow and the bring-up add to it.
+     - moderate
+     - Third pass on bench loop and the oscillator decks (R-11). Fourth attempt: the flow at 30 %
+       utilisation (27 % less CPU than at 40 %), with its CPU printed by bench flow (flow_cpu_s).
+     - CIRUN_R16
+   * - R-18
+     - The compiled pll_ctrl harness was a cache in build/harness/KEY/ that benches loop, model and
+       logic shared, built by whichever ran first.
+     - minor
+     - ``make harness`` (part of ``make build``) compiles it with the key of its sources and tools;
+       the benches only look it up and fail with "run make harness" when it is missing or its key is
+       not today's. The logic fault remakes it in its patched copy.
+     - tests/test_cosim.py (a missing, a stale and a matching harness), ``make tests``. With
+       build/harness removed, ``make logic-case CASE=neighbour`` stopped with that message. CI
+       (bench logic, failures 0; the logic fault caught).

@@ -5,8 +5,8 @@ clock of a half-rate 10 Gb/s serializer, which uses both clock edges. It multipl
 by 32. Every analog block is designed at transistor level as a hand-written SPICE subcircuit on the
 SKY130 kit; the control logic is SystemVerilog, and a behavioural model in ngspice runs the loop for its
 dynamics, calibration and noise. The charge pump is drawn in Magic from a Tcl script and signed off
-on its extraction, which every loop bench simulates. The logic's flow, the C bring-up and the datasheet
-are to come.
+on its extraction, which every loop bench simulates, and the logic is placed and routed by OpenROAD's
+stock flow. The C bring-up and the datasheet are to come.
 
 ## Block diagram
 
@@ -262,7 +262,45 @@ after reset with fb4 running, with fb4 stopped and with fb4 stopping while locke
 (tb/logic_bench.py) runs pll_ctrl through ngspice's d_cosim (Verilator) around the behavioural model,
 with a scripted bus master and a monitor beside it in tb/; the bus master is chosen by a macro, so a C
 master can drive the same bus through DPI. Its cases are cold, no_band, neighbour, research, slip,
-clamp_8mhz, clamp_2mhz, ref_stop and registers (the docstring of each says what it checks).
+clamp_8mhz, clamp_2mhz, ref_stop and registers (the docstring of each says what it checks). The
+harness that d_cosim loads is compiled by `make harness` (part of `make build`) into
+build/harness/pll_ctrl with the key of its sources and tools. Benches logic, model and loop never
+compile it: each fails with "run make harness" when the harness is missing or its key is not that of
+today's sources.
+
+### Layout of the logic
+
+pll_ctrl is placed and routed by OpenROAD's stock flow (OpenROAD-flow-scripts in $FLOW_HOME, platform
+sky130hd) from flow/config.mk and flow/pll_ctrl.sdc. Bench flow (flow/flow.tcl) runs it afresh in
+build/flow at 30 % utilisation, with the kit's Liberty at two corners in one session: slow is ss at
+100 °C and 1.60 V, the kit's nearest view below the loop's ss corner (1.71 V, 125 °C), and fast is ff
+at -40 °C and 1.95 V. The SDC sets a 5 % derate, early and late, on cells and nets, and the flow
+repairs hold to a margin of 0.1 ns. The platform's full-adder mapping is left out, because its ripple
+chains made lockdet's window sum miss setup at the slow corner (doc/failures.md).
+
+| clock or port | constraint |
+|---|---|
+| clk | 12.8 ns (78.125 MHz), 0.1 ns uncertainty |
+| fb4 | 22.2 ns (45 MHz, the top of the highest band divided by 128), 0.1 ns uncertainty |
+| sel, we, addr, wdata | arrive 0.5 to 4.0 ns after clk, driven by a buf_2 |
+| rdata | needed 4.0 ns before the next clk edge, no earlier than clk, 10 fF |
+| en, hold, preset, presetb, psel1:0, b3..b0 | needed 6.0 ns before the next clk edge, no earlier than clk, 20 fF |
+| rst_n | asynchronous, bounded at 12.8 ns, no hold check |
+
+Each crossing between clk and fb4 ends on the first flop of a two-flop synchroniser: the Gray count
+into clk, and refwatch's beat, its acknowledge and its lost toggle. Each gets a bound of one clk period
+(set_max_delay with -ignore_clock_latency) and no hold check, so the Gray bits arrive within one clk
+period of each other. The read of refwatch's pending flag through STATUS is asynchronous by design and
+gets the same bound into rdata. Every other path between the two clocks is timed as synchronous, so
+a crossing added without a synchroniser shows as a violation.
+
+Bench flow fails when a flow step stops or a report can't be read. It prints the router's DRC
+violations, KLayout's DRC from the platform's deck on the final GDS, the nets that break the antenna
+rule, and their sum (row flow_violations), the worst setup and hold slack at each corner from the
+flow's final extraction and the worst of the two (rows flow_setup and flow_hold), the core area, the
+cells' area and count (fill cells aside), and its own wall and CPU time. The flow's own `make lvs`
+fails as installed (its deck can't read a resistor of the cells' CDL), and no row asks for the logic's
+LVS, so the routed logic is not compared with its netlist. Nothing the flow writes is committed.
 
 ## Behavioural model
 
@@ -296,10 +334,13 @@ output phase noise by source at tt.
 
 ## Commands
 
-    make              # bench loop at the typical corner through signoff sim
+    make              # bench loop at the typical corner through signoff sim, after building what it needs
     make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
-    make build        # lint and synthesise the logic, compile the model's Verilog-A, draw the pump
+    make deps         # the Python packages the benches, plots and tests import (numpy, scipy, matplotlib, pytest)
+    make build        # lint and synthesise the logic, compile the model's Verilog-A and the pll_ctrl harness, draw the pump
+    make harness      # compile the pll_ctrl harness for d_cosim, unless it is built from today's sources
     make layout       # draw the pump, compare it with its schematic (netgen), plot it
+    make bench-flow   # the logic through the stock flow in build/flow (about 6 CPU-minutes)
     make tests        # the tests of the project's own measurements (pytest)
     make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
     make loop-tight   # bench loop at tt with half the step bounds, chgtol 3e-16 and no bypass, outside CI
@@ -307,6 +348,23 @@ output phase noise by source at tt.
     make spe-edges    # bench spe at tt with 30 and 150 ps edges on ref's source, outside CI
     make crossings    # each block's shortest bench at the corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
+
+On a fresh machine `make` installs the Python packages it lacks (make deps), compiles the model's
+Verilog-A and the pll_ctrl harness, draws the pump and checks it against its schematic, and then runs
+bench loop at tt. One such run, on a fresh clone of 7948aa2 with python3 a new virtual environment
+holding none of those packages and an empty HOME (this machine, 8 cores, 2026-12-24), took 381 s of wall
+time and 481 s of CPU, with bench flow running beside it. It printed these rows:
+
+| row | value | limit | state |
+|---|---|---|---|
+| loop_lock_typical | 1 | at least 1 | met |
+| loop_lock | 1 | at least 1 | met |
+| loop_count | 1 | at least 1 | met |
+| loop_sign | 1 | at least 1 | met |
+| model_agreement | 3.35 % | at most 20 % | met |
+| power | 26.96 mW | at most 36 mW | met |
+| power_20mw | 26.96 mW | at most 20 mW | missed (stretch) |
+| settled_offset | 2.42 ps | at most 100 ps | met |
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
 The run named above took 1165 s (19 minutes) of wall time on 8 cores and 6785 s of CPU (113
@@ -323,8 +381,8 @@ decks, their post scripts, drivers.spice with the reference buffer and fb driver
 (pll_ctrl), tb/ (reset test, d_cosim harness, logic bench), model/ (the behavioural model, bench model,
 bench loop, the noise budget), signoff/ (pll.toml, the locked limits, pending), tests/ (pytest tests,
 tests/cases/model_tt.json with the tt parameters the logic bench starts from, tests/faults/ with the
-planted bugs), layout/ (the pump's layout script, its LVS script and plot), doc/. flow/ and sw/ are to
-come.
+planted bugs), layout/ (the pump's layout script, its LVS script and plot), flow/ (the logic's flow
+configuration, SDC and bench script), doc/. sw/ is to come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
 settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0433093),

@@ -965,8 +965,8 @@ runs (load average 2 to 20), so CPU figures of runs not made side by side are no
 
 - **Bench loop stopped with "No module named 'scipy'" on a fresh machine (signoff sim of bench loop at
   tt, before anything else was installed).** Cause: `make` and `signoff sim` lean on Python packages
-  that only .ci/run installs (design review R-14). Not mended yet; the runs of this pass were made after
-  `pip install numpy scipy matplotlib pytest`.
+  that only .ci/run installs (design review R-14). The runs of this pass were made after
+  `pip install numpy scipy matplotlib pytest`; the fix is under "A fresh clone" below.
 
 Tried and not kept:
 
@@ -992,8 +992,33 @@ Tried and not kept:
   tb/cosim.py built it on first use into build/harness/KEY/, and whichever bench ran first compiled
   it while the others waited on a file lock, so a single `signoff sim` depended on what had run
   before it. Fix: `make harness`, part of `make build`, compiles it into build/harness/pll_ctrl/ and
-  records the key of its sources there. A bench only looks it up and fails with "run make harness"
+  records the key of its sources and tools there, and compiles it again only when that key changes. A bench only looks it up and fails with "run make harness"
   when it is missing or its key is not that of today's sources. The logic fault remakes it in its
   patched copy with `make -s harness`. The logic bench read failures = 0 as before, and a copy with
   the fault's patch gave case_neighbour = 0 after `make -s harness` and stopped on the old harness
   without it.
+
+## A fresh clone (design review, finding R-14)
+
+- **`make` on a fresh clone stopped at "layout of cp: there is no file build/layout/cp.mag".** Cause:
+  target loop ran `signoff sim` alone, so nothing drew the pump, compiled the model's Verilog-A or
+  the harness, and the Python packages came only from .ci/run. Fix: target loop depends on make deps
+  (pip installs numpy, scipy, matplotlib and pytest where one is missing), osdi, harness and
+  build/layout/lvs.ok, which the pump's drawing writes only after netgen matches it with its
+  schematic, and which is redrawn only when layout/*.tcl or blocks/cp.spice change. make check runs
+  make deps first, so .ci/run has no pip line of its own. A fresh clone of 7948aa2 with python3 a new
+  virtual environment and an empty HOME ran `make` to bench loop's rows at tt in 381 s (README).
+
+## The logic through the stock flow
+
+- **lockdet's window sum missed setup by 0.07 ns at the slow corner (first run of the flow at 40 %
+  utilisation).** Cause: the platform's full-adder map (cells_adders_hd.v) turns the window count and
+  the sum into a ripple chain of fa and ha cells, 12.4 ns at ss, 100 °C and 1.60 V, and repair_timing
+  could not mend it after placement. Fix: ADDER_MAP_FILE left empty, so ABC maps the adders with its
+  speed script; setup slack at the slow corner went to +1.1 ns. SWAP_ARITH_OPERATORS was tried in its
+  place and stopped synthesis, since it needs OPENROAD_HIERARCHICAL.
+- **The router took most of the flow's CPU (504 s at 40 % utilisation, two threads).** Detailed
+  routing took 148 s of wall time and the global router's pin access 39 s for about 2,400 cells. Trial
+  runs at 30 and 25 % took 366 and 342 s of CPU with 54,000 and 65,000 µm² of core against 40,000;
+  30 % is kept (bench flow, 413 s of CPU with KLayout's DRC, in `signoff sim signoff/pll.toml flow`).
+
