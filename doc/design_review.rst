@@ -293,7 +293,9 @@ Review of the drawn pump
      - moderate
      - Third pass on bench loop and the oscillator decks (R-11). Fourth attempt: the flow at 30 %
        utilisation (27 % less CPU than at 40 %), with its CPU printed by bench flow (flow_cpu_s).
-     - CIRUN_R16
+     - Clean-clone CI of 4b518fe: 116 core-minutes with bench flow in it (flow_cpu_s 388 s), against
+       113 without the flow in that of 0433093. Not met after four attempts (pending ci_budget,
+       doc/attempts/ci_budget.md).
    * - R-18
      - The compiled pll_ctrl harness was a cache in build/harness/KEY/ that benches loop, model and
        logic shared, built by whichever ran first.

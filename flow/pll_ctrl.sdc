@@ -2,7 +2,7 @@
 current_design pll_ctrl
 
 set clk_period 12.8
-# 5.76 GHz, the top of the highest band, over 128
+# 45 MHz: the top of the highest band over 128 (5.60 GHz at ff in bench osc), with margin
 set fb4_period 22.2
 
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -38,14 +38,14 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 0433093 on
-2026-12-23 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 4b518fe on
+2026-12-24 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
-fs) and the mismatch samples the row runs at. The verdicts were SIGNOFF PASS for signoff/cp.toml and
-SIGNOFF OPEN for signoff/pll.toml, where the four rows without a value are those of the logic's flow
-and the C bring-up, not built yet and on signoff/pending. Every operating point of bench spe converged
-directly or by gmin stepping; at ff some of bench osc's came from ngspice's transient fallback, which
-signoff notes, and the figures there do not depend on the operating point's path to six digits.
+fs) and the mismatch samples the row runs at; the flow's rows are judged once ("tt") over the flow's own
+slow and fast corners, and bench flow prints each (setup worst at slow, hold worst at fast). The
+verdicts were SIGNOFF PASS for signoff/cp.toml and SIGNOFF OPEN for signoff/pll.toml, where the one row
+without a value is the C bring-up's, not built yet and on signoff/pending. Every operating point of
+benches spe and osc converged directly or by gmin stepping (their run logs name no transient fallback).
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
@@ -78,9 +78,9 @@ signoff notes, and the figures there do not depend on the operating point's path
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
 | Where no band can reach 5 GHz, the search ends with its failure flag (1 = yes) | at least 1 | 1 | tt | logic around the model | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | tt | logic (Icarus) | met |
-| Routing and DRC violations of the logic's layout | at most 0 |  |  | logic's layout | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns |  |  | logic's layout | not measured |
+| Routing and DRC violations of the logic's layout | at most 0 | 0 | tt | logic's layout | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 1.0892 ns | tt | logic's layout | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0953 ns | tt | logic's layout | met |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
 | Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.92 ps | fs | schematic, pump extracted | met on the schematic |
 | Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049495 mV | ss | schematic, pump extracted | met on the schematic |
@@ -302,6 +302,14 @@ cells' area and count (fill cells aside), and its own wall and CPU time. The flo
 fails as installed (its deck can't read a resistor of the cells' CDL), and no row asks for the logic's
 LVS, so the routed logic is not compared with its netlist. Nothing the flow writes is committed.
 
+| figure (bench flow, clean-clone CI run of 4b518fe) | slow | fast |
+|---|---|---|
+| setup slack | 1.0892 ns | 3.5404 ns |
+| hold slack | 0.3322 ns | 0.0953 ns |
+
+The router, KLayout's DRC and the antenna check found no violation. The core is 53,814 µm², of which
+the 2,635 cells (taps included, fill cells aside) take 18,898 µm².
+
 ## Behavioural model
 
 The model (model/) is one loop in ngspice. pllcore.va (OpenVAF) holds the oscillator, the pump and the
@@ -367,11 +375,12 @@ time and 481 s of CPU, with bench flow running beside it. It printed these rows:
 | settled_offset | 2.42 ps | at most 100 ps | met |
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1165 s (19 minutes) of wall time on 8 cores and 6785 s of CPU (113
+The run named above took 1140 s (19 minutes) of wall time on 8 cores and 6979 s of CPU (116
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met after
-three recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
-bench loop at five corners on the pump's extraction (415 to 690 s of wall time a corner, two ngspice
-runs at once); every bench run's wall time is printed after the signoff run.
+four recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
+bench loop at five corners on the pump's extraction (414 to 671 s of wall time a corner, two ngspice
+runs at once); bench flow took 458 s of wall time and 388 s of CPU (flow_cpu_s). Every bench run's wall
+time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.

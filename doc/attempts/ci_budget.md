@@ -10,13 +10,31 @@ as .ci/run prints them, so that a 2-core machine of this kind finishes within CI
 | 2 | bench loop's response 1.5 us with device bypass and ref's step as one PWL, its ten-cycle run at 8 ps; bench spe's flops cleared at the operating point, Kvco on the loop's varactor and KLU; benches hold, osc, div, pump and model cut again | clean clone of 76e76d6 | 1295 s | 7732 s (129 core-minutes) |
 | 2 | the same code, with records only changed | clean clone of 17caebe | 1165 s | 6938 s (116 core-minutes) |
 | 3 | bench loop at chgtol 1e-14 and reltol 1e-2 while the PFD is held, its response 1.0 us, KLU in its ten-cycle run; a nodeset from tt's operating point in every oscillator deck (bench osc, and model/measure.py for bench model and bench loop); bench pump's sweeps in 150 mV steps; bench spe saves only what it reads; bench model's pump and PFD decks cut | clean clone of 0433093 | 1165 s | 6785 s (113 core-minutes) |
+| 4 | bench flow added (the logic through the stock flow, 388 s of CPU); the flow at 30 % utilisation, where 40 % took 27 % more CPU in the router; the pll_ctrl harness compiled once by make harness | clean clone of 4b518fe | 1140 s | 6979 s (116 core-minutes) |
 
 Attempts 2 and 3 in detail are in doc/failures.md, the check's CPU, second and third pass. The two runs
 of attempt 2's code differ by 11 % in CPU, so a run's figure moves by about that much with the machine
 and with what runs beside what. Attempt 3 on this machine: a clean clone of 4986178, which also ran the
 pull-in at looser numerics (not kept, doc/failures.md), took 7227 s (120 core-minutes) one run before
 0433093 took 6785 s; the per-bench wall times summed to 6319 s and 5813 s. After three attempts the
-item stays on signoff/pending with its best figure, 113 core-minutes.
+item stays on signoff/pending with its best figure, 113 core-minutes for the check without the flow.
+
+## Attempt 4: the check with the flow
+
+The flow came in with this attempt (design review R-16). In the clean-clone run of 4b518fe the check
+took 6979 s of CPU (116 core-minutes) with bench flow's 388 s in it, so the rest took about 6591 s
+(110 core-minutes) against 6785 s in the run of 0433093 with the same code; the two differ by the
+machine's drift noted above. Bench run wall times summed to 6181 s: bench loop 2551 s (414 to 671 s a
+corner), bench spe 946 s, bench osc 607 s, bench flow 458 s, bench model 475 s, bench div 418 s, bench
+logic 239 s, bench buffer 217 s, bench hold 189 s, bench pump 74 s, bench reset 5 s; the faults took 124 s of wall time.
+
+The flow's own cost was cut by its floorplan only. At 40 % utilisation the router took 148 s of wall time
+and the flow 504 s of CPU, at 30 % 115 s and 366 s, at 25 % 103 s and 342 s (two threads each, trial
+runs of the flow alone, doc/failures.md); 30 % is kept, with 54,000 µm² of core. Its two longest steps
+are the detailed router and the global router's pin access (about 40 s of wall time at every
+utilisation tried). No row, corner or sample was dropped. The item stays on signoff/pending: its
+best figure for the whole check as it now stands is 116 core-minutes (this run), and 113 for the check
+without the flow (attempt 3).
 
 ## Where the CPU goes after attempt 3
 
