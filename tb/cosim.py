@@ -4,7 +4,8 @@ build(name="pll_ctrl") -> path of harness.so
     Compiles harness name of HARNESSES (rtl/*.sv with tb/harness.sv, busmaster.sv, refevents.sv and
     monitor.sv, its defines and its own sources) through ngspice's vlnggen script into
     build/harness/NAME/ (never with -march=native), and records there the key of what it was built from
-    (build_key: every source's text, the defines, vlnggen and Verilator's version). `make harness` runs
+    (build_key: every source's text, the defines, vlnggen and Verilator's version); when the key recorded
+    there is already today's, it compiles nothing. `make harness` runs
     it as `python3 tb/cosim.py build`. A bring-up through DPI gets its own entry in HARNESSES, with
     defines=["BUS_MASTER=its_module"] and its sources in extra_sources: the module, with the ports of
     tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as C++), which
