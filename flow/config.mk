@@ -18,7 +18,7 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# At 40 % the router took 40 % more CPU for a quarter less core (a trial at 25, 30 and 40 %)
+# At 40 % the flow took 38 % more CPU (504 s against 366 s, mostly the router) for a quarter less core
 export CORE_UTILIZATION  = 30
 export PLACE_DENSITY     = 0.45
 export HOLD_SLACK_MARGIN = 0.1

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # Bench flow: pll_ctrl through the stock flow on sky130hd, and the figures of its reports
-#
-#   tclsh flow/flow.tcl                     run the flow in build/flow and print its figures
-#   tclsh flow/flow.tcl --figures REPORTS LOGS   print the figures of reports already written
 
 proc fail {message} {
   puts "flow: $message"
