@@ -11,7 +11,7 @@ VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all loop deps check build rtl lint synth osdi harness draw layout tests signoff pending plots \
-        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight spe-tight spe-edges
+        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight model-tight spe-tight spe-edges
 
 all: loop
 
@@ -104,6 +104,11 @@ plots:
 loop-tight: build
 	LEITCLOCK_NUMERICS=tight $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/loop_tight -j 1
 
+# Bench model with the phase detector's gain measured at half its step bound: the gain must move by
+# less than 1 % (design review, R-17).
+model-tight: build
+	LEITCLOCK_NUMERICS=tight $(SIGNOFF) sim signoff/pll.toml model --corner tt --out build/model_tight -j 1
+
 spe-tight: build
 	$(SIGNOFF) sim signoff/pll.toml spe --corner tt --samples 0 --at tight=1 --out build/spe_tight -j 1
 
@@ -111,7 +116,8 @@ spe-tight: build
 spe-edges: build
 	$(SIGNOFF) sim signoff/pll.toml spe --corner tt --samples 0 --at tedge=30p,150p --out build/spe_edges -j 2
 
-# Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
+# Every bench on the drawn pump and the blocks at the corner crossings, outside CI; results in
+# doc/crossings.md.
 crossings:
 	$(PYTHON) benches/crossings.py
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the corner crossings, outside CI, two simulations at a time.
+"""Every bench that simulates the drawn pump or its blocks at the corner crossings, outside CI, two
+signoff runs at a time.
 
-Usage: python3 benches/crossings.py [BENCH ...]   (default: div pump spe buffer hold osc, osc last)
+Usage: python3 benches/crossings.py [BENCH ...]   (default: loop model spe osc div buffer hold pump,
+the longest first)
 
 signoff's --at sets temperature and supply but not the kit's res/cap corner, so the passive crossings
 are corners of their own. Each crossing gets a configuration in build/crossings/ that includes
@@ -24,7 +26,7 @@ CROSSINGS = {
     "ss_rc_low": ("ss_rc_low", [], "ss devices, res and cap low, 125 C, 1.71 V"),
     "ff_rc_high": ("ff_rc_high", [], "ff devices, res and cap high, -40 C, 1.89 V"),
 }
-BENCHES = ["div", "pump", "spe", "buffer", "hold", "osc"]
+BENCHES = ["loop", "model", "spe", "osc", "div", "buffer", "hold", "pump"]
 
 EXTRA_CORNERS = {
     "ss_rc_low": '[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\nvdd = 1.71\ntemp = 125\nres = "low"\ncap = "low"\n',
@@ -84,7 +86,7 @@ def main(argv):
                 job = jobs.pop(0)
             run_one(*job, lock, failures)
 
-    # two simulations at a time
+    # two signoff runs at a time
     workers = [threading.Thread(target=worker) for _ in range(2)]
     for w in workers:
         w.start()

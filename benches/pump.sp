@@ -28,9 +28,9 @@ Xcp vdd 0 en iref up upb dn dnb vctrl cp
 XMt tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=65
 Vtail vddt 0 {vdd}
 Rt vddt tail 1
-* a probe of the loop filter's poly (res_high_po w=1 l=32, about 10.7 kohm) fed 1 V: Icp*R for DR-4
+* a probe of the loop filter's poly (res_high_po w=1 l=28.8, the filter's 9.6 kohm in half its width) fed 1 V: Icp*R for DR-4
 Vrp rp 0 1
-XRp rp 0 0 sky130_fd_pr__res_high_po w=1 l=32
+XRp rp 0 0 sky130_fd_pr__res_high_po w=1 l=28.8
 
 * Direct Newton never converged at a sweep point here, and ngspice tried it first each time. Skipping
 * it took 26 % off the bench at tt with every figure the same to six digits.

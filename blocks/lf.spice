@@ -3,9 +3,9 @@
 * The block has no vdd port, so the switch pfets' n-well nw is taken from whichever of preset and
 * presetb is high. MIM top plates (c0) sit on the signal, bottom plates on vss.
 .subckt lf vctrl vss preset presetb vpre
-XR vctrl n1 vss sky130_fd_pr__res_high_po w=2 l=64.7   ; R 10.7 kohm with its heads; the bias cell's poly, so Icp*R tracks
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=24.85 m=20 mult=20   ; C1 30 pF: 20 units of 30 x 25 um drawn
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=19.85 m=2 mult=2   ; C2 2.0 pF, C1/C2 = 15
+XR vctrl n1 vss sky130_fd_pr__res_high_po w=2 l=58.2   ; R 9.6 kohm with its heads: 0.9 of the plan's, for the PFD's 1.15 Icp of gain; the bias cell's poly, so Icp*R tracks
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=24.85 m=22 mult=22   ; C1 33 pF: 22 units of 30 x 25 um drawn, R*C1 (the zero) as planned
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=21.85 m=2 mult=2   ; C2 2.2 pF, C1/C2 = 15
 
 * n-well of the switch pfets
 XW1 nw presetb preset nw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; preset high: nw = preset

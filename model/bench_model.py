@@ -51,11 +51,12 @@ def nearest_band(params, target=pllmodel.F_TARGET):
 
 
 # ---- open loop ----------------------------------------------------------------------------------------
-def open_loop_deck(params, kvco, osdi):
+def open_loop_deck(params, kvco, osdi, kpd):
     """.ac of the loop opened at the PFD: phase error in (rad), half a reference period of delay for the
-    PFD's sampling, the pump's mean current Icp/(2*pi) a rad into the model's filter module, and the
-    oscillator's excess phase 2*pi*Kvco/(N*s) out."""
-    icp = (params["iup"] + params["idn"]) / 2
+    PFD's sampling, the phase detector's gain kpd/(2*pi) a rad (kpd: the measured charge a cycle per
+    unit of skew, in A) into the model's filter module, and the oscillator's excess phase
+    2*pi*Kvco/(N*s) out."""
+    icp = kpd
     vdd = params["vdd"]
     load = "".join(f"pre_osdi {p}\n" for p in osdi)
     return f"""
@@ -118,9 +119,11 @@ def worst_band(results):
     return pm, lo, hi
 
 
-def open_loop(params, band, kvco, osdi):
+def open_loop(params, band, vctrl, kvco, osdi):
+    """(unity-gain frequency, phase margin) of band, with the phase detector's gain at its lock point."""
     folder = os.path.join(runner.env("SIGNOFF_DIR"), f"ol_b{band}")
-    pllmodel.run(folder, open_loop_deck(params, kvco, osdi), ["openloop.txt"])
+    kpd = float(pllmodel.pd_gain(params, vctrl))
+    pllmodel.run(folder, open_loop_deck(params, kvco, osdi, kpd), ["openloop.txt"])
     data = np.loadtxt(os.path.join(folder, "openloop.txt"), ndmin=2)
     return loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
@@ -265,6 +268,17 @@ def main():
     print(f"reset_ps = {params['reset'] * 1e12:.1f}")
     print(f"reset_up_ps = {params['reset_up'] * 1e12:.1f}")
     print(f"reset_dn_ps = {params['reset_dn'] * 1e12:.1f}")
+    # the phase detector's gain from the transient of pfd and cp (model/measure.py, measure_gain_level)
+    print(f"pd_driver_skew_ps = {params['driver_skew'] * 1e12:.2f}")
+    for v, g, mean, lock, settle in zip(params["kpd_levels"], params["kpd"], params["kpd_mean"],
+                                        params["lock_skew"], params["kpd_settle"]):
+        mv = int(round(v * 1000))
+        print(f"pd_gain_{mv}mv_ua = {g * 1e6:.2f}")
+        print(f"pd_gain_{mv}mv_ratio = {g / icp:.4f}")
+        print(f"pd_gain_{mv}mv_mean_ua = {mean * 1e6:.2f}")
+        print(f"pd_lock_skew_{mv}mv_ps = {lock * 1e12:.2f}")
+        print(f"pd_settle_{mv}mv_ps = {settle * 1e12:.4f}")
+    print(f"pd_fine_ps = {measure.GAIN_FINE * 1e12:g}")
     for key in ("vpre00", "vpre01", "vpre10"):
         print(f"{key}_v = {params[key]:.4f}")
     holding = pllmodel.holding_bands(params)
@@ -284,11 +298,13 @@ def main():
     import budget
     osdi = pllmodel.compile_osdi()
     with ThreadPoolExecutor(measure.PARALLEL) as pool:
-        jobs = {b: pool.submit(open_loop, params, b, k, osdi) for b, (v, k) in holding.items()}
+        jobs = {b: pool.submit(open_loop, params, b, v, k, osdi) for b, (v, k) in holding.items()}
         results = {b: job.result() for b, job in jobs.items()}
     bw_diff = pm_diff = 0.0
     for band, (fc, pm) in sorted(results.items()):
-        fc_cf, pm_cf = budget.loop_closed_form(icp, params["r"], params["c1"], params["c2"],
+        kpd = float(pllmodel.pd_gain(params, holding[band][0]))
+        print(f"band{band}_pd_gain_ua = {kpd * 1e6:.2f}")
+        fc_cf, pm_cf = budget.loop_closed_form(kpd, params["r"], params["c1"], params["c2"],
                                                holding[band][1], params["n"], params["fref"])
         bw_diff = max(bw_diff, abs(fc / fc_cf - 1) * 100)
         pm_diff = max(pm_diff, abs(pm - pm_cf))

@@ -513,7 +513,9 @@ class Budget:
 def loop_values(params, band=None):
     """The budget's values from the model's parameter set (model/pllmodel.py) at one band.
 
-    Without a band, the band that holds 5.0 GHz nearest the 0.85 V preset is taken.
+    Without a band, the band that holds 5.0 GHz nearest the 0.85 V preset is taken. icp_a is the phase
+    detector's gain at the band's lock point (pllmodel.pd_gain: the measured charge a cycle per unit of
+    skew, or the DC current where none was measured), icp_dc_a the pump's DC current.
     """
     try:
         pllmodel.check_params(params)
@@ -528,7 +530,8 @@ def loop_values(params, band=None):
         raise BudgetError(f"band {band} does not hold 5.0 GHz inside the control range")
     vctrl, kvco = holding[band]
     return {
-        "icp_a": (params["iup"] + params["idn"]) / 2, "r_ohm": params["r"], "c1_f": params["c1"],
+        "icp_a": float(pllmodel.pd_gain(params, vctrl)), "icp_dc_a": (params["iup"] + params["idn"]) / 2,
+        "r_ohm": params["r"], "c1_f": params["c1"],
         "c2_f": params["c2"], "kvco_hz_per_v": kvco, "n": int(params["n"]), "fref_hz": params["fref"],
         "band": int(band), "vctrl_v": float(vctrl), "vdd_v": params["vdd"], "reset_s": params["reset"],
         "temp_c": float(params.get("temp", 27.0)),

@@ -268,9 +268,10 @@ def run_settling(band, coef, vdd, so_path):
     return fig
 
 
-def model_step(band, freqs, vdd):
+def model_step(band, freqs, vdd, v_lock):
     """The model on this corner's pump, filter and PFD with the band's measured curve makes the same
-    reference step: (time after the step, response from its own settled offset, wall)."""
+    reference step: (time after the step, response from its own settled offset, wall). The phase
+    detector's gain is measured at the lock point v_lock only, so it is constant in this run."""
     import measure
     import pllmodel
 
@@ -280,6 +281,7 @@ def model_step(band, freqs, vdd):
     params.update(pump)
     params.update(measure.measure_filter(vdd, pump["vpre00"]))
     params.update(measure.measure_pfd(vdd))
+    params.update(measure.measure_gain(vdd, (pump["iup"] + pump["idn"]) / 2, levels=[v_lock]))
     params["vctrl_levels"] = list(LEVELS)
     # Only the picked band is measured here; the run holds its code, so the other rows are never read.
     params["f_bands"] = [list(freqs)] * 16
@@ -290,7 +292,7 @@ def model_step(band, freqs, vdd):
                                      edge_ps=num["edge_ps"], max_step_ps=num["model_step_ps"])
     t_swap = (np.floor(MODEL_STEP_US * 1e-6 / PERIOD) + 0.75) * PERIOD + PERIOD / 2
     t_resp, resp, _ = phase.step_response(tr, err, t_swap, RESPONSE_US * 1e-6, tail_us=OFFSET_US)
-    return t_resp, resp, time.monotonic() - started
+    return t_resp, resp, time.monotonic() - started, params["kpd"][0], params["kpd"][0] / ((pump["iup"] + pump["idn"]) / 2)
 
 
 # ---- ten reference cycles on transistors alone ---------------------------------------------------------
@@ -422,7 +424,7 @@ def ten_cycles(band, v_lock, kvco, vdd):
 
 
 def ten_and_model(band, freqs, v_lock, kvco, vdd):
-    return ten_cycles(band, v_lock, kvco, vdd), model_step(band, freqs, vdd)
+    return ten_cycles(band, v_lock, kvco, vdd), model_step(band, freqs, vdd, v_lock)
 
 
 def write_responses(t_a, resp_a, t_b, resp_b):
@@ -495,7 +497,7 @@ def main():
     # the step, transistors against the model
     t_resp, resp, offset = phase.step_response(fig["tr"], fig["err"], fig["t_swap"], RESPONSE_US * 1e-6,
                                                tail_us=OFFSET_US)
-    t_model, resp_model, model_wall = model
+    t_model, resp_model, model_wall, model_gain, model_ratio = model
     print(f"step_offset_ps = {offset * 1e12:.2f}")
     print(f"step_first_ps = {resp[0] * 1e12:.1f}")
     print(f"step_peak_ps = {resp[np.argmax(np.abs(resp))] * 1e12:.1f}")
@@ -503,6 +505,8 @@ def main():
     print(f"model_step_first_ps = {resp_model[0] * 1e12:.1f}")
     print(f"model_step_peak_ps = {resp_model[np.argmax(np.abs(resp_model))] * 1e12:.1f}")
     print(f"model_step_wall_s = {model_wall:.1f}")
+    print(f"model_pd_gain_ua = {model_gain * 1e6:.2f}")
+    print(f"model_pd_gain_ratio = {model_ratio:.4f}")
     for name, r in (("settling run", resp), ("model", resp_model)):
         if abs(r[0] + STEP_PS * 1e-12) > 0.5 * STEP_PS * 1e-12:
             raise SimFailed(f"{name}: the first error after the step is {r[0] * 1e12:.1f} ps, not about -{STEP_PS:g} ps")

@@ -377,6 +377,198 @@ def measure_pfd(vdd):
     return {"reset_up": wu, "reset_dn": wd, "reset": (wu + wd) / 2}
 
 
+# ---- phase detector's gain: charge a cycle against skew ----------------------------------------------
+# Near lock the PFD and the pump deliver more charge per picosecond of skew than their DC current (design
+# review R-17): the pump's switched nodes add charge at each pulse's edges. The loop's gain is the slope,
+# at its zero crossing, of the charge of a settled reference cycle against fb's skew behind ref.
+GAIN_LEVELS = (0.4, 0.85, 1.3)
+GAIN_SKEWS_PS = tuple(range(-30, 35, 5))   # fb behind ref at the PFD; the lock skews lie within +-15
+GAIN_FIRST = 6             # cycles of the first skew, from the operating point
+GAIN_CYCLES = 3            # cycles of every further skew, 5 ps from the one before
+# step bound where the PFD and the pump switch; LEITCLOCK_NUMERICS=tight (make model-tight) halves it:
+# at tt the gain moved by 0.2 to 0.3 % (doc/attempts/loop_bandwidth.md)
+GAIN_FINE = 2e-12 if os.environ.get("LEITCLOCK_NUMERICS") == "tight" else 4e-12
+GAIN_FIT_PS = 20.0         # the slope is fitted over this far either side of the zero crossing
+GAIN_T0 = 1e-9             # ref's first mid-rise at its source
+GAIN_EDGE = 30e-12         # source edges, 0 to 100 %
+GAIN_HOLD = 2e-9           # hold falls here; the PFD lets go on ref's next falling edge
+
+
+def gain_plan(skews, first=GAIN_FIRST, cycles=GAIN_CYCLES):
+    """fb's skew at its source for every reference cycle from the first (index 0), and for each skew the
+    index of its last cycle. Cycle 0 runs while hold is high and cycle 1 is the first the PFD sees."""
+    per_cycle = [skews[0]]
+    last = []
+    for n, skew in enumerate(skews):
+        per_cycle += [skew] * (first if n == 0 else cycles)
+        last.append(len(per_cycle) - 1)
+    return per_cycle, last
+
+
+def gain_deck(vdd, level, per_cycle, fine=GAIN_FINE, held=False):
+    """pfd and cp with the bias cell, vctrl held at level, ref and fb from the sources through 50 ohm and
+    bench spe's drivers; fb's source edge lies per_cycle[k] (s) behind ref's in cycle k. With held, hold
+    stays high throughout (the drivers' own skew)."""
+    period = 1 / FREF
+    t_stop = GAIN_T0 + len(per_cycle) * period - 0.5e-9
+    e = GAIN_EDGE
+    points = ["0 0"]
+    for k, skew in enumerate(per_cycle):
+        mid = GAIN_T0 + k * period + skew
+        points += [f"{mid - e / 2:.6e} 0", f"{mid + e / 2:.6e} {vdd}",
+                   f"{mid + period / 2 - e / 2:.6e} {vdd}", f"{mid + period / 2 + e / 2:.6e} 0"]
+    fb_pwl = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+    load = "".join(f"pre_osdi {path}\n" for path in pllmodel.compile_osdi(modules=("edgestep",)))
+    hold = f"Vhold hold 0 {vdd}" if held else \
+        f"Vhold hold 0 pwl(0 {vdd} {GAIN_HOLD} {vdd} {GAIN_HOLD + 0.1e-9} 0)"
+    return f"""
+.control
+{load}.endc
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{hold}
+Xbias vdd 0 en 0 0 iref vbn vpre bias
+* ref and fb: {e * 1e12:g} ps edges through 50 ohm, ref into the reference input buffer, fb into div8's
+* output stage, as in bench spe; fb's source edges are placed one by one
+Vrs rs 0 pulse(0 {vdd} {GAIN_T0 - e / 2:.6e} {e} {e} {period / 2 - e:.6e} {period:.9e})
+Rrs rs refin 50
+Xrefdrv vdd 0 refin ref refdrv
+Vfs fs 0 pwl(
++ {fb_pwl})
+Rfs fs fbin 50
+Xfbdrv vdd 0 fbin fb fbdrv
+Xpfd vdd 0 hold ref fb up upb dn dnb pfd
+Xcp vdd 0 en iref up upb dn dnb vctrl cp
+* vctrl held; i(Vctl) is the pump's current into vctrl
+Vctl vctrl 0 {level}
+* the step bound: {fine * 1e12:g} ps from 0.2 ns before each ref source edge to 1 ns after it, where the
+* drivers, the PFD and the pump's switches move (off about 0.65 ns after ref's source edge at tt)
+Nstep 0 gainstep
+.model gainstep edgestep period={period:.9e} first={GAIN_T0:.3e} pre=0.2e-9 span=1.0e-9 fine={fine:.3e} coarse=200e-12
+.tran 2p {t_stop:.6e} 0 200p
+.control
+run
+wrdata gain.txt i(Vctl) v(ref) v(fb)
+.endc
+"""
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def cycle_charges(t, i, ref, fb, vdd, count):
+    """(charge, skew) of reference cycles 0..count-1: the charge into vctrl from 0.5 ns before ref's source
+    edge of the cycle to 0.5 ns before the next, and fb's rising edge less ref's at the PFD's inputs
+    (nan where an edge is missing from the cycle)."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    if len(t) < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(i)):
+        raise ValueError("pfd gain: the run's time is not rising or its current not finite")
+    period = 1 / FREF
+    tr, tf = rising_edges(t, ref, vdd / 2), rising_edges(t, fb, vdd / 2)
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    charge, skew = np.full(count, np.nan), np.full(count, np.nan)
+    for k in range(count):
+        a = GAIN_T0 + k * period - 0.5e-9
+        b = a + period
+        if b > t[-1] * (1 + 1e-9):
+            raise ValueError(f"pfd gain: the run ends at {t[-1] * 1e9:.2f} ns, inside cycle {k}")
+        charge[k] = np.interp(b, t, cum) - np.interp(a, t, cum)
+        r = tr[(tr > a) & (tr < b)]
+        f = tf[(tf > a) & (tf < b)]
+        if len(r) == 1 and len(f) == 1:
+            skew[k] = f[0] - r[0]
+    return charge, skew
+
+
+def gain_figures(skew, charge, icp, half=GAIN_FIT_PS * 1e-12):
+    """Lock skew (s), the slope of charge against skew there (A) and the mean slope over the fit (A).
+
+    skew and charge are each settled cycle's, rising in skew. The zero crossing is first found between
+    neighbours; a quadratic through the points within `half` of it then places the crossing and gives
+    the slope at it. At least five points must lie in the fit, and the charge must rise through zero
+    once.
+    """
+    s, q = np.asarray(skew, dtype=float), np.asarray(charge, dtype=float)
+    if len(s) != len(q) or len(s) < 5 or not (np.all(np.isfinite(s)) and np.all(np.isfinite(q))):
+        raise ValueError("pfd gain: the charges and skews are missing or not finite")
+    if np.any(np.diff(s) <= 0):
+        raise ValueError("pfd gain: the skews do not rise")
+    cross = np.nonzero((q[:-1] < 0) & (q[1:] >= 0))[0]
+    if len(cross) != 1 or np.any((q[:-1] >= 0) & (q[1:] < 0)):
+        raise ValueError("pfd gain: the charge does not rise through zero once over the skews")
+    k = cross[0]
+    s0 = s[k] - q[k] * (s[k + 1] - s[k]) / (q[k + 1] - q[k])
+    near = np.abs(s - s0) <= half * (1 + 1e-9)
+    if near.sum() < 5:
+        raise ValueError(f"pfd gain: {near.sum()} points within {half * 1e12:g} ps of the lock skew, "
+                         "fewer than five")
+    x = (s[near] - s0) / half
+    c2, c1, c0 = np.polyfit(x, q[near], 2)
+    roots = [r.real for r in np.roots([c2, c1, c0]) if abs(r.imag) < 1e-12 and abs(r.real) <= 1] \
+        if c2 != 0 else [-c0 / c1]
+    if not roots:
+        raise ValueError("pfd gain: the fitted charge has no zero inside the fit")
+    x0 = min(roots, key=abs)
+    gain = (c1 + 2 * c2 * x0) / half
+    mean = float(np.polyfit(s[near], q[near], 1)[0])
+    if not (0.3 * icp < gain < 5 * icp):
+        raise ValueError(f"pfd gain: {gain * 1e6:.1f} uA against a DC current of {icp * 1e6:.1f} uA")
+    return float(s0 + x0 * half), float(gain), mean
+
+
+def driver_skew(vdd, fine=GAIN_FINE, name="m_gain_drivers"):
+    """fb's rising edge less ref's at the PFD's inputs with both sources' edges aligned (s): the drivers'
+    own skew, from three cycles with the PFD held."""
+    folder, _, _ = runner.run_deck(name, gain_deck(vdd, 0.85, [0.0] * 3, fine=fine, held=True), ["gain.txt"])
+    t, (i, ref, fb) = read_columns(os.path.join(folder, "gain.txt"), 3)
+    _, skew = cycle_charges(t, i, ref, fb, vdd, 3)
+    if not np.all(np.isfinite(skew[1:])):
+        raise ValueError("pfd gain: ref or fb has no rising edge at the PFD with the PFD held")
+    return float(np.mean(skew[1:]))
+
+
+def measure_gain_level(vdd, level, icp, offset, fine=GAIN_FINE, name=None):
+    """{lock_skew, gain, mean_gain, settle} at one held vctrl. fb's source skews are GAIN_SKEWS_PS less
+    the drivers' own skew offset (s), so that the skews at the PFD's inputs step through about
+    GAIN_SKEWS_PS; settle is the largest change of a skew's last cycle from the one before, over the
+    slope, in s."""
+    skews = [s * 1e-12 - offset for s in GAIN_SKEWS_PS]
+    per_cycle, last = gain_plan(skews)
+    name = name or f"m_gain_{int(round(level * 1000))}mv"
+    folder, _, _ = runner.run_deck(name, gain_deck(vdd, level, per_cycle, fine=fine), ["gain.txt"])
+    t, (i, ref, fb) = read_columns(os.path.join(folder, "gain.txt"), 3)
+    charge, skew = cycle_charges(t, i, ref, fb, vdd, len(per_cycle))
+    q_last, s_last = charge[last], skew[last]
+    lock, gain, mean = gain_figures(s_last, q_last, icp)
+    settle = float(np.max(np.abs(q_last - charge[[k - 1 for k in last]])) / gain)
+    return {"lock_skew": lock, "gain": gain, "mean_gain": mean, "settle": settle}
+
+
+def gain_params(runs, levels, offset):
+    """The parameter set's gain entries from measure_gain_level's results at levels."""
+    return {"kpd_levels": list(levels), "kpd": [r["gain"] for r in runs],
+            "kpd_mean": [r["mean_gain"] for r in runs], "lock_skew": [r["lock_skew"] for r in runs],
+            "kpd_settle": [r["settle"] for r in runs], "driver_skew": offset}
+
+
+def measure_gain(vdd, icp, levels=GAIN_LEVELS, pool=None, fine=GAIN_FINE, prefix="m_gain"):
+    """The phase detector's gain at levels: {"kpd_levels", "kpd", "kpd_mean", "lock_skew", "kpd_settle",
+    "driver_skew"}, lists in the order of the levels (s and A). The levels run in pool when given."""
+    offset = driver_skew(vdd, fine, f"{prefix}_drivers")
+
+    def one(level):
+        return measure_gain_level(vdd, level, icp, offset, fine, f"{prefix}_{int(round(level * 1000))}mv")
+    if pool is None:
+        runs = [one(v) for v in levels]
+    else:
+        runs = [job.result() for job in [pool.submit(one, v) for v in levels]]
+    return gain_params(runs, levels, offset)
+
+
 # ---- oscillator: every band's tuning curve ----------------------------------------------------------
 OSC_STOP = 2.6e-9          # six cycles from 1.2 ns at the slowest band's 0.4 V point and some
 
@@ -598,7 +790,8 @@ def search_edge(pool, vdd, side, level, reaches, floors, name):
 def measure_all(vdd, corner="", temp=None, target=pllmodel.F_TARGET, margin=COMPLETE_MARGIN):
     """Every block's parameters at this corner.
 
-    Tuning curves: every band is measured at 0.85 V, which the search's steps at the preset read. The
+    The phase detector's gain is measured at GAIN_LEVELS (measure_gain_level). Tuning curves: every band
+    is measured at 0.85 V, which the search's steps at the preset read. The
     bands below target there are measured at 1.3 V from the fastest down until one falls short by more
     than margin, and the others at 0.4 V from the slowest up in the same way: the curves rise with
     vctrl and fall with the code, so this finds every band that holds target in the control range
@@ -612,6 +805,7 @@ def measure_all(vdd, corner="", temp=None, target=pllmodel.F_TARGET, margin=COMP
                     for k, part in enumerate(groups(list(range(16)), PARALLEL))]
         pump = pool.submit(measure_pump, vdd)
         pfd = pool.submit(measure_pfd, vdd)
+        drivers = pool.submit(driver_skew, vdd)
         mid = {}
         for run in mid_runs:
             mid.update({b: f[0] for b, f in run.result().items()})
@@ -647,10 +841,13 @@ def measure_all(vdd, corner="", temp=None, target=pllmodel.F_TARGET, margin=COMP
 
         pump = pump.result()
         lf = pool.submit(measure_filter, vdd, pump["vpre00"])
+        icp, offset = (pump["iup"] + pump["idn"]) / 2, drivers.result()
+        gains = [pool.submit(measure_gain_level, vdd, v, icp, offset) for v in GAIN_LEVELS]
         params = {"corner": corner, "vdd": vdd, "temp": temp, "fref": FREF, "n": N}
         params.update(pump)
         params.update(lf.result())
         params.update(pfd.result())
+        params.update(gain_params([g.result() for g in gains], GAIN_LEVELS, offset))
         params["vctrl_levels"] = LEVELS
         for key, run in fill_runs:
             for b, f in run.result().items():

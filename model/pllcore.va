@@ -46,6 +46,14 @@ module pllcore(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near, up, dn, preset, pr
   parameter real vmin = 0.3;
   parameter real vmax = 1.5;
   parameter real vedge = 0.02;
+  // phase detector's gain: near lock the PFD and pump deliver g = g0 + g1*x + g2*x^2 (x = vctrl - vmid,
+  // held at its value at glo or ghi outside them) times the DC current per unit of skew, measured from
+  // a transient of pfd and cp; both sources are scaled by it
+  parameter real g0 = 1;
+  parameter real g1 = 0;
+  parameter real g2 = 0;
+  parameter real glo = 0.85;
+  parameter real ghi = 0.85;
 
   // filter: R in series with C1, C2 across, and the band search's preset switch
   parameter real r = 10.7e3;
@@ -60,7 +68,7 @@ module pllcore(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near, up, dn, preset, pr
 
   integer band;
   real f0, k1, k2, k3, x, xc, f, on, theta, psi, w;
-  real room_up, room_dn;
+  real room_up, room_dn, xg, g;
   real closed, s0, s1, vpre;
 
   analog begin
@@ -110,8 +118,10 @@ module pllcore(vdd, vctrl, en, b0, b1, b2, b3, phi, fb, near, up, dn, preset, pr
     // alone would move vctrl there by volts against the filter's 1 Tohm.
     room_up = 0.5*(1 + tanh((vmax - V(vctrl))/vedge));
     room_dn = 0.5*(1 + tanh((V(vctrl) - vmin)/vedge));
+    xg = min(max(V(vctrl), glo), ghi) - vmid;
+    g = g0 + g1*xg + g2*xg*xg;
     if ($abstime > 0)
-      I(vctrl) <+ -on*(iup*V(up)*room_up - idn*V(dn)*room_dn) + ileak*room_dn;
+      I(vctrl) <+ -on*g*(iup*V(up)*room_up - idn*V(dn)*room_dn) + ileak*room_dn;
 
     // filter; the preset switch is an nfet on preset and a pfet on presetb in parallel, ron with both on
     closed = 0.25*(1 + tanh((V(preset) - V(vdd)/2)/0.02)) + 0.25*(1 - tanh((V(presetb) - V(vdd)/2)/0.02));

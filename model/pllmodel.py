@@ -34,6 +34,12 @@ def check_params(params):
         reset                              the PFD's reset pulse in s (up and dn width at aligned edges)
         vctrl_levels                       the control voltages at which the curves were measured
         f_bands                            16 lists of frequencies in Hz, band code 0..15 at those levels
+
+    and, where measured (model/measure.py's measure_gain), the phase detector's gain:
+
+        kpd_levels, kpd                    vctrl in V and the slope of the PFD and pump's charge a cycle
+                                           against skew there in A (1 to 3 levels); without them the
+                                           gain is the DC current (iup + idn)/2
     """
     missing = [k for k in REQUIRED if k not in params]
     if missing:
@@ -53,7 +59,40 @@ def check_params(params):
         raise ValueError("model parameters: vctrl_levels must be at least 4 rising voltages")
     if bands.shape != (16, len(levels)) or not np.all(np.isfinite(bands)) or np.any(bands <= 0):
         raise ValueError(f"model parameters: f_bands must be 16 rows of {len(levels)} positive frequencies")
+    if ("kpd" in params) != ("kpd_levels" in params):
+        raise ValueError("model parameters: kpd and kpd_levels come together")
+    if "kpd" in params:
+        gv = np.asarray(params["kpd_levels"], dtype=float)
+        g = np.asarray(params["kpd"], dtype=float)
+        if gv.ndim != 1 or g.shape != gv.shape or not 1 <= len(gv) <= 3 or np.any(np.diff(gv) <= 0):
+            raise ValueError("model parameters: kpd must give 1 to 3 gains at rising kpd_levels")
+        if not (np.all(np.isfinite(g)) and np.all(np.isfinite(gv))) or np.any(g <= 0):
+            raise ValueError("model parameters: kpd must be positive and finite")
     return params
+
+
+def gain_coefficients(params):
+    """(g0, g1, g2): the phase detector's gain over the DC current, g0 + g1*x + g2*x^2 in x = vctrl - VMID,
+    through the measured gains (a constant through one, a line through two, a parabola through three);
+    (1, 0, 0) when no gain was measured. pllcore.va holds it at the end levels outside them."""
+    if "kpd" not in params:
+        return 1.0, 0.0, 0.0
+    icp = (params["iup"] + params["idn"]) / 2
+    x = np.asarray(params["kpd_levels"], dtype=float) - VMID
+    ratio = np.asarray(params["kpd"], dtype=float) / icp
+    c = np.polyfit(x, ratio, len(x) - 1)[::-1]
+    c = list(c) + [0.0] * (3 - len(c))
+    return float(c[0]), float(c[1]), float(c[2])
+
+
+def pd_gain(params, v):
+    """The phase detector's gain in A at vctrl v: the measured gain, as pllcore.va evaluates it."""
+    g0, g1, g2 = gain_coefficients(params)
+    if "kpd" in params:
+        lv = params["kpd_levels"]
+        v = np.clip(v, lv[0], lv[-1])
+    x = np.asarray(v, dtype=float) - VMID
+    return (params["iup"] + params["idn"]) / 2 * (g0 + g1 * x + g2 * x * x)
 
 
 def load_params(path):
@@ -176,6 +215,8 @@ def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0, digital_clocks=F
     load = "".join(f"pre_osdi {path}\n" for path in compile_osdi(osdi_dir))
     curves = " ".join(f"f0_{b}={c[0]:.9e} k1_{b}={c[1]:.6e} k2_{b}={c[2]:.6e} k3_{b}={c[3]:.6e}"
                       for b, c in enumerate(coefs))
+    g0, g1, g2 = gain_coefficients(p)
+    glo, ghi = (p["kpd_levels"][0], p["kpd_levels"][-1]) if "kpd" in p else (VMID, VMID)
     # XSPICE defaults every delay to 1 ns: each is given. The reset pulse at aligned edges is the
     # flip-flop's clock delay, the AND's delay, the OR's delay and the reset delay (1 ps each but the AND).
     d = 1e-12
@@ -193,12 +234,13 @@ def subckt(params, name="pllmodel", osdi_dir=None, edge_ps=2.0, digital_clocks=F
 {load}.endc
 
 .subckt {name} vdd ref hold preset presetb psel0 psel1 en b0 b1 b2 b3 fb fb4 clk vctrl
-* oscillator and divider (excess phase on node phi, in rad), pump clamped to its output range, and
-* filter with the preset switch
+* oscillator and divider (excess phase on node phi, in rad), pump clamped to its output range with
+* the measured phase detector's gain, and filter with the preset switch
 Ncore vdd vctrl en b0 b1 b2 b3 phi fb near upa dna preset presetb psel0 psel1 c1top {name}_core
 .model {name}_core pllcore fref={p['fref']:.9e} n={p['n']} phi0={p.get('phi0', 0.0)} vmid={VMID}
 + vlo={levels[0]} vhi={levels[-1]} before={window_ps * 1e-12:.4e} {curves}
 + iup={p['iup']:.6e} idn={p['idn']:.6e} ileak={p['ileak']:.6e} vmin={p['vmin']:.4f} vmax={p['vmax']:.4f}
++ g0={g0:.6e} g1={g1:.6e} g2={g2:.6e} glo={glo:.4f} ghi={ghi:.4f}
 + r={p['r']:.6e} c1={p['c1']:.6e} c2={p['c2']:.6e} ron={p['ron']:.6e}
 + vpre00={p['vpre00']:.4f} vpre01={p['vpre01']:.4f} vpre10={p['vpre10']:.4f} vstart={p.get('vstart', VMID):.4f}
 

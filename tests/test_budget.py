@@ -288,6 +288,15 @@ def test_band_nearest_the_preset_in_either_order():
     assert p["kvco_hz_per_v"] == pytest.approx(200e6, rel=1e-3)
 
 
+def test_loop_values_take_the_gain_at_the_lock_point():
+    params = model_params({5: 0.5, 6: 1.2})
+    params.update(kpd_levels=[0.4, 0.85, 1.3], kpd=[240e-6, 230e-6, 210e-6])
+    low, high = budget.loop_values(params, band=5), budget.loop_values(params, band=6)
+    assert low["icp_dc_a"] == pytest.approx(200e-6)
+    assert low["icp_a"] > high["icp_a"]
+    assert 230e-6 < low["icp_a"] < 240e-6 and 210e-6 < high["icp_a"] < 230e-6
+
+
 def test_bad_parameters_fail():
     params = model_params({6: 0.85})
     del params["reset"]

@@ -134,6 +134,57 @@ def test_case_file_is_a_parameter_set():
     assert len(pllmodel.holding_bands(p)) >= 2
 
 
+def test_case_file_carries_the_measured_gain():
+    p = pllmodel.load_params(os.path.join(ROOT, "tests", "cases", "model_tt.json"))
+    assert p["kpd_levels"] == [0.4, 0.85, 1.3]
+    icp = (p["iup"] + p["idn"]) / 2
+    assert all(1.0 < g / icp < 1.5 for g in p["kpd"])
+
+
+def with_gain(levels=(0.4, 0.85, 1.3), gains=(230e-6, 226e-6, 216e-6)):
+    p = params()
+    p.update(iup=196e-6, idn=196e-6, kpd_levels=list(levels), kpd=list(gains))
+    return p
+
+
+def test_pd_gain_passes_through_the_measured_points_and_holds_outside():
+    p = with_gain()
+    assert pllmodel.pd_gain(p, np.array([0.4, 0.85, 1.3])) == pytest.approx([230e-6, 226e-6, 216e-6], rel=1e-9)
+    assert pllmodel.pd_gain(p, 0.2) == pytest.approx(230e-6, rel=1e-9)
+    assert pllmodel.pd_gain(p, 1.5) == pytest.approx(216e-6, rel=1e-9)
+    # one level: constant; none: the DC current
+    assert pllmodel.pd_gain(with_gain([0.7], [220e-6]), 1.2) == pytest.approx(220e-6, rel=1e-9)
+    plain = params()
+    assert pllmodel.pd_gain(plain, 0.5) == pytest.approx((plain["iup"] + plain["idn"]) / 2, rel=1e-12)
+    assert pllmodel.gain_coefficients(plain) == (1.0, 0.0, 0.0)
+
+
+def test_subckt_carries_the_gain_to_pllcore():
+    p = with_gain()
+    g0, g1, g2 = pllmodel.gain_coefficients(p)
+    assert g0 == pytest.approx(226 / 196, rel=1e-9)
+    text = pllmodel.subckt(p, osdi_dir=os.path.join(ROOT, "build", "osdi"))
+    assert f"g0={g0:.6e} g1={g1:.6e} g2={g2:.6e} glo=0.4000 ghi=1.3000" in text
+
+
+@pytest.mark.parametrize("change", [{"kpd": [1e-4, 2e-4, 3e-4]}, {"kpd_levels": [0.4, 0.85, 1.3]},
+                                    {"kpd_levels": [0.4, 0.85], "kpd": [1e-4, 1e-4, 1e-4]},
+                                    {"kpd_levels": [0.85, 0.4], "kpd": [1e-4, 1e-4]},
+                                    {"kpd_levels": [0.85], "kpd": [-1e-4]},
+                                    {"kpd_levels": [0.3, 0.6, 0.9, 1.2], "kpd": [1e-4] * 4}])
+def test_bad_gain_entries_fail(change):
+    p = params()
+    p.update(change)
+    with pytest.raises(ValueError):
+        pllmodel.check_params(p)
+
+
+def test_open_loop_deck_uses_the_phase_detectors_gain():
+    p = with_gain()
+    deck = bench_model.open_loop_deck(p, 200e6, [], 226e-6)
+    assert f"Gpd 0 vctrl errd 0 {2 * 226e-6 / (2 * np.pi):.6e}" in deck
+
+
 def cold_figures(close=126e-6, t_end=165e-6, settle_ps=-30.0, lock_after=1.5e-6, band=6, **changes):
     """A judge() result of a cold start: hold falls at close, the phase error decays from 300 ps to
     settle_ps and is inside 20 ps of it lock_after the close."""

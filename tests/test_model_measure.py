@@ -357,3 +357,119 @@ def test_pfd_deck_bounds_the_step_at_every_rising_edge():
     assert ".tran 2p 2.12e-08 0 200p" in deck
     # the PFD is released on ref's fall at 4.2 ns
     assert "pwl(0 1.8 2n 1.8 2.1n 0)" in deck
+
+
+# ---- phase detector's gain ------------------------------------------------------------------------------
+PERIOD = 1 / measure.FREF
+
+
+def gain_run(charges, skews, vdd=1.8, ref_at=0.15e-9, pulse=0.2e-9, drop_fb=None):
+    """A run of len(charges) cycles: ref rises ref_at after each cycle's source edge, fb skews[k] later,
+    and the pump drives charges[k] as a rectangle of width pulse from ref's edge; drop_fb leaves fb's
+    edge out of that cycle."""
+    count = len(charges)
+    t = np.arange(0, measure.GAIN_T0 + count * PERIOD - 0.5e-9 + 1e-13, 1e-12)
+    i = np.zeros_like(t)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for k in range(count):
+        tr = measure.GAIN_T0 + k * PERIOD + ref_at
+        i[(t >= tr) & (t < tr + pulse)] = charges[k] / pulse
+        ref[(t >= tr) & (t < tr + PERIOD / 2)] = vdd
+        if k != drop_fb:
+            tf = tr + skews[k]
+            fb[(t >= tf) & (t < tf + PERIOD / 2)] = vdd
+    return t, i, ref, fb
+
+
+def test_cycle_charges_known_answer():
+    q = [1e-15, -3e-15, 4.5e-15]
+    s = [20e-12, -35e-12, 7e-12]
+    t, i, ref, fb = gain_run(q, s)
+    charge, skew = measure.cycle_charges(t, i, ref, fb, 1.8, 3)
+    # the rectangles sit on the 1 ps grid: the charge within one sample of each
+    assert charge == pytest.approx(q, abs=0.01e-15)
+    # fb behind ref is positive, and a swapped edge turns the sign
+    assert skew == pytest.approx(s, abs=1.1e-12)
+
+
+def test_cycle_charges_missing_edge_and_short_run():
+    q, s = [1e-15] * 3, [10e-12] * 3
+    t, i, ref, fb = gain_run(q, s, drop_fb=1)
+    _, skew = measure.cycle_charges(t, i, ref, fb, 1.8, 3)
+    assert np.isnan(skew[1]) and np.isfinite(skew[0]) and np.isfinite(skew[2])
+    with pytest.raises(ValueError, match="inside cycle 3"):
+        measure.cycle_charges(t, i, ref, fb, 1.8, 4)
+    with pytest.raises(ValueError, match="not rising"):
+        measure.cycle_charges(t[::-1], i, ref, fb, 1.8, 3)
+    garbled = i.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, garbled, ref, fb, 1.8, 3)
+
+
+def test_gain_figures_known_answer():
+    s = np.arange(-30, 35, 5) * 1e-12
+    s0, g, curve = 6.8e-12, 228e-6, 1.5e-6 / 1e-12   # 1.5 uA more slope a ps past the lock skew
+    q = g * (s - s0) + 0.5 * curve * (s - s0) ** 2
+    lock, gain, mean = measure.gain_figures(s, q, 195e-6)
+    assert lock == pytest.approx(s0, abs=0.01e-12)
+    assert gain == pytest.approx(g, rel=1e-6)
+    # the mean slope over the fit lies off the slope at the crossing where the curve bends
+    assert mean != pytest.approx(g, rel=1e-3)
+    # a factor of 2 in the charge is a factor of 2 in the gain, not in the lock skew
+    lock2, gain2, _ = measure.gain_figures(s, 2 * q, 195e-6)
+    assert gain2 == pytest.approx(2 * g, rel=1e-6) and lock2 == pytest.approx(s0, abs=0.01e-12)
+
+
+def test_gain_figures_fits_only_near_the_crossing():
+    s = np.arange(-30, 35, 5) * 1e-12
+    q = 200e-6 * s
+    far = np.abs(s) > 20.5e-12
+    q[far] = 400e-6 * s[far]          # the points past 20 ps do not move the slope at zero
+    lock, gain, _ = measure.gain_figures(s, q, 200e-6)
+    assert gain == pytest.approx(200e-6, rel=1e-6)
+    assert lock == pytest.approx(0, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["falling", "no zero", "few points", "nan", "unordered", "too weak"])
+def test_gain_figures_fails(case):
+    s = np.arange(-30, 35, 5) * 1e-12
+    q = 220e-6 * (s - 2e-12)
+    if case == "falling":
+        q = -q                        # swapped up and dn: the charge falls with skew
+    elif case == "no zero":
+        q = q + 20e-15
+    elif case == "few points":
+        s, q = s[::3], q[::3]
+    elif case == "nan":
+        q[4] = np.nan
+    elif case == "unordered":
+        s = s[::-1]
+    elif case == "too weak":
+        q = q / 10
+    with pytest.raises(ValueError):
+        measure.gain_figures(s, q, 200e-6)
+
+
+def test_gain_plan_counts_the_cycles():
+    per_cycle, last = measure.gain_plan([-5e-12, 0.0, 5e-12], first=6, cycles=3)
+    assert per_cycle == [-5e-12] * 7 + [0.0] * 3 + [5e-12] * 3
+    assert last == [6, 9, 12]
+
+
+def test_gain_deck_places_fb_and_holds_vctrl():
+    per_cycle = [-143e-12, -143e-12, -138e-12]
+    deck = measure.gain_deck(1.8, 0.4, per_cycle)
+    assert "Vctl vctrl 0 0.4" in deck
+    assert "Xcp vdd 0 en iref up upb dn dnb vctrl cp" in deck
+    assert "Xrefdrv vdd 0 refin ref refdrv" in deck and "Xfbdrv vdd 0 fbin fb fbdrv" in deck
+    assert "Rrs rs refin 50" in deck and "Rfs fs fbin 50" in deck
+    assert f"fine={measure.GAIN_FINE:.3e}" in deck
+    # fb's third rising edge: mid-rise 1 ns + 2 periods - 138 ps, 30 ps edges
+    mid = 1e-9 + 2 * PERIOD - 138e-12
+    assert f"{mid - 15e-12:.6e} 0 {mid + 15e-12:.6e} 1.8" in deck
+    # three cycles end 0.5 ns before the fourth source edge
+    assert f".tran 2p {1e-9 + 3 * PERIOD - 0.5e-9:.6e}" in deck
+    assert "pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in deck
+    assert "Vhold hold 0 1.8\n" in measure.gain_deck(1.8, 0.85, per_cycle, held=True)
