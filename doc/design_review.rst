@@ -287,6 +287,18 @@ Review of the drawn pump
        drawing with its LVS, redrawn only when its sources change. make check runs make deps first.
      - ``make`` on a fresh clone of 7948aa2 with python3 a new virtual environment and an empty HOME:
        381 s, bench loop's rows at tt printed (README, Commands). CI.
+   * - R-15
+     - doc/crossings.md reported the pump before it was drawn (35.8 and 55.2 ps of static phase error
+       at the hot, low-supply crossings, called listed), signoff/pending no longer listed it, and no
+       crossing had run on the drawn pump.
+     - moderate
+     - ``make crossings`` runs every bench that simulates the blocks (loop, model, spe, osc, div,
+       buffer, hold, pump) at the four crossings on the pump's extraction, and doc/crossings.md is
+       written from that run. The static phase error now reads 7.8 to 11.2 ps there. At ff_rc_high
+       the varactor's 123 MHz/V leaves the model's bandwidth at 1.224 MHz and bench loop's settling
+       run locking 1.037 µs after the release, too late for its run: not mended, listed on
+       signoff/pending (crossing_ff_rc_high) with its figures.
+     - ``make crossings`` of dd9494f, 2026-12-24 (doc/crossings.md, build/crossings/*.log).
    * - R-16
      - The check cost 140 core-minutes on another machine of this kind and 129 here against 100, and
        the flow and the bring-up add to it.
@@ -296,6 +308,25 @@ Review of the drawn pump
      - Clean-clone CI of 4b518fe: 116 core-minutes with bench flow in it (flow_cpu_s 388 s), against
        113 without the flow in that of 0433093. Not met after four attempts (pending ci_budget,
        doc/attempts/ci_budget.md).
+   * - R-17
+     - Bench model built its loop on the pump's DC current, but near lock pfd and the drawn pump
+       deliver about 15 % more charge per picosecond of skew (197-199 µA DC, 223-237 µA a ps at fs and
+       ss); at fs band 5 would cross near 2.55 MHz against the row's 2.5 MHz.
+     - serious
+     - Bench model measures the phase detector's gain at every corner: a transient of pfd and the
+       pump's extraction with the bias cell and bench spe's drivers, vctrl held at 0.4, 0.85 and
+       1.3 V, the charge of a settled cycle against fb's skew over ±30 ps, the slope at the zero
+       crossing (model/measure.py). The open loop, the closed form, pllcore's pump (both sources
+       scaled by the gain, a parabola in vctrl), the noise budget and bench loop's model step take
+       it. On it the model read 2.523 MHz at fs (row missed), so the filter was scaled: R 9.6 kΩ,
+       C1 33 pF, C2 2.2 pF (doc/attempts/loop_bandwidth.md, attempt 4). The gain comes from the
+       PFD's reset timing about coincident edges, not from the pump's switched nodes
+       (doc/attempts/static_phase_error.md).
+     - Bench model at every corner: gain 1.11-1.17 times the DC current, bandwidth 1.83-2.30 MHz,
+       phase margin at least 57.3° (signoff sim at each corner, 2026-12-24); ``make model-tight``
+       (half the step bound) moved the gain by at most 0.36 %. Unit tests of the reduction in
+       tests/test_model_measure.py (known charge and skew, a factor of 2, a falling charge, too few
+       points, garbled input). Bench loop at tt: model_agreement 6.68 %. CI.
    * - R-18
      - The compiled pll_ctrl harness was a cache in build/harness/KEY/ that benches loop, model and
        logic shared, built by whichever ran first.

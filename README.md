@@ -316,7 +316,8 @@ The model (model/) is one loop in ngspice. pllcore.va (OpenVAF) holds the oscill
 filter. The oscillator integrates only the excess phase, φe = ∫ 2π (f_b(vctrl)/32 − fref) dt, from band
 b's tuning curve measured at that corner, and puts out fb = sin(2π·fref·t + φe). The pump gives ±Icp
 while up or dn is high, with the measured up and down currents and leakage, clamped to the pump's
-measured output range. The filter has the corner's R, C1, C2 and its preset switch (lf.va is the same
+measured output range, and both sources scaled by the phase detector's gain over the DC current
+(design review R-17): g(vctrl), a parabola through the gains measured at 0.4, 0.85 and 1.3 V. The filter has the corner's R, C1, C2 and its preset switch (lf.va is the same
 filter alone, for the open loop's .ac). The three sit in one module because ngspice spends a parallel
 region on every OpenVAF model type at every iteration. The PFD is an XSPICE tristate behind adc_bridge
 with every delay given, held in reset by hold, and fb4 and clk come from XSPICE dividers.
@@ -324,12 +325,26 @@ model/pllmodel.py writes the model's SPICE from a parameter set.
 
 Bench model (model/bench_model.py, through `model/loop.py model`) measures the parameters at its corner
 from the transistor blocks: the pump's currents, mismatch, leakage and range (cp with bias), R, C1, C2
-and the switch resistance (lf), the PFD's reset pulse, and every band's tuning curve (all bands at 0.4,
-0.85 and 1.3 V, the bands that can hold 5 GHz and their neighbours also at 0.625 and 1.075 V). It then
-prints the phase margin and bandwidth of every band that can hold 5 GHz, from an .ac of the model's
-open loop (cross-checked against model/budget.py's closed form), the lock time from the preset band
-and vctrl, the cold start with pll_ctrl in d_cosim (calibration), a start 250 MHz off (DR-2), and the
-jitter.
+and the switch resistance (lf), the PFD's reset pulse, the phase detector's gain, and every band's
+tuning curve (all bands at 0.4, 0.85 and 1.3 V, the bands that can hold 5 GHz and their neighbours also
+at 0.625 and 1.075 V). It then prints the phase margin and bandwidth of every band that can hold 5 GHz,
+from an .ac of the model's open loop with the gain at the band's lock point (cross-checked against
+model/budget.py's closed form), the lock time from the preset band and vctrl, the cold start with
+pll_ctrl in d_cosim (calibration), a start 250 MHz off (DR-2), and the jitter.
+
+The phase detector's gain is the charge the PFD and the pump deliver a reference cycle per unit of
+skew near lock, which is 1.11 to 1.17 times the pump's DC current (bench model at the five corners,
+2026-12-24). model/measure.py measures it in a transient of pfd and the pump's extraction with the bias
+cell, ref and fb from 30 ps source edges through 50 Ω and bench spe's drivers, and vctrl held at 0.4,
+0.85 and 1.3 V: fb's skew behind ref at the PFD steps from -30 to +30 ps in 5 ps steps, a quadratic
+through the settled cycles' charges within 20 ps of the zero crossing gives the lock skew and the slope
+there. Bench model prints both (pd_gain_*_ua, pd_gain_*_ratio, pd_lock_skew_*_ps) and how settled the
+cycles were (pd_settle_*_ps); `make model-tight` halves the step bound where the PFD and pump switch,
+which moved the gain at tt by at most 0.36 % (doc/attempts/loop_bandwidth.md). The gain comes from the
+PFD's reset timing about coincident edges (doc/attempts/static_phase_error.md). It is a small-signal
+figure: at ±100 ps of skew the charge rises by about the DC current a ps, so in a 100 ps step the model
+runs a few ps ahead of the transistors in the first 100 ns; bench loop's model step measures the gain
+at its lock point, and model_agreement judges the difference.
 
 The jitter is an estimate from simulated device noise, because ngspice has no periodic noise analysis
 and its devices are silent in transient. model/budget.py takes the pump's noise from .noise of cp with

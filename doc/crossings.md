@@ -2,8 +2,9 @@
 
 The signoff corners pair slow devices with heat and high passives, and fast devices with cold and low
 passives. The crossings below break those pairings within the specification's ranges (1.71-1.89 V,
--40 to 125 C, the kit's res and cap corners). Each block's shortest bench runs once at each crossing,
-outside CI, with `make crossings`.
+-40 to 125 C, the kit's res and cap corners). Every bench that simulates the blocks, the drawn pump's
+extraction among them, runs once at each crossing, outside CI, with `make crossings`: loop, model,
+spe, osc, div, buffer, hold and pump.
 
 | crossing | devices | res, cap | temperature | supply |
 |---|---|---|---|---|
@@ -20,145 +21,118 @@ keeps each run's output there as BENCH.CROSSING.log.
 
 ## Results
 
-One binding row misses at the crossings and is listed as open: the static phase error at the hot,
-low-supply crossings (35.8 ps at fast_hot_low, 55.2 ps at ss_rc_low, limit 25 ps). The divider
-headroom slow and cold, 2.5 % in the first runs against a limit of 5 %, reads 10 % since cml2cmos's
-second inverters were widened. The stretch stress row misses at ss_rc_low and
-ff_rc_high (2.009 and 2.083 V). Every other row holds at every crossing.
+Every figure below is from one `make crossings` (benches/crossings.py) on 2026-12-24, from 02:46 to
+03:16 UTC, on the blocks, benches and model of commit dd9494f: the pump is its layout's extraction in
+every bench, bench model carries the phase detector's gain measured at the crossing, and the filter is
+the one scaled for it (R 9.6 kohm, C1 33 pF, C2 2.2 pF). Each run's output is in
+build/crossings/BENCH.CROSSING.log, its figures in the run's folder under build/signoff/.
 
-Every figure below is from `make crossings` (benches/crossings.py) on 2026-12-21 and 2026-12-22:
-spe and hold ran from 00:10 to 01:05 UTC, div was rerun from 01:00 to 01:27 after the bench change
-described under its table, and pump, buffer and osc ran from 01:30 UTC. They simulated bias, varactor
-and capbank exactly as committed in c30fa63 (netlist lines compared in each run's folder), except where
-a table says otherwise, and the other leaves as in the working tree of that night, whose netlists
-differ from c30fa63 only by the PFD's output wire loads and div8's fb output stage as a subcircuit with
-its wire load. The benches are those of the same tree, with ref through the reference input buffer and
-fb through div8's output stage. Figures for comparison at tt come from `signoff sim` of the same benches.
+Every row holds at every crossing except at ff_rc_high, where the varactor's gain at the searched
+band's 5 GHz point falls to 123 MHz/V: there bench model's loop_bandwidth misses (1.224 MHz in band 4
+against 1.5 MHz), and bench loop's settling run locks 1.04 us after the release, later than the run
+leaves before its step, so loop_lock and loop_lock_typical read 0. Both stand on signoff/pending
+(crossing_ff_rc_high); they are not mended, since the varactor's levels reach about +-21 % of Kvco over
+the five corners at best (doc/attempts/loop_bandwidth.md). Stretch rows missed: osc_stress at ss_rc_low
+and ff_rc_high (2.008 and 2.084 V), static_phase_error_10ps at slow_cold (11.2 ps), jitter_300fs at
+ff_rc_high (0.425 ps), and power_20mw at all four. The static phase error, which missed at the hot,
+low-supply crossings on the pump before it was drawn (35.8 and 55.2 ps), now reads 7.8 to 11.2 ps.
+
+### Closed loop (bench loop)
+
+| crossing | band, Kvco at the lock point | lock after the release | settled offset | tail deviation | model agreement | gain over DC (model step) | power | rows |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 5, 235.8 MHz/V at 0.98 V | 1.017 us | 10.36 ps | 17.89 ps | 5.48 % | 1.091 | 24.19 mW | met |
+| fast_hot_low | 9, 214.6 MHz/V at 0.75 V | 0.608 us | 1.06 ps | 0.40 ps | 7.30 % | 1.201 | 27.40 mW | met |
+| ss_rc_low | 10, 207.4 MHz/V at 0.95 V | 0.537 us | -9.68 ps | 0.26 ps | 5.80 % | 1.141 | 28.68 mW | met |
+| ff_rc_high | 4, 123.1 MHz/V at 0.75 V | 1.037 us | 3.40 ps | 19.06 ps | 5.86 % | 1.117 | 25.61 mW | **loop_lock missed** |
+
+Lock is the phase error within 20 ps of its settled mean from some edge to the end, with the last
+microsecond before the step as the settled mean, so the loop must lock within about 1.03 us of the
+release. At ff_rc_high it did so 1.037 us after it, and its tail still moved by 19 ps: the loop there
+has about 1.2 MHz of bandwidth. At slow_cold, 1.017 us and 17.9 ps, it held with little room. The
+count and sign rows of the ten-cycle run, the settled offset and model agreement hold everywhere.
+
+### Behavioural loop (bench model)
+
+| crossing | gain over DC at 0.4 / 0.85 / 1.3 V | bands holding 5 GHz | bandwidth | worst phase margin | lock time | calibration | jitter | rows |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1.081 / 1.085 / 1.123 | 2 | 2.187-2.215 MHz | 58.09 deg | 1.307 us | 1 | 0.2038 ps | met |
+| fast_hot_low | 1.227 / 1.188 / 1.157 | 4 | 2.002-2.317 MHz | 59.01 deg | 0.866 us | 1 | 0.2125 ps | met |
+| ss_rc_low | 1.117 / 1.143 / 1.149 | 4 | 1.922-2.335 MHz | 58.80 deg | 0.866 us | 1 | 0.2072 ps | met |
+| ff_rc_high | 1.155 / 1.115 / 1.097 | 2 | 1.224-2.340 MHz | 57.41 deg | 1.198 us | 1 | 0.4253 ps | **loop_bandwidth missed**, jitter_300fs (stretch) missed |
+
+The start 250 MHz off locks at every crossing. At ff_rc_high band 4 holds 5 GHz at 0.75 V with
+123 MHz/V and band 5 at 1.19 V with 261 MHz/V; the search picks band 4, whose low bandwidth also lets
+more of the oscillator's noise through.
+
+### Static phase error and spur (bench spe)
+
+Static phase error at each held vctrl (positive: fb lags ref), the worst magnitude, and the spur:
+
+| crossing | 0.4 V | 0.85 V | 1.3 V | worst | spur | Kvco at 0.4 / 0.85 / 1.3 V | rows |
+|---|---|---|---|---|---|---|---|
+| slow_cold | +0.2 ps | -0.7 ps | +11.2 ps | 11.2 ps | -67.6 dBc | 163 / 264 / 227 MHz/V | met; static_phase_error_10ps (stretch) missed |
+| fast_hot_low | +7.8 ps | -3.8 ps | -6.7 ps | 7.8 ps | -87.6 dBc | 261 / 168 / 223 MHz/V | met |
+| ss_rc_low | -5.8 ps | -9.2 ps | -3.5 ps | 9.2 ps | -83.5 dBc | 250 / 175 / 212 MHz/V | met |
+| ff_rc_high | +9.4 ps | +1.8 ps | -8.7 ps | 9.4 ps | -87.1 dBc | 218 / 28 / 375 MHz/V | met |
+
+The Kvco here is bench spe's own, from the loop's varactor in the tank's swing at the three levels;
+at ff_rc_high its C-V step at 0.85 V leaves 28 MHz/V there, as in the runs on the pump before it was
+drawn.
 
 ### Pump (bench pump)
 
 | crossing | mismatch | Iup, Idn at 0.85 V | leakage | Icp*R | row |
 |---|---|---|---|---|---|
-| slow_cold | 0.37 % | 179.8, 179.9 uA | 0.07 nA | 2.121 V | met |
-| fast_hot_low | 1.33 % | 211.8, 212.5 uA | 17.7 nA | 2.089 V | met |
-| ss_rc_low | 1.58 % | 225.8, 226.5 uA | 3.1 nA | 2.178 V | met |
-| ff_rc_high | 0.21 % | 173.5, 173.6 uA | 0.08 nA | 2.092 V | met |
+| slow_cold | 0.16 % | 178.2, 178.2 uA | 0.003 nA | 1.899 V | met |
+| fast_hot_low | 0.81 % | 210.2, 211.1 uA | 0.31 nA | 1.874 V | met |
+| ss_rc_low | 0.72 % | 224.7, 225.3 uA | 0.30 nA | 1.958 V | met |
+| ff_rc_high | 0.19 % | 171.4, 171.6 uA | 0.003 nA | 1.868 V | met |
 
-Icp*R stays within -1.5 % and +2.7 % of its 2.121 V at tt (signoff sim of bench pump at tt on the
-same blocks). The leakage at fast_hot_low (17.7 nA) is the highest seen and stays under the plan's 20 nA.
-Note that vpre follows the supply: 0.81 V for psel 00 and 1.19 V for psel 10 at 1.71 V, against 0.85 V
-and 1.25 V at 1.8 V.
+Icp*R is against the filter's new 9.6 kohm (bench pump's probe follows it): 1.900 V at tt (signoff sim
+of bench pump at tt, 2026-12-24), so the crossings lie within -1.7 % and +3.0 % of it. The drawn pump
+leaks 0.31 nA at 125 C, against 17.7 nA on the pump before it was drawn.
 
 ### Output buffer (bench buffer)
 
 | crossing | duty | frequency | swing | buffer current | row |
 |---|---|---|---|---|---|
 | slow_cold | 50.000 % | 4.810 GHz | 0.968 V | 4.47 mA | met |
-| fast_hot_low | 50.000 % | 5.113 GHz | 0.878 V | 5.22 mA | met |
-| ss_rc_low | 50.015 % | 5.106 GHz | 0.943 V | 5.47 mA | met |
-| ff_rc_high | 50.001 % | 4.771 GHz | 0.945 V | 4.37 mA | met |
-
-The buffer's current follows the V/R reference, so low poly (ss_rc_low) gives the most, 5.47 mA against
-the plan's 5 mA.
-
-### Static phase error and spur (bench spe)
-
-Static phase error at each held vctrl (positive: fb lags ref), the worst magnitude, and the spur:
-
-| crossing | 0.4 V | 0.85 V | 1.3 V | worst | spur | row static_phase_error |
-|---|---|---|---|---|---|---|
-| tt (for comparison) | -1.7 ps | -3.7 ps | -2.5 ps | 3.7 ps | -51.8 dBc | met |
-| slow_cold | +0.6 ps | -0.9 ps | +1.2 ps | 1.2 ps | -53.1 dBc | met |
-| fast_hot_low | +15.2 ps | +16.9 ps | +35.8 ps | 35.8 ps | -50.6 dBc | **missed** |
-| ss_rc_low | +20.9 ps | +24.3 ps | +55.2 ps | 55.2 ps | -49.4 dBc | **missed** |
-| ff_rc_high | -10.8 ps | -12.4 ps | -13.6 ps | 13.6 ps | -52.8 dBc | met |
-
-The tt run simulated the varactor as it was being edited at 01:48 (its gate-bias resistors only),
-which moves the spur and the printed Kvco but hardly the error, since vctrl is held. The spur row is
-met everywhere. The static phase error misses at the two hot, low-supply crossings,
-and most at vctrl 1.3 V. The pump's DC mismatch there (1.3 and 1.6 %, bench pump) and its leakage
-account for under 5 ps, so most of the error comes from the charge the pump delivers in each pulse.
-Both crossings combine 125 C and 1.71 V, where the up output cascode has the least headroom at high
-vctrl, and at ss_rc_low low poly makes every mirror carry 15 % more current. This matches the pump's
-open static_phase_error row at fs (28.0 ps) and the design review's finding R-2, but the switch nodes
-were not probed at these crossings. The pump's circuit is not changed here.
-
-The same runs print the varactor's gain at each vctrl. At ff_rc_high it reads 28.2 MHz/V at 0.85 V
-and 378.5 MHz/V at 1.3 V (218.1 at 0.4 V), far outside the plan's 175-225 MHz/V: the varactor's C-V
-step moves with cold, fast devices and high capacitance.
+| fast_hot_low | 50.000 % | 5.112 GHz | 0.880 V | 5.23 mA | met |
+| ss_rc_low | 50.008 % | 5.106 GHz | 0.943 V | 5.48 mA | met |
+| ff_rc_high | 50.000 % | 4.770 GHz | 0.954 V | 4.41 mA | met |
 
 ### Hold (bench hold)
 
 | crossing | drift of vctrl from vpre | PFD power | row hold_drift |
 |---|---|---|---|
-| slow_cold | 0.00007 mV | 0.152 mW | met |
-| fast_hot_low | 0.0166 mV | 0.172 mW | met |
-| ss_rc_low | 0.0040 mV | 0.167 mW | met |
-| ff_rc_high | 0.00004 mV | 0.190 mW | met |
+| slow_cold | 0.00010 mV | 0.163 mW | met |
+| fast_hot_low | 0.00046 mV | 0.184 mW | met |
+| ss_rc_low | 0.00050 mV | 0.179 mW | met |
+| ff_rc_high | 0.00014 mV | 0.203 mW | met |
 
 ### Divider chain (bench div)
 
 | crossing | oscillator's top | chain divides up to | headroom | fb edge | tank swing a side | row |
 |---|---|---|---|---|---|---|
-| slow_cold, first runs | 5.516 GHz | 5.654 GHz | 2.5 % | 34.8 ps | 785 mV | missed |
-| slow_cold, wider cml2cmos | 5.538 GHz | 6.092 GHz | 10 % | 34.8 ps | 732 mV | met |
-| fast_hot_low | 5.748 GHz | 10.92 GHz | 90 % | 31.2 ps | 842 mV | met |
-| ss_rc_low | 5.675 GHz | 7.80 GHz | 37.5 % | 36.9 ps | 899 mV | met |
-| ff_rc_high | 5.554 GHz | 11.66 GHz | 110 % | 23.5 ps | 715 mV | met |
+| slow_cold | 5.508 GHz | 6.059 GHz | 10 % | 35.1 ps | 785 mV | met |
+| fast_hot_low | 5.740 GHz | 12.34 GHz | 115 % | 31.5 ps | 842 mV | met |
+| ss_rc_low | 5.667 GHz | 7.79 GHz | 37.5 % | 37.1 ps | 899 mV | met |
+| ff_rc_high | 5.546 GHz | 13.31 GHz | 140 % | 24.0 ps | 716 mV | met |
 
-The chain counts 32 from the oscillator itself at every crossing. In the first runs, slow and cold, it
-divided the tank's own swing only up to 2.5 % above the oscillator's top frequency, against the 5 % the
-row asks. A scratch run of the chain at that crossing, driven at the tank's swing, showed where it
-stopped. At 5.65 GHz every stage toggled (div2cml 2.82 GHz with 0.50 V differential, cml2cmos rail to
-rail, the TSPC stage 1.41 GHz). At 5.79 GHz div2cml still gave 0.50 V, but cml2cmos's output swung only
-from 0.45 V to 1.85 V and the TSPC stage stopped toggling.
-
-cml2cmos's second inverters were half the width of the output inverter they drive, and they also
-carry the keepers. They are now as wide as the output stage (nfet 2 um, pfet 4 um), with the keepers
-unchanged. Driven the same way at the crossing, the output then reaches both rails at 5.79 GHz and the
-chain divides up to 6.07 GHz. The slow_cold row "wider cml2cmos" is `signoff sim signoff/pll.toml div
---corner ss --at temp=-40 --at vdd=1.71 --samples 0`, started on 2026-12-22 at 02:09 UTC. It simulated the
-varactor and oscillator core being edited that night, which lowered the tank's swing to 732 mV and
-moved the top to 5.538 GHz, so the chain passed with less drive than in the first runs. The other three
-crossings were not rerun after the change.
-
-The wider stage costs 38 uA at tt and 5 GHz (cml2cmos and the TSPC stage together draw 0.448 mA,
-against 0.410 mA before, in a scratch run of the chain from the tank's swing), and the output's duty
-reads 49.1 % at tt, 51.0 % at sf, 51.5 % at fs and 51.7 % at the crossing in the same runs. Bench div
-with the wider stage at the five corners (`signoff sim signoff/pll.toml div --corner C --samples 0`,
-2026-12-22 from 02:14 UTC) ran tt and ff on a copy of the working tree taken at 02:14 and ss, sf and
-fs on the working tree itself, whose varactor was being edited at the same time:
-
-| corner | oscillator's top | chain divides up to | headroom | tank swing a side | row |
-|---|---|---|---|---|---|
-| tt | 5.626 GHz | 10.83 GHz | 92.5 % | 742 mV | met |
-| ss | 5.516 GHz | 7.72 GHz | 40 % | 628 mV | met |
-| ff | 5.722 GHz | 15.16 GHz | 165 % | 876 mV | met |
-| sf | 5.720 GHz | 8.01 GHz | 40 % | 829 mV | met |
-| fs | 5.554 GHz | 9.16 GHz | 65 % | 774 mV | met |
-
-The first run of these crossings judged the period between fb's second and third edges of an 86-cycle
-transient. Slow and cold that third edge came at 85.3 input cycles (5.55 GHz), so a run at a higher
-frequency could end before it. The bench now runs 130 cycles and judges the last two fb periods. The
-rerun read the same 2.5 % at slow_cold, so the miss was the chain's and not the bench's.
+The chain counts 32 from the oscillator itself at every crossing. Slow and cold it keeps 10 % of
+headroom against the row's 5 %, since cml2cmos's second inverters were widened (doc/failures.md).
 
 ### Oscillator (bench osc)
 
-| crossing | lowest, highest frequency | overlap | Kvco at 5 GHz | amplitude | stress | rows |
+| crossing | lowest, highest frequency | overlap | Kvco at the 5 GHz points | amplitude | stress | rows |
 |---|---|---|---|---|---|---|
-| slow_cold | 4.343, 5.424 GHz | 65.2 % | 213.7-243.4 MHz/V | 0.986 V | 1.944 V | met |
-| fast_hot_low | 4.671, 5.632 GHz | 73.2 % | 187.3-221.1 MHz/V | 1.186 V | 1.964 V | met |
-| ss_rc_low | 4.691, 5.568 GHz | 75.4 % | 176.1-220.0 MHz/V | 1.300 V | 2.009 V | range and overlap met, osc_stress (stretch) missed |
-| ff_rc_high | 4.315, 5.445 GHz | 44.6 % | 91.8-255.7 MHz/V | 0.937 V | 2.083 V | range and overlap met, osc_stress (stretch) missed |
+| slow_cold | 4.343, 5.426 GHz | 65.2 % | 233.9-245.0 MHz/V | 0.981 V | 1.943 V | met |
+| fast_hot_low | 4.671, 5.633 GHz | 73.1 % | 188.0-221.3 MHz/V | 1.184 V | 1.963 V | met |
+| ss_rc_low | 4.692, 5.569 GHz | 75.4 % | 176.0-220.0 MHz/V | 1.297 V | 2.008 V | range and overlap met, osc_stress (stretch) missed |
+| ff_rc_high | 4.315, 5.445 GHz | 44.7 % | 92.3-255.5 MHz/V | 0.940 V | 2.084 V | range and overlap met, osc_stress (stretch) missed |
 
-The range and overlap rows hold at every crossing. The stretch stress row misses at ss_rc_low and
-ff_rc_high, as it does at the ff corner. The gain at the 5 GHz point leaves the plan's 175-225 MHz/V
-at slow_cold (up to 243 MHz/V) and widely at ff_rc_high (92 to 256 MHz/V), where bench spe also read
-28 MHz/V at 0.85 V: cold, fast devices with high capacitance move the varactor's C-V steps. The loop's
-bandwidth row will judge what that costs.
-
-The make crossings runs at ss_rc_low and ff_rc_high simulated a varactor that was being edited that
-night (its gate-bias resistors only), so both were repeated by `signoff sim` on a copy of the tree with
-the committed varactor, and the table gives the repeats (build/crossings/osc.CROSSING.committed_varactor.log).
-The edited varactor had read 1.930 and 2.022 V of stress, 1.163 and 0.849 V of amplitude there: the
-gate-bias resistors move the tank's loss noticeably.
+The range and overlap rows hold at every crossing. The gain at the 5 GHz points leaves the plan's
+175-225 MHz/V at slow_cold (up to 245 MHz/V) and widely at ff_rc_high (92 to 255 MHz/V), where cold,
+fast devices with high capacitance move the varactor's C-V steps; that is the low gain behind the two
+misses above.

@@ -1022,3 +1022,21 @@ Tried and not kept:
   runs at 30 and 25 % took 366 and 342 s of CPU with 54,000 and 65,000 µm² of core against 40,000;
   30 % is kept (bench flow, 413 s of CPU with KLayout's DRC, in `signoff sim signoff/pll.toml flow`).
 
+
+## The phase detector's gain (design review, finding R-17)
+
+- **The first sweep of charge against skew never crossed zero.** Cause: fb's source edges were placed
+  against ref's, but fb reaches the PFD through div8's output stage 143.6 ps later than ref through
+  its input buffer (tt), so every skew at the PFD lay between +109 and +179 ps. Fix: a three-cycle run
+  with the PFD held measures the drivers' own skew first (model/measure.py, driver_skew), and the
+  sweep's source skews are offset by it.
+- **The loop's bandwidth missed at fs once the model took the measured gain** (2.523 MHz in band 5
+  against 2.5 MHz, bench model at fs). Cause: the filter was sized for the pump's DC current, and the
+  PFD and pump deliver 1.11 to 1.17 times it per picosecond of skew near lock. Fix: R down by 0.9 and
+  C1, C2 up by 1/0.9 (9.6 kohm, 33 pF, 2.2 pF), which keeps the zero, the pole and the phase margin;
+  the bandwidth reads 1.83 to 2.30 MHz over the five corners (doc/attempts/loop_bandwidth.md,
+  attempt 4).
+- **With the measured gain, bench loop's model agreement fell from 3.35 to 6.68 % at tt.** Cause: the
+  gain is the slope near lock; at the step's 100 ps the transistors deliver about the DC current a ps,
+  so the model's response runs a few ps ahead in the first 100 ns. Not fixed: the row holds (20 %),
+  and the model's pump keeps one gain per vctrl.

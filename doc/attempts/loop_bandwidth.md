@@ -208,3 +208,69 @@ nor the settling run includes. On the model's figures of attempt 2 (bench model,
 the five corners) that gives at least about 1.66 MHz and at least about 56.5 degrees, still inside both
 rows. Fast gates come back together with a refit of the unit counts at the new swing and a capbank step
 that moves the bands down by about 8 MHz.
+
+## The phase detector's gain (design review R-17)
+
+Bench model now measures the gain the loop sees (model/measure.py, measure_gain_level): pfd and the
+pump's extraction with the bias cell, ref and fb from 30 ps source edges through 50 ohm and bench
+spe's drivers, vctrl held at 0.4, 0.85 and 1.3 V, fb's skew behind ref at the PFD stepped from -30 to
++30 ps in 5 ps steps (six cycles at the first skew, three at each further one), and the charge of each
+skew's last cycle. A quadratic through the points within 20 ps of the zero crossing gives the lock skew
+and the slope there. The open loop, the closed form, the lock and cold-start runs (pllcore scales both
+sources by the gain over the DC current, a parabola in vctrl through the three levels) and the noise
+budget take that gain; bench loop's model step measures it at the run's lock point.
+
+The gain over the DC current (bench model, signoff sim at each corner, 2026-12-24):
+
+| corner | 0.4 V | 0.85 V | 1.3 V | lock skew at 0.4 / 0.85 / 1.3 V |
+|---|---|---|---|---|
+| tt | 228.3 uA, 1.169 | 226.6 uA, 1.161 | 217.6 uA, 1.115 | +6.8 / +2.5 / -5.7 ps |
+| ss | 187.9 uA, 1.145 | 188.2 uA, 1.147 | 185.1 uA, 1.128 | +2.6 / -4.0 / -5.6 ps |
+| ff | 269.1 uA, 1.151 | 266.4 uA, 1.139 | 259.2 uA, 1.108 | +4.5 / -0.9 / -7.4 ps |
+| sf | 218.7 uA, 1.145 | 218.7 uA, 1.145 | 221.1 uA, 1.157 | +4.7 / +4.4 / +12.6 ps |
+| fs | 221.4 uA, 1.160 | 220.4 uA, 1.155 | 218.4 uA, 1.145 | +2.2 / -8.3 / -5.5 ps |
+
+The last two cycles of each skew differ by at most 0.06 ps of skew's worth of charge (pd_settle_*_ps),
+so three cycles a skew are settled. `make model-tight` (bench model at tt with the gain's step bound at
+2 ps in place of 4 ps, 2026-12-24) read 228.70, 226.85 and 216.79 uA against 228.25, 226.62 and
+217.58 uA: the gain moved by 0.20, 0.10 and 0.36 %.
+
+The judgement on the filter as it was (R 10.7 kohm, C1 30 pF, C2 2.0 pF; bench model with the gain,
+signoff sim at tt and fs, 2026-12-24, grid then -35 to +35 ps): tt 2.058-2.212 MHz and 59.14 degrees at
+worst; fs 2.241-2.523 MHz, so **loop_bandwidth missed at fs in band 5** (2.523 MHz against 2.5), 57.84
+degrees. Against the CI run of 4b518fe, which took the DC current, tt's widest band rose from 1.961 to
+2.212 MHz and fs's from 2.215 to 2.523 MHz. The other corners were not run on that filter; scaled by
+their measured gains, ss and sf would have reached about 2.46 and 2.53 MHz.
+
+## Attempt 4: the filter scaled for the measured gain
+
+The loop's gain is about 1.15 times what the filter was sized for, so R goes down by 0.9 and both
+capacitors up by 1/0.9 (blocks/lf.spice: R 9.6 kohm, l = 58.2 um in place of 64.7 um; C1 33 pF, 22
+units; C2 2.2 pF, two units of 25 x 22 um). The zero R*C1 and the pole stay where they were, the
+unity-gain frequency falls by 0.9, and C1/C2 stays 15, so the phase margin is that of the plan. The
+capacitors cost 3.2 pF of MIM, about 1,600 um2 more drawn. Bench pump's Icp*R probe follows the new R
+(w=1, l=28.8 um).
+
+Bench model, signoff sim at each corner on 2026-12-24 (same code as the table above):
+
+| corner | bandwidth, every band that holds 5 GHz | worst phase margin | lock time | jitter |
+|---|---|---|---|---|
+| tt | 1.877-2.018 MHz | 59.53 deg | 1.045 us | 0.2441 ps |
+| ss | 2.073-2.216 MHz | 57.34 deg | 1.346 us | 0.2462 ps |
+| ff | 1.834-1.959 MHz | 57.96 deg | 0.789 us | 0.2061 ps |
+| sf | 1.969-2.265 MHz | 59.13 deg | 1.058 us | 0.2224 ps |
+| fs | 2.045-2.304 MHz | 58.70 deg | 1.115 us | 0.2263 ps |
+
+Every loop row is met at every corner, with 0.24 MHz left under the bandwidth's 2.5 MHz (sf) and 0.33
+MHz over its 1.5 MHz (ff); the figures CI judges are in the README's results table.
+
+Bench loop at tt (signoff sim, 2026-12-24) on the same code measured the gain at its lock point
+(0.761 V: 225.5 uA, 1.155 times the DC current) and read model_agreement 6.68 % against 3.35 % in the
+CI run of 4b518fe. The model now runs ahead of the transistors in the first 100 ns after the 100 ps
+step (59.4 against 65.2 ps left at 50 ns, 22.4 against 28.6 ps at 100 ns; the largest difference is
+6.7 ps at 79 ns) and agrees within 1 ps from 0.2 us on. The gain is a small-signal figure: a wider
+scratch sweep of the same deck at tt and 0.85 V, skews -110 to +110 ps, read 221 uA per ps between -5
+and +5 ps, 235 uA between +10 and +20 ps, 210 uA between -40 and -30 ps, and 199 to 207 uA between 90
+and 110 ps either side, so at the start of the step the transistors deliver about the DC current while
+the model delivers 1.155 times it. The row holds with room (20 %); the model's pump keeps one gain per
+vctrl, and a charge that saturates with skew is not modelled.

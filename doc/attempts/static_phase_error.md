@@ -192,3 +192,27 @@ measured at the PFD's pins. At tt (signoff sim of bench spe, worst vctrl):
 
 The clock paths move the error because ref arrives with a slower edge (57 ps, 10-90 %) than fb
 (24 ps), and the PFD's input inverters turn the difference in slope into delay.
+
+## Does the phase detector's gain confirm the switched nodes? (design review R-17)
+
+No. Bench model's measured gain is 1.11 to 1.17 times the pump's DC current at every corner
+(doc/attempts/loop_bandwidth.md, "The phase detector's gain"), and the pump's slow switched nodes
+(pending, pump_settling) were the likely source. Two scratch runs at tt on 2026-12-24, on the pump's
+extraction and the schematic pfd, bias cell and drivers as in bench model, point elsewhere:
+
+- One source alone, the pump's dn and dnb driven straight by 20 ps pulses with up off, vctrl held at
+  0.85 V: the charge of a settled cycle was 44.05, 45.02, 63.45, 122.46 and 241.31 fC for pulses of
+  216, 221, 316, 616 and 1216 ps, that is 194 to 197 uA per ps of width from the reset pulse's width
+  on, against the DC current of 195.35 uA. A source delivers its DC current for each extra picosecond,
+  however slowly its switched node settles.
+- The PFD's own pulses, in bench model's deck at 0.85 V with fb 0.8 and 5.8 ps behind ref at the PFD:
+  up widened from 215.6 to 217.9 ps and dn narrowed from 214.8 to 211.1 ps, so the two differ by 6.04
+  ps more for 5.03 ps more skew, 1.20 ps a ps. The reset follows the later edge sooner when the two
+  edges are apart than when they coincide. The charge in the same cycles rose by 1.132 fC, 225 uA a
+  ps, and 10 to 95 % of that difference flowed within 21 ps, 70 to 90 ps after the PFD's outputs rose,
+  where the two sources switch on.
+
+So the extra charge near lock comes from the PFD's reset timing about coincident edges, converted to
+charge at about the DC current; the pump's settling is not what sets the gain. The pending row
+pump_settling stays open for what it is (the switched nodes against a third of the reset pulse), and
+its effect on the static phase error is not changed by this finding.
