@@ -383,10 +383,12 @@ def measure_pfd(vdd):
 # at its zero crossing, of the charge of a settled reference cycle against fb's skew behind ref.
 GAIN_LEVELS = (0.4, 0.85, 1.3)
 GAIN_SKEWS_PS = tuple(range(-30, 35, 5))   # fb behind ref at the PFD; the lock skews lie within +-15
-GAIN_FIRST = 6             # cycles of the first skew, from the operating point
-GAIN_CYCLES = 3            # cycles of every further skew, 5 ps from the one before
+GAIN_FIRST = 5             # cycles of the first skew, from the operating point
+# cycles of every further skew, 5 ps from the one before: a cycle's charge lies 0.02 to 0.05 fC from
+# settled after such a step and about 0.002 fC in the next (tt), so the second is within about 0.01 ps
+GAIN_CYCLES = 2
 # step bound where the PFD and the pump switch; LEITCLOCK_NUMERICS=tight (make model-tight) halves it:
-# at tt the gain moved by 0.2 to 0.3 % (doc/attempts/loop_bandwidth.md)
+# at tt the gain moved by 0.11 to 0.36 % (doc/attempts/loop_bandwidth.md)
 GAIN_FINE = 2e-12 if os.environ.get("LEITCLOCK_NUMERICS") == "tight" else 4e-12
 GAIN_FIT_PS = 20.0         # the slope is fitted over this far either side of the zero crossing
 GAIN_T0 = 1e-9             # ref's first mid-rise at its source
@@ -535,7 +537,8 @@ def measure_gain_level(vdd, level, icp, offset, fine=GAIN_FINE, name=None):
     """{lock_skew, gain, mean_gain, settle} at one held vctrl. fb's source skews are GAIN_SKEWS_PS less
     the drivers' own skew offset (s), so that the skews at the PFD's inputs step through about
     GAIN_SKEWS_PS; settle is the largest change of a skew's last cycle from the one before, over the
-    slope, in s."""
+    slope, in s: with the pump's tails shrinking by more than half from one cycle to the next, a bound
+    on how far the judged cycle lies from settled."""
     skews = [s * 1e-12 - offset for s in GAIN_SKEWS_PS]
     per_cycle, last = gain_plan(skews)
     name = name or f"m_gain_{int(round(level * 1000))}mv"

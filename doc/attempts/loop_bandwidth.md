@@ -214,7 +214,7 @@ that moves the bands down by about 8 MHz.
 Bench model now measures the gain the loop sees (model/measure.py, measure_gain_level): pfd and the
 pump's extraction with the bias cell, ref and fb from 30 ps source edges through 50 ohm and bench
 spe's drivers, vctrl held at 0.4, 0.85 and 1.3 V, fb's skew behind ref at the PFD stepped from -30 to
-+30 ps in 5 ps steps (six cycles at the first skew, three at each further one), and the charge of each
++30 ps in 5 ps steps (six cycles at the first skew and three at each further one in these runs), and the charge of each
 skew's last cycle. A quadratic through the points within 20 ps of the zero crossing gives the lock skew
 and the slope there. The open loop, the closed form, the lock and cold-start runs (pllcore scales both
 sources by the gain over the DC current, a parabola in vctrl through the three levels) and the noise
@@ -230,10 +230,14 @@ The gain over the DC current (bench model, signoff sim at each corner, 2026-12-2
 | sf | 218.7 uA, 1.145 | 218.7 uA, 1.145 | 221.1 uA, 1.157 | +4.7 / +4.4 / +12.6 ps |
 | fs | 221.4 uA, 1.160 | 220.4 uA, 1.155 | 218.4 uA, 1.145 | +2.2 / -8.3 / -5.5 ps |
 
-The last two cycles of each skew differ by at most 0.06 ps of skew's worth of charge (pd_settle_*_ps),
-so three cycles a skew are settled. `make model-tight` (bench model at tt with the gain's step bound at
-2 ps in place of 4 ps, 2026-12-24) read 228.70, 226.85 and 216.79 uA against 228.25, 226.62 and
-217.58 uA: the gain moved by 0.20, 0.10 and 0.36 %.
+The last two cycles of each skew differ by at most 0.06 ps of skew's worth of charge (pd_settle_*_ps).
+After the CI run of 3ae0b5a, which took 148 core-minutes (doc/attempts/ci_budget.md), the runs were cut
+to five cycles at the first skew and two at each further one: in the runs with three, a cycle's charge
+lay 0.02 to 0.05 fC from settled right after a 5 ps step and about 0.002 fC (0.01 ps) in the next. Bench
+model at tt with two (signoff sim, 2026-12-24) read 228.25, 226.63 and 217.58 uA, the same to 0.01 uA,
+with the last two cycles 0.16 to 0.18 ps apart, the first of them the cycle right after the step.
+`make model-tight` (bench model at tt with the gain's step bound at 2 ps in place of 4 ps, two cycles a
+skew, 2026-12-24) read 228.72, 226.87 and 216.80 uA: the gain moved by 0.21, 0.11 and 0.36 %.
 
 The judgement on the filter as it was (R 10.7 kohm, C1 30 pF, C2 2.0 pF; bench model with the gain,
 signoff sim at tt and fs, 2026-12-24, grid then -35 to +35 ps): tt 2.058-2.212 MHz and 59.14 degrees at
