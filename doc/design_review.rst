@@ -305,9 +305,11 @@ Review of the drawn pump
      - moderate
      - Third pass on bench loop and the oscillator decks (R-11). Fourth attempt: the flow at 30 %
        utilisation (27 % less CPU than at 40 %), with its CPU printed by bench flow (flow_cpu_s).
+       Fifth: the phase detector's gain (R-17) in a third fewer cycles.
      - Clean-clone CI of 4b518fe: 116 core-minutes with bench flow in it (flow_cpu_s 388 s), against
-       113 without the flow in that of 0433093. Not met after four attempts (pending ci_budget,
-       doc/attempts/ci_budget.md).
+       113 without the flow in that of 0433093; with the gain measured, 148 core-minutes in that of
+       3ae0b5a and 150 in that of 3fadfb0 (bench model's CPU 35 s a corner less, the rest slower in
+       that run). Not met after five attempts (pending ci_budget, doc/attempts/ci_budget.md).
    * - R-17
      - Bench model built its loop on the pump's DC current, but near lock pfd and the drawn pump
        deliver about 15 % more charge per picosecond of skew (197-199 µA DC, 223-237 µA a ps at fs and
@@ -326,7 +328,8 @@ Review of the drawn pump
        phase margin at least 57.3° (signoff sim at each corner, 2026-12-24); ``make model-tight``
        (half the step bound) moved the gain by at most 0.36 %. Unit tests of the reduction in
        tests/test_model_measure.py (known charge and skew, a factor of 2, a falling charge, too few
-       points, garbled input). Bench loop at tt: model_agreement 6.68 %. CI.
+       points, garbled input). Bench loop at tt: model_agreement 6.68 %. CI of 3fadfb0: every loop row
+       met at every corner (bandwidth 1.83-2.30 MHz, model_agreement at most 7.16 %).
    * - R-18
      - The compiled pll_ctrl harness was a cache in build/harness/KEY/ that benches loop, model and
        logic shared, built by whichever ran first.

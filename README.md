@@ -38,7 +38,7 @@ hand-written netlists with junction areas and wire loads; "pump extracted" means
 simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
 parameters measured from those netlists at the same corner.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 4b518fe on
+Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 3fadfb0 on
 2026-12-24 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
 benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
 fs) and the mismatch samples the row runs at; the flow's rows are judged once ("tt") over the flow's own
@@ -56,23 +56,23 @@ benches spe and osc converged directly or by gmin stepping (their run logs name 
 | Highest input the chain divides by exactly 32, above the oscillator's highest (top band, control at either rail) | at least 5 % | 40 % | ss | schematic | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V | at most 2 % | 0.62307 % | fs | pump extracted | met on the schematic |
 | Up/down current mismatch over 0.4 to 1.3 V, every mismatch sample | at most 2 % | 1.2045 % | tt sample 10 | pump extracted | met on the schematic |
-| Static phase error at the worst control voltage, leakage included | at most 25 ps | 12.68 ps | sf | schematic, pump extracted | met on the schematic |
-| Static phase error, every mismatch sample | at most 25 ps | 14.018 ps | tt sample 6 | schematic, pump extracted | met on the schematic |
-| Static phase error, stretch limit | at most 10 ps | 12.68 ps | sf | schematic, pump extracted | missed on the schematic (stretch) |
-| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -76.8 dBc | ss | schematic, pump extracted | met on the schematic |
+| Static phase error at the worst control voltage, leakage included | at most 25 ps | 12.667 ps | sf | schematic, pump extracted | met on the schematic |
+| Static phase error, every mismatch sample | at most 25 ps | 13.978 ps | tt sample 6 | schematic, pump extracted | met on the schematic |
+| Static phase error, stretch limit | at most 10 ps | 12.667 ps | sf | schematic, pump extracted | missed on the schematic (stretch) |
+| Reference spur from the control ripple and the measured oscillator gain | at most -40 dBc | -77.3 dBc | ss | schematic, pump extracted | met on the schematic |
 | Output duty cycle at the differential crossing | at least 48, at most 52 % | 50.001 % | fs | schematic | met on the schematic |
 | Output duty cycle at the differential crossing, every mismatch sample | at least 48, at most 52 % | 49.725 % | tt sample 13 | schematic | met on the schematic |
-| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.597 deg | ss | model | met on the schematic |
-| Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 1.7793 MHz | ff | model | met on the schematic |
-| Lock from a preset band and the preset control voltage | at most 4 us | 1.358 us | ss | model | met on the schematic |
+| Phase margin, worst band that can hold 5 GHz | at least 55 deg | 57.342 deg | ss | model | met on the schematic |
+| Open-loop unity-gain frequency, every band that can hold 5 GHz | at least 1.5, at most 2.5 MHz | 2.3039 MHz | fs | model | met on the schematic |
+| Lock from a preset band and the preset control voltage | at most 4 us | 1.346 us | ss | model | met on the schematic |
 | Cold start: the band search picks a band in which the loop locks (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
-| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2688 ps | ss | model | met on the schematic |
-| Integrated jitter, stretch limit | at most 0.3 ps | 0.2688 ps | ss | model | met on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 40 MHz, from simulated device noise | at most 1.5 ps | 0.2462 ps | ss | model | met on the schematic |
+| Integrated jitter, stretch limit | at most 0.3 ps | 0.2462 ps | ss | model | met on the schematic (stretch) |
 | Closed loop reaches and holds lock at the typical corner (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Closed loop reaches and holds lock from preset codes and a phase error: within 20 ps of its settled offset (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | Every feedback period is 32 oscillator periods, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
 | The loop corrects a phase error in the right sense, all blocks on transistors (1 = yes) | at least 1 | 1 | tt | schematic, pump extracted | met on the schematic |
-| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 4.96 % | ss | schematic, pump extracted | met on the schematic |
+| Largest difference of the phase-step responses, model against transistors, each from its own settled offset, as a share of the step | at most 20 % | 7.16 % | fs | schematic, pump extracted | met on the schematic |
 | Power of the whole loop on transistors | at most 36 mW | 26.96 mW | tt | schematic, pump extracted | met on the schematic |
 | Power of the whole loop, stretch limit | at most 20 mW | 26.96 mW | tt | schematic, pump extracted | missed on the schematic (stretch) |
 | Failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 | tt | logic around the model | met |
@@ -82,8 +82,8 @@ benches spe and osc converged directly or by gmin stepping (their run logs name 
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 1.0892 ns | tt | logic's layout | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0953 ns | tt | logic's layout | met |
 | Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
-| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.92 ps | fs | schematic, pump extracted | met on the schematic |
-| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00049495 mV | ss | schematic, pump extracted | met on the schematic |
+| Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.91 ps | fs | schematic, pump extracted | met on the schematic |
+| Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00048037 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
 The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
@@ -122,7 +122,8 @@ bounded at 2 ps around the edges with ngspice's chgtol of 1e-14 (the 1e-17 the d
 dropped by each reset and never reached a run). `make spe-tight` halves the bound and takes chgtol to
 1e-15, which moved the figures at tt and sf by under 0.2 ps, and `make spe-edges` (30 and 150 ps edges
 on ref's source instead of 100 ps) by at most 0.33 ps (doc/attempts/static_phase_error.md, attempt 4
-and its correction).
+and its correction). Rerun at tt on the filter of 3fadfb0 (2026-12-24), `make spe-tight` read 6.890,
+2.445 and -6.243 ps at 0.4, 0.85 and 1.3 V against the CI run's 6.779, 2.475 and -6.251 ps.
 
 Open budget items of the plan (no row of the specification):
 
@@ -130,20 +131,23 @@ Open budget items of the plan (no row of the specification):
   (bench osc, kvco_min_mhzv and kvco_max_mhzv, in the CI run above); a fit of the varactor's levels over all five
   corners reaches only about +-21 % (doc/attempts/loop_bandwidth.md). The bandwidth row holds in the
   model.
-- Icp*R 2.103 V at tt, -4.83 % at sf and +3.61 % at fs against +-5 % (bench pump, icp_r_v, in the CI run
-  above). The pump's iref node sits at 0.21 V at sf, which costs about 1.7 %.
+- Icp*R 1.900 V at tt (against the filter's 9.6 kohm), -4.83 % at sf and +3.59 % at fs against +-5 %
+  (bench pump, icp_r_v, in the CI run above). The pump's iref node sits at 0.21 V at sf, which costs
+  about 1.7 %.
 - The varactor's gates settle with about 340 ns after a vctrl step, so the oscillator's gain at the
   loop's 2 MHz crossover is about 92 % of its static value with 1.1 degrees lost (scratch step runs, tt).
   Neither the model nor the settling run includes it; faster gates moved band 8 into the bandwidth row
   and were put back (doc/attempts/loop_bandwidth.md, attempt 3).
-- The bias cell's flicker on vbn, through the VCO's tail, is the largest jitter source (190 fs of 262 fs
-  at tt, bench model in the CI run above).
+- The bias cell's flicker on vbn, through the VCO's tail and the pump, is the largest jitter source
+  (183 fs of 244 fs at tt, bench model in the CI run above).
 - PFD reset pulse 214-219 ps at tt (bench model's PFD run, in the CI run above); over the corners 167-283 ps against
   150-250 ps in earlier scratch runs (doc/failures.md).
 - Oscillator amplitude 0.772 V differential peak at ss against 0.8 V (bench osc at ss, amp_v, in the CI run above).
-- The corner crossings (doc/crossings.md, `make crossings`, last run before the pump was drawn and
-  not rerun since) missed the static phase error at the hot, low-supply crossings (35.8 and 55.2 ps)
-  and the stretch stress row at the two passive crossings.
+- The corner crossings (doc/crossings.md, `make crossings` of dd9494f on the drawn pump, every bench):
+  at ff_rc_high the varactor's 123 MHz/V at the searched band's 5 GHz point leaves the model's
+  bandwidth at 1.224 MHz and bench loop's settling run locking too late for its run (signoff/pending,
+  crossing_ff_rc_high); every other row holds at every crossing, the static phase error at 7.8 to
+  11.2 ps.
 
 ## Charge pump and its layout
 
@@ -302,7 +306,7 @@ cells' area and count (fill cells aside), and its own wall and CPU time. The flo
 fails as installed (its deck can't read a resistor of the cells' CDL), and no row asks for the logic's
 LVS, so the routed logic is not compared with its netlist. Nothing the flow writes is committed.
 
-| figure (bench flow, clean-clone CI run of 4b518fe) | slow | fast |
+| figure (bench flow, clean-clone CI runs of 4b518fe and 3fadfb0, the same in both) | slow | fast |
 |---|---|---|
 | setup slack | 1.0892 ns | 3.5404 ns |
 | hold slack | 0.3322 ns | 0.0953 ns |
@@ -333,8 +337,8 @@ model/budget.py's closed form), the lock time from the preset band and vctrl, th
 pll_ctrl in d_cosim (calibration), a start 250 MHz off (DR-2), and the jitter.
 
 The phase detector's gain is the charge the PFD and the pump deliver a reference cycle per unit of
-skew near lock, which is 1.11 to 1.17 times the pump's DC current (bench model at the five corners,
-2026-12-24). model/measure.py measures it in a transient of pfd and the pump's extraction with the bias
+skew near lock, which is 1.11 to 1.17 times the pump's DC current (bench model at the five corners
+in the clean-clone CI run of 3fadfb0). model/measure.py measures it in a transient of pfd and the pump's extraction with the bias
 cell, ref and fb from 30 ps source edges through 50 Ω and bench spe's drivers, and vctrl held at 0.4,
 0.85 and 1.3 V: fb's skew behind ref at the PFD steps from -30 to +30 ps in 5 ps steps, a quadratic
 through the settled cycles' charges within 20 ps of the zero crossing gives the lock skew and the slope
@@ -367,9 +371,10 @@ output phase noise by source at tt.
     make tests        # the tests of the project's own measurements (pytest)
     make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
     make loop-tight   # bench loop at tt with half the step bounds, chgtol 3e-16 and no bypass, outside CI
+    make model-tight  # bench model at tt with the phase detector's gain at half its step bound, outside CI
     make spe-tight    # bench spe at tt with half the step bound and chgtol 1e-15, outside CI
     make spe-edges    # bench spe at tt with 30 and 150 ps edges on ref's source, outside CI
-    make crossings    # each block's shortest bench at the corner crossings, outside CI
+    make crossings    # every bench on the blocks and the drawn pump at the four corner crossings, outside CI
     make plots        # the plots in doc/ from the last signoff runs
 
 On a fresh machine `make` installs the Python packages it lacks (make deps), compiles the model's
@@ -390,11 +395,13 @@ time and 481 s of CPU, with bench flow running beside it. It printed these rows:
 | settled_offset | 2.42 ps | at most 100 ps | met |
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1140 s (19 minutes) of wall time on 8 cores and 6979 s of CPU (116
+The run named above took 1417 s (24 minutes) of wall time on 8 cores and 8981 s of CPU (150
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met after
-four recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
-bench loop at five corners on the pump's extraction (414 to 671 s of wall time a corner, two ngspice
-runs at once); bench flow took 458 s of wall time and 388 s of CPU (flow_cpu_s). Every bench run's wall
+five recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
+bench loop at five corners on the pump's extraction (482 to 803 s of wall time a corner, two ngspice
+runs at once); bench model, which now measures the phase detector's gain and runs again in the
+filter's fault, took 198 to 214 s a corner and 229 to 254 s of CPU (model_cpu_s); bench flow took
+529 s of wall time and 443 s of CPU (flow_cpu_s). Every bench run's wall
 time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
@@ -409,9 +416,9 @@ planted bugs), layout/ (the pump's layout script, its LVS script and plot), flow
 configuration, SDC and bench script), doc/. sw/ is to come.
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
-settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 0433093),
-doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt,
-signoff sim, 2026-12-22), and doc/cp_layout.png (the pump's layout, layout/plot_layout.py
+settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 3fadfb0),
+doc/phase_noise.png (the output phase noise by source at tt, model/plot_noise.py, from bench model at tt
+in the same run), and doc/cp_layout.png (the pump's layout, layout/plot_layout.py
 from build/layout/cp.gds, remade by `make layout`).
 
 ## Sign-off

@@ -11,6 +11,8 @@ as .ci/run prints them, so that a 2-core machine of this kind finishes within CI
 | 2 | the same code, with records only changed | clean clone of 17caebe | 1165 s | 6938 s (116 core-minutes) |
 | 3 | bench loop at chgtol 1e-14 and reltol 1e-2 while the PFD is held, its response 1.0 us, KLU in its ten-cycle run; a nodeset from tt's operating point in every oscillator deck (bench osc, and model/measure.py for bench model and bench loop); bench pump's sweeps in 150 mV steps; bench spe saves only what it reads; bench model's pump and PFD decks cut | clean clone of 0433093 | 1165 s | 6785 s (113 core-minutes) |
 | 4 | bench flow added (the logic through the stock flow, 388 s of CPU); the flow at 30 % utilisation, where 40 % took 27 % more CPU in the router; the pll_ctrl harness compiled once by make harness | clean clone of 4b518fe | 1140 s | 6979 s (116 core-minutes) |
+| - | bench model measures the phase detector's gain (design review R-17: three transients of pfd and the pump at every corner, again in the filter's fault), bench loop's model step at its lock point | clean clone of 3ae0b5a | 1409 s | 8899 s (148 core-minutes) |
+| 5 | the gain's transients in five cycles at the first skew and two at each further one, in place of six and three | clean clone of 3fadfb0 | 1417 s | 8981 s (150 core-minutes) |
 
 Attempts 2 and 3 in detail are in doc/failures.md, the check's CPU, second and third pass. The two runs
 of attempt 2's code differ by 11 % in CPU, so a run's figure moves by about that much with the machine
@@ -35,6 +37,28 @@ are the detailed router and the global router's pin access (about 40 s of wall t
 utilisation tried). No row, corner or sample was dropped. The item stays on signoff/pending: its
 best figure for the whole check as it now stands is 116 core-minutes (this run), and 113 for the check
 without the flow (attempt 3).
+
+## Attempt 5: the phase detector's gain
+
+Bench model came to measure the phase detector's gain at every corner (design review R-17): a run of the
+PFD's and pump's drivers, then one transient of pfd and the pump's extraction at each of 0.4, 0.85 and
+1.3 V, each 13 skews long. Bench model runs twice at every corner, once for its rows and once in the
+filter's fault, and bench loop's model step measures the gain once at its lock point. In the clean-clone
+run of 3ae0b5a bench model took 263 to 288 s of CPU a corner (model_cpu_s) against 104 to 130 s in that
+of 4b518fe, the faults 271 s of wall time against 124 s, bench loop 517 to 775 s of CPU a corner, and
+the check 8899 s (148 core-minutes).
+
+A cycle's charge lay within about 0.002 fC (0.01 ps of skew) of settled in the second cycle after each
+5 ps step, so the transients were cut to five cycles at the first skew and two at each further one, 30
+cycles a transient in place of 43; the gain at tt read the same to 0.01 uA (doc/attempts/loop_bandwidth.md).
+In the clean-clone run of 3fadfb0 bench model took 229 to 254 s of CPU a corner, 35 s less, but the check
+took 8981 s (150 core-minutes): the benches untouched by the cut ran slower in this run (bench spe 675 s
+of wall time in its samples against 571 s, bench buffer's samples 191 s against 141 s, bench div 449 s
+against 394 s), within the drift between runs noted above. The summed bench wall time was 7591 s:
+bench loop 3115 s (482 to 803 s a corner), bench model 1020 s, bench spe 381 s at the corners and 675 s in
+its samples, bench osc 629 s, bench flow 529 s, bench div 449 s, bench logic 269 s, bench hold 207 s,
+bench buffer 40 s and 191 s in its samples, bench pump 17 s and 68 s, bench reset 3 s; the faults took
+241 s. The item stays on signoff/pending with 150 core-minutes for the check as it now stands.
 
 ## Where the CPU goes after attempt 3
 
