@@ -101,9 +101,10 @@ closes the loop and releases the PFD (about 2.57 µs), with no source on hold, p
 PFD is held (model/stepcap.va), with chgtol 1e-15 C and device bypass. Until 2.45 µs, while the PFD is
 held, the run goes at chgtol 1e-14 C and reltol 1e-2; it then stops and resumes at the normal numerics,
 before the close. `make loop-tight` halves the bounds, takes chgtol to 3e-16 C, turns bypass off and
-keeps its numerics from the start: on the pump's extraction at tt it read a settled offset of 1.91 ps,
-a step offset of 2.95 ps and model_error_pct 3.13 % (signoff sim at tt with a 1.2 µs response), where
-the CI run above read 2.42 ps, 3.43 ps and 3.35 % (doc/failures.md, the check's CPU, third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
+keeps its numerics from the start: on the pump's extraction and the filter of 3fadfb0 at tt
+(2026-12-24) it read a settled offset of 2.34 ps, a step offset of 3.08 ps and model_error_pct 6.24 %,
+where the CI run above read 2.84 ps, 3.43 ps and 6.67 % (the method: doc/failures.md, the check's CPU,
+third pass). Once settled, at 4.6 µs, every reference edge comes 100 ps later, and the
 model makes the same step on this corner's pump, filter, PFD and band; each response is taken from its
 own mean over the 0.5 µs before its step and compared over the 1.0 µs after it.
 The ten-cycle run has every block on transistors, started in lock, and places ref 100 ps ahead of fb
