@@ -365,20 +365,26 @@ PERIOD = 1 / measure.FREF
 
 def gain_run(charges, skews, vdd=1.8, ref_at=0.15e-9, pulse=0.2e-9, drop_fb=None):
     """A run of len(charges) cycles: ref rises ref_at after each cycle's source edge, fb skews[k] later,
-    and the pump drives charges[k] as a rectangle of width pulse from ref's edge; drop_fb leaves fb's
-    edge out of that cycle."""
+    and the pump drives charges[k] as a Gaussian pulse (sigma a sixth of pulse) centred pulse/2 after
+    ref's edge; drop_fb leaves fb's edge out of that cycle."""
     count = len(charges)
     t = np.arange(0, measure.GAIN_T0 + count * PERIOD - 0.5e-9 + 1e-13, 1e-12)
     i = np.zeros_like(t)
     ref = np.zeros_like(t)
     fb = np.zeros_like(t)
+    def square(v, rise):
+        # 10 ps linear edges, mid-swing at rise and half a period later
+        window = (t >= rise - PERIOD / 4) & (t < rise + 3 * PERIOD / 4)
+        u = t[window]
+        v[window] = vdd * np.clip(np.minimum((u - rise) / 10e-12, (rise + PERIOD / 2 - u) / 10e-12) + 0.5, 0, 1)
+
     for k in range(count):
         tr = measure.GAIN_T0 + k * PERIOD + ref_at
-        i[(t >= tr) & (t < tr + pulse)] = charges[k] / pulse
-        ref[(t >= tr) & (t < tr + PERIOD / 2)] = vdd
+        sigma = pulse / 6
+        i += charges[k] / (np.sqrt(2 * np.pi) * sigma) * np.exp(-0.5 * ((t - tr - pulse / 2) / sigma) ** 2)
+        square(ref, tr)
         if k != drop_fb:
-            tf = tr + skews[k]
-            fb[(t >= tf) & (t < tf + PERIOD / 2)] = vdd
+            square(fb, tr + skews[k])
     return t, i, ref, fb
 
 
@@ -387,10 +393,9 @@ def test_cycle_charges_known_answer():
     s = [20e-12, -35e-12, 7e-12]
     t, i, ref, fb = gain_run(q, s)
     charge, skew = measure.cycle_charges(t, i, ref, fb, 1.8, 3)
-    # the rectangles sit on the 1 ps grid: the charge within one sample of each
-    assert charge == pytest.approx(q, abs=0.01e-15)
+    assert charge == pytest.approx(q, abs=0.001e-15)
     # fb behind ref is positive, and a swapped edge turns the sign
-    assert skew == pytest.approx(s, abs=1.1e-12)
+    assert skew == pytest.approx(s, abs=0.01e-12)
 
 
 def test_cycle_charges_missing_edge_and_short_run():
@@ -473,3 +478,52 @@ def test_gain_deck_places_fb_and_holds_vctrl():
     assert f".tran 2p {1e-9 + 3 * PERIOD - 0.5e-9:.6e}" in deck
     assert "pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in deck
     assert "Vhold hold 0 1.8\n" in measure.gain_deck(1.8, 0.85, per_cycle, held=True)
+
+
+def fake_gain_run(monkeypatch, tmp_path, g=226e-6, s0=2.5e-12, offset=143.6e-12, unsettled=None):
+    """measure_gain_level on a synthetic run: the drivers add offset to fb's source skew, the charge of a
+    settled cycle is g*(skew - s0) at the PFD, and unsettled {skew index: fC} puts that much extra
+    charge into the cycle before that skew's last."""
+    unsettled = unsettled or {}
+
+    def run_deck(name, body, outputs=()):
+        skews = [s * 1e-12 - offset for s in measure.GAIN_SKEWS_PS]
+        per_cycle, last = measure.gain_plan(skews)
+        at_pfd = [s + offset for s in per_cycle]
+        q = [g * (s - s0) for s in at_pfd]
+        for k, extra in unsettled.items():
+            q[last[k] - 1] += extra * 1e-15
+        t, i, ref, fb = gain_run(q, at_pfd)
+        folder = tmp_path / name
+        folder.mkdir()
+        np.savetxt(folder / "gain.txt", np.column_stack([t, i, t, ref, t, fb]))
+        return str(folder), "", 0.0
+
+    monkeypatch.setattr(measure.runner, "run_deck", run_deck)
+    return measure.measure_gain_level(1.8, 0.85, 195e-6, offset)
+
+
+def test_gain_level_known_answer(monkeypatch, tmp_path):
+    r = fake_gain_run(monkeypatch, tmp_path)
+    assert r["gain"] == pytest.approx(226e-6, rel=2e-3)
+    assert r["lock_skew"] == pytest.approx(2.5e-12, abs=0.05e-12)
+    assert r["settle"] < 0.01e-12
+
+
+@pytest.mark.parametrize("first, second", [(0, 12), (12, 0)])
+def test_gain_level_settle_is_the_largest_in_either_order(monkeypatch, tmp_path, first, second):
+    # 0.45 fC left unsettled at one skew and 0.1 fC at another: settle is the larger over the gain
+    r = fake_gain_run(monkeypatch, tmp_path, unsettled={first: 0.45, second: 0.1})
+    assert r["settle"] == pytest.approx(0.45e-15 / 226e-6, rel=0.02)
+
+
+def test_gain_level_garbled_run_fails(monkeypatch, tmp_path):
+    def run_deck(name, body, outputs=()):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "gain.txt").write_text("1 2 3\nnot numbers\n")
+        return str(folder), "", 0.0
+
+    monkeypatch.setattr(measure.runner, "run_deck", run_deck)
+    with pytest.raises(ValueError):
+        measure.measure_gain_level(1.8, 0.85, 195e-6, 143.6e-12)

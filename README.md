@@ -322,8 +322,9 @@ filter. The oscillator integrates only the excess phase, φe = ∫ 2π (f_b(vctr
 b's tuning curve measured at that corner, and puts out fb = sin(2π·fref·t + φe). The pump gives ±Icp
 while up or dn is high, with the measured up and down currents and leakage, clamped to the pump's
 measured output range, and both sources scaled by the phase detector's gain over the DC current
-(design review R-17): g(vctrl), a parabola through the gains measured at 0.4, 0.85 and 1.3 V. The filter has the corner's R, C1, C2 and its preset switch (lf.va is the same
-filter alone, for the open loop's .ac). The three sit in one module because ngspice spends a parallel
+(design review R-17): g(vctrl), a parabola through the gains measured at 0.4, 0.85 and 1.3 V. The
+filter has the corner's R, C1, C2 and its preset switch (lf.va is the same filter alone, for the open
+loop's .ac). The three sit in one module because ngspice spends a parallel
 region on every OpenVAF model type at every iteration. The PFD is an XSPICE tristate behind adc_bridge
 with every delay given, held in reset by hold, and fb4 and clk come from XSPICE dividers.
 model/pllmodel.py writes the model's SPICE from a parameter set.
@@ -380,9 +381,11 @@ output phase noise by source at tt.
 
 On a fresh machine `make` installs the Python packages it lacks (make deps), compiles the model's
 Verilog-A and the pll_ctrl harness, draws the pump and checks it against its schematic, and then runs
-bench loop at tt. One such run, on a fresh clone of 7948aa2 with python3 a new virtual environment
-holding none of those packages and an empty HOME (this machine, 8 cores, 2026-12-24), took 381 s of wall
-time and 481 s of CPU, with bench flow running beside it. It printed these rows:
+bench loop at tt. On a fresh clone of 7948aa2 with python3 a new virtual environment holding none of
+those packages and an empty HOME (this machine, 8 cores, 2026-12-24) it installed them and ran the loop
+in 381 s. The latest such run, on a fresh clone of f6b6067 with an empty HOME and python3 already holding
+the packages (this machine, 2026-12-24, nothing else running), took 409 s of wall time and 540 s of CPU
+and printed these rows:
 
 | row | value | limit | state |
 |---|---|---|---|
@@ -390,10 +393,10 @@ time and 481 s of CPU, with bench flow running beside it. It printed these rows:
 | loop_lock | 1 | at least 1 | met |
 | loop_count | 1 | at least 1 | met |
 | loop_sign | 1 | at least 1 | met |
-| model_agreement | 3.35 % | at most 20 % | met |
+| model_agreement | 6.67 % | at most 20 % | met |
 | power | 26.96 mW | at most 36 mW | met |
 | power_20mw | 26.96 mW | at most 20 mW | missed (stretch) |
-| settled_offset | 2.42 ps | at most 100 ps | met |
+| settled_offset | 2.84 ps | at most 100 ps | met |
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
 The run named above took 1417 s (24 minutes) of wall time on 8 cores and 8981 s of CPU (150

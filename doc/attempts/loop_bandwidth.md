@@ -265,7 +265,7 @@ Bench model, signoff sim at each corner on 2026-12-24 (same code as the table ab
 | sf | 1.969-2.265 MHz | 59.13 deg | 1.058 us | 0.2224 ps |
 | fs | 2.045-2.304 MHz | 58.70 deg | 1.115 us | 0.2263 ps |
 
-Every loop row is met at every corner, with 0.24 MHz left under the bandwidth's 2.5 MHz (sf) and 0.33
+Every loop row is met at every corner, with 0.20 MHz left under the bandwidth's 2.5 MHz (fs) and 0.33
 MHz over its 1.5 MHz (ff); the figures CI judges are in the README's results table.
 
 Bench loop at tt (signoff sim, 2026-12-24) on the same code measured the gain at its lock point
