@@ -11,7 +11,8 @@ VA  := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all loop deps check build rtl lint synth osdi harness draw layout tests signoff pending plots \
-        bench-logic bench-reset bench-flow bench-bringup crossings logic-case loop-tight model-tight spe-tight spe-edges
+        bench-logic bench-reset bench-flow bench-bringup sw-tests crossings logic-case loop-tight model-tight spe-tight spe-edges \
+        datasheet
 
 all: loop
 
@@ -31,8 +32,9 @@ deps:
 # the pump drawn and compared with its schematic.
 build: rtl osdi harness layout
 
-# pll_ctrl's d_cosim harness for benches loop, model and logic. It is compiled again whenever the key
-# of its sources and tools differs from the one it recorded; the benches check that key and never compile.
+# The d_cosim harnesses: pll_ctrl with the scripted bus master for benches loop, model and logic, and
+# with the C bring-up's for bench bringup. Each is compiled again whenever the key of its sources and
+# tools differs from the one it recorded; the benches check that key and never compile.
 harness:
 	$(PYTHON) tb/cosim.py build
 
@@ -73,9 +75,22 @@ draw:
 build/layout/lvs.ok: $(LAYOUT_SOURCES)
 	$(MAKE) --no-print-directory draw
 
-# Tests of the project's own measurements (post scripts, lock test, budget).
-tests:
+# Tests of the project's own measurements (post scripts, lock test, budget) and of the C driver's
+# register interface.
+tests: sw-tests
 	$(PYTHON) -m pytest -q tests
+
+# The C driver, built as firmware is (C11, warnings as errors, never -march=native), against a register
+# file of its own test.
+SW_CC := gcc
+SW_CFLAGS := -std=c11 -O2 -Wall -Wextra -Werror -Isw
+
+sw-tests: build/sw/test_regs
+	build/sw/test_regs
+
+build/sw/test_regs: sw/leitclock.c sw/leitclock.h sw/tests/test_regs.c
+	@mkdir -p build/sw
+	$(SW_CC) $(SW_CFLAGS) sw/leitclock.c sw/tests/test_regs.c -o $@
 
 # CI: build, test, sign off every configuration, print the open list.
 check: deps build tests signoff pending
@@ -98,6 +113,10 @@ plots:
 	$(PYTHON) model/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle/settle.txt doc/lock_transient.png
 	$(PYTHON) model/plot_noise.py build/signoff/pll.sim.model/spec/model/tt/jitter/spectra.txt doc/phase_noise.png \
 	  "bench model at tt (signoff sim signoff/pll.toml model --corner tt)"
+
+# doc/datasheet.md from one signoff run: RUN_DIR (default build/signoff) and its name RUN_NAME
+datasheet:
+	$(PYTHON) benches/datasheet.py --run-dir $(or $(RUN_DIR),build/signoff) --run-name "$(RUN_NAME)" --out doc/datasheet.md
 
 # Convergence runs, outside CI: half the step bounds and a lower charge tolerance (bench loop's
 # without device bypass). Each phase figure must move by less than 1 ps against bench loop and bench spe.
@@ -139,7 +158,7 @@ bench-reset:
 bench-flow:
 	tclsh flow/flow.tcl
 
-# Not built yet: it fails, and its row stands on signoff/pending.
-bench-bringup:
-	@echo "$@: not built yet (the C bring-up comes later)" >&2
-	@exit 1
+# Bench bringup: the C bring-up (sw/) drives pll_ctrl's bus through DPI around the model (ngspice and
+# Verilator), in the bringup harness of make harness.
+bench-bringup: osdi
+	$(PYTHON) tb/bringup_bench.py

@@ -305,7 +305,8 @@ Review of the drawn pump
      - moderate
      - Third pass on bench loop and the oscillator decks (R-11). Fourth attempt: the flow at 30 %
        utilisation (27 % less CPU than at 40 %), with its CPU printed by bench flow (flow_cpu_s).
-       Fifth: the phase detector's gain (R-17) in a third fewer cycles.
+       Fifth: the phase detector's gain (R-17) in a third fewer cycles. Bench bringup prints its own
+       wall and CPU time (bringup_wall_s, bringup_cpu_s), as benches logic and flow do.
      - Clean-clone CI of 4b518fe: 116 core-minutes with bench flow in it (flow_cpu_s 388 s), against
        113 without the flow in that of 0433093; with the gain measured, 148 core-minutes in that of
        3ae0b5a and 150 in that of 3fadfb0 (bench model's CPU 35 s a corner less, the rest slower in
@@ -336,7 +337,9 @@ Review of the drawn pump
      - minor
      - ``make harness`` (part of ``make build``) compiles it with the key of its sources and tools;
        the benches only look it up and fail with "run make harness" when it is missing or its key is
-       not today's. The logic fault remakes it in its patched copy.
+       not today's. The logic fault remakes it in its patched copy. The bring-up's harness (pll_ctrl
+       with tb/fwmaster.sv and the C driver) is a second entry, built and checked the same way.
      - tests/test_cosim.py (a missing, a stale and a matching harness), ``make tests``. With
        build/harness removed, ``make logic-case CASE=neighbour`` stopped with that message. CI
-       (bench logic, failures 0; the logic fault caught).
+       (bench logic, failures 0; the logic fault caught). Bench bringup looks up its own harness the
+       same way (``signoff sim signoff/pll.toml bringup --corner tt``, failures 0).

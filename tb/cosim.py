@@ -6,10 +6,9 @@ build(name="pll_ctrl") -> path of harness.so
     build/harness/NAME/ (never with -march=native), and records there the key of what it was built from
     (build_key: every source's text, the defines, vlnggen and Verilator's version); when the key recorded
     there is already today's, it compiles nothing. `make harness` runs
-    it as `python3 tb/cosim.py build`. A bring-up through DPI gets its own entry in HARNESSES, with
-    defines=["BUS_MASTER=its_module"] and its sources in extra_sources: the module, with the ports of
-    tb/busmaster.sv, and its C (functions declared extern "C", since Verilator compiles C as C++), which
-    is linked into harness.so.
+    it as `python3 tb/cosim.py build`. Harness bringup has the C bring-up's bus master instead
+    (defines=["BUS_MASTER=fwmaster"], tb/fwmaster.sv with busmaster's ports); its C sources (sw/) are
+    compiled by gcc as C11 and linked into harness.so.
 
 harness(name="pll_ctrl", folder=None) -> path of harness.so
     What a bench loads. A bench never compiles: when the built harness is missing, or its recorded key
@@ -143,7 +142,14 @@ def vlnggen():
 
 HARNESS_DIR = os.path.join(ROOT, "build", "harness")
 # Every harness the benches load, each built by `make harness` into HARNESS_DIR/NAME
-HARNESSES = {"pll_ctrl": {"defines": (), "extra_sources": ()}}
+HARNESSES = {
+    "pll_ctrl": {"defines": (), "extra_sources": ()},
+    "bringup": {"defines": ("BUS_MASTER=fwmaster",),
+                "extra_sources": ("tb/fwmaster.sv", "sw/leitclock.h", "sw/leitclock.c", "sw/sim/sim.h",
+                                  "sw/sim/bus_dpi.c", "sw/sim/programs.c")},
+}
+# The C driver is built as firmware would be: C11, warnings as errors, never -march=native
+C_FLAGS = ["-std=c11", "-O2", "-fPIC", "-Wall", "-Wextra", "-Werror"]
 
 
 def build_key(sources, defines=()):
@@ -233,10 +239,14 @@ def compile_harness(folder, sources, defines=(), extra_sources=()):
     for stale in (target, os.path.join(folder, ".so")):
         if os.path.exists(stale):
             os.remove(stale)
+    verilog = [p for p in sources if p.endswith((".sv", ".v"))]
+    objects = compile_c(folder, extra_sources)
+
     # Verilator's runtime library is the larger part of the compile and is not where a run spends its
-    # time, so it is built without optimisation (the harness itself keeps Verilator's -Os).
+    # time, so it is built without optimisation (the harness itself keeps Verilator's -Os). The C
+    # objects go to Verilator too, which links them into the executable vlnggen also builds.
     args = ["ngspice", "--", vlnggen(), "--top-module", "harness", "-Wno-fatal", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
-    args += [f"-D{d}" for d in defines] + sources
+    args += [f"-D{d}" for d in defines] + verilog + objects
     proc = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     with open(os.path.join(folder, "build.log"), "w") as f:
@@ -245,20 +255,33 @@ def compile_harness(folder, sources, defines=(), extra_sources=()):
     if proc.returncode != 0 or not os.path.exists(built) or "%Error" in log:
         raise CosimError(f"harness build failed; see {folder}/build.log")
     os.rename(built, target)
+    if not objects:
+        return target
 
-    # vlnggen links a fixed list of objects: C or C++ given for DPI is linked in again here
-    own = [os.path.splitext(os.path.basename(p))[0] + ".o" for p in extra_sources
-           if p.endswith((".c", ".cc", ".cpp"))]
-    if own:
-        objdir = os.path.join(folder, "_obj_dir")
-        objects = ["verilator_shim.o", "verilated.o", "verilated_threads.o", "verilated_dpi.o"] + own
-        objects = [os.path.join(objdir, o) for o in objects if os.path.exists(os.path.join(objdir, o))]
-        link = ["g++", "--shared"] + objects + [os.path.join(objdir, "Vlng__ALL.a"), "-pthread", "-lpthread",
-                                                "-o", target]
-        proc = subprocess.run(link, cwd=folder, capture_output=True, text=True)
-        if proc.returncode != 0:
-            raise CosimError(f"harness link failed: {proc.stderr.strip()[:400]}")
+    # vlnggen's library is linked from a fixed list of objects, so it is linked again with the C
+    objdir = os.path.join(folder, "_obj_dir")
+    runtime = ["verilator_shim.o", "verilated.o", "verilated_threads.o", "verilated_dpi.o"]
+    runtime = [os.path.join(objdir, o) for o in runtime if os.path.exists(os.path.join(objdir, o))]
+    link = ["g++", "--shared", *runtime, *objects, os.path.join(objdir, "Vlng__ALL.a"), "-pthread", "-lpthread",
+            "-o", target]
+    proc = subprocess.run(link, cwd=folder, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise CosimError(f"harness link failed: {proc.stderr.strip()[:600]}")
     return target
+
+
+def compile_c(folder, extra_sources):
+    """Objects of the C sources among extra_sources, compiled by gcc with C_FLAGS in folder."""
+    objects = []
+    includes = sorted({os.path.dirname(p) for p in extra_sources if p.endswith(".h")})
+    for source in (p for p in extra_sources if p.endswith(".c")):
+        obj = os.path.join(folder, os.path.splitext(os.path.basename(source))[0] + ".o")
+        cmd = ["gcc", *C_FLAGS, *(f"-I{d}" for d in includes), "-c", source, "-o", obj]
+        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise CosimError(f"C build of {os.path.basename(source)} failed: {proc.stderr.strip()[:600]}")
+        objects.append(obj)
+    return objects
 
 
 def _constant(node, bit):

@@ -97,6 +97,12 @@ def search_outcomes(params, target=F_TARGET):
     return outcomes
 
 
+def no_band_params(params):
+    """Every band shifted so that the slowest, at the pump's low clamp, is NO_BAND_MARGIN_HZ above target."""
+    lowest = frequency(params, 15, params["vmin"] - CLAMP_REACH_V)
+    return shifted(params, F_TARGET + NO_BAND_MARGIN_HZ - lowest)
+
+
 def closest_band(params, target=F_TARGET):
     return min(range(16), key=lambda b: abs(frequency(params, b, params["vpre00"]) - target))
 
@@ -223,8 +229,7 @@ def make_cases(params):
                       smooth_until_us=smooth))
 
     # No band reaches 5.0 GHz: the slowest band at the pump's low clamp is still above it
-    lowest = frequency(params, 15, params["vmin"] - CLAMP_REACH_V)
-    too_fast = shifted(params, F_TARGET + NO_BAND_MARGIN_HZ - lowest)
+    too_fast = no_band_params(params)
     no_band = search_outcomes(too_fast)
     cases.append(Case("no_band", "cold", 0, 230, too_fast, partial(check_no_band, outcomes=no_band),
                       about=f"every band above 5 GHz by {NO_BAND_MARGIN_HZ / 1e6:.0f} MHz or more: cal_fail",

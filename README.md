@@ -6,7 +6,8 @@ by 32. Every analog block is designed at transistor level as a hand-written SPIC
 SKY130 kit; the control logic is SystemVerilog, and a behavioural model in ngspice runs the loop for its
 dynamics, calibration and noise. The charge pump is drawn in Magic from a Tcl script and signed off
 on its extraction, which every loop bench simulates, and the logic is placed and routed by OpenROAD's
-stock flow. The C bring-up and the datasheet are to come.
+stock flow. A C driver in sw/ brings the PLL up through its registers, and doc/datasheet.md reports
+every row with its source, the areas, the pins, the registers and the start-up sequence.
 
 ## Block diagram
 
@@ -31,21 +32,15 @@ cml2cmos, div2tspc, div8, refdiv2, cmlbuf; the coil's pi model in blocks/coil.sp
 
 ## Results
 
-The check is `bash .ci/run`, which builds the logic, the model and the pump's layout, runs the tests of
-the project's own measurements and then `signoff run` on signoff/cp.toml (the drawn pump alone) and on
-signoff/pll.toml. The figures below name the run that made them. "Schematic" means the blocks'
-hand-written netlists with junction areas and wire loads; "pump extracted" means that the bench
-simulates the pump's layout extraction in place of its schematic; "model" means the behavioural loop on
-parameters measured from those netlists at the same corner.
+The check is `bash .ci/run`: it builds the logic, the model, the C driver and the pump's layout, runs the
+tests of the project's own measurements and the driver's, and then `signoff run` on signoff/cp.toml (the
+drawn pump alone) and on signoff/pll.toml. "Schematic" means the blocks' hand-written netlists with
+junction areas and wire loads, "pump extracted" that the bench simulates the pump's layout extraction in
+place of its schematic, and "model" the behavioural loop on parameters measured from those netlists at
+the same corner. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs) and the mismatch
+samples the row runs at.
 
-Every figure in the table below comes from one run: `bash .ci/run` on a clean clone of commit 3fadfb0 on
-2026-12-24 (8 cores), whose signoff report is build/signoff/pll/spec/table.md; the table is written by
-benches/results_table.py from that report. "Worst" is the worst value over the corners (tt, ss, ff, sf,
-fs) and the mismatch samples the row runs at; the flow's rows are judged once ("tt") over the flow's own
-slow and fast corners, and bench flow prints each (setup worst at slow, hold worst at fast). The
-verdicts were SIGNOFF PASS for signoff/cp.toml and SIGNOFF OPEN for signoff/pll.toml, where the one row
-without a value is the C bring-up's, not built yet and on signoff/pending. Every operating point of
-benches spe and osc converged directly or by gmin stepping (their run logs name no transient fallback).
+RESULTS_RUN
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
@@ -86,9 +81,12 @@ benches spe and osc converged directly or by gmin stepping (their run logs name 
 | Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00048037 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
-The drawn pump alone (signoff/cp.toml, same run): DRC clean in the kit's KLayout deck and Magic's full
-rules, LVS matched, pump mismatch on the extraction 0.199 to 0.623 % over the five corners (worst at fs, build/signoff/cp/spec/table.md of the same run), area 55558 µm² (cp.area_um2), and the layout
-fault (one down-source finger 20 µm short) refused by LVS.
+CP_RUN
+
+The datasheet (doc/datasheet.md, written by `make datasheet` from the same run) gives every row with
+its corner and source, the areas, the pins, the register map and the start-up sequence.
+
+## Loop benches
 
 Bench loop (model/loop.py) makes the check's two runs in place of the whole transistor loop, whose
 8 µs of settling and step would take hours a corner (design review, finding DR-7). In the settling run
@@ -241,25 +239,9 @@ and with CTRL.research also set a loss of lock hands back the manual band at onc
 
 ### Registers
 
-The bus is synchronous to clk. A write happens on a clk edge with sel and we high, and rdata shows the
-register at addr while sel is high, else 0. Other addresses read 0.
-
-| addr | name | bits | access | reset | meaning |
-|---|---|---|---|---|---|
-| 0x0 | CTRL | [0] enable | rw | 0 | run the sequence; 0 turns everything off |
-| | | [1] start | w, reads 0 | | 1 starts a band search |
-| | | [2] manual | rw | 0 | use BAND.manual, no search |
-| | | [3] research | rw | 0 | search again after a loss of lock |
-| 0x1 | BAND | [3:0] manual | rw | 0x8 | band code for manual mode |
-| | | [11:8] band | ro | 0x8 | band code driving b3..b0 |
-| 0x2 | STATUS | [0] locked | ro | 0 | lock detector satisfied |
-| | | [1] lol | w1c | 0 | sticky loss of lock |
-| | | [2] done | ro | 0 | band search finished |
-| | | [3] cal_fail | ro | 0 | no band brackets 5.0 GHz |
-| | | [4] ref_lost | w1c | 0 | sticky loss of the reference |
-| | | [10:8] state | ro | 0 | 0 off, 1 bias wait, 2 VCO start, 3 search, 4 close, 5 locking, 6 locked, 7 failed |
-| 0x3 | COUNT | [11:0] | ro | 0 | fb4 count of the last finished window (search or lock) |
-| 0x4 | ID | [15:0] | ro | 0x4C43 | |
+The bus is synchronous to clk, and rdata is combinational while sel is high. The register map (CTRL,
+BAND, STATUS, COUNT and ID) is in the datasheet. STATUS.done keeps the last search's result until a new
+search starts, so software counts it only once STATUS.state is 4 (close) or later.
 
 `make build` lints the logic with Verilator (-Wall) and synthesises it with Yosys (read_slang); a
 warning or a latch fails it. The reset test (tb/reset_tb.sv, Icarus) checks that every output is known
@@ -315,6 +297,38 @@ LVS, so the routed logic is not compared with its netlist. Nothing the flow writ
 The router, KLayout's DRC and the antenna check found no violation. The core is 53,814 µm², of which
 the 2,635 cells (taps included, fill cells aside) take 18,898 µm².
 
+## C bring-up
+
+The driver (sw/leitclock.h, sw/leitclock.c) is plain C11 with no allocation. It reaches the bus through
+three functions that the system supplies, lc_hal_read, lc_hal_write and lc_hal_delay_us, and its
+time-outs are counts of polls, one every 2 µs. lc_bringup checks ID, turns the PLL off and clears the
+sticky flags, then either starts a search (CTRL enable and start) and polls until it is done, or writes
+BAND.manual and sets CTRL enable and manual. It then polls until locked, reads COUNT, BAND and STATUS,
+and returns a status code: a search that does not end within 400 µs, STATUS.cal_fail, no lock within
+300 µs, or a COUNT more than one away from 128 each return their own error. lc_service reads STATUS in
+operation, reports a loss of lock or of the reference and clears the flag by writing 1 to it. The
+datasheet lists the sequence with its register writes and every status code.
+
+In simulation the driver runs against the model through Verilator. tb/fwmaster.sv takes the place of
+the scripted bus master in the d_cosim harness (the macro BUS_MASTER), and at each free bus cycle it
+asks the C side for its next request through DPI. sw/sim/bus_dpi.c runs the driver as a coroutine
+(ucontext), so the driver's blocking calls become bus cycles with busmaster's timing, and a delay
+becomes a wait in clk cycles. The C is compiled by gcc as C11 with -Werror and linked into the
+bringup harness by `make harness`. Bench bringup (tb/bringup_bench.py) runs four cases on the model's
+tt parameters (tests/cases/model_tt.json) and prints failures for row bringup:
+
+| case | what runs | what must hold |
+|---|---|---|
+| cold | lc_bringup in automatic mode | returns success in a band the search may pick, COUNT 128 ± 1, state 6, BAND equal to b3..b0, the model phase-locked at the end |
+| manual | lc_bringup in manual mode with the cold start's band | returns success in that band with no search (no poll of done, STATUS.done 0) |
+| no_band | lc_bringup in automatic mode, every band above 5 GHz | returns the calibration error, state 7, the nearest band, locked never set |
+| ref_stop | manual lock, the reference stopped for about 1 µs, then lc_service | the reference loss reported, lol and ref_lost seen and read back clear |
+
+A case that can't run counts as failed. The driver's own tests (sw/tests/test_regs.c, run by
+`make tests`) run it against a register file that keeps time: a write, a read-back, a
+write-one-to-clear, a time-out that expires after its count of polls, and the bring-up and service
+paths with their status codes.
+
 ## Behavioural model
 
 The model (model/) is one loop in ngspice. pllcore.va (OpenVAF) holds the oscillator, the pump and the
@@ -366,12 +380,14 @@ output phase noise by source at tt.
     make              # bench loop at the typical corner through signoff sim, after building what it needs
     make check        # CI: build, tests, signoff run on each configuration, then signoff/pending
     make deps         # the Python packages the benches, plots and tests import (numpy, scipy, matplotlib, pytest)
-    make build        # lint and synthesise the logic, compile the model's Verilog-A and the pll_ctrl harness, draw the pump
-    make harness      # compile the pll_ctrl harness for d_cosim, unless it is built from today's sources
+    make build        # lint and synthesise the logic, compile the model's Verilog-A and the harnesses, draw the pump
+    make harness      # compile the d_cosim harnesses (pll_ctrl, bringup), unless built from today's sources
     make layout       # draw the pump, compare it with its schematic (netgen), plot it
     make bench-flow   # the logic through the stock flow in build/flow (about 6 CPU-minutes)
-    make tests        # the tests of the project's own measurements (pytest)
+    make tests        # the C driver's tests (make sw-tests), then those of the project's own measurements (pytest)
     make bench-logic  # the logic bench (about 5 CPU-minutes, two ngspice runs at once)
+    make bench-bringup  # the C bring-up through Verilator against the model (about 1.5 CPU-minutes)
+    make datasheet RUN_NAME="..." [RUN_DIR=build/signoff]  # doc/datasheet.md from that signoff run
     make loop-tight   # bench loop at tt with half the step bounds, chgtol 3e-16 and no bypass, outside CI
     make model-tight  # bench model at tt with the phase detector's gain at half its step bound, outside CI
     make spe-tight    # bench spe at tt with half the step bound and chgtol 1e-15, outside CI
@@ -413,11 +429,13 @@ design-review finding with its severity, fix and the run that answers it: doc/de
 
 Folders: blocks/ (one subcircuit a file; osc, divider and pll only instantiate), benches/ (plain ngspice
 decks, their post scripts, drivers.spice with the reference buffer and fb driver, crossings.py), rtl/
-(pll_ctrl), tb/ (reset test, d_cosim harness, logic bench), model/ (the behavioural model, bench model,
+(pll_ctrl), sw/ (the C driver, its simulation platform in sw/sim/ and its tests in sw/tests/), tb/ (reset
+test, d_cosim harness, the bus masters, logic bench, bench bringup), model/ (the behavioural model, bench model,
 bench loop, the noise budget), signoff/ (pll.toml, the locked limits, pending), tests/ (pytest tests,
 tests/cases/model_tt.json with the tt parameters the logic bench starts from, tests/faults/ with the
 planted bugs), layout/ (the pump's layout script, its LVS script and plot), flow/ (the logic's flow
-configuration, SDC and bench script), doc/. sw/ is to come.
+configuration, SDC and bench script), doc/ (the datasheet with its template, the review table, design
+failures, attempts).
 
 Plots: doc/tuning_curves.png (all 16 bands at tt, benches/tuning_plot.py), doc/lock_transient.png (the
 settling run at tt with pll_ctrl and the step, model/plot_lock.py, from the clean-clone CI run of 3fadfb0),

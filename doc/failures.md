@@ -1040,3 +1040,18 @@ Tried and not kept:
   gain is the slope near lock; at the step's 100 ps the transistors deliver about the DC current a ps,
   so the model's response runs a few ps ahead in the first 100 ns. Not fixed: the row holds (20 %),
   and the model's pump keeps one gain per vctrl.
+
+
+## The C bring-up
+
+- **The bring-up's harness did not link: bringup_next was undefined.** Cause: vlnggen has Verilator
+  build an executable besides the library that d_cosim loads, and only the SystemVerilog went to
+  Verilator, so the DPI import of tb/fwmaster.sv had no body at that link. Fix: tb/cosim.py compiles
+  the C driver with gcc first (C11, -Werror), gives the objects to Verilator as well, and links them
+  into harness.so again after vlnggen.
+- **STATUS.done can read 1 during the bias wait of a new bring-up.** Cause: bandsearch clears its done
+  flag only when a search starts, so after CTRL.enable is dropped and set again the previous search's
+  done stays visible through the bias wait and the VCO start. A driver that took it would wait for
+  lock before the search had even run. Fix: lc_bringup counts done only in state 4 (close) or later;
+  sw/tests/test_regs.c (test_stale_done) holds it, and the datasheet's register map says so. The
+  logic is unchanged.
