@@ -310,7 +310,8 @@ Review of the drawn pump
      - Clean-clone CI of 4b518fe: 116 core-minutes with bench flow in it (flow_cpu_s 388 s), against
        113 without the flow in that of 0433093; with the gain measured, 148 core-minutes in that of
        3ae0b5a and 150 in that of 3fadfb0 (bench model's CPU 35 s a corner less, the rest slower in
-       that run). Not met after five attempts (pending ci_budget, doc/attempts/ci_budget.md).
+       that run); 149 core-minutes in that of 362dfac with the C bring-up in it (bench bringup 86 s of
+       CPU). Not met after five attempts (pending ci_budget, doc/attempts/ci_budget.md).
    * - R-17
      - Bench model built its loop on the pump's DC current, but near lock pfd and the drawn pump
        deliver about 15 % more charge per picosecond of skew (197-199 µA DC, 223-237 µA a ps at fs and

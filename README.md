@@ -40,7 +40,13 @@ place of its schematic, and "model" the behavioural loop on parameters measured 
 the same corner. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs) and the mismatch
 samples the row runs at.
 
-RESULTS_RUN
+Every figure in the table comes from one run: `bash .ci/run` on a clean clone of 362dfac on
+2026-12-24 (8 cores, empty HOME), whose report is build/signoff/pll/spec/table.md; benches/results_table.py
+writes the table from it. The flow's rows are judged once ("tt") over the flow's own slow and fast
+corners. The verdicts were SIGNOFF PASS for signoff/cp.toml and SIGNOFF PASS for signoff/pll.toml: signoff's
+spec check passed 32 of 32 items and its faults check 4 of 4, while the stretch rows osc_stress,
+static_phase_error_10ps and power_20mw were printed as missed (they gate nothing). Every figure of the rows that ran before is the same
+as in the clean-clone run of 3fadfb0, since no block, bench or model changed in between.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
@@ -76,12 +82,15 @@ RESULTS_RUN
 | Routing and DRC violations of the logic's layout | at most 0 | 0 | tt | logic's layout | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 1.0892 ns | tt | logic's layout | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0953 ns | tt | logic's layout | met |
-| Failed steps of the C bring-up code, run through Verilator against the model | at most 0 |  |  | C code around the model | not measured |
+| Failed steps of the C bring-up code, run through Verilator against the model | at most 0 | 0 | tt | C code around the model | met |
 | Settled offset of the settling run that pll_ctrl presets, closes and releases, as an absolute value | at most 100 ps | 7.91 ps | fs | schematic, pump extracted | met on the schematic |
 | Drift of vctrl from vpre while the search holds the PFD and presets the filter, fb 3 % off (design review, finding DR-1) | at most 5 mV | 0.00048037 mV | ss | schematic, pump extracted | met on the schematic |
 | The model locks when closed in the right band after running with hold high in a band 250 MHz off (1 = yes) | at least 1 | 1 | tt | model | met on the schematic |
 
-CP_RUN
+The drawn pump alone (signoff/cp.toml, same run) is DRC clean in the kit's KLayout deck and Magic's full
+rules, matches its schematic in LVS, reads 0.199 to 0.623 % of mismatch on its extraction over the five
+corners, and takes 55558 µm² (cp.area_um2). Its layout fault (one down-source finger 20 µm short) was
+refused by LVS.
 
 The datasheet (doc/datasheet.md, written by `make datasheet` from the same run) gives every row with
 its corner and source, the areas, the pins, the register map and the start-up sequence.
@@ -247,8 +256,8 @@ search starts, so software counts it only once STATUS.state is 4 (close) or late
 warning or a latch fails it. The reset test (tb/reset_tb.sv, Icarus) checks that every output is known
 after reset with fb4 running, with fb4 stopped and with fb4 stopping while locked. The logic bench
 (tb/logic_bench.py) runs pll_ctrl through ngspice's d_cosim (Verilator) around the behavioural model,
-with a scripted bus master and a monitor beside it in tb/; the bus master is chosen by a macro, so a C
-master can drive the same bus through DPI. Its cases are cold, no_band, neighbour, research, slip,
+with a scripted bus master and a monitor beside it in tb/; the bus master is chosen by a macro, and
+bench bringup puts the C driver's master in its place (C bring-up, below). Its cases are cold, no_band, neighbour, research, slip,
 clamp_8mhz, clamp_2mhz, ref_stop and registers (the docstring of each says what it checks). The
 harness that d_cosim loads is compiled by `make harness` (part of `make build`) into
 build/harness/pll_ctrl with the key of its sources and tools. Benches logic, model and loop never
@@ -289,7 +298,7 @@ cells' area and count (fill cells aside), and its own wall and CPU time. The flo
 fails as installed (its deck can't read a resistor of the cells' CDL), and no row asks for the logic's
 LVS, so the routed logic is not compared with its netlist. Nothing the flow writes is committed.
 
-| figure (bench flow, clean-clone CI runs of 4b518fe and 3fadfb0, the same in both) | slow | fast |
+| figure (bench flow, clean-clone CI runs of 4b518fe, 3fadfb0 and 362dfac, the same in each) | slow | fast |
 |---|---|---|
 | setup slack | 1.0892 ns | 3.5404 ns |
 | hold slack | 0.3322 ns | 0.0953 ns |
@@ -324,7 +333,9 @@ tt parameters (tests/cases/model_tt.json) and prints failures for row bringup:
 | no_band | lc_bringup in automatic mode, every band above 5 GHz | returns the calibration error, state 7, the nearest band, locked never set |
 | ref_stop | manual lock, the reference stopped for about 1 µs, then lc_service | the reference loss reported, lol and ref_lost seen and read back clear |
 
-A case that can't run counts as failed. The driver's own tests (sw/tests/test_regs.c, run by
+A case that can't run counts as failed. In the clean-clone CI run of 362dfac every case passed: the
+cold start's search ended in band 6 with done 125.7 µs and locked 230.6 µs after the reset, and COUNT
+read 128 (bench bringup, cold_band, cold_done_us, cold_locked_us). The driver's own tests (sw/tests/test_regs.c, run by
 `make tests`) run it against a register file that keeps time: a write, a read-back, a
 write-one-to-clear, a time-out that expires after its count of polls, and the bring-up and service
 paths with their status codes.
@@ -399,9 +410,9 @@ On a fresh machine `make` installs the Python packages it lacks (make deps), com
 Verilog-A and the pll_ctrl harness, draws the pump and checks it against its schematic, and then runs
 bench loop at tt. On a fresh clone of 7948aa2 with python3 a new virtual environment holding none of
 those packages and an empty HOME (this machine, 8 cores, 2026-12-24) it installed them and ran the loop
-in 381 s. The latest such run, on a fresh clone of f6b6067 with an empty HOME and python3 already holding
-the packages (this machine, 2026-12-24, nothing else running), took 409 s of wall time and 540 s of CPU
-and printed these rows:
+in 381 s. The latest such run, on a fresh clone of 362dfac with an empty HOME and python3 already holding
+the packages (this machine, 2026-12-24, nothing else running), built both harnesses, drew the pump, took
+378 s of wall time and 495 s of CPU, and printed these rows:
 
 | row | value | limit | state |
 |---|---|---|---|
@@ -415,14 +426,14 @@ and printed these rows:
 | settled_offset | 2.84 ps | at most 100 ps | met |
 
 `bash .ci/run` installs what the check uses, runs `make check` and prints its wall and CPU time.
-The run named above took 1417 s (24 minutes) of wall time on 8 cores and 8981 s of CPU (150
+The run named in Results took 1452 s (24 minutes) of wall time on 8 cores and 8924 s of CPU (149
 core-minutes), as .ci/run printed them, against a budget of 100 core-minutes that is not met after
 five recorded attempts (signoff/pending, ci_budget; doc/attempts/ci_budget.md). The largest part is
-bench loop at five corners on the pump's extraction (482 to 803 s of wall time a corner, two ngspice
-runs at once); bench model, which now measures the phase detector's gain and runs again in the
-filter's fault, took 198 to 214 s a corner and 229 to 254 s of CPU (model_cpu_s); bench flow took
-529 s of wall time and 443 s of CPU (flow_cpu_s). Every bench run's wall
-time is printed after the signoff run.
+bench loop at five corners on the pump's extraction (517 to 880 s of wall time and 547 to 873 s of CPU
+a corner, loop_cpu_s); bench model took 185 to 208 s a corner and 215 to 242 s of CPU (model_cpu_s),
+and runs again at every corner in the filter's fault; bench flow took 590 s of wall time and 475 s of
+CPU (flow_cpu_s), bench logic 290 s and 311 s, and bench bringup 102 s and 86 s (bringup_cpu_s). The
+faults took 222 s of wall time. Every bench run's wall time is printed after the signoff run.
 LEITCLOCK_JOBS (default 4) sets how many ngspice runs bench model makes at once. Open rows, cells and
 faults: signoff/pending. The design failures met, with cause and fix: doc/failures.md. Each
 design-review finding with its severity, fix and the run that answers it: doc/design_review.rst.
@@ -449,3 +460,20 @@ The project needs `signoff`, the sign-off command of these machines: `make check
 every configuration in signoff/. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that every failure stands on signoff/pending, the one list of what is not met or not
 built yet, with its reason; CI prints that list.
+
+## Release check
+
+`signoff run --release` holds a configuration to the release bars, where nothing may stand open. It was
+run once on each configuration, outside CI, in the clean clone of 362dfac right after its CI run
+(2026-12-24, 8 cores). Both printed SIGNOFF PASS and exited 0:
+
+| configuration | checks | verdict |
+|---|---|---|
+| signoff/cp.toml | lock, pex, lvs, drc, spec (2 of 2), faults (1 of 1) passed; lef, rebuilt, goals not applicable | SIGNOFF PASS cp |
+| signoff/pll.toml | lock, spec (32 of 32, 1035 s), faults (4 of 4, 232 s) passed; logic, liberty, arcs, reference, rebuilt, goals not applicable | SIGNOFF PASS pll |
+
+The stretch rows osc_stress, static_phase_error_10ps and power_20mw were printed as missed there too,
+and gate nothing. The release bars do not read the project's own items on signoff/pending: the check's
+CPU (ci_budget, 149 core-minutes against 100), the pump's settling and the ff_rc_high crossing stay
+open there, each after at least three recorded attempts.
+

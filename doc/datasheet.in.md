@@ -163,7 +163,9 @@ reported and cleared by writing 1 to it, and read back. The driver's calls retur
 | -6 | LC_ERR_REF_LOST | the reference was lost (lol and ref_lost set, now cleared) |
 | -7 | LC_ERR_LOCK_LOST | lock was lost (lol set, now cleared) |
 | -8 | LC_ERR_CLEAR | a sticky flag stayed set after its clear |
-| -9 | LC_ERR_ARG | a band code above 15 or no state to fill | While the reference is missing clk stops, but STATUS still reads locked 0, lol 1 and
+| -9 | LC_ERR_ARG | a band code above 15 or no state to fill |
+
+While the reference is missing clk stops, but STATUS still reads locked 0, lol 1 and
 ref_lost 1, because rdata is combinational while sel is high.
 
 ## Plots

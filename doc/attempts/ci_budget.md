@@ -13,6 +13,7 @@ as .ci/run prints them, so that a 2-core machine of this kind finishes within CI
 | 4 | bench flow added (the logic through the stock flow, 388 s of CPU); the flow at 30 % utilisation, where 40 % took 27 % more CPU in the router; the pll_ctrl harness compiled once by make harness | clean clone of 4b518fe | 1140 s | 6979 s (116 core-minutes) |
 | - | bench model measures the phase detector's gain (design review R-17: three transients of pfd and the pump at every corner, again in the filter's fault), bench loop's model step at its lock point | clean clone of 3ae0b5a | 1409 s | 8899 s (148 core-minutes) |
 | 5 | the gain's transients in five cycles at the first skew and two at each further one, in place of six and three | clean clone of 3fadfb0 | 1417 s | 8981 s (150 core-minutes) |
+| - | the C bring-up added (bench bringup, 102 s of wall time and 86 s of CPU); nothing else changed | clean clone of 362dfac | 1452 s | 8924 s (149 core-minutes) |
 
 Attempts 2 and 3 in detail are in doc/failures.md, the check's CPU, second and third pass. The two runs
 of attempt 2's code differ by 11 % in CPU, so a run's figure moves by about that much with the machine
@@ -59,6 +60,17 @@ bench loop 3115 s (482 to 803 s a corner), bench model 1020 s, bench spe 381 s a
 its samples, bench osc 629 s, bench flow 529 s, bench div 449 s, bench logic 269 s, bench hold 207 s,
 bench buffer 40 s and 191 s in its samples, bench pump 17 s and 68 s, bench reset 3 s; the faults took
 241 s. The item stays on signoff/pending with 150 core-minutes for the check as it now stands.
+
+## With the bring-up
+
+Bench bringup came in with the C driver: four runs of the model with the driver in d_cosim, two at
+once, 102 s of wall time and 86 s of CPU in the clean-clone run of 362dfac. The check took 8924 s of
+CPU (149 core-minutes) against 8981 s in that of 3fadfb0, within the drift between runs noted above.
+Bench run wall times summed to 7628 s: bench loop 3305 s (517 to 880 s a corner), bench model 969 s,
+bench spe 321 s at the corners and 632 s in its samples, bench flow 590 s, bench osc 570 s, bench div
+396 s, bench logic 290 s, bench hold 190 s, bench buffer 36 s and 151 s in its samples, bench bringup
+102 s, bench pump 14 s and 57 s, bench reset 5 s; the faults took 222 s. No attempt was made in this
+run, so the item stays on signoff/pending with 149 core-minutes.
 
 ## Where the CPU goes after attempt 3
 
