@@ -37,8 +37,9 @@ tests of the project's own measurements and the driver's, and then `signoff run`
 drawn pump alone) and on signoff/pll.toml. "Schematic" means the blocks' hand-written netlists with
 junction areas and wire loads, "pump extracted" that the bench simulates the pump's layout extraction in
 place of its schematic, and "model" the behavioural loop on parameters measured from those netlists at
-the same corner. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs) and the mismatch
-samples the row runs at.
+the same corner. "Worst" is the worst value over the corners (tt, ss, ff, sf, fs); for a mismatch row
+it is the worst of a fixed-seed run at tt (ten samples for the static phase error, twenty for the
+pump's mismatch and the duty cycle), not a bound on the spread.
 
 Every figure in the table comes from one run: `bash .ci/run` on a clean clone of 362dfac on
 2026-12-24 (8 cores, empty HOME), whose report is build/signoff/pll/spec/table.md; benches/results_table.py

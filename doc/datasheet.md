@@ -42,8 +42,9 @@ below is judged at these corners:
 ## Performance
 
 Each row gives the specification's limit and the worst value over the corners above, with the corner
-it came from. Mismatch rows run fixed-seed samples at tt, and the corner then names the sample (tt
-sample 10). "From" says what was simulated:
+it came from. Mismatch rows give the worst of a fixed-seed run at tt (ten samples for the static phase
+error, twenty for the pump's mismatch and the duty cycle), not a bound on the spread, and the corner
+names the sample (tt sample 10). "From" says what was simulated:
 
 - schematic: the blocks' hand-written netlists with junction areas and estimated wire loads;
 - pump extracted: the charge pump's layout extraction in place of its schematic;
